@@ -1,0 +1,273 @@
+glasense injection accuracy
+.include $ROOT/cells/glasense_core.spice
+.include $ROOT/cells/glasense_column.spice
+
+* supplies, one a group, ramped from zero
+VVDDA vdda 0 pwl(0 0 0.5n {vdd})
+VVDDO vddo 0 pwl(0 0 0.5n {vdd})
+VVDDW vddw 0 pwl(0 0 0.5n {vdd})
+VVDDC vddc 0 pwl(0 0 0.5n {vdd})
+VVDDM vddm 0 pwl(0 0 0.5n {vdd})
+VVDDD vddd 0 pwl(0 0 0.5n {vdd})
+VVDDI vddi 0 pwl(0 0 0.5n {vdd})
+
+* clock and inputs through 1 kOhm
+VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0 12.500n 0 12.550n {vdd} 15.000n {vdd} 15.050n 0 17.500n 0 17.550n {vdd} 20.000n {vdd} 20.050n 0 22.500n 0 22.550n {vdd} 25.000n {vdd} 25.050n 0 27.500n 0 27.550n {vdd} 30.000n {vdd} 30.050n 0 32.500n 0 32.550n {vdd} 35.000n {vdd} 35.050n 0 37.500n 0 37.550n {vdd} 40.000n {vdd} 40.050n 0 42.500n 0 42.550n {vdd} 45.000n {vdd} 45.050n 0 47.500n 0 47.550n {vdd} 50.000n {vdd} 50.050n 0 52.500n 0 52.550n {vdd} 55.000n {vdd} 55.050n 0 57.500n 0 57.550n {vdd} 60.000n {vdd} 60.050n 0 62.500n 0 62.550n {vdd} 65.000n {vdd} 65.050n 0 67.500n 0 67.550n {vdd} 70.000n {vdd} 70.050n 0 72.500n 0 72.550n {vdd} 75.000n {vdd} 75.050n 0 77.500n 0 77.550n {vdd} 80.000n {vdd} 80.050n 0 82.500n 0 82.550n {vdd} 85.000n {vdd} 85.050n 0 87.500n 0 87.550n {vdd} 90.000n {vdd} 90.050n 0 92.500n 0 92.550n {vdd} 95.000n {vdd} 95.050n 0 97.500n 0 97.550n {vdd} 100.000n {vdd} 100.050n 0 102.500n 0 102.550n {vdd} 105.000n {vdd} 105.050n 0 107.500n 0 107.550n {vdd} 110.000n {vdd} 110.050n 0 112.500n 0 112.550n {vdd} 115.000n {vdd} 115.050n 0 117.500n 0 117.550n {vdd} 120.000n {vdd} 120.050n 0 122.500n 0 122.550n {vdd} 125.000n {vdd} 125.050n 0 127.500n 0 127.550n {vdd} 130.000n {vdd} 130.050n 0 132.500n 0 132.550n {vdd} 135.000n {vdd} 135.050n 0 137.500n 0 137.550n {vdd} 140.000n {vdd} 140.050n 0 142.500n 0 142.550n {vdd} 145.000n {vdd} 145.050n 0 147.500n 0 147.550n {vdd} 150.000n {vdd} 150.050n 0 152.500n 0 152.550n {vdd} 155.000n {vdd} 155.050n 0)
+RCLK clk_src clk 1k
+VRD rd_src 0 pwl(0.000n {0*vdd})
+RRD rd_src rd 1k
+VWR wr_src 0 pwl(0.000n {0*vdd})
+RWR wr_src wr 1k
+VD d_src 0 pwl(0.000n {0*vdd})
+RD d_src d 1k
+VTM tm_src 0 pwl(0.000n {1*vdd})
+RTM tm_src tm 1k
+VSIGN sign_src 0 pwl(0.000n {0*vdd} 10.500n {0*vdd} 10.550n {1*vdd} 15.500n {1*vdd} 15.550n {0*vdd} 20.500n {0*vdd} 20.550n {1*vdd} 25.500n {1*vdd} 25.550n {0*vdd} 30.500n {0*vdd} 30.550n {1*vdd} 35.500n {1*vdd} 35.550n {0*vdd} 40.500n {0*vdd} 40.550n {1*vdd} 45.500n {1*vdd} 45.550n {0*vdd} 50.500n {0*vdd} 50.550n {1*vdd} 55.500n {1*vdd} 55.550n {0*vdd} 60.500n {0*vdd} 60.550n {1*vdd} 65.500n {1*vdd} 65.550n {0*vdd} 70.500n {0*vdd} 70.550n {1*vdd} 75.500n {1*vdd} 75.550n {0*vdd} 80.500n {0*vdd} 80.550n {1*vdd} 85.500n {1*vdd} 85.550n {0*vdd} 90.500n {0*vdd} 90.550n {1*vdd} 95.500n {1*vdd} 95.550n {0*vdd} 100.500n {0*vdd} 100.550n {1*vdd} 105.500n {1*vdd} 105.550n {0*vdd} 110.500n {0*vdd} 110.550n {1*vdd} 115.500n {1*vdd} 115.550n {0*vdd} 120.500n {0*vdd} 120.550n {1*vdd} 125.500n {1*vdd} 125.550n {0*vdd} 130.500n {0*vdd} 130.550n {1*vdd} 135.500n {1*vdd} 135.550n {0*vdd} 140.500n {0*vdd} 140.550n {1*vdd} 145.500n {1*vdd} 145.550n {0*vdd} 150.500n {0*vdd} 150.550n {1*vdd})
+RSIGN sign_src sign 1k
+VMAG0 mag0_src 0 pwl(0.000n {0*vdd} 5.500n {0*vdd} 5.550n {1*vdd} 15.500n {1*vdd} 15.550n {0*vdd} 25.500n {0*vdd} 25.550n {1*vdd} 35.500n {1*vdd} 35.550n {0*vdd} 45.500n {0*vdd} 45.550n {1*vdd} 55.500n {1*vdd} 55.550n {0*vdd} 65.500n {0*vdd} 65.550n {1*vdd} 75.500n {1*vdd} 75.550n {0*vdd} 85.500n {0*vdd} 85.550n {1*vdd} 95.500n {1*vdd} 95.550n {0*vdd} 105.500n {0*vdd} 105.550n {1*vdd} 115.500n {1*vdd} 115.550n {0*vdd} 125.500n {0*vdd} 125.550n {1*vdd} 135.500n {1*vdd} 135.550n {0*vdd} 145.500n {0*vdd} 145.550n {1*vdd})
+RMAG0 mag0_src mag0 1k
+VMAG1 mag1_src 0 pwl(0.000n {0*vdd} 15.500n {0*vdd} 15.550n {1*vdd} 35.500n {1*vdd} 35.550n {0*vdd} 55.500n {0*vdd} 55.550n {1*vdd} 75.500n {1*vdd} 75.550n {0*vdd} 95.500n {0*vdd} 95.550n {1*vdd} 115.500n {1*vdd} 115.550n {0*vdd} 135.500n {0*vdd} 135.550n {1*vdd})
+RMAG1 mag1_src mag1 1k
+VMAG2 mag2_src 0 pwl(0.000n {0*vdd} 35.500n {0*vdd} 35.550n {1*vdd} 75.500n {1*vdd} 75.550n {0*vdd} 115.500n {0*vdd} 115.550n {1*vdd})
+RMAG2 mag2_src mag2 1k
+VMAG3 mag3_src 0 pwl(0.000n {0*vdd} 75.500n {0*vdd} 75.550n {1*vdd})
+RMAG3 mag3_src mag3 1k
+VBYP byp_src 0 pwl(0.000n {0*vdd})
+RBYP byp_src byp 1k
+VRS0 rs0_src 0 pwl(0.000n {0*vdd})
+RRS0 rs0_src rs0 1k
+VRS1 rs1_src 0 pwl(0.000n {0*vdd})
+RRS1 rs1_src rs1 1k
+VRS2 rs2_src 0 pwl(0.000n {0*vdd})
+RRS2 rs2_src rs2 1k
+VRS3 rs3_src 0 pwl(0.000n {0*vdd})
+RRS3 rs3_src rs3 1k
+VRS4 rs4_src 0 pwl(0.000n {0*vdd})
+RRS4 rs4_src rs4 1k
+VRS5 rs5_src 0 pwl(0.000n {0*vdd})
+RRS5 rs5_src rs5 1k
+VRS6 rs6_src 0 pwl(0.000n {0*vdd})
+RRS6 rs6_src rs6 1k
+VRS7 rs7_src 0 pwl(0.000n {0*vdd})
+RRS7 rs7_src rs7 1k
+VRS8 rs8_src 0 pwl(0.000n {0*vdd})
+RRS8 rs8_src rs8 1k
+VRS9 rs9_src 0 pwl(0.000n {0*vdd})
+RRS9 rs9_src rs9 1k
+VRS10 rs10_src 0 pwl(0.000n {0*vdd})
+RRS10 rs10_src rs10 1k
+VRS11 rs11_src 0 pwl(0.000n {0*vdd})
+RRS11 rs11_src rs11 1k
+VRS12 rs12_src 0 pwl(0.000n {0*vdd})
+RRS12 rs12_src rs12 1k
+VRS13 rs13_src 0 pwl(0.000n {0*vdd})
+RRS13 rs13_src rs13 1k
+VRS14 rs14_src 0 pwl(0.000n {0*vdd})
+RRS14 rs14_src rs14 1k
+VRS15 rs15_src 0 pwl(0.000n {0*vdd})
+RRS15 rs15_src rs15 1k
+VINJ inj_src 0 {inj}
+RINJ inj_src inj 200
+
+* column
+XCOL clk rd wr rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15 d dout tm sign mag0 mag1 mag2 mag3 inj byp
++ vdda vddo vddw vddc vddm vddd vddi 0 glasense_column
+
+* next stage on DOUT
+XLP dout_b dout vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLN dout_b dout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CLD dout 0 5f
+
+.csparam vdd_c={vdd}
+
+.param inj=0.049
+.tran 5p 155.0n
+.save v(xcol.bl) v(xcol.blb)
+
+.control
+run
+let split = v(xcol.bl)-v(xcol.blb)
+let worst_error_pct = 0
+meas tran sp find split at=9.900n
+let err = abs(sp/0.002 - 1)*100
+echo "code +1: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=14.900n
+let err = abs(sp/-0.002 - 1)*100
+echo "code -1: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=19.900n
+let err = abs(sp/0.004 - 1)*100
+echo "code +2: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=24.900n
+let err = abs(sp/-0.004 - 1)*100
+echo "code -2: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=29.900n
+let err = abs(sp/0.006 - 1)*100
+echo "code +3: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=34.900n
+let err = abs(sp/-0.006 - 1)*100
+echo "code -3: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=39.900n
+let err = abs(sp/0.008 - 1)*100
+echo "code +4: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=44.900n
+let err = abs(sp/-0.008 - 1)*100
+echo "code -4: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=49.900n
+let err = abs(sp/0.01 - 1)*100
+echo "code +5: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=54.900n
+let err = abs(sp/-0.01 - 1)*100
+echo "code -5: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=59.900n
+let err = abs(sp/0.012 - 1)*100
+echo "code +6: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=64.900n
+let err = abs(sp/-0.012 - 1)*100
+echo "code -6: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=69.900n
+let err = abs(sp/0.014 - 1)*100
+echo "code +7: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=74.900n
+let err = abs(sp/-0.014 - 1)*100
+echo "code -7: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=79.900n
+let err = abs(sp/0.016 - 1)*100
+echo "code +8: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=84.900n
+let err = abs(sp/-0.016 - 1)*100
+echo "code -8: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=89.900n
+let err = abs(sp/0.018000000000000002 - 1)*100
+echo "code +9: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=94.900n
+let err = abs(sp/-0.018000000000000002 - 1)*100
+echo "code -9: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=99.900n
+let err = abs(sp/0.02 - 1)*100
+echo "code +10: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=104.900n
+let err = abs(sp/-0.02 - 1)*100
+echo "code -10: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=109.900n
+let err = abs(sp/0.022 - 1)*100
+echo "code +11: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=114.900n
+let err = abs(sp/-0.022 - 1)*100
+echo "code -11: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=119.900n
+let err = abs(sp/0.024 - 1)*100
+echo "code +12: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=124.900n
+let err = abs(sp/-0.024 - 1)*100
+echo "code -12: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=129.900n
+let err = abs(sp/0.026000000000000002 - 1)*100
+echo "code +13: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=134.900n
+let err = abs(sp/-0.026000000000000002 - 1)*100
+echo "code -13: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=139.900n
+let err = abs(sp/0.028 - 1)*100
+echo "code +14: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=144.900n
+let err = abs(sp/-0.028 - 1)*100
+echo "code -14: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=149.900n
+let err = abs(sp/0.03 - 1)*100
+echo "code +15: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+meas tran sp find split at=154.900n
+let err = abs(sp/-0.03 - 1)*100
+echo "code -15: split $&sp V"
+if err > worst_error_pct
+  let worst_error_pct = err
+end
+echo "worst_error_pct = $&worst_error_pct"
+.endc
+.end

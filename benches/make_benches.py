@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+"""Testbench writer for the column benches."""
+import sys
+from pathlib import Path
+
+PERIOD = 5.0
+EDGE = 0.05
+SETUP = 2.0
+ROWS = 16
+INPUTS = ["RD", "WR", "D", "TM", "SIGN", "MAG0", "MAG1", "MAG2", "MAG3", "BYP"] + [f"RS{row}" for row in range(ROWS)]
+SUPPLIES = ["VDDA", "VDDO", "VDDW", "VDDC", "VDDM", "VDDD", "VDDI"]
+INJ_MV = 49.0
+
+
+def rise(cycle):
+    """CLK rising edge of a cycle, ns."""
+    return PERIOD * (cycle + 0.5)
+
+
+def fall(cycle):
+    return rise(cycle) + PERIOD / 2
+
+
+def pwl(levels, start=0.0):
+    """Piecewise-linear text for per-cycle levels (0 or 1 times vdd), changed SETUP before each rise."""
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            edge = rise(cycle) - SETUP
+            points.append((edge, levels[cycle - 1]))
+            points.append((edge + EDGE, levels[cycle]))
+    return " ".join(f"{time:.3f}n {{{level}*vdd}}" for time, level in points)
+
+
+def clock(cycles):
+    points = ["0 0"]
+    for cycle in range(cycles):
+        points.append(f"{rise(cycle):.3f}n 0 {rise(cycle) + EDGE:.3f}n {{vdd}}")
+        points.append(f"{fall(cycle):.3f}n {{vdd}} {fall(cycle) + EDGE:.3f}n 0")
+    return " ".join(points)
+
+
+def header(title, cycles, program):
+    """Supplies, stimuli through 1 kOhm, the column and the DOUT load."""
+    lines = [title, ".include $ROOT/cells/glasense_core.spice", ".include $ROOT/cells/glasense_column.spice", ""]
+    lines.append("* supplies, one a group, ramped from zero")
+    for supply in SUPPLIES:
+        lines.append(f"V{supply} {supply.lower()} 0 pwl(0 0 0.5n {{vdd}})")
+    lines += ["", "* clock and inputs through 1 kOhm"]
+    lines.append(f"VCLK clk_src 0 pwl({clock(cycles)})")
+    lines.append("RCLK clk_src clk 1k")
+    for name in INPUTS:
+        lines.append(f"V{name} {name.lower()}_src 0 pwl({pwl(program[name])})")
+        lines.append(f"R{name} {name.lower()}_src {name.lower()} 1k")
+    lines.append("VINJ inj_src 0 {inj}")
+    lines.append("RINJ inj_src inj 200")
+    selects = " ".join(f"rs{row}" for row in range(ROWS))
+    lines += ["", "* column", f"XCOL clk rd wr {selects} d dout tm sign mag0 mag1 mag2 mag3 inj byp",
+              "+ vdda vddo vddw vddc vddm vddd vddi 0 glasense_column", ""]
+    lines += ["* next stage on DOUT",
+              "XLP dout_b dout vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+              "XLN dout_b dout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+              "CLD dout 0 5f", "", ".csparam vdd_c={vdd}", ""]
+    return lines
+
+
+def program_of(cycles, **fixed):
+    program = {name: [0] * cycles for name in INPUTS}
+    for name, level in fixed.items():
+        program[name] = [level] * cycles
+    return program
+
+
+def set_code(program, cycle, code):
+    program["SIGN"][cycle] = 1 if code < 0 else 0
+    for bit in range(4):
+        program[f"MAG{bit}"][cycle] = (abs(code) >> bit) & 1
+
+
+def column_bench():
+    """Checkerboard and its inverse, written and read with an idle cycle after each read."""
+    operations = [("idle", None, None)] * 2
+    for inverse in (0, 1):
+        operations += [("write", row, (row + inverse) % 2) for row in range(ROWS)]
+        for row in range(ROWS):
+            operations += [("read", row, (row + inverse) % 2), ("idle", None, None)]
+    operations.append(("idle", None, None))
+    cycles = len(operations)
+    program = program_of(cycles)
+    for cycle, (kind, row, data) in enumerate(operations):
+        if kind == "write":
+            program["WR"][cycle] = 1
+            program["D"][cycle] = data
+            program[f"RS{row}"][cycle] = 1
+        elif kind == "read":
+            program["RD"][cycle] = 1
+            program[f"RS{row}"][cycle] = 1
+    lines = header("glasense column write and read", cycles, program)
+    lines += [".param inj=0", f".tran 5p {PERIOD * cycles:.1f}n",
+              ".save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa.gl) v(xcol.xcore.xsa.gr)",
+              ".save " + " ".join(f"v(xcol.wl{row})" for row in range(ROWS)),
+              ".save " + " ".join(f"i(v{supply})" for supply in SUPPLIES),
+              "", ".control", "run", "let errors = 0", "let half = vdd_c/2"]
+    reads = [cycle for cycle, op in enumerate(operations) if op[0] == "read"]
+    groups = {"precharge_amp": ["VDDA"], "output": ["VDDO"], "wordline": ["VDDW"], "control": ["VDDC"]}
+    for group in groups:
+        lines.append(f"let q_{group} = 0")
+    lines.append("let wordline_low_max = 0")
+    for cycle in reads:
+        kind, row, data = operations[cycle]
+        check = rise(cycle + 2) + 0.1
+        lines.append(f"meas tran dv find v(dout) at={check:.3f}n")
+        condition = "dv < half" if data else "dv > half"
+        lines.append(f"if {condition}")
+        lines.append("  let errors = errors + 1")
+        lines.append(f"  echo \"read error: row {row} expected {data} at {check:.3f} ns\"")
+        lines.append("end")
+        for group, supplies in groups.items():
+            for supply in supplies:
+                lines.append(f"meas tran q integ i(v{supply.lower()}) from={rise(cycle):.3f}n to={rise(cycle + 1):.3f}n")
+                lines.append(f"let q_{group} = q_{group} + q")
+        lines.append(f"meas tran wlhigh max v(xcol.wl{row}) from={fall(cycle) + 0.3:.3f}n to={rise(cycle + 1):.3f}n")
+        lines.append("if wlhigh > wordline_low_max")
+        lines.append("  let wordline_low_max = wlhigh")
+        lines.append("end")
+    count = len(reads)
+    lines.append("let read_energy_pj = 0")
+    for group in groups:
+        lines.append(f"let {group}_energy_pj = -q_{group}*vdd_c/{count}*1e12")
+        lines.append(f"let read_energy_pj = read_energy_pj + {group}_energy_pj")
+        lines.append(f"echo \"{group}_energy_pj = $&{group}_energy_pj\"")
+    lines += ["meas tran glmin min v(xcol.xcore.xsa.gl)", "meas tran grmin min v(xcol.xcore.xsa.gr)",
+              "let gate_min_v = glmin", "if grmin < glmin", "  let gate_min_v = grmin", "end",
+              "echo \"errors = $&errors\"", "echo \"read_energy_pj = $&read_energy_pj\"",
+              "echo \"gate_min_v = $&gate_min_v\"", "echo \"wordline_low_max_v = $&wordline_low_max\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def delay_bench():
+    """Margin reads at codes -15, +15 and -15, no row selected."""
+    codes = [0, -15, 15, -15]
+    cycles = len(codes)
+    program = program_of(cycles, TM=1)
+    for cycle, code in enumerate(codes):
+        set_code(program, cycle, code)
+        program["RD"][cycle] = 1 if cycle else 0
+    lines = header("glasense sense delay", cycles, program)
+    start = rise(2) - 0.5
+    lines += [f".param inj={INJ_MV / 1000}", f".tran 2p {PERIOD * cycles:.1f}n",
+              ".save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb)", "", ".control", "run",
+              "let oc = v(xcol.oc)", "let lat = v(xcol.lat)", "let bl = v(xcol.bl)", "let blb = v(xcol.blb)",
+              f"cutout {start:.3f}n {PERIOD * cycles:.1f}n", "write delay.raw oc dout lat bl blb",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def inject_bench():
+    """All 30 nonzero codes, each in an idle cycle with TM high."""
+    codes = [0] + [code for magnitude in range(1, 16) for code in (magnitude, -magnitude)]
+    cycles = len(codes)
+    program = program_of(cycles, TM=1)
+    for cycle, code in enumerate(codes):
+        set_code(program, cycle, code)
+    lines = header("glasense injection accuracy", cycles, program)
+    lines += [f".param inj={INJ_MV / 1000}", f".tran 5p {PERIOD * cycles:.1f}n",
+              ".save v(xcol.bl) v(xcol.blb)", "", ".control", "run", "let split = v(xcol.bl)-v(xcol.blb)",
+              "let worst_error_pct = 0"]
+    for cycle, code in enumerate(codes):
+        if not code:
+            continue
+        lines.append(f"meas tran sp find split at={fall(cycle) - 0.1:.3f}n")
+        lines.append(f"let err = abs(sp/{code * 2e-3} - 1)*100")
+        lines.append(f"echo \"code {code:+d}: split $&sp V\"")
+        lines.append("if err > worst_error_pct")
+        lines.append("  let worst_error_pct = err")
+        lines.append("end")
+    lines += ["echo \"worst_error_pct = $&worst_error_pct\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def offset_bench():
+    """Flip-point searches with cancellation on and bypassed, scaled by an idle-cycle calibration."""
+    code = 15
+    cycles = 2
+    program = program_of(cycles, TM=1)
+    for cycle in range(cycles):
+        set_code(program, cycle, code)
+    program["RD"][1] = 1
+    lines = header("glasense offset", cycles, program)
+    lines = [line.replace("VBYP byp_src 0 pwl(0.000n {0*vdd})", "VBYP byp_src 0 {byp*vdd}") for line in lines]
+    lines = [line if not line.startswith("VRD ") else
+             f"VRD rd_src 0 pwl(0 0 {rise(1) - SETUP:.3f}n 0 {rise(1) - SETUP + EDGE:.3f}n {{read*vdd}})" for line in lines]
+    check = fall(1) - 0.05
+    lines += [".param inj=0 byp=0 read=1", f".tran 5p {PERIOD * cycles:.1f}n", ".save v(dout) v(xcol.bl) v(xcol.blb)",
+              "", ".control",
+              "* calibrate the code in an idle cycle",
+              "alterparam read=0", f"alterparam inj={INJ_MV / 1000}", "reset", "run",
+              f"meas tran cal find v(xcol.bl) at={check - 0.05:.3f}n",
+              f"meas tran calb find v(xcol.blb) at={check - 0.05:.3f}n",
+              f"let gain = (cal - calb)/{INJ_MV / 1000}",
+              "echo \"calibration: $&gain volt of split per volt of INJ\"",
+              "alterparam read=1"]
+    for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.080)):
+        lines += [f"* search with BYP={bypass}", f"alterparam byp={bypass}",
+                  f"let low = -{span}/gain", f"let high = {span}/gain", "let step = 0",
+                  "while step < 9", "  let middle = (low + high)/2", "  alterparam inj = $&middle", "  reset", "  run",
+                  f"  meas tran out find v(dout) at={check:.3f}n", "  if out > vdd_c/2",
+                  "    let high = middle", "  else", "    let low = middle", "  end", "  let step = step + 1", "end",
+                  f"let {mode} = (low + high)/2*gain*1000",
+                  f"echo \"{mode} = $&{mode}\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+BENCHES = {"column": column_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench}
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
+    for name, writer in BENCHES.items():
+        (folder / f"{name}.sp").write_text(writer())
+        print(f"wrote {folder / name}.sp")

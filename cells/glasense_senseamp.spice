@@ -1,0 +1,45 @@
+* glasense offset-cancelled sense amplifier
+.subckt glasense_senseamp BL BLB OC OC_B XE XE_B PS_B TW SAE BYE BYE_B VDD VSS
+
+* threshold storage, two units a side for the cross-quad
+XCL1 GL BL sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, CL/(CL+C_GL) near 0.85
+XCL2 GL BL sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ second unit of CL
+XCR1 GR BLB sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, matches CL
+XCR2 GR BLB sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ second unit of CR
+
+* cross-coupled pair, two fingers a side for ABBA
+XM1A DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 4 in all, 3.4 mV raw sigma a device, gm near 0.4 mS at 0.4 V overdrive
+XM1B DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M1
+XM2A DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches M1
+XM2B DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M2
+
+* offset switches, gate to drain
+XOCNL GL OC DL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least charge at release
+XOCPL GL OC_B DL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, cancels part of the NMOS charge
+XOCNR GR OC DR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XOCNL
+XOCPR GR OC_B DR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XOCPL
+
+* cross switches, drain to opposite bitline
+XXENL DL XE BLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum, keeps the loop fast
+XXEPL DL XE_B BLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ carries the pair current near VDD
+XXENR DR XE BL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XXENL
+XXEPR DR XE_B BL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XXEPL
+
+* bypass switches, gate to own bitline
+XBYNL GL BYE BL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only sets a dc level
+XBYPL GL BYE_B BL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XBYNR GR BYE BLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XBYNL
+XBYPR GR BYE_B BLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XBYPL
+
+* drain preset
+XPSL DL PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, presets about 4 fF within 0.1 ns
+XPSR DR PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XPSL
+
+* diode footer during cancel
+XMF S S FT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds S near 0.4 V at a few uA
+XMTW FT TW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
+
+* main tail
+XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes S within 50 mV of VSS at 0.3 mA
+
+.ends glasense_senseamp

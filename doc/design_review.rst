@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below came with a failing case worked by hand, and each was fixed in the architecture before design started. A second set of cases was raised later against the same plan; those are in the second table. The last column names the testbench, row or run that shows the case in the current design.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - After a 2 ns self-discharge each diode carries only 1 to 3 uA, so with the source already at VSS the tail adds no overdrive and the gain at LAT in margin mode is below 2.
+     - fatal
+     - A diode-connected footer holds S one footer VGS above VSS during cancel, and SAE then pulls S to VSS.
+     - delay bench (sense_delay_ns and split_at_lat_mv), offset rows
+   * - 2
+     - At the clock fall both bitlines return high with the CVSL foot off, so its outputs are joined and DOUT loses the read. A CVSL stage that is never reset keeps the last read.
+     - serious
+     - PMOS reset holds both CVSL outputs high while LAT is low, and a NAND set-reset latch drives DOUT from LAT to the next LAT.
+     - column bench, which checks DOUT just before the next read's LAT on a checkerboard
+   * - 3
+     - A bench-timed injection edge must land between precharge release and SAE, a window that moves with the corner.
+     - serious
+     - INJ is a level set before release, and the internal edge INJE switches the bottom plates one gate after the precharge turns off.
+     - inject and offset benches at every corner
+   * - 4
+     - Read energy came to 0.48 to 0.71 pJ, from presetting both gate nodes, 16 wordline drivers on WLE, and long delay chains.
+     - fatal
+     - Only the drains are preset, the bitline swing stops near VDD/2, WLE feeds only the selected row driver, and the intervals are single gates or a detector.
+     - energy_read row, with each supply group printed by the column bench
+   * - 5
+     - An end edge timed from the rise ends late at ss, and a write started before the precharge turned off.
+     - serious
+     - The end of every cycle is taken from the falling edge, break before make, and WE and WLE rise only after PRE_B.
+     - column rows at every corner
+   * - 6
+     - Release to LAT was mostly gate delay, leaving little margin against 1.5 ns at ss, and a model of regeneration alone missed the delay by 69%.
+     - serious
+     - SAE follows the loop closing by one gate, LAT comes from a bitline detector, and the model adds the control block's gate delays.
+     - sense_delay rows; the model row is not built yet
+   * - 7
+     - The MIM corners move a 3.3 fF unit by +8% and -9.3% against a node that is mostly junction and wire.
+     - serious
+     - The INJ level is centred between the capacitor corners and the two banks are kept symmetrical.
+     - inject_accuracy row at every corner
+   * - 8
+     - The first CPU estimate left out layout checks, faults, model runs and the bypass searches.
+     - serious
+     - A ceiling of 80 core-minutes, one ngspice run a mismatch sample with at most 9 transients a search.
+     - the measured run times in the README
+   * - 9
+     - On a full-swing read a gate node heads for about -1 V, and the offset switch clamps it, taking charge from the high bitline. Writes do the same.
+     - serious
+     - The bitline swing stops near VDD/2 once LAT fires, and the bypass switches tie the gates to their bitlines during writes.
+     - column bench figure gate_min_v at every corner
+   * - 10
+     - Idle cycles closed XE and fired LAT on equal bitlines, overwriting DOUT and kicking the injector's bitlines.
+     - serious
+     - LAT and the CVSL reset act only in read cycles, and DOUT is held by the set-reset latch.
+     - column bench with idle cycles, inject bench

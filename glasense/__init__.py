@@ -1,0 +1,1 @@
+"""glasense sense-amplifier column tools."""
