@@ -79,9 +79,10 @@ XLN dout_b dout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 CLD dout 0 5f
 
 .csparam vdd_c={vdd}
+.options klu
 
 .param inj=0
-.tran 5p 495.0n
+.tran 50p 495.0n
 .save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa.gl) v(xcol.xcore.xsa.gr)
 .save v(xcol.wl0) v(xcol.wl1) v(xcol.wl2) v(xcol.wl3) v(xcol.wl4) v(xcol.wl5) v(xcol.wl6) v(xcol.wl7) v(xcol.wl8) v(xcol.wl9) v(xcol.wl10) v(xcol.wl11) v(xcol.wl12) v(xcol.wl13) v(xcol.wl14) v(xcol.wl15)
 .save i(vVDDA) i(vVDDO) i(vVDDW) i(vVDDC) i(vVDDM) i(vVDDD) i(vVDDI)

@@ -79,9 +79,10 @@ XLN dout_b dout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 CLD dout 0 5f
 
 .csparam vdd_c={vdd}
+.options klu
 
 .param inj=0.049
-.tran 2p 20.0n
+.tran 20p 20.0n 12.000n
 .save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb)
 
 .control
@@ -90,7 +91,6 @@ let oc = v(xcol.oc)
 let lat = v(xcol.lat)
 let bl = v(xcol.bl)
 let blb = v(xcol.blb)
-cutout 12.000n 20.0n
 write delay.raw oc dout lat bl blb
 .endc
 .end

@@ -79,9 +79,10 @@ XLN dout_b dout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 CLD dout 0 5f
 
 .csparam vdd_c={vdd}
+.options klu
 
 .param inj=0.049
-.tran 5p 155.0n
+.tran 50p 155.0n
 .save v(xcol.bl) v(xcol.blb)
 
 .control

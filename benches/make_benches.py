@@ -60,7 +60,7 @@ def header(title, cycles, program):
     lines += ["* next stage on DOUT",
               "XLP dout_b dout vddo vddo sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
               "XLN dout_b dout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-              "CLD dout 0 5f", "", ".csparam vdd_c={vdd}", ""]
+              "CLD dout 0 5f", "", ".csparam vdd_c={vdd}", ".options klu", ""]
     return lines
 
 
@@ -96,7 +96,7 @@ def column_bench():
             program["RD"][cycle] = 1
             program[f"RS{row}"][cycle] = 1
     lines = header("glasense column write and read", cycles, program)
-    lines += [".param inj=0", f".tran 5p {PERIOD * cycles:.1f}n",
+    lines += [".param inj=0", f".tran 50p {PERIOD * cycles:.1f}n",
               ".save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa.gl) v(xcol.xcore.xsa.gr)",
               ".save " + " ".join(f"v(xcol.wl{row})" for row in range(ROWS)),
               ".save " + " ".join(f"i(v{supply})" for supply in SUPPLIES),
@@ -147,10 +147,10 @@ def delay_bench():
         program["RD"][cycle] = 1 if cycle else 0
     lines = header("glasense sense delay", cycles, program)
     start = rise(2) - 0.5
-    lines += [f".param inj={INJ_MV / 1000}", f".tran 2p {PERIOD * cycles:.1f}n",
+    lines += [f".param inj={INJ_MV / 1000}", f".tran 20p {PERIOD * cycles:.1f}n {start:.3f}n",
               ".save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb)", "", ".control", "run",
               "let oc = v(xcol.oc)", "let lat = v(xcol.lat)", "let bl = v(xcol.bl)", "let blb = v(xcol.blb)",
-              f"cutout {start:.3f}n {PERIOD * cycles:.1f}n", "write delay.raw oc dout lat bl blb",
+              "write delay.raw oc dout lat bl blb",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -163,7 +163,7 @@ def inject_bench():
     for cycle, code in enumerate(codes):
         set_code(program, cycle, code)
     lines = header("glasense injection accuracy", cycles, program)
-    lines += [f".param inj={INJ_MV / 1000}", f".tran 5p {PERIOD * cycles:.1f}n",
+    lines += [f".param inj={INJ_MV / 1000}", f".tran 50p {PERIOD * cycles:.1f}n",
               ".save v(xcol.bl) v(xcol.blb)", "", ".control", "run", "let split = v(xcol.bl)-v(xcol.blb)",
               "let worst_error_pct = 0"]
     for cycle, code in enumerate(codes):
@@ -182,30 +182,34 @@ def inject_bench():
 def offset_bench():
     """Flip-point searches with cancellation on and bypassed, scaled by an idle-cycle calibration."""
     code = 15
-    cycles = 2
+    cycles = 1
     program = program_of(cycles, TM=1)
     for cycle in range(cycles):
         set_code(program, cycle, code)
-    program["RD"][1] = 1
+    program["RD"][0] = 1
     lines = header("glasense offset", cycles, program)
     lines = [line.replace("VBYP byp_src 0 pwl(0.000n {0*vdd})", "VBYP byp_src 0 {byp*vdd}") for line in lines]
     lines = [line if not line.startswith("VRD ") else
-             f"VRD rd_src 0 pwl(0 0 {rise(1) - SETUP:.3f}n 0 {rise(1) - SETUP + EDGE:.3f}n {{read*vdd}})" for line in lines]
-    check = fall(1) - 0.05
-    lines += [".param inj=0 byp=0 read=1", f".tran 5p {PERIOD * cycles:.1f}n", ".save v(dout) v(xcol.bl) v(xcol.blb)",
+             "VRD rd_src 0 {read*vdd}" for line in lines]
+    check = fall(0) - 0.05
+    lines += [".param inj=0 byp=0 read=1", f".tran 50p {PERIOD * cycles:.1f}n", ".save v(dout) v(xcol.bl) v(xcol.blb)",
               "", ".control",
               "* calibrate the code in an idle cycle",
               "alterparam read=0", f"alterparam inj={INJ_MV / 1000}", "reset", "run",
-              f"meas tran cal find v(xcol.bl) at={check - 0.05:.3f}n",
-              f"meas tran calb find v(xcol.blb) at={check - 0.05:.3f}n",
-              f"let gain = (cal - calb)/{INJ_MV / 1000}",
+              "let difference = v(xcol.bl)-v(xcol.blb)",
+              f"meas tran cal find difference at={check - 0.05:.3f}n",
+              "set split = $&cal",
+              "* results of each run live in its own plot, so the search keeps its state in const",
+              "setplot const",
+              f"let gain = $split/{INJ_MV / 1000}",
               "echo \"calibration: $&gain volt of split per volt of INJ\"",
               "alterparam read=1"]
     for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.080)):
         lines += [f"* search with BYP={bypass}", f"alterparam byp={bypass}",
                   f"let low = -{span}/gain", f"let high = {span}/gain", "let step = 0",
-                  "while step < 9", "  let middle = (low + high)/2", "  alterparam inj = $&middle", "  reset", "  run",
-                  f"  meas tran out find v(dout) at={check:.3f}n", "  if out > vdd_c/2",
+                  "while step < 9", "  let middle = (low + high)/2", "  alterparam inj=$&middle", "  reset", "  run",
+                  f"  meas tran out find v(dout) at={check:.3f}n", "  set level = $&out", "  setplot const",
+                  "  if $level > vdd_c/2",
                   "    let high = middle", "  else", "    let low = middle", "  end", "  let step = step + 1", "end",
                   f"let {mode} = (low + high)/2*gain*1000",
                   f"echo \"{mode} = $&{mode}\""]

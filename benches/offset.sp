@@ -12,9 +12,9 @@ VVDDD vddd 0 pwl(0 0 0.5n {vdd})
 VVDDI vddi 0 pwl(0 0 0.5n {vdd})
 
 * clock and inputs through 1 kOhm
-VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0)
+VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0)
 RCLK clk_src clk 1k
-VRD rd_src 0 pwl(0 0 5.500n 0 5.550n {read*vdd})
+VRD rd_src 0 {read*vdd}
 RRD rd_src rd 1k
 VWR wr_src 0 pwl(0.000n {0*vdd})
 RWR wr_src wr 1k
@@ -79,9 +79,10 @@ XLN dout_b dout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 CLD dout 0 5f
 
 .csparam vdd_c={vdd}
+.options klu
 
 .param inj=0 byp=0 read=1
-.tran 5p 10.0n
+.tran 50p 5.0n
 .save v(dout) v(xcol.bl) v(xcol.blb)
 
 .control
@@ -90,9 +91,12 @@ alterparam read=0
 alterparam inj=0.049
 reset
 run
-meas tran cal find v(xcol.bl) at=9.900n
-meas tran calb find v(xcol.blb) at=9.900n
-let gain = (cal - calb)/0.049
+let difference = v(xcol.bl)-v(xcol.blb)
+meas tran cal find difference at=4.900n
+set split = $&cal
+* results of each run live in its own plot, so the search keeps its state in const
+setplot const
+let gain = $split/0.049
 echo "calibration: $&gain volt of split per volt of INJ"
 alterparam read=1
 * search with BYP=0
@@ -102,11 +106,13 @@ let high = 0.04/gain
 let step = 0
 while step < 9
   let middle = (low + high)/2
-  alterparam inj = $&middle
+  alterparam inj=$&middle
   reset
   run
-  meas tran out find v(dout) at=9.950n
-  if out > vdd_c/2
+  meas tran out find v(dout) at=4.950n
+  set level = $&out
+  setplot const
+  if $level > vdd_c/2
     let high = middle
   else
     let low = middle
@@ -122,11 +128,13 @@ let high = 0.08/gain
 let step = 0
 while step < 9
   let middle = (low + high)/2
-  alterparam inj = $&middle
+  alterparam inj=$&middle
   reset
   run
-  meas tran out find v(dout) at=9.950n
-  if out > vdd_c/2
+  meas tran out find v(dout) at=4.950n
+  set level = $&out
+  setplot const
+  if $level > vdd_c/2
     let high = middle
   else
     let low = middle

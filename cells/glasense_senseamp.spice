@@ -39,7 +39,14 @@ XPSR DR PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMF S S FT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds S near 0.4 V at a few uA
 XMTW FT TW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
 
-* main tail
-XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes S within 50 mV of VSS at 0.3 mA
+* The tail opens in two steps. The weak device lets the pair decide at a low overdrive,
+* where the mismatch of the current factor and of XE matters least, then the strong one
+* takes S to VSS about 0.3 ns later to finish the swing.
+XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, about 20 uA at the start of the decision
+XDLP SAE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, most of the 0.3 ns
+XDLN SAE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
+XDSP SAE_D SAE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sharpens the edge
+XDSN SAE_D SAE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMTS S SAE_D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes S within 50 mV of VSS at 0.3 mA
 
 .ends glasense_senseamp
