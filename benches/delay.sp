@@ -81,7 +81,7 @@ CLD dout 0 5f
 .csparam vdd_c={vdd}
 .options klu
 
-.param inj=0.049
+.param inj=0.0502
 .tran 20p 20.0n 12.000n
 .save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb)
 

@@ -81,7 +81,7 @@ CLD dout 0 5f
 .csparam vdd_c={vdd}
 .options klu
 
-.param inj=0.049
+.param inj=0.0502
 .tran 50p 155.0n
 .save v(xcol.bl) v(xcol.blb)
 
@@ -89,181 +89,181 @@ CLD dout 0 5f
 run
 let split = v(xcol.bl)-v(xcol.blb)
 let worst_error_pct = 0
-meas tran sp find split at=9.900n
+meas tran sp find split at=8.500n
 let err = abs(sp/0.002 - 1)*100
 echo "code +1: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=14.900n
+meas tran sp find split at=13.500n
 let err = abs(sp/-0.002 - 1)*100
 echo "code -1: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=19.900n
+meas tran sp find split at=18.500n
 let err = abs(sp/0.004 - 1)*100
 echo "code +2: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=24.900n
+meas tran sp find split at=23.500n
 let err = abs(sp/-0.004 - 1)*100
 echo "code -2: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=29.900n
+meas tran sp find split at=28.500n
 let err = abs(sp/0.006 - 1)*100
 echo "code +3: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=34.900n
+meas tran sp find split at=33.500n
 let err = abs(sp/-0.006 - 1)*100
 echo "code -3: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=39.900n
+meas tran sp find split at=38.500n
 let err = abs(sp/0.008 - 1)*100
 echo "code +4: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=44.900n
+meas tran sp find split at=43.500n
 let err = abs(sp/-0.008 - 1)*100
 echo "code -4: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=49.900n
+meas tran sp find split at=48.500n
 let err = abs(sp/0.01 - 1)*100
 echo "code +5: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=54.900n
+meas tran sp find split at=53.500n
 let err = abs(sp/-0.01 - 1)*100
 echo "code -5: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=59.900n
+meas tran sp find split at=58.500n
 let err = abs(sp/0.012 - 1)*100
 echo "code +6: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=64.900n
+meas tran sp find split at=63.500n
 let err = abs(sp/-0.012 - 1)*100
 echo "code -6: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=69.900n
+meas tran sp find split at=68.500n
 let err = abs(sp/0.014 - 1)*100
 echo "code +7: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=74.900n
+meas tran sp find split at=73.500n
 let err = abs(sp/-0.014 - 1)*100
 echo "code -7: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=79.900n
+meas tran sp find split at=78.500n
 let err = abs(sp/0.016 - 1)*100
 echo "code +8: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=84.900n
+meas tran sp find split at=83.500n
 let err = abs(sp/-0.016 - 1)*100
 echo "code -8: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=89.900n
+meas tran sp find split at=88.500n
 let err = abs(sp/0.018000000000000002 - 1)*100
 echo "code +9: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=94.900n
+meas tran sp find split at=93.500n
 let err = abs(sp/-0.018000000000000002 - 1)*100
 echo "code -9: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=99.900n
+meas tran sp find split at=98.500n
 let err = abs(sp/0.02 - 1)*100
 echo "code +10: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=104.900n
+meas tran sp find split at=103.500n
 let err = abs(sp/-0.02 - 1)*100
 echo "code -10: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=109.900n
+meas tran sp find split at=108.500n
 let err = abs(sp/0.022 - 1)*100
 echo "code +11: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=114.900n
+meas tran sp find split at=113.500n
 let err = abs(sp/-0.022 - 1)*100
 echo "code -11: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=119.900n
+meas tran sp find split at=118.500n
 let err = abs(sp/0.024 - 1)*100
 echo "code +12: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=124.900n
+meas tran sp find split at=123.500n
 let err = abs(sp/-0.024 - 1)*100
 echo "code -12: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=129.900n
+meas tran sp find split at=128.500n
 let err = abs(sp/0.026000000000000002 - 1)*100
 echo "code +13: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=134.900n
+meas tran sp find split at=133.500n
 let err = abs(sp/-0.026000000000000002 - 1)*100
 echo "code -13: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=139.900n
+meas tran sp find split at=138.500n
 let err = abs(sp/0.028 - 1)*100
 echo "code +14: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=144.900n
+meas tran sp find split at=143.500n
 let err = abs(sp/-0.028 - 1)*100
 echo "code -14: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=149.900n
+meas tran sp find split at=148.500n
 let err = abs(sp/0.03 - 1)*100
 echo "code +15: split $&sp V"
 if err > worst_error_pct
   let worst_error_pct = err
 end
-meas tran sp find split at=154.900n
+meas tran sp find split at=153.500n
 let err = abs(sp/-0.03 - 1)*100
 echo "code -15: split $&sp V"
 if err > worst_error_pct

@@ -9,7 +9,10 @@ SETUP = 2.0
 ROWS = 16
 INPUTS = ["RD", "WR", "D", "TM", "SIGN", "MAG0", "MAG1", "MAG2", "MAG3", "BYP"] + [f"RS{row}" for row in range(ROWS)]
 SUPPLIES = ["VDDA", "VDDO", "VDDW", "VDDC", "VDDM", "VDDD", "VDDI"]
-INJ_MV = 49.0
+INJ_MV = 50.2
+# The split is read 1 ns after the rise, once the injector step has settled, because the
+# floating pair slowly moves the bitlines for the rest of an idle access.
+SAMPLE = 1.0
 
 
 def rise(cycle):
@@ -169,7 +172,7 @@ def inject_bench():
     for cycle, code in enumerate(codes):
         if not code:
             continue
-        lines.append(f"meas tran sp find split at={fall(cycle) - 0.1:.3f}n")
+        lines.append(f"meas tran sp find split at={rise(cycle) + SAMPLE:.3f}n")
         lines.append(f"let err = abs(sp/{code * 2e-3} - 1)*100")
         lines.append(f"echo \"code {code:+d}: split $&sp V\"")
         lines.append("if err > worst_error_pct")
@@ -182,22 +185,23 @@ def inject_bench():
 def offset_bench():
     """Flip-point searches with cancellation on and bypassed, scaled by an idle-cycle calibration."""
     code = 15
-    cycles = 1
+    cycles = 2
     program = program_of(cycles, TM=1)
     for cycle in range(cycles):
         set_code(program, cycle, code)
-    program["RD"][0] = 1
+    program["RD"][1] = 1
     lines = header("glasense offset", cycles, program)
     lines = [line.replace("VBYP byp_src 0 pwl(0.000n {0*vdd})", "VBYP byp_src 0 {byp*vdd}") for line in lines]
     lines = [line if not line.startswith("VRD ") else
-             "VRD rd_src 0 {read*vdd}" for line in lines]
-    check = fall(0) - 0.05
-    lines += [".param inj=0 byp=0 read=1", f".tran 50p {PERIOD * cycles:.1f}n", ".save v(dout) v(xcol.bl) v(xcol.blb)",
+             f"VRD rd_src 0 pwl(0 0 {rise(1) - SETUP:.3f}n 0 {rise(1) - SETUP + EDGE:.3f}n {{read*vdd}})" for line in lines]
+    # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase
+    check = fall(1) + 1.5
+    lines += [".param inj=0 byp=0 read=1", f".tran 50p {check + 0.1:.1f}n", ".save v(dout) v(xcol.bl) v(xcol.blb)",
               "", ".control",
               "* calibrate the code in an idle cycle",
               "alterparam read=0", f"alterparam inj={INJ_MV / 1000}", "reset", "run",
               "let difference = v(xcol.bl)-v(xcol.blb)",
-              f"meas tran cal find difference at={check - 0.05:.3f}n",
+              f"meas tran cal find difference at={rise(1) + SAMPLE:.3f}n",
               "set split = $&cal",
               "* results of each run live in its own plot, so the search keeps its state in const",
               "setplot const",

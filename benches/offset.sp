@@ -12,9 +12,9 @@ VVDDD vddd 0 pwl(0 0 0.5n {vdd})
 VVDDI vddi 0 pwl(0 0 0.5n {vdd})
 
 * clock and inputs through 1 kOhm
-VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0)
+VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0)
 RCLK clk_src clk 1k
-VRD rd_src 0 {read*vdd}
+VRD rd_src 0 pwl(0 0 5.500n 0 5.550n {read*vdd})
 RRD rd_src rd 1k
 VWR wr_src 0 pwl(0.000n {0*vdd})
 RWR wr_src wr 1k
@@ -82,21 +82,21 @@ CLD dout 0 5f
 .options klu
 
 .param inj=0 byp=0 read=1
-.tran 50p 5.0n
+.tran 50p 11.6n
 .save v(dout) v(xcol.bl) v(xcol.blb)
 
 .control
 * calibrate the code in an idle cycle
 alterparam read=0
-alterparam inj=0.049
+alterparam inj=0.0502
 reset
 run
 let difference = v(xcol.bl)-v(xcol.blb)
-meas tran cal find difference at=4.900n
+meas tran cal find difference at=8.500n
 set split = $&cal
 * results of each run live in its own plot, so the search keeps its state in const
 setplot const
-let gain = $split/0.049
+let gain = $split/0.0502
 echo "calibration: $&gain volt of split per volt of INJ"
 alterparam read=1
 * search with BYP=0
@@ -109,7 +109,7 @@ while step < 9
   alterparam inj=$&middle
   reset
   run
-  meas tran out find v(dout) at=4.950n
+  meas tran out find v(dout) at=11.500n
   set level = $&out
   setplot const
   if $level > vdd_c/2
@@ -131,7 +131,7 @@ while step < 9
   alterparam inj=$&middle
   reset
   run
-  meas tran out find v(dout) at=4.950n
+  meas tran out find v(dout) at=11.500n
   set level = $&out
   setplot const
   if $level > vdd_c/2

@@ -1,6 +1,6 @@
 * glasense control
 .subckt glasense_control CLK RD WR BYP TM BL BLB PRE_B PS_B OC OC_B XE XE_B TW SAE INJE LAT
-+ WLE WLE_B WE BYE BYE_B VDD VDDW VSS
++ WLE WE BYE BYE_B VDD VDDW VSS
 
 * decode the cycle
 XRDP read_n RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static through the access
@@ -112,21 +112,12 @@ XIJP INJE inject_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.
 XIJN INJE inject_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * drive WLE from VDDW
-XRWP row_n stop_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, puts WLE a gate behind WLE_B after LAT
+XRWP row_n stop_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XRWN row_n stop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XWLN1 WLE sense_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, WLE must be down before the precharge
 XWLN2 WLE row_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XWLP1 wle_s row_n VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x, series pair charges WLE and the selected row
 XWLP2 WLE sense_n wle_s VDDW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XWLP1
-
-* WLE_B takes CLK and stop_n directly, so it rises a gate before WLE falls and the
-* wordline pull-downs are never off while WLE is low.
-XWBN1 WLE_B WLE wleb_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, three in series into 20 fF
-XWBN2 wleb_s1 stop_n wleb_s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XWBN1
-XWBN3 wleb_s2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XWBN1
-XWBP1 WLE_B WLE VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XWBP2 WLE_B stop_n VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x, rises before WLE falls after LAT
-XWBP3 WLE_B CLK VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x, ends the wordline at the fall
 
 * close the write bypass
 XBBN1 BYE_B WR bye_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

@@ -14,10 +14,13 @@ XM2A DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM2B DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M2
 
 * offset switches, gate to drain
+* The gate and drain settle near 1.2 V, where the NMOS with its gate at VDD is off at ss and
+* -40 C, so the PMOS carries the diode connection there and is made 3x. Low-threshold
+* switches closed it better at ss but leaked enough at ff and 105 C to move the stored gates.
 XOCNL GL OC DL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least charge at release
-XOCPL GL OC_B DL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, cancels part of the NMOS charge
+XOCPL GL OC_B DL VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x, conducts at 1.2 V at ss
 XOCNR GR OC DR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XOCNL
-XOCPR GR OC_B DR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XOCPL
+XOCPR GR OC_B DR VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches XOCPL
 
 * cross switches, drain to opposite bitline
 XXENL DL XE BLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum, keeps the loop fast
@@ -43,8 +46,8 @@ XMTW FT TW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * where the mismatch of the current factor and of XE matters least, then the strong one
 * takes S to VSS about 0.3 ns later to finish the swing.
 XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, about 20 uA at the start of the decision
-XDLP SAE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, most of the 0.3 ns
-XDLN SAE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
+XDLP SAE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the falling edge of SAE_B is timed
+XDLN SAE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, 0.2 ns at tt with 6 fF on SAE instead of 11 fF for two long devices
 XDSP SAE_D SAE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sharpens the edge
 XDSN SAE_D SAE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMTS S SAE_D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes S within 50 mV of VSS at 0.3 mA

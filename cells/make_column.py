@@ -14,7 +14,7 @@ def column_netlist(rows=ROWS):
         "+ D DOUT TM SIGN MAG0 MAG1 MAG2 MAG3 INJ BYP VDDA VDDO VDDW VDDC VDDM VDDD VDDI VSS",
         "",
         "* control",
-        "XCTL CLK RD WR BYP TM BL BLB PRE_B PS_B OC OC_B XE XE_B TW SAE INJE LAT WLE WLE_B WE BYE BYE_B",
+        "XCTL CLK RD WR BYP TM BL BLB PRE_B PS_B OC OC_B XE XE_B TW SAE INJE LAT WLE WE BYE BYE_B",
         "+ VDDC VDDW VSS glasense_control",
         "",
         "* core",
@@ -27,7 +27,7 @@ def column_netlist(rows=ROWS):
         "* rows",
     ]
     for row in range(rows):
-        lines.append(f"XRD{row} RS{row} WLE WLE_B WL{row} VDDW VSS glasense_rowdrv")
+        lines.append(f"XRD{row} RS{row} WLE WL{row} VDDW VSS glasense_rowdrv")
         lines.append(f"XBC{row} BL BLB WL{row} VDDM VSS glasense_bitcell")
     lines += ["", "* estimated wiring, 45 um of bitline and 6 um of wordline a row"]
     lines += [f"CWL{row} WL{row} VSS 1f" for row in range(rows)]
@@ -35,7 +35,6 @@ def column_netlist(rows=ROWS):
         "CBL BL VSS 8f",
         "CBLB BLB VSS 8f",
         "CWLE WLE VSS 6f",
-        "CWLB WLE_B VSS 6f",
         "",
         ".ends glasense_column",
     ]

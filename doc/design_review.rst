@@ -65,3 +65,43 @@ Findings on the first plan
      - serious
      - LAT and the CVSL reset act only in read cycles, and DOUT is held by the set-reset latch.
      - column bench with idle cycles, inject bench
+
+Cases raised against the plan later
+-----------------------------------
+
+These cases were found by reading the plan and were then run on the circuits where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 1
+     - The offset testbench finds the flip point with the injector, so each bitline carries about 75 fF, against about 25 fF in a normal read. Charge that lands on the bitlines after release (XE, precharge turn-off) is then divided by three in the figure, so the reported sigma can pass while a normal read misses 4 mV.
+     - open
+     - A split applied through small bench capacitors with TM low, timed by the column's own INJE edge, would keep the normal load. It is not built yet, so the offset rows are still taken in margin mode.
+     - listed in the pending file
+   * - 2
+     - With a split of a few millivolts the losing device turns off early and the winner is left with little overdrive, so no bitline reaches the LAT detector before the clock falls and DOUT keeps the previous read.
+     - fixed
+     - LAT is also fired by a backup delay after SAE in read cycles, so every read latches before the clock falls.
+     - offset and delay testbenches, which read DOUT at the end of the access
+   * - 3
+     - The selected wordline falls only to a PMOS threshold when WLE falls, so the cell keeps pulling its bitline through precharge and cancel.
+     - fixed
+     - Each row driver has an NMOS pull-down on its wordline, driven by WLE_B.
+     - column testbench figure wordline_low_max_v, held by the row wordline_released
+   * - 4
+     - A clock held low for about 1 us drains both gate nodes through the diodes, after which the amplifier stays off for several cycles.
+     - open
+     - The longest clock low time and a recovery cycle with BYP high are still to be specified and simulated.
+     - listed in the pending file
+   * - 5
+     - The injection testbench measured the split in idle cycles with XE open, so the pair's drain load (about 6 fF) was missing and a margin read saw a split about 7% smaller.
+     - fixed
+     - In idle cycles with TM high the control block closes XE in the same order as in a read, with both tails off.
+     - inject testbench

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The control block draws 0.417 pJ from VDD and 0.124 pJ from VDDW per read at tt (a read following a read, from one clock fall to the next). The control share of the read energy in glasense architecture, Budgets, is 0.17 pJ, and the whole column must stay under 0.4 pJ.
+The control block draws 0.417 pJ from VDD and 0.124 pJ from VDDW per read at tt (a read following a read, from one clock fall to the next). The control share of the read energy budget is 0.17 pJ, and the whole column must stay under 0.4 pJ.
 
 ## Cause
 

@@ -11,3 +11,5 @@ WLE_B rose through a minimum PMOS into its 20 fF load, while WLE was ended by a 
 ## Fix
 
 WLE_B is a NAND3 of CLK, stop_n and WLE with 3x PMOS devices on CLK and stop_n, and WLE is ended one gate later through row_n. WLE_B now rises 50 ps before WLE falls after LAT and 100 ps before it at the clock fall (tt), and the testbench finds no sample with both below VDD/2 at tt, ss or ff. WLE_B falls 180 ps after WLE rises at tt, through three series NMOS devices into 20 fF, so the selected row's pull-down fights its driver for that time.
+
+WLE_B was removed later, when the selected row gained a transmission gate to WLE; see the note on the wordline pull-down.
