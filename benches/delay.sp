@@ -82,7 +82,7 @@ CLD dout 0 5f
 .options klu
 
 .param inj=0.0502
-.tran 20p 20.0n 12.000n
+.tran 20p 22.0n 12.000n
 .save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb)
 
 .control

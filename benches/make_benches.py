@@ -150,7 +150,8 @@ def delay_bench():
         program["RD"][cycle] = 1 if cycle else 0
     lines = header("glasense sense delay", cycles, program)
     start = rise(2) - 0.5
-    lines += [f".param inj={INJ_MV / 1000}", f".tran 20p {PERIOD * cycles:.1f}n {start:.3f}n",
+    # run on into the last low phase, so a late DOUT edge is still recorded
+    lines += [f".param inj={INJ_MV / 1000}", f".tran 20p {PERIOD * cycles + 2.0:.1f}n {start:.3f}n",
               ".save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb)", "", ".control", "run",
               "let oc = v(xcol.oc)", "let lat = v(xcol.lat)", "let bl = v(xcol.bl)", "let blb = v(xcol.blb)",
               "write delay.raw oc dout lat bl blb",
