@@ -34,7 +34,7 @@ Findings on the first plan
      - Read energy came to 0.48 to 0.71 pJ, from presetting both gate nodes, 16 wordline drivers on WLE, and long delay chains.
      - fatal
      - Only the drains are preset, the bitline swing stops near VDD/2, WLE feeds only the selected row driver, and the intervals are single gates or a detector.
-     - energy_read row, with each supply group printed by the column bench
+     - energy_read row, with each supply group printed by the column bench; not met yet (0.69 pJ at tt)
    * - 5
      - An end edge timed from the rise ends late at ss, and a write started before the precharge turned off.
      - serious
@@ -44,7 +44,7 @@ Findings on the first plan
      - Release to LAT was mostly gate delay, leaving little margin against 1.5 ns at ss, and a model of regeneration alone missed the delay by 69%.
      - serious
      - SAE follows the loop closing by one gate, LAT comes from a bitline detector, and the model adds the control block's gate delays.
-     - sense_delay rows; the model row is not built yet
+     - sense_delay rows, which are not met yet; the model row is not built yet
    * - 7
      - The MIM corners move a 3.3 fF unit by +8% and -9.3% against a node that is mostly junction and wire.
      - serious
@@ -54,12 +54,12 @@ Findings on the first plan
      - The first CPU estimate left out layout checks, faults, model runs and the bypass searches.
      - serious
      - A ceiling of 80 core-minutes, one ngspice run a mismatch sample with at most 9 transients a search.
-     - the measured run times in the README
+     - the measured run times in the README, which exceed the 80 core-minute ceiling
    * - 9
      - On a full-swing read a gate node heads for about -1 V, and the offset switch clamps it, taking charge from the high bitline. Writes do the same.
      - serious
      - The bitline swing stops near VDD/2 once LAT fires, and the bypass switches tie the gates to their bitlines during writes.
-     - column bench figure gate_min_v at every corner
+     - column bench figure gate_min_v at every corner, held by the row gate_floor (not met at ff, -0.32 V)
    * - 10
      - Idle cycles closed XE and fired LAT on equal bitlines, overwriting DOUT and kicking the injector's bitlines.
      - serious
@@ -103,5 +103,5 @@ These cases were found by reading the plan and were then run on the circuits whe
    * - 5
      - The injection testbench measured the split in idle cycles with XE open, so the pair's drain load (about 6 fF) was missing and a margin read saw a split about 7% smaller.
      - fixed
-     - In idle cycles with TM high the control block closes XE in the same order as in a read, with both tails off.
+     - In idle cycles with TM high the control block closes XE in the same order as in a read, with both tails off. The floating pair then moves the split slowly for the rest of the access, so the injection testbench and the offset calibration read the split 1 ns after the rise.
      - inject testbench
