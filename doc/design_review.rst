@@ -54,7 +54,7 @@ Findings on the first plan
      - The first CPU estimate left out layout checks, faults, model runs and the bypass searches.
      - serious
      - A ceiling of 80 core-minutes, one ngspice run a mismatch sample with at most 9 transients a search.
-     - the measured run times in the README, which exceed the 80 core-minute ceiling
+     - the measured run times in the README (71 core-minutes for the whole CI run, sign-off included)
    * - 9
      - On a full-swing read a gate node heads for about -1 V, and the offset switch clamps it, taking charge from the high bitline. Writes do the same.
      - serious
@@ -93,7 +93,7 @@ These cases were found by reading the plan and were then run on the circuits whe
    * - 3
      - The selected wordline falls only to a PMOS threshold when WLE falls, so the cell keeps pulling its bitline through precharge and cancel.
      - fixed
-     - Each row driver has an NMOS pull-down on its wordline, driven by WLE_B.
+     - The selected row passes WLE to its wordline through a transmission gate, whose NMOS half takes the wordline to VSS when WLE falls.
      - column testbench figure wordline_low_max_v, held by the row wordline_released
    * - 4
      - A clock held low for about 1 us drains both gate nodes through the diodes, after which the amplifier stays off for several cycles.

@@ -16,6 +16,49 @@ glasense is an offset-cancelled sense-amplifier column for SRAM on SKY130 at 1.8
                       write driver <--- D
 ```
 
+## Results
+
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 3abc927 on 2026-12-25, which ran `signoff run signoff/glasense.toml` on the schematic netlists at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from that run. Every row reads the schematic, because the core is not drawn yet. The run ended in SIGNOFF OPEN, and every row it missed is listed in signoff/pending with its reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| column writes and reads a checkerboard and its inverse at 200 MHz, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| column writes and reads a checkerboard and its inverse at 200 MHz, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 0.68757 | pJ | tt | 0.68757 | 0.68757 | missed on the schematic |
+| offset sigma with cancellation on, untrimmed | at most 4 | 14.391 | mV | ff, sigma of 30 samples | 3.7583 | 14.391 | missed on the schematic |
+| offset sigma with cancellation on, stretch | at most 2.5 | 14.391 | mV | ff, sigma of 30 samples | 3.7583 | 14.391 | missed on the schematic (stretch) |
+| offset sigma with cancellation bypassed, reported | no limit | 10.365 | mV | tt, sigma of 30 samples | 8.6972 | 13.518 | measured on the schematic (stretch) |
+| feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 2.5599 | ns | ss | 1.1737 | 2.5599 | missed on the schematic |
+| sense delay, stretch | at most 0.8 | 2.5599 | ns | ss | 1.1737 | 2.5599 | missed on the schematic (stretch) |
+| worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 14.134 | % | ff | 4.0963 | 14.134 | met on the schematic |
+| model sense delay against the extracted core | at most 15 |  | % |  |  |  | not measured |
+| self-checking bench of the margin search against its model | at most 0 |  | errors |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| violations after the stock OpenROAD flow routes the margin search | at most 0 |  | violations |  |  |  | not measured |
+| worst setup or hold slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup or hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| area of the drawn core, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
+| highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.030316 | V | ff | 0.013302 | 0.030316 | met on the schematic |
+| lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.32381 | V | ff | -0.32381 | -0.015605 | missed on the schematic |
+
+The last two rows are the project's own. The selected wordline must be released after the access, and the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions.
+
+The same run gave these figures at each corner:
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| offset sigma, cancellation on (mV) | 3.76 | 6.52 | 14.39 | 5.15 | 10.17 |
+| offset sigma, cancellation bypassed (mV) | 10.37 | 8.70 | 12.00 | 13.52 | 10.75 |
+| sense delay (ns) | 1.64 | 2.56 | 1.17 | 2.21 | 1.44 |
+| injection worst error (%) | 4.10 | 4.28 | 14.13 | 4.51 | 5.38 |
+| lowest gate node (V) | -0.13 | -0.02 | -0.32 | -0.03 | -0.22 |
+
+At tt the column bench prints the read energy of each supply group: control 0.41 pJ, precharge and amplifier 0.14 pJ, wordline 0.09 pJ and output latch 0.05 pJ.
+
+### Run time
+
+That CI run took 607 s of wall time on 8 cores, of which the sign-off took 553 s for the testbenches and 32 s for the planted fault. It used 70.4 minutes of user CPU time and 1.0 minute of system time, within the 80 core-minute ceiling for the whole sign-off run. One offset sample (one ngspice run with its calibration and two searches of 9 reads) took 25 to 38 s of wall time, 27 s on average, with 8 samples running at once. One column run took about 40 s, one injection run 13 s and one delay run 5 s.
+
 ## Blocks
 
 | Block | File | Contents |
@@ -56,10 +99,6 @@ RD, WR, RS, D, TM, SIGN, MAG and BYP must change only while CLK is low, from 0.3
 While CLK is low the bitlines are precharged and equalized, the amplifier drains are preset to VDD, and each device of the pair is then diode-connected through the offset switches, with its source held one footer VGS above VSS. Each gate node settles one threshold above the source, so the threshold of each device is stored on its series capacitor. When CLK rises the offset switches open, the cross switches close, the precharge turns off and the selected wordline rises. SAE then opens a weak tail, and a local delay opens the strong tail about 0.2 ns later. LAT fires when either bitline falls through about VDD/2, or after a backup delay if it does not, and the output latch captures the split. The wordline, tails and cross switches then turn off, which limits the bitline swing. Every phase is ordered by gate delays from one clock edge, and the end of the access is taken from the falling edge.
 
 In margin mode (TM high) both injector banks are connected to the bitlines. The tester sets INJ and the code while CLK is low, and one gate after the precharge turns off the selected bits of one bank switch their bottom plates from VSS to INJ, so the bitline split is the code times 2 mV. With BYP high the offset switches never close and the bypass switches tie each gate to its bitline, so the pair becomes a plain latch. The bypass switches also close during writes, so a bitline driven to VSS does not pull its gate node below VSS.
-
-## Results
-
-RESULTS_TABLE
 
 ## Testbenches
 
