@@ -209,7 +209,10 @@ def offset_bench():
               f"let gain = $split/{INJ_MV / 1000}",
               "echo \"calibration: $&gain volt of split per volt of INJ\"",
               "alterparam read=1"]
-    for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.080)):
+    # Nine halvings of the span resolve 0.16 mV with cancellation and 0.2 mV bypassed.
+    for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.0512)):
+        # a flip point outside the span leaves the search at its edge, which is no result
+        edge = (span - 2 * span / 2 ** 9) * 1000
         lines += [f"* search with BYP={bypass}", f"alterparam byp={bypass}",
                   f"let low = -{span}/gain", f"let high = {span}/gain", "let step = 0",
                   "while step < 9", "  let middle = (low + high)/2", "  alterparam inj=$&middle", "  reset", "  run",
@@ -217,7 +220,9 @@ def offset_bench():
                   "  if $level > vdd_c/2",
                   "    let high = middle", "  else", "    let low = middle", "  end", "  let step = step + 1", "end",
                   f"let {mode} = (low + high)/2*gain*1000",
-                  f"echo \"{mode} = $&{mode}\""]
+                  f"if abs({mode}) > {edge:.3f}",
+                  f"  echo \"error: the {mode} search ended at the edge of its span, +-{span * 1000:.1f} mV\"",
+                  "else", f"  echo \"{mode} = $&{mode}\"", "end"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

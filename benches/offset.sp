@@ -120,11 +120,15 @@ while step < 9
   let step = step + 1
 end
 let offset_mv = (low + high)/2*gain*1000
-echo "offset_mv = $&offset_mv"
+if abs(offset_mv) > 39.844
+  echo "error: the offset_mv search ended at the edge of its span, +-40.0 mV"
+else
+  echo "offset_mv = $&offset_mv"
+end
 * search with BYP=1
 alterparam byp=1
-let low = -0.08/gain
-let high = 0.08/gain
+let low = -0.0512/gain
+let high = 0.0512/gain
 let step = 0
 while step < 9
   let middle = (low + high)/2
@@ -142,6 +146,10 @@ while step < 9
   let step = step + 1
 end
 let bypass_offset_mv = (low + high)/2*gain*1000
-echo "bypass_offset_mv = $&bypass_offset_mv"
+if abs(bypass_offset_mv) > 51.000
+  echo "error: the bypass_offset_mv search ended at the edge of its span, +-51.2 mV"
+else
+  echo "bypass_offset_mv = $&bypass_offset_mv"
+end
 .endc
 .end

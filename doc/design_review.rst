@@ -82,9 +82,9 @@ These cases were found by reading the plan and were then run on the circuits whe
      - Covered by
    * - 1
      - The offset testbench finds the flip point with the injector, so each bitline carries about 75 fF, against about 25 fF in a normal read. Charge that lands on the bitlines after release (XE, precharge turn-off) is then divided by three in the figure, so the reported sigma can pass while a normal read misses 4 mV.
-     - open
-     - A split applied through small bench capacitors with TM low, timed by the column's own INJE edge, would keep the normal load. It is not built yet, so the offset rows are still taken in margin mode.
-     - listed in the pending file
+     - wrong for this circuit
+     - Eight samples at each corner were run again with TM low and the split on 1 fF bench capacitors. The sigma at the normal load was smaller than in margin mode at every corner (3.4 against 4.4 mV at tt, 6.2 against 15.3 mV at ff), so the margin-mode rows bound a normal read. The comparison must be repeated when the amplifier, injector or control timing changes.
+     - benches/offset_normal_load.py, run outside CI (note on offset at the normal bitline load)
    * - 2
      - With a split of a few millivolts the losing device turns off early and the winner is left with little overdrive, so no bitline reaches the LAT detector before the clock falls and DOUT keeps the previous read.
      - fixed
@@ -97,9 +97,9 @@ These cases were found by reading the plan and were then run on the circuits whe
      - column testbench figure wordline_low_max_v, held by the row wordline_released
    * - 4
      - A clock held low for about 1 us drains both gate nodes through the diodes, after which the amplifier stays off for several cycles.
-     - open
-     - The longest clock low time and a recovery cycle with BYP high are still to be specified and simulated.
-     - listed in the pending file
+     - wrong for this circuit
+     - At ff, with the clock held low for 1 us and for 10 us, the gate nodes settle at 0.89 V, where the leakage of the off XE switches from the precharged bitlines balances the diodes, and the three margin reads after the pause latch correctly. The other corners were not run. The datasheet must give the longest clock low time simulated.
+     - delay testbench with a long pause, run outside CI (note on gate nodes during a long clock low phase)
    * - 5
      - The injection testbench measured the split in idle cycles with XE open, so the pair's drain load (about 6 fF) was missing and a margin read saw a split about 7% smaller.
      - fixed

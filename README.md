@@ -105,7 +105,7 @@ In margin mode (TM high) both injector banks are connected to the bitlines. The 
 | Testbench | Deck | What it does |
 |---|---|---|
 | column | benches/column.sp | from power-up, writes a checkerboard into the 16 rows, reads each row with an idle cycle after it, then does the same with the inverse. DOUT is checked just before the next read's LAT. Prints errors, read_energy_pj and each supply group's energy, gate_min_v and wordline_low_max_v |
-| offset | benches/offset.sp | one run a mismatch sample. An idle cycle with code +15 calibrates the split per volt of INJ, then two binary searches of 9 reads each find the INJ level at which DOUT flips, with cancellation on and bypassed. Prints offset_mv and bypass_offset_mv |
+| offset | benches/offset.sp | one run a mismatch sample. An idle cycle with code +15 calibrates the split per volt of INJ, then two binary searches of 9 reads each find the INJ level at which DOUT flips, with cancellation on (span of 40 mV either side, 0.16 mV resolution) and bypassed (51.2 mV either side, 0.2 mV). Prints offset_mv and bypass_offset_mv, or an error where a search ends at the edge of its span |
 | delay | benches/delay.sp | margin-mode reads at codes -15, +15 and -15 with no row selected. glasense/measure.py reads the raw file and prints sense_delay_ns (release to 90% DOUT swing, worst of the last two reads) and split_at_lat_mv |
 | inject | benches/inject.sp | the 30 nonzero codes in idle cycles with TM high, each split read 1 ns after the rise. Prints worst_error_pct against code times 2 mV |
 

@@ -4,7 +4,21 @@
 Over 30 samples the offset sigma with cancellation on was 14.4 mV at ff (1.98 V, 105 C), against 12.0 mV with cancellation bypassed, while tt gave 3.8 mV against 10.4 mV.
 
 ## Cause
-A trace of one sample at ff with INJ at zero shows S falling from 0.77 V to 0.07 V within 0.3 ns of SAE, because the weak tail is strong at this corner and the delayed strong tail follows within about 0.15 ns. The pair therefore decides at high overdrive, where the mismatch of the current factor and of the XE switches dominates, as it did at tt before the tail was split. The INJE edge also lands 0.1 ns before SAE at ff, and the split still rings by several millivolts while the pair decides. Turning TW off at release in reads, so that the footer cannot start the regeneration early, left the ff figure unchanged (14.4 mV), so the footer is not the cause.
+A trace of one sample at ff with INJ at zero shows S falling from 0.77 V to 0.07 V within 0.3 ns of SAE, because the weak tail is strong at this corner and the delayed strong tail follows within about 0.15 ns. The pair then works at an overdrive of 0.6 to 1 V, where the mismatch of the current factor dominates. In margin mode the pair regenerates slowly, because each drain reaches its 75 fF bitline through an XE switch that drops 0.3 to 0.45 V at this current. In the delay testbench at ff the 30 mV split has grown only to 68 mV when the backup delay fires LAT, and neither bitline has reached the detector. At the normal 25 fF load the same eight samples gave 6.2 mV instead of 15.3 mV (note on offset at the normal bitline load).
+
+## Changes tried
+Each change was run on samples 1 to 8 at ff in margin mode, with the searches as in the offset testbench. The sigma of those samples as built is 15.3 mV.
+
+| Change | sigma (mV) |
+|---|---|
+| TW turned off at release in reads, so that the footer cannot start the regeneration early | 14.4 (30 samples) |
+| SAE delayed by about 0.2 ns through an RC on its WLE input, so that the INJE step has settled | 15.2 |
+| injector banks of ideal capacitors, without MIM mismatch | 17.8 |
+| injector connection switches three times wider | 25.1 |
+| XE switches twice as wide | 15.7 |
+| injector hold devices removed | 15.4 |
+
+None of these is the cause, so all were left out of the design.
 
 ## Status
-Not fixed. A strong tail that waits for a minimum split rather than a fixed delay, and an SAE that follows the settled injector step, are the next changes to try.
+Not fixed. The decision must be taken at a low overdrive at every corner, so the next change to try is a weak tail whose current does not grow at ff (a long device or one biased from a replica), with the strong tail opened by a minimum split rather than a fixed delay.
