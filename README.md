@@ -18,7 +18,7 @@ glasense is an offset-cancelled sense-amplifier column for SRAM on SKY130 at 1.8
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 3abc927 on 2026-12-25, which ran `signoff run signoff/glasense.toml` on the schematic netlists at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from that run. Every row reads the schematic, because the core is not drawn yet. The run ended in SIGNOFF OPEN, and every row it missed is listed in signoff/pending with its reason.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit e03a38e on 2026-12-25, which ran `signoff run signoff/glasense.toml` on the schematic netlists at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from that run. Every row reads the schematic, because the core is not drawn yet. The run ended in SIGNOFF OPEN, and every row it missed is listed in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures below were made by one run of `bash .ci/run` in a fresh clone of com
 | energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 0.68757 | pJ | tt | 0.68757 | 0.68757 | missed on the schematic |
 | offset sigma with cancellation on, untrimmed | at most 4 | 14.391 | mV | ff, sigma of 30 samples | 3.7583 | 14.391 | missed on the schematic |
 | offset sigma with cancellation on, stretch | at most 2.5 | 14.391 | mV | ff, sigma of 30 samples | 3.7583 | 14.391 | missed on the schematic (stretch) |
-| offset sigma with cancellation bypassed, reported | no limit | 10.365 | mV | tt, sigma of 30 samples | 8.6972 | 13.518 | measured on the schematic (stretch) |
+| offset sigma with cancellation bypassed, reported | no limit | 10.354 | mV | tt, sigma of 30 samples | 8.6684 | 13.509 | measured on the schematic (stretch) |
 | feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 2.5599 | ns | ss | 1.1737 | 2.5599 | missed on the schematic |
 | sense delay, stretch | at most 0.8 | 2.5599 | ns | ss | 1.1737 | 2.5599 | missed on the schematic (stretch) |
 | worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 14.134 | % | ff | 4.0963 | 14.134 | met on the schematic |
@@ -48,16 +48,16 @@ The same run gave these figures at each corner:
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | offset sigma, cancellation on (mV) | 3.76 | 6.52 | 14.39 | 5.15 | 10.17 |
-| offset sigma, cancellation bypassed (mV) | 10.37 | 8.70 | 12.00 | 13.52 | 10.75 |
+| offset sigma, cancellation bypassed (mV) | 10.35 | 8.67 | 11.98 | 13.51 | 10.77 |
 | sense delay (ns) | 1.64 | 2.56 | 1.17 | 2.21 | 1.44 |
 | injection worst error (%) | 4.10 | 4.28 | 14.13 | 4.51 | 5.38 |
 | lowest gate node (V) | -0.13 | -0.02 | -0.32 | -0.03 | -0.22 |
 
-At tt the column bench prints the read energy of each supply group: control 0.41 pJ, precharge and amplifier 0.14 pJ, wordline 0.09 pJ and output latch 0.05 pJ.
+At tt the column testbench prints the read energy of each supply group: control 0.41 pJ, precharge and amplifier 0.14 pJ, wordline 0.09 pJ and output latch 0.05 pJ.
 
 ### Run time
 
-That CI run took 607 s of wall time on 8 cores, of which the sign-off took 553 s for the testbenches and 32 s for the planted fault. It used 70.4 minutes of user CPU time and 1.0 minute of system time, within the 80 core-minute ceiling for the whole sign-off run. One offset sample (one ngspice run with its calibration and two searches of 9 reads) took 25 to 38 s of wall time, 27 s on average, with 8 samples running at once. One column run took about 40 s, one injection run 13 s and one delay run 5 s.
+That CI run took 596 s of wall time on 8 cores, of which the sign-off took 536 s for the testbenches and 37 s for the planted fault. It used 69.8 minutes of user CPU time and 1.1 minutes of system time, within the 80 core-minute ceiling for the whole sign-off run. One offset sample (one ngspice run with its calibration and two searches of 9 reads) took 19 to 31 s of wall time, 26 s on average, with 8 samples running at once. One column run took about 50 s, one injection run 15 s and one delay run 6 s.
 
 ## Blocks
 
