@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below came with a failing case worked by hand, and each was fixed in the architecture before design started. A second set of cases was raised later against the same plan; those are in the second table. The last column names the testbench, row or run that shows the case in the current design.
+The plan was reviewed before any circuit was drawn. Each finding below came with a failing case worked by hand, and each was fixed in the architecture before design started. A second set of cases was raised later against the same plan; those are in the second table. The last column names the testbench, row or run that shows the case in the current design. Figures of the sign-off rows come from the CI run of commit e03a38e on 2026-12-25 (README, Results), and those of the second table from the runs described in the notes it names.
 
 Findings on the first plan
 --------------------------
