@@ -4,7 +4,7 @@
 The delay testbench gives 1.64 ns at tt and 2.56 ns at ss from release (OC falling) to 90% DOUT swing, against 1.5 ns, while the plan budgets about 0.45 ns at tt and 0.9 ns at ss.
 
 ## Cause
-The delay testbench was run at tt and ss with every node saved, and the last read (code -15) was timed from OC falling through VDD/2.
+The delay testbench of commit 3abc927 was run at tt and ss on 2026-12-25 from the decks of `signoff sim`, with every node saved, and the last read (code -15) was timed from OC falling through VDD/2.
 
 | Interval | tt (ns) | ss (ns) |
 |---|---|---|
