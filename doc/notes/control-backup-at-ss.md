@@ -11,3 +11,7 @@ At ss SAE itself arrives 0.90 ns after the rise, and the PMOS delay element is 1
 ## Fix
 
 The long PMOS is 1.6 um. The backup fires LAT 0.71 ns after SAE at tt, 1.14 ns at ss (LAT 2.05 ns after the rise, 0.45 ns before the fall) and 0.48 ns at ff. A backup near 1.2 ns at tt would need a delay element that scales less than about 1.2 times to ss, such as the long NMOS in the note on delay elements, or an earlier SAE at ss. Note that at tt the backup now fires earlier than a slowly resolving amplifier might, so the offset testbench should check that LAT does not come from the backup near the flip point.
+
+## Runs
+
+The figures in this note come from ngspice runs of the block's own development testbench at the corners named, before commit 232a5bb with the block as it stood then. That testbench is not kept in the repository, so the figures describe that state and are not rerun by CI.

@@ -11,3 +11,7 @@ OC, TW and PS_B were all driven from the same edge of cancel_wait. The order cam
 ## Fix
 
 A NAND2 of PS_B and the inverted cancel_wait makes cancel_n, which drives OC and TW. Both now follow PS_B by two gates at every corner (PS_B at 0.64 ns, TW at 0.80 to 0.96 ns and OC at 0.97 ns after the fall at tt). It costs about 20 fJ a read.
+
+## Runs
+
+The figures in this note come from ngspice runs of the block's own development testbench at the corners named, before commit 232a5bb with the block as it stood then. That testbench is not kept in the repository, so the figures describe that state and are not rerun by CI.

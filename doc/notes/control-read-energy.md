@@ -11,3 +11,9 @@ The specified loads alone (PRE_B 5 fF, PS_B 2, OC 2, OC_B 2, XE 3, XE_B 3, TW 2,
 ## Status
 
 Not met. The largest VDD items are the SAE driver, the stop buffer, LAT, clk_d with the cancel element, XE and PRE_B, each 24 to 29 fJ. A share near 0.15 pJ needs fewer switching nets in a read or smaller specified loads, not smaller devices.
+
+WLE_B was removed later, when the selected row gained a transmission gate to WLE; see the note on the wordline pull-down. The current read energy of each supply group is in the README, Results.
+
+## Runs
+
+The figures in this note come from ngspice runs of the block's own development testbench at the corners named, before commit 232a5bb with the block as it stood then. That testbench is not kept in the repository, so the figures describe that state and are not rerun by CI.

@@ -11,3 +11,7 @@ TW switches from its cancel term (CLK low) to its read term (CLK high and no LAT
 ## Fix
 
 TW is (cancel_n + read_hold_n)(clk_n + read_hold_n)(cancel_n + CLK), inverted. The first factor is the consensus term that keeps TW up through the handover, and it is placed next to the output, where it stays open through the edge. The CLK pair is at the foot. The dip is now 0.10 V at tt.
+
+## Runs
+
+The figures in this note come from ngspice runs of the block's own development testbench at the corners named, before commit 232a5bb with the block as it stood then. That testbench is not kept in the repository, so the figures describe that state and are not rerun by CI.

@@ -8,3 +8,6 @@ The plain CVSL stage has NMOS inputs straight on BL and BLB. When LAT fires both
 
 ## Fix
 An NMOS cross pair now sits between the inputs and the outputs, with PMOS reset devices on the inner nodes as well. The stage regenerates like a sense latch, so the losing output reaches VSS and the winner returns to VDD whatever the input common mode. With the change the same read reaches full DOUT swing about 0.35 ns after LAT at tt.
+
+## Runs
+The figures in this note come from runs of the project's testbenches before commit 36b8eed, with the output latch as it stood then.

@@ -8,3 +8,6 @@ WLE_B switched on every read and loaded all 16 rows, although only the selected 
 
 ## Fix
 The selected row now passes WLE through a transmission gate (the PMOS on RS_B plus an NMOS on RS), so its wordline follows WLE all the way to VSS. WLE_B and its driver were removed from the control block. The wordline group fell to 0.086 pJ a read at tt, and every selected wordline stays below 25 mV from 0.3 ns after the clock fall to the next rise (column testbench, figure wordline_low_max_v).
+
+## Runs
+The figures in this note come from runs of the column testbench before commit 36b8eed. The current figure of wordline_low_max_v is in the README, Results.

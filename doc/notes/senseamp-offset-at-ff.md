@@ -1,7 +1,7 @@
 # Offset at ff close to the bypassed figure
 
 ## Symptom
-Over 30 samples the offset sigma with cancellation on was 14.4 mV at ff (1.98 V, 105 C), against 12.0 mV with cancellation bypassed, while tt gave 3.8 mV against 10.4 mV.
+In the CI run of commit 3abc927 on 2026-12-25, over 30 samples the offset sigma with cancellation on was 14.4 mV at ff (1.98 V, 105 C), against 12.0 mV with cancellation bypassed, while tt gave 3.8 mV against 10.4 mV.
 
 ## Cause
 A trace of one sample at ff with INJ at zero shows S falling from 0.77 V to 0.07 V within 0.3 ns of SAE, because the weak tail is strong at this corner and the delayed strong tail follows within about 0.15 ns. The pair then works at an overdrive of 0.6 to 1 V, where the mismatch of the current factor dominates. In margin mode the pair regenerates slowly, because each drain reaches its 75 fF bitline through an XE switch that drops 0.3 to 0.45 V at this current. In the delay testbench at ff the 30 mV split has grown only to 68 mV when the backup delay fires LAT, and neither bitline has reached the detector. At the normal 25 fF load the same eight samples gave 6.2 mV instead of 15.3 mV (note on offset at the normal bitline load).

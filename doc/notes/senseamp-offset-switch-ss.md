@@ -8,3 +8,6 @@ The gate and drain settle near 1.2 V. The NMOS of the offset switch has its gate
 
 ## Fix
 Low-threshold switches closed the gap to 0.02 V and brought ss to 6.4 mV, but at ff and 105 C they leaked enough to move the gate difference by about 20 mV in 2 ns, which spoiled the idle-cycle calibration. The switches are now standard devices with the PMOS made 3x (1.26/0.15), which gave 6.5 mV at ss with a stable calibration at ff. The ss figure still misses 4 mV. The runs were 30-sample offset testbenches at each corner.
+
+## Runs
+The figures in this note come from runs of the offset testbench before commit 3f7080c.

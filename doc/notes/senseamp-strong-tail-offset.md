@@ -8,3 +8,6 @@ SAE took S from the footer level to VSS in about 50 ps, so the pair regenerated 
 
 ## Fix
 The tail now opens in two steps: a weak 0.42/0.3 device on SAE, then the 2/0.15 device about 0.3 ns later through two local inverters. The same eight samples gave a sigma near 2 mV, and the time from SAE to a bitline at VDD/2 with a 30 mV split rose from 0.49 ns to 0.59 ns. A weak tail alone gave 1.7 mV but took 0.86 ns.
+
+## Runs
+The figures in this note come from ngspice runs of the block's own development testbench at the corners named, before commit 232a5bb with the block as it stood then. That testbench is not kept in the repository, so the figures describe that state and are not rerun by CI.

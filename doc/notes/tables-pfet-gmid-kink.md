@@ -11,3 +11,7 @@ The pfet_01v8 model is not monotonic in weak inversion. At L = 0.15 um its gm/ID
 ## Fix
 
 The table script now walks down from full gate drive and stops at the first gm/ID peak or at 1 nA/um, whichever comes first. The L = 0.15 um p-channel table therefore ends at gm/ID 14. If you need the p-channel device deeper in weak inversion, use L = 0.5 um or longer, where the branch reaches gm/ID 20 before the floor.
+
+## Runs
+
+The figures in this note come from design/tables.py as committed in dcdac8f.
