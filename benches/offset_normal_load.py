@@ -3,16 +3,16 @@
 import argparse
 from pathlib import Path
 
-RISES = (2.5, 7.5)
-EDGE = 0.05
+from make_benches import EDGE, INJ_MV, fall, rise
+
 BENCH_FARAD = "1f"
 
 
 def step_source(step, sign):
     """Bench step of +-inj/2 from `step` ns after each rise until just after the fall."""
     points = ["0 0"]
-    for rise in RISES:
-        on, off = rise + step, rise + 2.6
+    for cycle in range(2):
+        on, off = rise(cycle) + step, fall(cycle) + 0.1
         points.append(f"{on:.3f}n 0 {on + EDGE:.3f}n {{{sign}inj/2}} {off:.3f}n {{{sign}inj/2}} {off + EDGE:.3f}n 0")
     return " ".join(points)
 
@@ -28,8 +28,8 @@ def convert(deck, step):
         (".include cells.spice", ".include cells.spice\n.global spl splb"),
         ("VINJ inj_src 0 {inj}",
          f"VINJ inj_src 0 0\nVSPL spl 0 pwl({step_source(step, '')})\nVSPLB splb 0 pwl({step_source(step, '-')})"),
-        ("alterparam inj=0.0502", "alterparam inj=1.0"),
-        ("let gain = $split/0.0502", "let gain = $split/1.0"),
+        (f"alterparam inj={INJ_MV / 1000}", "alterparam inj=1.0"),
+        (f"let gain = $split/{INJ_MV / 1000}", "let gain = $split/1.0"),
     ]
     for old, new in edits:
         if deck.count(old) != 1:
