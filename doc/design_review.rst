@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below came with a failing case worked by hand, and each was fixed in the architecture before design started. A second set of cases was raised later against the same plan; those are in the second table. The last column names the testbench, row or run that shows the case in the current design. Figures of the sign-off rows come from the CI run of commit e03a38e on 2026-12-25 (README, Results), and those of the second table from the runs described in the notes it names.
+The plan was reviewed before any circuit was drawn. Each finding below came with a failing case worked by hand, and each was fixed in the architecture before design started. A second set of cases was raised later against the same plan; those are in the second table. The last column names the testbench, row or run that shows the case in the current design. Figures of the sign-off rows come from the CI run of commit 76a9f94 on 2026-12-25 (README, Results), and those of the second table from the runs described in the notes it names.
 
 Findings on the first plan
 --------------------------
@@ -54,7 +54,7 @@ Findings on the first plan
      - The first CPU estimate left out layout checks, faults, model runs and the bypass searches.
      - serious
      - A ceiling of 80 core-minutes, one ngspice run a mismatch sample with at most 9 transients a search.
-     - the measured run times in the README (71 core-minutes for the whole CI run, sign-off included)
+     - the measured run times in the README (70 core-minutes for the whole CI run of commit 76a9f94, sign-off included)
    * - 9
      - On a full-swing read a gate node heads for about -1 V, and the offset switch clamps it, taking charge from the high bitline. Writes do the same.
      - serious

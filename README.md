@@ -18,7 +18,7 @@ glasense is an offset-cancelled sense-amplifier column for SRAM on SKY130 at 1.8
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit e03a38e on 2026-12-25, which ran `signoff run signoff/glasense.toml` on the schematic netlists at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from that run. Every row reads the schematic, because the core is not drawn yet. The run ended in SIGNOFF OPEN, and every row it missed is listed in signoff/pending with its reason.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 76a9f94 on 2026-12-25, which ran `signoff run signoff/glasense.toml` on the schematic netlists at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from that run. Every row reads the schematic, because the core is not drawn yet. The run ended in SIGNOFF OPEN, and every row it missed is listed in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ At tt the column testbench prints the read energy of each supply group: control 
 
 ### Run time
 
-That CI run took 596 s of wall time on 8 cores, of which the sign-off took 536 s for the testbenches and 37 s for the planted fault. It used 69.8 minutes of user CPU time and 1.1 minutes of system time, within the 80 core-minute ceiling for the whole sign-off run. One offset sample (one ngspice run with its calibration and two searches of 9 reads) took 19 to 31 s of wall time, 26 s on average, with 8 samples running at once. One column run took about 50 s, one injection run 15 s and one delay run 6 s.
+That CI run took 589 s of wall time on 8 cores, of which the sign-off took 526 s for the testbenches and 42 s for the planted fault. It used 68.8 minutes of user CPU time and 0.9 minutes of system time, within the 80 core-minute ceiling for the whole sign-off run. One offset sample (one ngspice run with its calibration and two searches of 9 reads) took 20 to 33 s of wall time, 25 s on average, with 8 samples running at once. One column run took about 50 s, one injection run 15 s and one delay run 5 s.
 
 ## Blocks
 
