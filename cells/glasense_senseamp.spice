@@ -8,10 +8,10 @@ XCR1 GR BLB sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, matches CL
 XCR2 GR BLB sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ second unit of CR
 
 * cross-coupled pair, two fingers a side for ABBA
-XM1A DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 4 in all, 3.4 mV raw sigma a device, gm near 0.4 mS at 0.4 V overdrive
-XM1B DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M1
-XM2A DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches M1
-XM2B DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M2
+XM1A DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 4 in all, 3.4 mV raw sigma a device, gm near 0.4 mS at 0.4 V overdrive
+XM1B DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M1
+XM2A DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches M1
+XM2B DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M2
 
 * offset switches, gate to drain
 * The gate and drain settle near 1.2 V, where the NMOS with its gate at VDD is off at ss and
@@ -42,14 +42,7 @@ XPSR DR PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMF S S FT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds S near 0.4 V at a few uA
 XMTW FT TW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
 
-* The tail opens in two steps. The weak device lets the pair decide at a low overdrive,
-* where the mismatch of the current factor and of XE matters least, then the strong one
-* takes S to VSS about 0.3 ns later to finish the swing.
-XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, about 20 uA at the start of the decision
-XDLP SAE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the falling edge of SAE_B is timed
-XDLN SAE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, 0.2 ns at tt with 6 fF on SAE instead of 11 fF for two long devices
-XDSP SAE_D SAE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sharpens the edge
-XDSN SAE_D SAE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMTS S SAE_D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes S within 50 mV of VSS at 0.3 mA
+* bounded tail
+XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trial
 
 .ends glasense_senseamp
