@@ -105,3 +105,8 @@ These cases were found by reading the plan and were then run on the circuits whe
      - fixed
      - In idle cycles with TM high the control block closes XE in the same order as in a read, with both tails off. The floating pair then moves the split slowly for the rest of the access, so the injection testbench and the offset calibration read the split 1 ns after the rise.
      - inject testbench
+   * - 6
+     - The offset switch (about 3 kOhm at ss) separates the drain capacitance from the gate capacitance, so the diode loop of the cancel has a second pole, with about 45 degrees of phase margin at 50 uS and about 25 degrees at the higher current of the first cancel after a write.
+     - wrong for this circuit
+     - With the switch closed the pair's gm integrates onto the drain and gate capacitance together, and the switch pole lies near 7 GHz at ss. At the end of the first cancel after a write the margin is 89.7 to 100.5 degrees over the five corners, and at least 92.8 degrees with a drain held at VDD. No change was needed.
+     - cancel testbench, held by the row cancel_loop_stability (note on stability of the offset-cancellation loop)
