@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/glasense.toml
 
-.PHONY: all venv column test netlists benches tables signoff sim clean
+.PHONY: all venv column test netlists benches tables signoff sim margin-record clean
 
 all: netlists benches
 
@@ -39,6 +39,14 @@ sim: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# margin-mode offset and delay at every corner, outside CI; DRY_RUN=1 only prints the runs
+CORNERS ?= tt ss ff sf fs
+SAMPLES ?= 30
+CORES ?= 2
+margin-record: venv
+	$(PYTHON) benches/margin_record.py --config $(CONFIG) --corners $(CORNERS) --samples $(SAMPLES) \
+		--cores $(CORES) --output build/margin-record.md $(if $(DRY_RUN),--dry-run)
 
 clean:
 	rm -rf build spec

@@ -13,6 +13,17 @@ INJ_MV = 50.2
 # The split is read 1 ns after the rise, once the injector step has settled, because the
 # floating pair slowly moves the bitlines for the rest of an idle access.
 SAMPLE = 1.0
+SPLIT_MV = 30
+CAL_VOLTS = 1.0
+# No fixed bench time lies between the precharge turning off and the first tail step at
+# every corner, so a read with no split measures both edges in the same run. The bench split
+# then starts SPLIT_DELAY after PRE_B passes OFF_LEVEL, and must end before SAE passes
+# TAIL_LEVEL. It is taken off SPLIT_RETURN after the fall, once the precharge is back on.
+SPLIT_DELAY = 0.02
+SPLIT_RETURN = 0.5
+OFF_LEVEL = 0.9
+TAIL_LEVEL = 0.2
+CHECK_AFTER = 0.1
 
 
 def rise(cycle):
@@ -24,15 +35,15 @@ def fall(cycle):
     return rise(cycle) + PERIOD / 2
 
 
-def pwl(levels, start=0.0):
-    """Piecewise-linear text for per-cycle levels (0 or 1 times vdd), changed SETUP before each rise."""
+def pwl(levels, scale="vdd"):
+    """Piecewise-linear text for per-cycle levels (0 or 1 times scale), changed SETUP before each rise."""
     points = [(0.0, levels[0])]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
             edge = rise(cycle) - SETUP
             points.append((edge, levels[cycle - 1]))
             points.append((edge + EDGE, levels[cycle]))
-    return " ".join(f"{time:.3f}n {{{level}*vdd}}" for time, level in points)
+    return " ".join(f"{time:.3f}n {{{level}*{scale}}}" for time, level in points)
 
 
 def clock(cycles):
@@ -43,8 +54,9 @@ def clock(cycles):
     return " ".join(points)
 
 
-def header(title, cycles, program):
+def header(title, cycles, program, scales=None):
     """Supplies, stimuli through 1 kOhm, the column and the DOUT load."""
+    scales = scales or {}
     lines = [title, ".include $ROOT/cells/glasense_core.spice", ".include $ROOT/cells/glasense_column.spice", ""]
     lines.append("* supplies, one a group, ramped from zero")
     for supply in SUPPLIES:
@@ -53,7 +65,7 @@ def header(title, cycles, program):
     lines.append(f"VCLK clk_src 0 pwl({clock(cycles)})")
     lines.append("RCLK clk_src clk 1k")
     for name in INPUTS:
-        lines.append(f"V{name} {name.lower()}_src 0 pwl({pwl(program[name])})")
+        lines.append(f"V{name} {name.lower()}_src 0 pwl({pwl(program[name], scales.get(name, 'vdd'))})")
         lines.append(f"R{name} {name.lower()}_src {name.lower()} 1k")
     lines.append("VINJ inj_src 0 {inj}")
     lines.append("RINJ inj_src inj 200")
@@ -80,14 +92,73 @@ def set_code(program, cycle, code):
         program[f"MAG{bit}"][cycle] = (abs(code) >> bit) & 1
 
 
+def split_source(signs):
+    """Bench split on BL and BLB: a step of +-amplitude/2 at onset after the rise of each signed cycle."""
+    lines = ["* split through 1 fF on each bitline, stepped through 1 kOhm"]
+    for name, node, polarity in (("SPL", "xcol.bl", 1), ("SPLB", "xcol.blb", -1)):
+        points = ["0 0"]
+        for cycle, sign in enumerate(signs):
+            if not sign:
+                continue
+            level = f"{{{'-' if sign * polarity < 0 else ''}amplitude/2}}"
+            on, off = rise(cycle), fall(cycle) + SPLIT_RETURN
+            points.append(f"{{{on:.3f}n+onset}} 0 {{{on + EDGE:.3f}n+onset}} {level} "
+                          f"{off:.3f}n {level} {off + EDGE:.3f}n 0")
+        lines.append(f"V{name} {name.lower()}_src 0 pwl({' '.join(points)})")
+        lines.append(f"R{name} {name.lower()}_src {name.lower()} 1k")
+        lines.append(f"C{name} {node} {name.lower()} 1f")
+    return lines + [""]
+
+
+def split_levels():
+    return ["let half = vdd_c/2", f"let off_level = {OFF_LEVEL}*vdd_c", f"let tail_level = {TAIL_LEVEL}*vdd_c",
+            "let misses = 0"]
+
+
+def time_split(cycle):
+    """Lines that measure PRE_B and SAE in the read of `cycle`."""
+    start = rise(cycle) - 0.2
+    return [f"meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from={start:.3f}n",
+            f"meas tran tail_on when v(xcol.sae)=tail_level rise=1 from={start:.3f}n",
+            "set precharge = $&precharge_off", "set tail = $&tail_on"]
+
+
+def place_split(cycle):
+    """Lines, in the const plot, that set onset and count a split that ends after the tail starts."""
+    return [f"let onset = $precharge - {rise(cycle):.3f}e-9 + {SPLIT_DELAY}e-9", "alterparam onset=$&onset",
+            f"let split_end = onset + {rise(cycle) + EDGE:.3f}e-9",
+            "if $tail < split_end",
+            "  let misses = misses + 1",
+            "  echo \"error: the split ends at $&split_end s, after the first tail step at $tail s\"",
+            "end"]
+
+
+def calibrate_split(cycle):
+    """Lines that read the split per volt in an idle cycle and check that the step starts after release."""
+    start = rise(cycle) - 0.2
+    return ["let difference = v(xcol.bl)-v(xcol.blb)", "let applied = v(spl)-v(splb)",
+            f"meas tran cal find difference at={rise(cycle) + SAMPLE:.3f}n",
+            f"meas tran release when v(xcol.oc)=half fall=1 from={start:.3f}n",
+            f"meas tran step_start when applied={0.02 * CAL_VOLTS} rise=1 from={start:.3f}n",
+            "set split = $&cal", "set released = $&release", "set stepped = $&step_start",
+            "setplot const",
+            "if $stepped < $released",
+            "  let misses = misses + 1",
+            "  echo \"error: the split starts at $stepped s, before release at $released s\"",
+            "end",
+            f"let gain = $split/{CAL_VOLTS}",
+            "echo \"calibration: $&gain volt of split per volt of step\""]
+
+
 def column_bench():
-    """Checkerboard and its inverse, written and read with an idle cycle after each read."""
+    """Checkerboard and its inverse, each read with an idle cycle after it, then every row read back to back."""
     operations = [("idle", None, None)] * 2
     for inverse in (0, 1):
         operations += [("write", row, (row + inverse) % 2) for row in range(ROWS)]
         for row in range(ROWS):
             operations += [("read", row, (row + inverse) % 2), ("idle", None, None)]
-    operations.append(("idle", None, None))
+    operations += [("read", row, (row + 1) % 2) for row in range(ROWS)]
+    operations += [("idle", None, None)] * 2
     cycles = len(operations)
     program = program_of(cycles)
     for cycle, (kind, row, data) in enumerate(operations):
@@ -111,7 +182,9 @@ def column_bench():
     lines.append("let wordline_low_max = 0")
     for cycle in reads:
         kind, row, data = operations[cycle]
-        check = rise(cycle + 2) + 0.1
+        # check DOUT just after the next read's rise, ahead of its LAT
+        following = 1 if operations[cycle + 1][0] == "read" else 2
+        check = rise(cycle + following) + CHECK_AFTER
         lines.append(f"meas tran dv find v(dout) at={check:.3f}n")
         condition = "dv < half" if data else "dv > half"
         lines.append(f"if {condition}")
@@ -141,15 +214,47 @@ def column_bench():
 
 
 def delay_bench():
-    """Margin reads at codes -15, +15 and -15, no row selected."""
-    codes = [0, -15, 15, -15]
+    """Normal reads of +30, -30, +30 and -30 mV on the bench capacitors, no row selected."""
+    signs = [0, 1, -1, 1, -1]
+    cycles = len(signs)
+    program = program_of(cycles)
+    program["RD"] = [1 if sign else 0 for sign in signs]
+    lines = header("glasense sense delay", cycles, program, {"RD": "read*vdd"})
+    lines += split_source(signs)
+    first = 1
+    short = rise(first) + SAMPLE + 0.5
+    start = rise(cycles - 2) - 0.5
+    # run on into the last low phase, so a late DOUT edge is still recorded
+    lines += [".param inj=0 amplitude=0 onset=0 read=1", f".tran 20p {PERIOD * cycles + 2.0:.1f}n {start:.3f}n",
+              ".save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)",
+              "", ".control"] + split_levels()
+    lines += ["* time the split from a read with none", "reset", f"tran 20p {short:.1f}n"]
+    lines += time_split(first) + ["setplot const"] + place_split(first)
+    lines += ["* calibrate the split in an idle cycle", "alterparam read=0", f"alterparam amplitude={CAL_VOLTS}",
+              "reset", f"tran 20p {short:.1f}n"]
+    lines += calibrate_split(first)
+    lines += [f"* read {SPLIT_MV} mV of either sign, each after a read of the other",
+              "if misses > 0",
+              "  echo \"error: the split is outside its window, so delay.raw is not written\"",
+              "else",
+              f"  let amplitude = {SPLIT_MV}e-3/gain", "  alterparam amplitude=$&amplitude", "  alterparam read=1",
+              "  reset", "  run",
+              "  let oc = v(xcol.oc)", "  let lat = v(xcol.lat)", "  let bl = v(xcol.bl)", "  let blb = v(xcol.blb)",
+              "  write delay.raw oc dout lat bl blb",
+              "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def delay_margin_bench():
+    """Margin reads at codes +15, -15, +15 and -15, no row selected."""
+    codes = [0, 15, -15, 15, -15]
     cycles = len(codes)
     program = program_of(cycles, TM=1)
     for cycle, code in enumerate(codes):
         set_code(program, cycle, code)
         program["RD"][cycle] = 1 if cycle else 0
-    lines = header("glasense sense delay", cycles, program)
-    start = rise(2) - 0.5
+    lines = header("glasense sense delay, margin mode", cycles, program)
+    start = rise(cycles - 2) - 0.5
     # run on into the last low phase, so a late DOUT edge is still recorded
     lines += [f".param inj={INJ_MV / 1000}", f".tran 20p {PERIOD * cycles + 2.0:.1f}n {start:.3f}n",
               ".save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb)", "", ".control", "run",
@@ -183,18 +288,66 @@ def inject_bench():
     return "\n".join(lines) + "\n"
 
 
+def search(mode, span, check):
+    """Binary search of 9 reads for the flip point of DOUT, the first read already made and in $level."""
+    # a flip point outside the span leaves the search at its edge, which is no result
+    edge = (span - 2 * span / 2 ** 9) * 1000
+    return [f"let low = -{span}/gain", f"let high = {span}/gain",
+            "if $level > half", "  let high = 0", "else", "  let low = 0", "end",
+            "let count = 1",
+            "while count < 9", "  let middle = (low + high)/2", "  alterparam amplitude=$&middle", "  reset", "  run",
+            f"  meas tran out find v(dout) at={check:.3f}n", "  set level = $&out", "  setplot const",
+            "  if $level > half",
+            "    let high = middle", "  else", "    let low = middle", "  end", "  let count = count + 1", "end",
+            f"let {mode} = (low + high)/2*gain*1000",
+            "if misses > 0",
+            f"  echo \"error: the split is outside its window, so {mode} is not given\"",
+            "else",
+            f"  if abs({mode}) > {edge:.3f}",
+            f"    echo \"error: the {mode} search ended at the edge of its span, +-{span * 1000:.1f} mV\"",
+            "  else", f"    echo \"{mode} = $&{mode}\"", "  end", "end"]
+
+
 def offset_bench():
-    """Flip-point searches with cancellation on and bypassed, scaled by an idle-cycle calibration."""
+    """Flip-point searches at the normal load with cancellation on and bypassed, scaled by an idle-cycle calibration."""
+    cycles = 2
+    program = program_of(cycles, BYP=1)
+    program["RD"][1] = 1
+    lines = header("glasense offset", cycles, program, {"RD": "read*vdd", "BYP": "byp*vdd"})
+    lines += split_source([0, 1])
+    # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase
+    check = fall(1) + 1.5
+    lines += [".param inj=0 amplitude=0 onset=0 byp=0 read=1", f".tran 50p {check + 0.1:.1f}n",
+              ".save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)",
+              "", ".control",
+              "* offset_mv is the split BL - BLB at which DOUT flips, so DOUT reads 1 above it",
+              "* results of each run live in its own plot, so the searches keep their state in const"]
+    lines += split_levels()
+    # Nine halvings of the span resolve 0.16 mV with cancellation and 0.2 mV bypassed.
+    for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.0512)):
+        lines += [f"* search with BYP={bypass}, its first read with no split also placing the split",
+                  f"alterparam byp={bypass}", "alterparam read=1", "alterparam amplitude=0", "reset", "run"]
+        lines += time_split(1)
+        lines += [f"meas tran out find v(dout) at={check:.3f}n", "set level = $&out", "setplot const"]
+        lines += place_split(1)
+        if not bypass:
+            lines += ["* calibrate the split in an idle cycle", "alterparam read=0",
+                      f"alterparam amplitude={CAL_VOLTS}", "reset", "run"]
+            lines += calibrate_split(1) + ["alterparam read=1"]
+        lines += search(mode, span, check)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def offset_margin_bench():
+    """Flip-point searches in margin mode with cancellation on and bypassed, scaled by an idle-cycle calibration."""
     code = 15
     cycles = 2
-    program = program_of(cycles, TM=1)
+    program = program_of(cycles, TM=1, BYP=1)
     for cycle in range(cycles):
         set_code(program, cycle, code)
     program["RD"][1] = 1
-    lines = header("glasense offset", cycles, program)
-    lines = [line.replace("VBYP byp_src 0 pwl(0.000n {0*vdd})", "VBYP byp_src 0 {byp*vdd}") for line in lines]
-    lines = [line if not line.startswith("VRD ") else
-             f"VRD rd_src 0 pwl(0 0 {rise(1) - SETUP:.3f}n 0 {rise(1) - SETUP + EDGE:.3f}n {{read*vdd}})" for line in lines]
+    lines = header("glasense offset, margin mode", cycles, program, {"RD": "read*vdd", "BYP": "byp*vdd"})
     # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase
     check = fall(1) + 1.5
     lines += [".param inj=0 byp=0 read=1", f".tran 50p {check + 0.1:.1f}n", ".save v(dout) v(xcol.bl) v(xcol.blb)",
@@ -227,7 +380,8 @@ def offset_bench():
     return "\n".join(lines) + "\n"
 
 
-BENCHES = {"column": column_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench}
+BENCHES = {"column": column_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench,
+           "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent

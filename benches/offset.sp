@@ -14,25 +14,25 @@ VVDDI vddi 0 pwl(0 0 0.5n {vdd})
 * clock and inputs through 1 kOhm
 VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0)
 RCLK clk_src clk 1k
-VRD rd_src 0 pwl(0 0 5.500n 0 5.550n {read*vdd})
+VRD rd_src 0 pwl(0.000n {0*read*vdd} 5.500n {0*read*vdd} 5.550n {1*read*vdd})
 RRD rd_src rd 1k
 VWR wr_src 0 pwl(0.000n {0*vdd})
 RWR wr_src wr 1k
 VD d_src 0 pwl(0.000n {0*vdd})
 RD d_src d 1k
-VTM tm_src 0 pwl(0.000n {1*vdd})
+VTM tm_src 0 pwl(0.000n {0*vdd})
 RTM tm_src tm 1k
 VSIGN sign_src 0 pwl(0.000n {0*vdd})
 RSIGN sign_src sign 1k
-VMAG0 mag0_src 0 pwl(0.000n {1*vdd})
+VMAG0 mag0_src 0 pwl(0.000n {0*vdd})
 RMAG0 mag0_src mag0 1k
-VMAG1 mag1_src 0 pwl(0.000n {1*vdd})
+VMAG1 mag1_src 0 pwl(0.000n {0*vdd})
 RMAG1 mag1_src mag1 1k
-VMAG2 mag2_src 0 pwl(0.000n {1*vdd})
+VMAG2 mag2_src 0 pwl(0.000n {0*vdd})
 RMAG2 mag2_src mag2 1k
-VMAG3 mag3_src 0 pwl(0.000n {1*vdd})
+VMAG3 mag3_src 0 pwl(0.000n {0*vdd})
 RMAG3 mag3_src mag3 1k
-VBYP byp_src 0 {byp*vdd}
+VBYP byp_src 0 pwl(0.000n {1*byp*vdd})
 RBYP byp_src byp 1k
 VRS0 rs0_src 0 pwl(0.000n {0*vdd})
 RRS0 rs0_src rs0 1k
@@ -81,75 +81,151 @@ CLD dout 0 5f
 .csparam vdd_c={vdd}
 .options klu
 
-.param inj=0 byp=0 read=1
+* split through 1 fF on each bitline, stepped through 1 kOhm
+VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.550n+onset} {amplitude/2} 10.500n {amplitude/2} 10.550n 0)
+RSPL spl_src spl 1k
+CSPL xcol.bl spl 1f
+VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.550n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.550n 0)
+RSPLB splb_src splb 1k
+CSPLB xcol.blb splb 1f
+
+.param inj=0 amplitude=0 onset=0 byp=0 read=1
 .tran 50p 11.6n
-.save v(dout) v(xcol.bl) v(xcol.blb)
+.save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)
 
 .control
-* calibrate the code in an idle cycle
+* offset_mv is the split BL - BLB at which DOUT flips, so DOUT reads 1 above it
+* results of each run live in its own plot, so the searches keep their state in const
+let half = vdd_c/2
+let off_level = 0.9*vdd_c
+let tail_level = 0.2*vdd_c
+let misses = 0
+* search with BYP=0, its first read with no split also placing the split
+alterparam byp=0
+alterparam read=1
+alterparam amplitude=0
+reset
+run
+meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
+meas tran tail_on when v(xcol.sae)=tail_level rise=1 from=7.300n
+set precharge = $&precharge_off
+set tail = $&tail_on
+meas tran out find v(dout) at=11.500n
+set level = $&out
+setplot const
+let onset = $precharge - 7.500e-9 + 0.02e-9
+alterparam onset=$&onset
+let split_end = onset + 7.550e-9
+if $tail < split_end
+  let misses = misses + 1
+  echo "error: the split ends at $&split_end s, after the first tail step at $tail s"
+end
+* calibrate the split in an idle cycle
 alterparam read=0
-alterparam inj=0.0502
+alterparam amplitude=1.0
 reset
 run
 let difference = v(xcol.bl)-v(xcol.blb)
+let applied = v(spl)-v(splb)
 meas tran cal find difference at=8.500n
+meas tran release when v(xcol.oc)=half fall=1 from=7.300n
+meas tran step_start when applied=0.02 rise=1 from=7.300n
 set split = $&cal
-* results of each run live in its own plot, so the search keeps its state in const
+set released = $&release
+set stepped = $&step_start
 setplot const
-let gain = $split/0.0502
-echo "calibration: $&gain volt of split per volt of INJ"
+if $stepped < $released
+  let misses = misses + 1
+  echo "error: the split starts at $stepped s, before release at $released s"
+end
+let gain = $split/1.0
+echo "calibration: $&gain volt of split per volt of step"
 alterparam read=1
-* search with BYP=0
-alterparam byp=0
 let low = -0.04/gain
 let high = 0.04/gain
-let step = 0
-while step < 9
+if $level > half
+  let high = 0
+else
+  let low = 0
+end
+let count = 1
+while count < 9
   let middle = (low + high)/2
-  alterparam inj=$&middle
+  alterparam amplitude=$&middle
   reset
   run
   meas tran out find v(dout) at=11.500n
   set level = $&out
   setplot const
-  if $level > vdd_c/2
+  if $level > half
     let high = middle
   else
     let low = middle
   end
-  let step = step + 1
+  let count = count + 1
 end
 let offset_mv = (low + high)/2*gain*1000
-if abs(offset_mv) > 39.844
-  echo "error: the offset_mv search ended at the edge of its span, +-40.0 mV"
+if misses > 0
+  echo "error: the split is outside its window, so offset_mv is not given"
 else
-  echo "offset_mv = $&offset_mv"
+  if abs(offset_mv) > 39.844
+    echo "error: the offset_mv search ended at the edge of its span, +-40.0 mV"
+  else
+    echo "offset_mv = $&offset_mv"
+  end
 end
-* search with BYP=1
+* search with BYP=1, its first read with no split also placing the split
 alterparam byp=1
+alterparam read=1
+alterparam amplitude=0
+reset
+run
+meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
+meas tran tail_on when v(xcol.sae)=tail_level rise=1 from=7.300n
+set precharge = $&precharge_off
+set tail = $&tail_on
+meas tran out find v(dout) at=11.500n
+set level = $&out
+setplot const
+let onset = $precharge - 7.500e-9 + 0.02e-9
+alterparam onset=$&onset
+let split_end = onset + 7.550e-9
+if $tail < split_end
+  let misses = misses + 1
+  echo "error: the split ends at $&split_end s, after the first tail step at $tail s"
+end
 let low = -0.0512/gain
 let high = 0.0512/gain
-let step = 0
-while step < 9
+if $level > half
+  let high = 0
+else
+  let low = 0
+end
+let count = 1
+while count < 9
   let middle = (low + high)/2
-  alterparam inj=$&middle
+  alterparam amplitude=$&middle
   reset
   run
   meas tran out find v(dout) at=11.500n
   set level = $&out
   setplot const
-  if $level > vdd_c/2
+  if $level > half
     let high = middle
   else
     let low = middle
   end
-  let step = step + 1
+  let count = count + 1
 end
 let bypass_offset_mv = (low + high)/2*gain*1000
-if abs(bypass_offset_mv) > 51.000
-  echo "error: the bypass_offset_mv search ended at the edge of its span, +-51.2 mV"
+if misses > 0
+  echo "error: the split is outside its window, so bypass_offset_mv is not given"
 else
-  echo "bypass_offset_mv = $&bypass_offset_mv"
+  if abs(bypass_offset_mv) > 51.000
+    echo "error: the bypass_offset_mv search ended at the edge of its span, +-51.2 mV"
+  else
+    echo "bypass_offset_mv = $&bypass_offset_mv"
+  end
 end
 .endc
 .end

@@ -19,17 +19,17 @@ Findings on the first plan
      - After a 2 ns self-discharge each diode carries only 1 to 3 uA, so with the source already at VSS the tail adds no overdrive and the gain at LAT in margin mode is below 2.
      - fatal
      - A diode-connected footer holds S one footer VGS above VSS during cancel, and SAE then pulls S to VSS.
-     - delay bench (sense_delay_ns and split_at_lat_mv), offset rows
+     - delay bench (sense_delay_ns, split_at_lat_mv and gain_at_lat, held by the row gain_at_lat), offset rows
    * - 2
      - At the clock fall both bitlines return high with the CVSL foot off, so its outputs are joined and DOUT loses the read. A CVSL stage that is never reset keeps the last read.
      - serious
      - PMOS reset holds both CVSL outputs high while LAT is low, and a NAND set-reset latch drives DOUT from LAT to the next LAT.
-     - column bench, which checks DOUT just before the next read's LAT on a checkerboard
+     - column bench, which checks DOUT just before the next read's LAT on a checkerboard, with idle cycles between reads and back to back
    * - 3
      - A bench-timed injection edge must land between precharge release and SAE, a window that moves with the corner.
      - serious
      - INJ is a level set before release, and the internal edge INJE switches the bottom plates one gate after the precharge turns off.
-     - inject and offset benches at every corner
+     - inject bench at every corner; the normal-load offset and delay benches time their own bench step from PRE_B and SAE in the same run (note on the bench split window)
    * - 4
      - Read energy came to 0.48 to 0.71 pJ, from presetting both gate nodes, 16 wordline drivers on WLE, and long delay chains.
      - fatal
@@ -82,9 +82,9 @@ These cases were found by reading the plan and were then run on the circuits whe
      - Covered by
    * - 1
      - The offset testbench finds the flip point with the injector, so each bitline carries about 75 fF, against about 25 fF in a normal read. Charge that lands on the bitlines after release (XE, precharge turn-off) is then divided by three in the figure, so the reported sigma can pass while a normal read misses 4 mV.
-     - wrong for this circuit
-     - Eight samples at each corner were run again with TM low and the split on 1 fF bench capacitors. The sigma at the normal load was smaller than in margin mode at every corner (3.4 against 4.4 mV at tt, 6.2 against 15.3 mV at ff), so the margin-mode rows bound a normal read. The comparison must be repeated when the amplifier, injector or control timing changes.
-     - benches/offset_normal_load.py, run outside CI (note on offset at the normal bitline load)
+     - fixed
+     - Eight samples at each corner were first run again with TM low and the split on 1 fF bench capacitors, and gave a smaller sigma than margin mode at every corner (3.4 against 4.4 mV at tt, 6.2 against 15.3 mV at ff). The offset and delay rows are now measured at the normal load in that way, and margin mode is recorded outside CI.
+     - offset rows, read by the offset testbench at the normal load; margin mode by ``make margin-record`` (note on offset at the normal bitline load)
    * - 2
      - With a split of a few millivolts the losing device turns off early and the winner is left with little overdrive, so no bitline reaches the LAT detector before the clock falls and DOUT keeps the previous read.
      - fixed

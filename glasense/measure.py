@@ -25,6 +25,8 @@ class ReadResult:
     release_s: float
     delay_ns: float
     split_mv: float
+    gain: float
+    residual_mv: float
 
 
 def crossings(time, values, level, rising):
@@ -45,10 +47,12 @@ def first_within(times, start, stop):
     return float(inside[0]) if inside.size else None
 
 
-def check_waveforms(time, waves, vdd, expect):
+def check_waveforms(time, waves, vdd, expect, applied_mv):
     # validate arguments
     if not (math.isfinite(vdd) and vdd > 0):
         raise MeasureError(f"vdd must be a positive number, got {vdd}")
+    if not (math.isfinite(applied_mv) and applied_mv > 0):
+        raise MeasureError(f"the applied split must be a positive number of mV, got {applied_mv}")
     if not expect or any(value not in (0, 1) for value in expect):
         raise MeasureError(f"expected values must be a non-empty list of 0 and 1, got {expect}")
 
@@ -64,13 +68,13 @@ def check_waveforms(time, waves, vdd, expect):
         raise MeasureError("time axis is not finite and increasing")
 
 
-def measure_reads(time, release, output, latch, bl, blb, vdd, expect):
+def measure_reads(time, release, output, latch, bl, blb, vdd, expect, applied_mv):
     """Return one ReadResult per expected value, or raise MeasureError."""
     time = np.asarray(time, dtype=float)
     waves = {name: np.asarray(wave, dtype=float) for name, wave in
              (("release", release), ("output", output), ("latch", latch), ("bl", bl), ("blb", blb))}
     expect = list(expect)
-    check_waveforms(time, waves, vdd, expect)
+    check_waveforms(time, waves, vdd, expect, applied_mv)
     expect = [int(value) for value in expect]
 
     # find release edges
@@ -117,13 +121,20 @@ def measure_reads(time, release, output, latch, bl, blb, vdd, expect):
             raise MeasureError(f"read {index}: swapped sign, split {split * 1e3:+.3f} mV "
                                f"at the latch edge while expecting {value}")
 
-        results.append(ReadResult(index, value, start, (right_time - start) * 1e9, float(split) * 1e3))
+        # The bench applies its split after release, so the split at release is what the
+        # precharge and equalizer left of the read before.
+        residual = np.interp(start, time, waves["bl"]) - np.interp(start, time, waves["blb"])
+
+        split_mv = float(split) * 1e3
+        results.append(ReadResult(index, value, start, (right_time - start) * 1e9, split_mv,
+                                  abs(split_mv) / applied_mv, abs(float(residual)) * 1e3))
     return results
 
 
 def worst_figures(results):
-    """Return the largest delay in ns and the smallest absolute split in mV."""
-    return max(r.delay_ns for r in results), min(abs(r.split_mv) for r in results)
+    """Return the worst of each figure: largest delay, smallest split and gain, largest residual."""
+    return (max(r.delay_ns for r in results), min(abs(r.split_mv) for r in results),
+            min(r.gain for r in results), max(r.residual_mv for r in results))
 
 
 def check_raw_file(path):
@@ -235,10 +246,12 @@ class Parser(argparse.ArgumentParser):
 
 def build_parser():
     parser = Parser(prog="python -m glasense.measure",
-                    description="Report sense delay and the bitline split at LAT from an ngspice raw file.")
+                    description="Report sense delay, the bitline split and gain at LAT, and the split left "
+                                "at release, from an ngspice raw file.")
     parser.add_argument("rawfile", help="ngspice raw file of the delay testbench")
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
     parser.add_argument("--expect", required=True, help="expected DOUT of each read, e.g. 1,0")
+    parser.add_argument("--applied-mv", type=float, required=True, help="split applied at each read, mV")
     for role, name in DEFAULT_NAMES.items():
         parser.add_argument(f"--{role}", default=name, help=f"vector name (default {name})")
     return parser
@@ -254,7 +267,7 @@ def main(argv=None):
         names = {role: getattr(args, role) for role in DEFAULT_NAMES}
         time, waves = load_waveforms(args.rawfile, names)
         results = measure_reads(time, waves["release"], waves["output"], waves["latch"],
-                                waves["bl"], waves["blb"], args.vdd, expect)
+                                waves["bl"], waves["blb"], args.vdd, expect, args.applied_mv)
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 2
@@ -262,10 +275,12 @@ def main(argv=None):
     # report each read, then the figures
     for result in results:
         print(f"read {result.index}: expect {result.expect}, delay {result.delay_ns:.4f} ns, "
-              f"split {result.split_mv:+.3f} mV")
-    delay, split = worst_figures(results)
+              f"split {result.split_mv:+.3f} mV, gain {result.gain:.3f}, residual {result.residual_mv:.4f} mV")
+    delay, split, gain, residual = worst_figures(results)
     print(f"sense_delay_ns = {delay:.5f}")
     print(f"split_at_lat_mv = {split:.4f}")
+    print(f"gain_at_lat = {gain:.4f}")
+    print(f"residual_mv = {residual:.4f}")
     return 0
 
 

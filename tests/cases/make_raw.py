@@ -29,6 +29,7 @@ class Read:
     split: float | None = None
     latch: float = 0.30e-9
     wrong_first: bool = False
+    residual: float = 0.0
 
     @property
     def split_volts(self):
@@ -70,8 +71,8 @@ def delay_waveforms(reads, vdd=VDD, start_level=None, names=None):
     release = Trace(vdd)
     output = Trace(vdd * start_level)
     latch = Trace(0.0)
-    bl = Trace(vdd)
-    blb = Trace(vdd)
+    bl = Trace(vdd + reads[0].residual / 2)
+    blb = Trace(vdd - reads[0].residual / 2)
 
     for index, read in enumerate(reads):
         start = FIRST_RELEASE + index * PERIOD
@@ -82,11 +83,12 @@ def delay_waveforms(reads, vdd=VDD, start_level=None, names=None):
         release.ramp(start - EDGE / 2, EDGE, 0.0)
         latch.ramp(start + read.latch - EDGE / 2, EDGE, vdd)
 
-        # develop the split, then regenerate the low side
+        # develop the split from the residual, then regenerate the low side
         split = read.split_volts
-        low = blb if split > 0 else bl
+        bl.ramp(start, read.latch, vdd - max(-split, 0.0))
+        blb.ramp(start, read.latch, vdd - max(split, 0.0))
         if split != 0:
-            low.ramp(start, read.latch, vdd - abs(split))
+            low = blb if split > 0 else bl
             low.ramp(start + read.latch, REGENERATION, 0.0)
 
         # move the output, the wrong way first if asked
@@ -95,11 +97,12 @@ def delay_waveforms(reads, vdd=VDD, start_level=None, names=None):
             output.ramp(start + WRONG_EDGE, EDGE, vdd * (1 - read.expect))
         output.ramp(start + read.delay - 0.9 * EDGE, EDGE, vdd * read.expect)
 
-        # precharge for the next read
+        # precharge for the next read, leaving its residual
+        following = reads[index + 1].residual if index + 1 < len(reads) else 0.0
         release.ramp(start + PRECHARGE, EDGE, vdd)
         latch.ramp(start + PRECHARGE, EDGE, 0.0)
-        bl.ramp(start + PRECHARGE, EDGE, vdd)
-        blb.ramp(start + PRECHARGE, EDGE, vdd)
+        bl.ramp(start + PRECHARGE, EDGE, vdd + following / 2)
+        blb.ramp(start + PRECHARGE, EDGE, vdd - following / 2)
 
     # sample on a fixed step plus every corner, so that linear interpolation is exact
     traces = {"release": release, "output": output, "latch": latch, "bl": bl, "blb": blb}
@@ -151,6 +154,12 @@ CASES = {
     "fast_slow": dict(reads=[Read(1, delay=0.43e-9, split=40e-3), Read(0, delay=0.61e-9, split=-25e-3)]),
     "wrong_first": dict(reads=[Read(1, wrong_first=True), Read(0)], start_level=1),
     "swapped_sign": dict(reads=[Read(1, split=-30e-3), Read(0)]),
+    "settled": dict(reads=[Read(1, delay=0.52e-9, split=450e-3, latch=0.35e-9, residual=-0.45e-3),
+                           Read(0, delay=0.48e-9, split=-540e-3, latch=0.35e-9, residual=0.3e-3)]),
+    "gain_low_first": dict(reads=[Read(1, split=450e-3, latch=0.35e-9), Read(0, split=-540e-3, latch=0.35e-9)]),
+    "gain_low_last": dict(reads=[Read(1, split=540e-3, latch=0.35e-9), Read(0, split=-450e-3, latch=0.35e-9)]),
+    "residual_high_first": dict(reads=[Read(1, residual=-0.45e-3), Read(0, residual=0.3e-3)]),
+    "residual_high_last": dict(reads=[Read(1, residual=0.3e-3), Read(0, residual=-0.45e-3)]),
 }
 
 

@@ -19,3 +19,5 @@ In margin mode with no row selected, neither 75 fF bitline reaches the detector'
 
 ## Status
 Not fixed. Meeting 1.5 ns at ss needs about 1 ns less, so no single interval can be trimmed to reach it. The changes with the largest effect are a tail started from PRE_B rather than from WLE, a faster regeneration onto the bitlines, so that the detector rather than the backup fires LAT, and a shorter path from LAT to DOUT.
+
+The delay testbench now reads at the normal load (TM low, a 30 mV split on bench capacitors), where it gives 1.63 ns at tt, 2.58 ns at ss, 2.18 ns at sf, 1.16 ns at ff and 1.43 ns at fs on the circuits of commit d654e16, so tt, ss and sf still miss 1.5 ns. At ss LAT rose 1.98 ns after release, when the falling bitline was already at 0.23 V, and DOUT reached 90% of its swing 0.60 ns after LAT. At ff the backup delay fired LAT 0.89 ns after release with both bitlines still above 1.29 V.
