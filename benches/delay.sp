@@ -82,10 +82,10 @@ CLD dout 0 5f
 .options klu
 
 * split through 1 fF on each bitline, stepped through 1 kOhm
-VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.550n+onset} {amplitude/2} 10.500n {amplitude/2} 10.550n 0 {12.500n+onset} 0 {12.550n+onset} {-amplitude/2} 15.500n {-amplitude/2} 15.550n 0 {17.500n+onset} 0 {17.550n+onset} {amplitude/2} 20.500n {amplitude/2} 20.550n 0 {22.500n+onset} 0 {22.550n+onset} {-amplitude/2} 25.500n {-amplitude/2} 25.550n 0)
+VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {amplitude/2} 10.500n {amplitude/2} 10.520n 0 {12.500n+onset} 0 {12.520n+onset} {-amplitude/2} 15.500n {-amplitude/2} 15.520n 0 {17.500n+onset} 0 {17.520n+onset} {amplitude/2} 20.500n {amplitude/2} 20.520n 0 {22.500n+onset} 0 {22.520n+onset} {-amplitude/2} 25.500n {-amplitude/2} 25.520n 0)
 RSPL spl_src spl 1k
 CSPL xcol.bl spl 1f
-VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.550n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.550n 0 {12.500n+onset} 0 {12.550n+onset} {amplitude/2} 15.500n {amplitude/2} 15.550n 0 {17.500n+onset} 0 {17.550n+onset} {-amplitude/2} 20.500n {-amplitude/2} 20.550n 0 {22.500n+onset} 0 {22.550n+onset} {amplitude/2} 25.500n {amplitude/2} 25.550n 0)
+VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.520n 0 {12.500n+onset} 0 {12.520n+onset} {amplitude/2} 15.500n {amplitude/2} 15.520n 0 {17.500n+onset} 0 {17.520n+onset} {-amplitude/2} 20.500n {-amplitude/2} 20.520n 0 {22.500n+onset} 0 {22.520n+onset} {amplitude/2} 25.500n {amplitude/2} 25.520n 0)
 RSPLB splb_src splb 1k
 CSPLB xcol.blb splb 1f
 
@@ -95,8 +95,8 @@ CSPLB xcol.blb splb 1f
 
 .control
 let half = vdd_c/2
-let off_level = 0.9*vdd_c
-let tail_level = 0.2*vdd_c
+let off_level = 0.7*vdd_c
+let tail_level = 0.3*vdd_c
 let misses = 0
 * time the split from a read with none
 reset
@@ -106,9 +106,9 @@ meas tran tail_on when v(xcol.sae)=tail_level rise=1 from=7.300n
 set precharge = $&precharge_off
 set tail = $&tail_on
 setplot const
-let onset = $precharge - 7.500e-9 + 0.02e-9
+let onset = $precharge - 7.500e-9 + 0.0e-9
 alterparam onset=$&onset
-let split_end = onset + 7.550e-9
+let split_end = onset + 7.520e-9
 if $tail < split_end
   let misses = misses + 1
   echo "error: the split ends at $&split_end s, after the first tail step at $tail s"

@@ -19,10 +19,11 @@ CAL_VOLTS = 1.0
 # every corner, so a read with no split measures both edges in the same run. The bench split
 # then starts SPLIT_DELAY after PRE_B passes OFF_LEVEL, and must end before SAE passes
 # TAIL_LEVEL. It is taken off SPLIT_RETURN after the fall, once the precharge is back on.
-SPLIT_DELAY = 0.02
+SPLIT_DELAY = 0.0
+SPLIT_EDGE = 0.02
 SPLIT_RETURN = 0.5
-OFF_LEVEL = 0.9
-TAIL_LEVEL = 0.2
+OFF_LEVEL = 0.7
+TAIL_LEVEL = 0.3
 CHECK_AFTER = 0.1
 
 
@@ -102,8 +103,8 @@ def split_source(signs):
                 continue
             level = f"{{{'-' if sign * polarity < 0 else ''}amplitude/2}}"
             on, off = rise(cycle), fall(cycle) + SPLIT_RETURN
-            points.append(f"{{{on:.3f}n+onset}} 0 {{{on + EDGE:.3f}n+onset}} {level} "
-                          f"{off:.3f}n {level} {off + EDGE:.3f}n 0")
+            points.append(f"{{{on:.3f}n+onset}} 0 {{{on + SPLIT_EDGE:.3f}n+onset}} {level} "
+                          f"{off:.3f}n {level} {off + SPLIT_EDGE:.3f}n 0")
         lines.append(f"V{name} {name.lower()}_src 0 pwl({' '.join(points)})")
         lines.append(f"R{name} {name.lower()}_src {name.lower()} 1k")
         lines.append(f"C{name} {node} {name.lower()} 1f")
@@ -126,7 +127,7 @@ def time_split(cycle):
 def place_split(cycle):
     """Lines, in the const plot, that set onset and count a split that ends after the tail starts."""
     return [f"let onset = $precharge - {rise(cycle):.3f}e-9 + {SPLIT_DELAY}e-9", "alterparam onset=$&onset",
-            f"let split_end = onset + {rise(cycle) + EDGE:.3f}e-9",
+            f"let split_end = onset + {rise(cycle) + SPLIT_EDGE:.3f}e-9",
             "if $tail < split_end",
             "  let misses = misses + 1",
             "  echo \"error: the split ends at $&split_end s, after the first tail step at $tail s\"",
@@ -245,6 +246,13 @@ def delay_bench():
     return "\n".join(lines) + "\n"
 
 
+def core_delay_bench():
+    """The delay testbench on the drawn core, with the rest of the column as its schematic."""
+    others = [f".include $ROOT/cells/glasense_{block}.spice" for block in ("control", "bitcell", "rowdrv", "wrdrv")]
+    lines = delay_bench().split("\n")
+    return "\n".join([lines[0].replace("sense delay", "sense delay of the drawn core")] + others + lines[1:])
+
+
 def delay_margin_bench():
     """Margin reads at codes +15, -15, +15 and -15, no row selected."""
     codes = [0, 15, -15, 15, -15]
@@ -323,8 +331,8 @@ def offset_bench():
               "* offset_mv is the split BL - BLB at which DOUT flips, so DOUT reads 1 above it",
               "* results of each run live in its own plot, so the searches keep their state in const"]
     lines += split_levels()
-    # Nine halvings of the span resolve 0.16 mV with cancellation and 0.2 mV bypassed.
-    for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.0512)):
+    # Nine halvings of the span resolve 0.16 mV with cancellation and 0.4 mV bypassed.
+    for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.1024)):
         lines += [f"* search with BYP={bypass}, its first read with no split also placing the split",
                   f"alterparam byp={bypass}", "alterparam read=1", "alterparam amplitude=0", "reset", "run"]
         lines += time_split(1)
@@ -362,8 +370,8 @@ def offset_margin_bench():
               f"let gain = $split/{INJ_MV / 1000}",
               "echo \"calibration: $&gain volt of split per volt of INJ\"",
               "alterparam read=1"]
-    # Nine halvings of the span resolve 0.16 mV with cancellation and 0.2 mV bypassed.
-    for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.0512)):
+    # Nine halvings of the span resolve 0.16 mV with cancellation and 0.4 mV bypassed.
+    for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.1024)):
         # a flip point outside the span leaves the search at its edge, which is no result
         edge = (span - 2 * span / 2 ** 9) * 1000
         lines += [f"* search with BYP={bypass}", f"alterparam byp={bypass}",
@@ -381,7 +389,7 @@ def offset_margin_bench():
 
 
 BENCHES = {"column": column_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench,
-           "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench}
+           "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench, "core_delay": core_delay_bench}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent

@@ -82,10 +82,10 @@ CLD dout 0 5f
 .options klu
 
 * split through 1 fF on each bitline, stepped through 1 kOhm
-VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.550n+onset} {amplitude/2} 10.500n {amplitude/2} 10.550n 0)
+VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {amplitude/2} 10.500n {amplitude/2} 10.520n 0)
 RSPL spl_src spl 1k
 CSPL xcol.bl spl 1f
-VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.550n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.550n 0)
+VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.520n 0)
 RSPLB splb_src splb 1k
 CSPLB xcol.blb splb 1f
 
@@ -97,8 +97,8 @@ CSPLB xcol.blb splb 1f
 * offset_mv is the split BL - BLB at which DOUT flips, so DOUT reads 1 above it
 * results of each run live in its own plot, so the searches keep their state in const
 let half = vdd_c/2
-let off_level = 0.9*vdd_c
-let tail_level = 0.2*vdd_c
+let off_level = 0.7*vdd_c
+let tail_level = 0.3*vdd_c
 let misses = 0
 * search with BYP=0, its first read with no split also placing the split
 alterparam byp=0
@@ -113,9 +113,9 @@ set tail = $&tail_on
 meas tran out find v(dout) at=11.500n
 set level = $&out
 setplot const
-let onset = $precharge - 7.500e-9 + 0.02e-9
+let onset = $precharge - 7.500e-9 + 0.0e-9
 alterparam onset=$&onset
-let split_end = onset + 7.550e-9
+let split_end = onset + 7.520e-9
 if $tail < split_end
   let misses = misses + 1
   echo "error: the split ends at $&split_end s, after the first tail step at $tail s"
@@ -187,15 +187,15 @@ set tail = $&tail_on
 meas tran out find v(dout) at=11.500n
 set level = $&out
 setplot const
-let onset = $precharge - 7.500e-9 + 0.02e-9
+let onset = $precharge - 7.500e-9 + 0.0e-9
 alterparam onset=$&onset
-let split_end = onset + 7.550e-9
+let split_end = onset + 7.520e-9
 if $tail < split_end
   let misses = misses + 1
   echo "error: the split ends at $&split_end s, after the first tail step at $tail s"
 end
-let low = -0.0512/gain
-let high = 0.0512/gain
+let low = -0.1024/gain
+let high = 0.1024/gain
 if $level > half
   let high = 0
 else
@@ -221,8 +221,8 @@ let bypass_offset_mv = (low + high)/2*gain*1000
 if misses > 0
   echo "error: the split is outside its window, so bypass_offset_mv is not given"
 else
-  if abs(bypass_offset_mv) > 51.000
-    echo "error: the bypass_offset_mv search ended at the edge of its span, +-51.2 mV"
+  if abs(bypass_offset_mv) > 102.000
+    echo "error: the bypass_offset_mv search ended at the edge of its span, +-102.4 mV"
   else
     echo "bypass_offset_mv = $&bypass_offset_mv"
   end

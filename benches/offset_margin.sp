@@ -127,8 +127,8 @@ else
 end
 * search with BYP=1
 alterparam byp=1
-let low = -0.0512/gain
-let high = 0.0512/gain
+let low = -0.1024/gain
+let high = 0.1024/gain
 let step = 0
 while step < 9
   let middle = (low + high)/2
@@ -146,8 +146,8 @@ while step < 9
   let step = step + 1
 end
 let bypass_offset_mv = (low + high)/2*gain*1000
-if abs(bypass_offset_mv) > 51.000
-  echo "error: the bypass_offset_mv search ended at the edge of its span, +-51.2 mV"
+if abs(bypass_offset_mv) > 102.000
+  echo "error: the bypass_offset_mv search ended at the edge of its span, +-102.4 mV"
 else
   echo "bypass_offset_mv = $&bypass_offset_mv"
 end

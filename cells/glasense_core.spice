@@ -12,9 +12,4 @@ XOL BL BLB LAT DOUT VDDO VSS glasense_outlatch
 * margin injector
 XIN BL BLB TM INJE SIGN MAG0 MAG1 MAG2 MAG3 INJ VDDI VSS glasense_injector
 
-* estimated core wiring, 20 um of metal 2 a bitline
-CWL BL VSS 2f
-CWR BLB VSS 2f
-CWD DOUT VSS 1f
-
 .ends glasense_core

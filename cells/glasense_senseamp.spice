@@ -8,7 +8,7 @@ XCR1 GR BLB sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, matches CL
 XCR2 GR BLB sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ second unit of CR
 
 * cross-coupled pair, two fingers a side for ABBA
-XM1A DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 4 in all, 3.4 mV raw sigma a device, gm near 0.4 mS at 0.4 V overdrive
+XM1A DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 8 a side, gm near 0.4 mS at 40 uA, gate load small against CL
 XM1B DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M1
 XM2A DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches M1
 XM2B DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M2
@@ -38,11 +38,13 @@ XBYPR GR BYE_B BLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XPSL DL PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, presets about 4 fF within 0.1 ns
 XPSR DR PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XPSL
 
-* diode footer during cancel
+* diode footer from the cancel to the fall
 XMF S S FT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds S near 0.4 V at a few uA
 XMTW FT TW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
 
-* bounded tail
-XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trial
+* The tail is one long device with its gate at VDD. Its current stays near 80 uA over the
+* corners because the hot corners are also the high-supply ones, so the pair decides at about
+* 0.2 V of overdrive with no bias circuit.
+XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 40 uA a side, regeneration near 0.14 ns on 47 fF
 
 .ends glasense_senseamp
