@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/glasense.toml
 
-.PHONY: all venv column test netlists benches tables signoff sim margin-record clean
+.PHONY: all venv column test netlists benches tables signoff sim margin-record crossings clean
 
 all: netlists benches
 
@@ -47,6 +47,18 @@ CORES ?= 2
 margin-record: venv
 	$(PYTHON) benches/margin_record.py --config $(CONFIG) --corners $(CORNERS) --samples $(SAMPLES) \
 		--cores $(CORES) --output build/margin-record.md $(if $(DRY_RUN),--dry-run)
+
+# shortest testbench of each block at the crossings of the ranges, outside CI
+CROSSINGS := signoff/crossings/glasense.toml
+CROSSING_CORNERS ?= ss ss_hot ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES ?= cancel inject delay column
+crossings: venv
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner | grep -E "^$$bench |^row " || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build spec

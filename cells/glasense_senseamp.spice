@@ -39,7 +39,7 @@ XPSL DL PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XPSR DR PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XPSL
 
 * diode footer from the cancel to the fall
-XMF S S FT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds S near 0.4 V at a few uA
+XMF S S FT VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low threshold, holds S near 0.45 V so the diodes keep headroom at 1.62 V and -40 C
 XMTW FT TW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
 
 * The tail is one long device with its gate at VDD. Its current stays near 80 uA over the
