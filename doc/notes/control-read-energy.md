@@ -17,3 +17,33 @@ WLE_B was removed later, when the selected row gained a transmission gate to WLE
 ## Runs
 
 The figures in this note come from ngspice runs of the block's own development testbench at the corners named, before commit 232a5bb with the block as it stood then. That testbench is not kept in the repository, so the figures describe that state and are not rerun by CI.
+
+## Control block of gate cells
+The control block was rebuilt from a few gate cells (inverter, NAND2, NOR2, NOR3) and a handful of placed devices, with the backup delay, the split detector and the separate TW driver removed. A development deck of the delay testbench's reads gave each gate of the control block its own supply source, and the charge each drew in one read at tt (rise to rise, 2026-12-25) was:
+
+| Gate | Net it drives | Energy (fJ) |
+|---|---|---|
+| XLAI | LAT (output latch foot and reset, SAE and WLE gates, keeper) | 44 |
+| XLTP | LAT timer, restored in the precharge | 37 |
+| XPRG | PRE_B | 35 |
+| XXEG | XE | 27 |
+| XOCG | OC | 25 |
+| XSAD | SAE | 21 |
+| XCKI | clk_n | 18 |
+| XWLG | wle_n | 16 |
+| XCDP | cancel ramp | 13 |
+| XCRI | cancel_n | 11 |
+| XPSG | PS_B and TW | 11 |
+| XOCI | OC_B | 10 |
+| XSAG | sae_n | 10 |
+| XXEI | XE_B | 6 |
+| all of VDDC | | 284 |
+
+The whole column then drew 0.60 pJ a read in the column testbench at tt: control 0.29 pJ, output latch 0.11 pJ (its larger input and cross pairs and the symmetric NANDs), precharge and amplifier 0.12 pJ and wordline 0.08 pJ.
+
+## Attempts
+1. Control rebuilt from gate cells with one gate a phase: control 0.41 to 0.33 pJ, whole read 0.58 pJ.
+2. Backup delay and detector removed, LAT from the timer: control 0.29 pJ, whole read 0.60 pJ, because the output latch grew at the same time.
+
+## Status
+Not met. The largest items left are LAT's own driver and load, the timer node (whose inverter input and long device make it about 10 fF), and PRE_B. The next step is a smaller LAT inverter with the WLE stop moved off LAT, and a timer node that drives a minimum inverter.
