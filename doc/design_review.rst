@@ -110,3 +110,83 @@ These cases were found by reading the plan and were then run on the circuits whe
      - wrong for this circuit
      - With the switch closed the pair's gm integrates onto the drain and gate capacitance together, and the switch pole lies near 7 GHz at ss. At the end of the first cancel after a write the margin is 89.7 to 100.5 degrees over the five corners, and at least 92.8 degrees with a drain held at VDD. No change was needed.
      - cancel testbench, held by the row cancel_loop_stability (note on stability of the offset-cancellation loop)
+
+Findings on the first column's waveforms and the revised plan
+--------------------------------------------------------------
+
+These findings came from reading the first column's waveforms and from a review of the revised plan. The status and figures are those of the bounded-tail amplifier, from development runs with ``signoff sim`` on 2026-12-25 unless the README names a CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 11
+     - At ff S fell to VSS within 0.3 ns of SAE, so the pair decided at a high overdrive and cancellation made the offset worse than bypass.
+     - fixed
+     - One bounded tail (0.84/0.6, gate at VDD), no strong tail. Eight samples at ff gave 3.7 mV with cancellation against about 30 mV bypassed.
+     - offset rows at every corner (note on the bounded tail)
+   * - 12
+     - LAT fired with a gain of 2.3 to 2.8, so the output latch's offset came through.
+     - open
+     - The output latch's pairs are 1.68/0.3 (9.6 mV sigma together), so a gain of 10 keeps them under 1 mV. LAT comes from a timer that tracks the tail current. The gain is 6.4 at tt and 4.4 at ff.
+     - gain_at_lat, a row of the project's own (note on the LAT timer)
+   * - 13
+     - Margin-mode reads do not represent a normal read.
+     - fixed
+     - The offset and delay testbenches read at the normal load, with the split on two 1 fF bench capacitors. The margin-mode testbenches are recorded by ``make margin-record``.
+     - offset and delay rows; the margin record (pending, only two samples at tt run)
+   * - 14
+     - The precharge left 18 to 21 mV of the previous split at release at ss.
+     - fixed
+     - The bitline swing now stops at LAT a few hundred millivolts below VDD. The residual at release is under 0.05 mV at every corner.
+     - residual_at_release, a row of the project's own
+   * - 15
+     - The column testbench never read back to back.
+     - fixed
+     - A pass reads all 16 rows in consecutive cycles.
+     - column_rw at every corner
+   * - 16
+     - Release to SAE took six gates and LAT to DOUT 0.36 ns.
+     - fixed
+     - OC falls one gate after the clock, PRE_B and XE one gate later and SAE one gate after that. DOUT is the output of one NAND after the CVSL stage.
+     - sense_delay at every corner (1.37 ns at ss)
+   * - 17
+     - The control block drew 0.41 pJ a read.
+     - open
+     - Gate cells with one gate a phase bring it to 0.29 pJ. The whole read is 0.60 pJ.
+     - energy_read (note on control energy per read)
+   * - 18
+     - The offset at tt on 30 samples had no margin.
+     - open
+     - Eight samples give 3.9 mV at tt and 8.0 mV at ss.
+     - offset_sigma (note on offset with cancellation at ss)
+   * - 19
+     - Deciding at the stored current of about 1 uA cannot meet the delay.
+     - fixed
+     - The bounded tail gives about 40 uA a side.
+     - sense_delay
+   * - 20
+     - A bridged injector bank moves its split by +18% and -22% over the capacitor corners.
+     - fixed
+     - The direct banks stay.
+     - inject_accuracy at every corner and at the crossings (doc/crossings.md)
+   * - 21
+     - The delay budget counted too few stages at too short a gate delay.
+     - fixed
+     - Release, PRE_B and XE, SAE, the timer, LAT, CVSL and one NAND, measured in the delay testbench.
+     - sense_delay
+   * - 22
+     - WLE and the control's named nets alone exceed the energy share.
+     - open
+     - The control's energy by gate is in the note on control energy per read.
+     - energy_read
+   * - 23
+     - The cancel loop's phase margin was estimated at 45 degrees or less.
+     - wrong for this circuit
+     - See case 6 above.
+     - cancel_loop_stability
