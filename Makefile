@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/glasense.toml
 
-.PHONY: all venv column test netlists benches tables signoff sim clean
+.PHONY: all venv column test netlists benches tables layout signoff sim clean
 
 all: netlists benches
 
@@ -23,6 +23,10 @@ benches: venv
 
 tables: venv
 	$(PYTHON) design/tables.py
+
+# drawn core, its LVS netlist and doc/layout.png
+layout: venv
+	$(PYTHON) layout/core.py
 
 # main job: write and read the column at typical
 column: venv

@@ -1,0 +1,853 @@
+#!/usr/bin/env python3
+# glasense core layout
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/layout/glasense_core.gds"
+SCHEMATIC = ROOT / "cells/glasense_core.spice"
+LVS_SCHEMATIC = ROOT / "build/layout/glasense_core.spice"
+PNG = ROOT / "doc/layout.png"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+}
+TEXT = {"m2": (69, 5), "m3": (70, 5)}
+GRID = 0.005
+
+# Rows: tap strip under the rail, then the devices 0.27 um above it
+TAP_H = 0.41
+DIFF_Y = 0.68
+RAIL_LI_TOP = 0.37
+SD = 0.27
+
+# Channels: 0.28 um met2 tracks on a 0.42 um pitch, met3 trunks on a 0.7 um pitch
+TRACK_W = 0.28
+TRACK_PITCH = 0.42
+TRUNK_W = 0.4
+TRUNK_PITCH = 0.7
+
+# MIM keep-out: Magic wants unrelated met3 1.34 um from capm
+MIM_CLEAR = 1.34
+MIM_DIFF_NET = 1.48
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Geometry:
+    """Rectangles and pins of one placed thing, in its own coordinates."""
+
+    def __init__(self):
+        self.boxes = []
+        self.pins = []
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def moved(self, dx, dy):
+        other = Geometry()
+        other.boxes = [(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy) for layer, x0, y0, x1, y1 in self.boxes]
+        other.pins = [(x + dx, y + dy, net) for x, y, net in self.pins]
+        return other
+
+
+class Layout:
+    def __init__(self):
+        self.boxes = []
+        self.labels = []
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def take(self, geometry):
+        for layer, x0, y0, x1, y1 in geometry.boxes:
+            if layer in LAYERS:
+                self.add(layer, x0, y0, x1, y1)
+
+
+# Contact stack
+def contact_stack(layout, x, y, cut):
+    """One via centred on (x, y) with the pads the rules ask for on both sides."""
+    if cut == "via1":
+        layout.add("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        layout.add("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        layout.add("m2", x - 0.16, y - 0.14, x + 0.16, y + 0.14)
+    elif cut == "via2":
+        layout.add("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        layout.add("m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        layout.add("m3", x - 0.2, y - 0.165, x + 0.2, y + 0.165)
+    elif cut == "via3":
+        layout.add("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        layout.add("m3", x - 0.2, y - 0.19, x + 0.2, y + 0.19)
+        layout.add("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def contact_column(geometry, xc, w, net, railed):
+    """Licons down one source or drain, with li and either a rail strap or a met1 pin."""
+    count = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
+    span = 0.17 + 0.34 * (count - 1)
+    y0 = snap((w - span) / 2)
+    for i in range(count):
+        geometry.add("licon", xc - 0.085, y0 + 0.34 * i, xc + 0.085, y0 + 0.34 * i + 0.17)
+    top = y0 + span
+    if railed:
+        geometry.add("li", xc - 0.085, RAIL_LI_TOP - DIFF_Y - 0.04, xc + 0.085, top + 0.08)
+        return
+    geometry.add("li", xc - 0.085, y0 - 0.1, xc + 0.085, top + 0.08)
+    geometry.add("mcon", xc - 0.085, top - 0.17, xc + 0.085, top)
+    geometry.pins.append((xc, top - 0.23, net))
+
+
+def gate_pad(geometry, xg, yg, net):
+    """Poly landing with licon, li, mcon and npc, and the met1 pin above it."""
+    geometry.add("poly", xg - 0.165, yg - 0.135, xg + 0.165, yg + 0.135)
+    geometry.add("padlicon", xg - 0.085, yg - 0.085, xg + 0.085, yg + 0.085)
+    geometry.add("li", xg - 0.085, yg - 0.165, xg + 0.085, yg + 0.205)
+    geometry.add("mcon", xg - 0.085, yg - 0.085, xg + 0.085, yg + 0.085)
+    geometry.add("npc", xg - 0.185, yg - 0.185, xg + 0.185, yg + 0.185)
+    geometry.pins.append((xg, yg - 0.145, net))
+
+
+# One transistor
+def transistor(w, l, left, gate, right, supply, pad):
+    """A single-finger MOSFET with its origin at the diffusion's lower left.
+
+    A terminal on the row's supply is strapped down to the rail in li. The gate lands
+    above the diffusion, over a strapped terminal or beyond the pinned ones.
+    """
+    geometry = Geometry()
+    length = SD + l + SD
+    geometry.add("diff", 0, 0, length, w)
+    rail_left, rail_right = left == supply, right == supply
+    contact_column(geometry, 0.13, w, left, rail_left)
+    contact_column(geometry, SD + l + 0.14, w, right, rail_right)
+    if pad == "auto":
+        pad = "left" if rail_left else "right" if rail_right else "outer_right"
+    xg = {"left": 0.13, "right": l + 0.41, "outer_right": l + 0.84, "outer_left": -0.30}[pad]
+    yg = w + 0.36
+    geometry.add("poly", SD, -0.13, SD + l, yg)
+    geometry.add("poly", min(xg, SD), yg - 0.135, max(xg, SD + l), yg + 0.135)
+    gate_pad(geometry, xg, yg, gate)
+    return geometry
+
+
+def finger_strip(w, l, terminals, gates):
+    """Shared-diffusion fingers, every terminal contacted and every gate landed above its own finger."""
+    geometry = Geometry()
+    end, inner = 0.29, 0.32
+    length = 2 * end + len(gates) * l + (len(gates) - 1) * inner
+    geometry.add("diff", 0, 0, length, w)
+    yg = w + 0.36
+    centres = [0.13]
+    for i, net in enumerate(gates):
+        x0 = end + i * (l + inner)
+        geometry.add("poly", x0, -0.13, x0 + l, yg + 0.135)
+        gate_pad(geometry, x0 + l / 2, yg, net)
+        centres.append(x0 + l + inner / 2 if i < len(gates) - 1 else length - 0.13)
+    for xc, net in zip(centres, terminals):
+        contact_column(geometry, xc, w, net, False)
+    return geometry
+
+
+# Row placement
+SPACING = [
+    ("diff", "diff", 0.27), ("poly", "poly", 0.21), ("li", "li", 0.17), ("m1", "m1", 0.14),
+    ("poly", "diff", 0.075), ("diff", "poly", 0.075), ("padlicon", "diff", 0.235),
+    ("diff", "padlicon", 0.235), ("npc", "licon", 0.09), ("licon", "npc", 0.09), ("npc", "npc", 0.27),
+]
+
+
+def spacing_boxes(geometry):
+    boxes = list(geometry.boxes)
+    for x, y, net in geometry.pins:
+        boxes.append(("m1", x - 0.13, y, x + 0.13, 100.0))
+    return boxes
+
+
+def next_offset(placed, part):
+    """Smallest x for part so that it keeps the spacing table to everything placed."""
+    offset = -100.0
+    new = spacing_boxes(part)
+    for first, second, gap in SPACING:
+        for layer_a, ax0, ay0, ax1, ay1 in placed:
+            if layer_a != first:
+                continue
+            for layer_b, bx0, by0, bx1, by1 in new:
+                if layer_b == second and ay0 < by1 + gap and by0 < ay1 + gap:
+                    if first == "npc" == second and (ay0, ay1) == (by0, by1):
+                        continue
+                    offset = max(offset, ax1 - bx0 + gap)
+    return snap(offset + GRID / 2)
+
+
+def plan_row(devices, supply):
+    """Place the devices of one row left to right, after the pin that lifts the rail."""
+    rail_pin = Geometry()
+    rail_pin.pins.append((0.13, 0.35 - DIFF_Y, supply))
+    placed = spacing_boxes(rail_pin)
+    parts = [rail_pin]
+    for device in devices:
+        x = next_offset(placed, device)
+        moved = device.moved(x, 0)
+        placed += spacing_boxes(moved)
+        parts.append(moved)
+    width = max(x1 for layer, x0, y0, x1, y1 in placed if layer in ("diff", "poly", "li", "npc")) + 0.2
+    return parts, snap(width)
+
+
+class Row:
+    def __init__(self, name, kind, supply, devices):
+        self.name, self.kind, self.supply = name, kind, supply
+        self.parts, self.width = plan_row(devices, supply)
+        self.x0 = 0.0
+        self.y0 = 0.0
+
+    def pins(self):
+        for part in self.parts:
+            for x, y, net in part.pins:
+                yield self.x0 + x, y, net
+
+    def height(self):
+        return DIFF_Y + max(y for x, y, net in self.pins()) + 0.1
+
+    def draw(self, layout):
+        dy = self.y0 + DIFF_Y
+        x0, x1 = self.x0, self.x0 + self.width
+        device_boxes = [box for part in self.parts for box in part.moved(x0, dy).boxes]
+        for layer, bx0, by0, bx1, by1 in device_boxes:
+            if layer == "padlicon":
+                layout.add("licon", bx0, by0, bx1, by1)
+            elif layer != "npc":
+                layout.add(layer, bx0, by0, bx1, by1)
+        # Bridge npc between pads at one height that sit closer than the npc spacing
+        npc = sorted((by0, by1, bx0, bx1) for layer, bx0, by0, bx1, by1 in device_boxes if layer == "npc")
+        for (ay0, ay1, ax0, ax1), (by0, by1, bx0, bx1) in zip(npc, npc[1:]):
+            layout.add("npc", ax0, ay0, ax1, ay1)
+            if (ay0, ay1) == (by0, by1) and bx0 - ax1 < 0.27:
+                layout.add("npc", ax1, ay0, bx0, ay1)
+        layout.add("npc", npc[-1][2], npc[-1][0], npc[-1][3], npc[-1][1])
+
+        # Draw the tap strip, its rail and the implants
+        y0 = self.y0
+        layout.add("tap", x0, y0, x1, y0 + TAP_H)
+        layout.add("li", x0, y0 + 0.04, x1, y0 + RAIL_LI_TOP)
+        layout.add("m1", x0, y0 + 0.06, x1, y0 + 0.35)
+        x = x0 + 0.12
+        while x + 0.17 + 0.12 <= x1:
+            layout.add("licon", x, y0 + 0.12, x + 0.17, y0 + 0.29)
+            layout.add("mcon", x, y0 + 0.12, x + 0.17, y0 + 0.29)
+            x += 0.51
+        diffs = [box for box in device_boxes if box[0] == "diff"]
+        top = max(box[4] for box in diffs)
+        split = y0 + (TAP_H + DIFF_Y) / 2
+        tap_implant, device_implant = ("psdm", "nsdm") if self.kind == "n" else ("nsdm", "psdm")
+        layout.add(tap_implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, split)
+        layout.add(device_implant, min(b[1] for b in diffs) - 0.125, split,
+                   max(b[3] for b in diffs) + 0.125, top + 0.125)
+        if self.kind == "p":
+            layout.add("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, top + 0.18)
+        self.well_top = top + 0.18
+
+
+# One MIM unit
+def mim_unit(geometry, x, y, size, top_net):
+    """capm with its via3 grid and met4 cover; the met3 plate is drawn by the caller."""
+    geometry.add("capm", x, y, x + size, y + size)
+    count = int((size - 0.4 - 0.2) / 0.5 + 1e-6) + 1
+    pitch = (size - 0.6) / max(1, count - 1)
+    for i in range(count):
+        for j in range(count):
+            vx, vy = x + 0.2 + snap(i * pitch), y + 0.2 + snap(j * pitch)
+            geometry.add("via3", vx, vy, vx + 0.2, vy + 0.2)
+    geometry.add("m4", x, y, x + size, y + size)
+    geometry.pins.append((x + size / 2, y + size / 2, top_net))
+
+
+class Exit:
+    """A met3 riser from a capacitor band to a track in a channel."""
+
+    def __init__(self, net, x, half, y, target):
+        self.net, self.x, self.half, self.y, self.target = net, x, half, y, target
+
+
+class CapBand:
+    def __init__(self, name, geometry, exits, bottom, top, keep_out):
+        self.name, self.geometry, self.exits = name, geometry, exits
+        self.bottom, self.top, self.keep_out = bottom, top, keep_out
+        self.y0 = 0.0
+
+    def draw(self, layout):
+        layout.take(self.geometry.moved(0, self.y0))
+
+
+class Channel:
+    def __init__(self):
+        self.items = []
+        self.tracks = {}
+        self.y0 = 0.0
+
+    def add(self, x, net, kind, y=None):
+        self.items.append((x, net, kind, y))
+
+    def assign(self, first=()):
+        """Pack the nets onto tracks, the nets in first on the lowest ones."""
+        spans = {}
+        for x, net, kind, y in self.items:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        ends = []
+        base = 0
+        for group in ([net for net in spans if net in first], [net for net in spans if net not in first]):
+            for net in sorted(group, key=lambda net: spans[net][0]):
+                low, high = spans[net][0] - 0.185, spans[net][1] + 0.185
+                for k in range(base, len(ends)):
+                    if ends[k] + 0.14 <= low:
+                        ends[k] = high
+                        break
+                else:
+                    k = len(ends)
+                    ends.append(high)
+                self.tracks[net] = (k, low, high)
+            if group and first:
+                ends += [1e9] * 2
+                base = len(ends)
+        self.count = len(ends)
+
+    def track_y(self, net):
+        return self.y0 + 0.3 + TRACK_PITCH * self.tracks[net][0]
+
+    def height(self):
+        return 0.3 + TRACK_PITCH * max(0, self.count - 1) + 0.3 if self.count else 0.6
+
+    def draw(self, layout):
+        for net, (k, low, high) in self.tracks.items():
+            y = self.track_y(net)
+            layout.add("m2", low, y - TRACK_W / 2, high, y + TRACK_W / 2)
+        for x, net, kind, y in self.items:
+            ty = self.track_y(net)
+            if kind == "m1":
+                row, offset = y
+                layout.add("m1", x - 0.13, row.y0 + DIFF_Y + offset, x + 0.13, ty + 0.16)
+                contact_stack(layout, x, ty, "via1")
+            else:
+                contact_stack(layout, x, ty, "via2")
+
+
+# Sense amplifier and precharge
+# (w, l) in um, as in cells/glasense_senseamp.spice and cells/glasense_precharge.spice
+AMP_SIZES = {
+    "XMPL": (0.84, 0.15), "XMPR": (0.84, 0.15), "XMPE": (0.42, 0.15),
+    "XM1": (1.0, 0.5), "XM2": (1.0, 0.5),
+    "XOCNL": (0.42, 0.15), "XOCPL": (1.26, 0.15), "XOCNR": (0.42, 0.15), "XOCPR": (1.26, 0.15),
+    "XXENL": (0.84, 0.15), "XXEPL": (0.84, 0.15), "XXENR": (0.84, 0.15), "XXEPR": (0.84, 0.15),
+    "XBYNL": (0.42, 0.15), "XBYPL": (0.42, 0.15), "XBYNR": (0.42, 0.15), "XBYPR": (0.42, 0.15),
+    "XPSL": (0.42, 0.15), "XPSR": (0.42, 0.15),
+    "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (0.42, 0.3),
+    "XDLP": (0.42, 0.15), "XDLN": (0.42, 1.8), "XDSP": (0.42, 0.15), "XDSN": (0.42, 0.15),
+    "XMTS": (2.0, 0.15),
+}
+
+
+def amp_rows():
+    size = AMP_SIZES
+
+    def mos(name, left, gate, right, supply, pad="auto"):
+        w, l = size[name]
+        return transistor(w, l, left, gate, right, supply, pad)
+
+    # Pair row: each half mirrors the other about DR, with a shorted dummy at each end
+    w, l = size["XM1"]
+    pair = finger_strip(w, l, ["DL", "S", "DR", "S", "DL"], ["GL", "GR", "GR", "GL"])
+    dummy = transistor(w, l, "VSS", "VSS", "VSS", "VSS", "left")
+    pair_row = [
+        mos("XBYNL", "BL", "BYE", "GL", "VSS"), mos("XOCNL", "GL", "OC", "DL", "VSS"),
+        mos("XXENL", "BLB", "XE", "DL", "VSS"), dummy, pair, dummy,
+        mos("XXENR", "DR", "XE", "BL", "VSS", "outer_left"), mos("XOCNR", "DR", "OC", "GR", "VSS", "outer_left"),
+        mos("XBYNR", "GR", "BYE", "BLB", "VSS", "outer_left"),
+    ]
+
+    # Footer, tails and the strong-tail delay
+    tail_row = [
+        mos("XMF", "S", "S", "FT", "VSS"), mos("XMTW", "VSS", "TW", "FT", "VSS"),
+        mos("XMT", "VSS", "SAE", "S", "VSS"), mos("XMTS", "VSS", "SAE_D", "S", "VSS"),
+        mos("XDSN", "VSS", "SAE_B", "SAE_D", "VSS"), mos("XDLN", "VSS", "SAE", "SAE_B", "VSS"),
+    ]
+
+    # PMOS row: precharge, preset and the PMOS halves of the switches
+    p_row = [
+        mos("XDLP", "VDDA", "SAE", "SAE_B", "VDDA"), mos("XDSP", "VDDA", "SAE_B", "SAE_D", "VDDA"),
+        mos("XMPL", "VDDA", "PRE_B", "BL", "VDDA"), mos("XPSL", "VDDA", "PS_B", "DL", "VDDA"),
+        mos("XBYPL", "BL", "BYE_B", "GL", "VDDA"), mos("XOCPL", "GL", "OC_B", "DL", "VDDA"),
+        mos("XXEPL", "BLB", "XE_B", "DL", "VDDA"), mos("XMPE", "BL", "PRE_B", "BLB", "VDDA"),
+        mos("XXEPR", "DR", "XE_B", "BL", "VDDA", "outer_left"), mos("XOCPR", "DR", "OC_B", "GR", "VDDA", "outer_left"),
+        mos("XBYPR", "GR", "BYE_B", "BLB", "VDDA", "outer_left"),
+        mos("XPSR", "DR", "PS_B", "VDDA", "VDDA"), mos("XMPR", "BLB", "PRE_B", "VDDA", "VDDA"),
+    ]
+    return pair_row, tail_row, p_row
+
+
+# Output latch
+# (w, l) in um, as in cells/glasense_outlatch.spice
+LATCH_SIZES = {
+    "XNIL": (0.84, 0.15), "XNIR": (0.84, 0.15), "XNF": (0.84, 0.15),
+    "XNCL": (0.84, 0.15), "XNCR": (0.84, 0.15),
+    "XPL": (0.42, 0.15), "XPR": (0.42, 0.15), "XRL": (0.42, 0.15), "XRR": (0.42, 0.15),
+    "XRXL": (0.42, 0.15), "XRXR": (0.42, 0.15),
+    "XSP1": (0.42, 0.15), "XSP2": (0.42, 0.15), "XSN1": (0.42, 0.15), "XSN2": (0.42, 0.15),
+    "XRP1": (0.42, 0.15), "XRP2": (0.42, 0.15), "XRN1": (0.42, 0.15), "XRN2": (0.42, 0.15),
+    "XOP": (0.84, 0.15), "XON": (0.42, 0.15),
+}
+
+
+def latch_rows():
+    size = LATCH_SIZES
+
+    def mos(name, left, gate, right, supply, pad="auto"):
+        w, l = size[name]
+        return transistor(w, l, left, gate, right, supply, pad)
+
+    # NMOS: inputs and cross pair about the foot, then the set-reset latch and buffer
+    n_row = [
+        mos("XNCL", "QB", "Q", "XQB", "VSS"), mos("XNIL", "XQB", "BL", "F", "VSS"),
+        mos("XNF", "VSS", "LAT", "F", "VSS"),
+        mos("XNIR", "F", "BLB", "XQ", "VSS", "outer_left"), mos("XNCR", "XQ", "QB", "Q", "VSS", "outer_left"),
+        mos("XSN2", "VSS", "DATA_B", "SN1", "VSS"), mos("XSN1", "SN1", "QB", "DATA", "VSS"),
+        mos("XRN2", "VSS", "DATA", "RN1", "VSS"), mos("XRN1", "RN1", "Q", "DATA_B", "VSS"),
+        mos("XON", "VSS", "DATA_B", "DOUT", "VSS"),
+    ]
+
+    # PMOS: load, resets and the NAND pull-ups
+    p_row = [
+        mos("XRXL", "VDDO", "LAT", "XQB", "VDDO"), mos("XRL", "VDDO", "LAT", "QB", "VDDO"),
+        mos("XPL", "VDDO", "Q", "QB", "VDDO"), mos("XPR", "VDDO", "QB", "Q", "VDDO"),
+        mos("XRR", "VDDO", "LAT", "Q", "VDDO"), mos("XRXR", "VDDO", "LAT", "XQ", "VDDO"),
+        mos("XSP1", "VDDO", "QB", "DATA", "VDDO"), mos("XSP2", "VDDO", "DATA_B", "DATA", "VDDO"),
+        mos("XRP2", "VDDO", "DATA", "DATA_B", "VDDO"), mos("XRP1", "VDDO", "Q", "DATA_B", "VDDO"),
+        mos("XOP", "VDDO", "DATA_B", "DOUT", "VDDO"),
+    ]
+    return n_row, p_row
+
+
+# Margin injector
+# (w, l) in um, as in cells/glasense_injector.spice; the bit lists are indexed by bit
+INJECTOR_SIZES = {
+    "inverter": (0.42, 0.15), "mode_n": (1.0, 0.15), "mode_p": (2.0, 0.15), "hold": (0.42, 0.15),
+    "select": (0.42, 0.15),
+    "step_n": [(0.42, 0.15)] * 4,
+    "step_p": [(0.42, 0.15), (0.42, 0.15), (0.84, 0.15), (1.68, 0.15)],
+    "switch": [(0.42, 0.15), (0.42, 0.15), (0.84, 0.15), (1.68, 0.15)],
+    "unit": 1.13,
+}
+
+
+def injector_rows():
+    size = INJECTOR_SIZES
+
+    def mos(key, left, gate, right, supply, pad="auto", bit=None):
+        w, l = size[key] if bit is None else size[key][bit]
+        return transistor(w, l, left, gate, right, supply, pad)
+
+    def mirrored(devices):
+        return list(reversed(devices))
+
+    # Bottom-plate switches, with the INJ side in the middle so INJ is symmetric
+    switches = {}
+    for side, sign in (("left", "L"), ("right", "R")):
+        pad = "outer_right" if side == "left" else "outer_left"
+        ground = [mos("switch", "VSS", f"step_{side}_n{b}", f"bottom_{side}{b}", "VSS", bit=b) for b in (3, 2, 1, 0)]
+        inject = []
+        for b in (3, 2, 1, 0):
+            pins = (f"bottom_{side}{b}", f"step_{side}{b}", "INJ") if side == "left" else ("INJ", f"step_{side}{b}", f"bottom_{side}{b}")
+            inject.append(mos("switch", pins[0], pins[1], pins[2], "VSS", pad, bit=b))
+        switches[side] = ground + inject
+    mode_left = mos("mode_n", "BL", "TM", "top_left", "VSS")
+    mode_right = mos("mode_n", "top_right", "TM", "BLB", "VSS", "outer_left")
+    switch_row = [mode_left] + switches["left"] + mirrored(switches["right"]) + [mode_right]
+
+    # Decoders: NAND3 of INJE, MAG and the sign, then an inverter, for each bit
+    def select_n(side, bit):
+        sign = "sign_n" if side == "left" else "SIGN"
+        node = f"step_{side}_n{bit}"
+        a, b = f"{side}_s{bit}a", f"{side}_s{bit}b"
+        if side == "left":
+            return [
+                mos("select", "VSS", sign, b, "VSS"), mos("select", b, f"MAG{bit}", a, "VSS"),
+                mos("select", a, "INJE", node, "VSS"), mos("inverter", "VSS", node, f"step_{side}{bit}", "VSS"),
+            ]
+        return [
+            mos("inverter", f"step_{side}{bit}", node, "VSS", "VSS"), mos("select", node, "INJE", a, "VSS", "outer_left"),
+            mos("select", a, f"MAG{bit}", b, "VSS", "outer_left"), mos("select", b, sign, "VSS", "VSS"),
+        ]
+
+    def select_p(side, bit):
+        sign = "sign_n" if side == "left" else "SIGN"
+        node = f"step_{side}_n{bit}"
+        devices = [
+            mos("select", "VDDI", sign, node, "VDDI"), mos("select", "VDDI", f"MAG{bit}", node, "VDDI"),
+            mos("select", "VDDI", "INJE", node, "VDDI"), mos("step_p", "VDDI", node, f"step_{side}{bit}", "VDDI", bit=bit),
+        ]
+        if side == "right":
+            devices = [mos("step_p", f"step_{side}{bit}", node, "VDDI", "VDDI", bit=bit),
+                       mos("select", node, "INJE", "VDDI", "VDDI"), mos("select", node, f"MAG{bit}", "VDDI", "VDDI"),
+                       mos("select", node, sign, "VDDI", "VDDI")]
+        return devices
+
+    low_n = ([mos("inverter", "VSS", "TM", "tm_n", "VSS")] + select_n("left", 1) + select_n("left", 0)
+             + select_n("right", 0) + select_n("right", 1) + [mos("inverter", "sign_n", "SIGN", "VSS", "VSS")])
+    high_n = select_n("left", 3) + select_n("left", 2) + select_n("right", 2) + select_n("right", 3)
+    low_p = ([mos("inverter", "VDDI", "TM", "tm_n", "VDDI"), mos("mode_p", "BL", "tm_n", "top_left", "VDDI")]
+             + select_p("left", 1) + select_p("left", 0) + select_p("right", 0) + select_p("right", 1)
+             + [mos("mode_p", "top_right", "tm_n", "BLB", "VDDI", "outer_left"),
+                mos("inverter", "sign_n", "SIGN", "VDDI", "VDDI")])
+    high_p = ([mos("hold", "VDDI", "TM", "top_left", "VDDI")] + select_p("left", 3) + select_p("left", 2)
+              + select_p("right", 2) + select_p("right", 3) + [mos("hold", "top_right", "TM", "VDDI", "VDDI")])
+    return switch_row, low_n, high_n, low_p, high_p
+
+
+def injector_array(x0):
+    """Two interleaved banks of 15 units, one bank a column, with L R R L R L L R columns.
+
+    Each bank has two columns of bit 3, one of bit 2 and one with bit 0 on top of an empty
+    slot and two bit 1 units. Every plate group but bit 1 reaches the top edge and rises in
+    met3. Bit 1 goes down to met2 in the gap between its units and comes back to met3
+    clear of the keep-out. top_left is joined above the array, top_right below it.
+    """
+    unit = INJECTOR_SIZES["unit"]
+    pitch_x, pitch_y = unit + MIM_DIFF_NET, unit + 0.84
+    banks = "LRRLRLLR"
+    content = {0: [3, 3, 3, 3], 3: [2, 2, 2, 2], 5: [1, 1, None, 0], 6: [3, 3, 3, 3]}
+    for column in list(content):
+        content[7 - column] = content[column]
+    geometry = Geometry()
+    exits = []
+    y0 = 1.3
+    capm_top = y0 + 3 * pitch_y + unit
+    stub_y = capm_top + MIM_CLEAR + 0.3
+    for column, bank in enumerate(banks):
+        side = "left" if bank == "L" else "right"
+        cx = x0 + column * pitch_x
+        rows = content[column]
+        for row, bit in enumerate(rows):
+            if bit is not None:
+                mim_unit(geometry, cx, y0 + row * pitch_y, unit, f"top_{side}")
+        groups = {}
+        for row, bit in enumerate(rows):
+            if bit is not None:
+                groups.setdefault(bit, []).append(row)
+        for bit, members in groups.items():
+            low, high = y0 + min(members) * pitch_y, y0 + max(members) * pitch_y + unit
+            geometry.add("m3", cx - 0.14, low - 0.14, cx + unit + 0.14, high + 0.14)
+            net = f"bottom_{side}{bit}"
+            if max(members) == len(rows) - 1:
+                geometry.add("m3", cx - 0.14, high, cx + 0.31, stub_y)
+                exits.append(Exit(net, cx + 0.085, 0.225, stub_y, "up"))
+            else:
+                gap_y = y0 + min(members) * pitch_y + unit + 0.42
+                via_x = cx + 0.85
+                contact_stack_geometry(geometry, via_x, gap_y, "via2")
+                geometry.add("m2", via_x - 0.14, gap_y, via_x + 0.14, stub_y)
+                contact_stack_geometry(geometry, via_x, stub_y, "via2")
+                exits.append(Exit(net, via_x, 0.2, stub_y, "up"))
+
+        # Tie the column's top plates to its bar
+        top_y = y0 + (len(rows) - 1) * pitch_y + unit
+        if bank == "L":
+            geometry.add("m4", cx, y0, cx + unit, capm_top + 0.7)
+        else:
+            geometry.add("m4", cx, y0 - 0.9, cx + unit, top_y)
+    right_edge = x0 + 7 * pitch_x + unit
+    geometry.add("m4", x0, capm_top + 0.3, x0 + 6 * pitch_x + unit, capm_top + 0.7)
+    geometry.add("m4", x0 + pitch_x, y0 - 0.9, right_edge + 0.9, y0 - 0.5)
+    geometry.add("m4", right_edge + 0.5, y0 - 0.9, right_edge + 0.9, stub_y)
+
+    # Drop both top plates to met3 clear of the capm
+    left_drop = x0 + 3 * pitch_x + unit + 0.74
+    geometry.add("m4", left_drop - 0.2, capm_top + 0.3, left_drop + 0.2, stub_y)
+    for x, net in ((left_drop, "top_left"), (right_edge + 0.7, "top_right")):
+        contact_stack_geometry(geometry, x, stub_y, "via3")
+        exits.append(Exit(net, x, 0.2, stub_y, "up"))
+    keep_out = (x0 - 0.14, right_edge + 0.9)
+    return geometry, exits, capm_top, keep_out, right_edge + 0.9
+
+
+def contact_stack_geometry(geometry, x, y, cut):
+    staging = Layout()
+    contact_stack(staging, x, y, cut)
+    geometry.boxes += staging.boxes
+
+
+def amp_quad(x0):
+    """CL and CR as a cross-quad: CL at lower left and upper right, CR at the other corners.
+
+    The lower units drop their plates and top plates into the channel below, the upper
+    units into the channel above. Each bottom plate leaves on its outer side and each
+    top plate drops to met3 on its inner side, once clear of the keep-out.
+    """
+    size = 2.6
+    pitch = size + MIM_DIFF_NET
+    drop = MIM_CLEAR + 0.5
+    y0 = drop
+    geometry = Geometry()
+    exits = []
+    units = [(0, 0, "GL", "BL"), (1, 0, "GR", "BLB"), (0, 1, "GR", "BLB"), (1, 1, "GL", "BL")]
+    for column, row, top, bottom in units:
+        x, y = x0 + column * pitch, y0 + row * pitch
+        mim_unit(geometry, x, y, size, top)
+        geometry.add("m3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
+        outer = x - 0.14 if column == 0 else x + size + 0.14 - 0.45
+        inner = x + size - 0.7 if column == 0 else x + 0.7
+        if row == 0:
+            geometry.add("m3", outer, 0.0, outer + 0.45, y)
+            exits.append(Exit(bottom, outer + 0.225, 0.225, 0.0, "down"))
+            geometry.add("m4", inner - 0.2, 0.0, inner + 0.2, y)
+            contact_stack_geometry(geometry, inner, 0.2, "via3")
+            exits.append(Exit(top, inner, 0.2, 0.0, "down"))
+        else:
+            high = y + size + drop
+            geometry.add("m3", outer, y + size, outer + 0.45, high)
+            exits.append(Exit(bottom, outer + 0.225, 0.225, high, "up"))
+            geometry.add("m4", inner - 0.2, y + size, inner + 0.2, high)
+            contact_stack_geometry(geometry, inner, high - 0.2, "via3")
+            exits.append(Exit(top, inner, 0.2, high, "up"))
+    top_edge = y0 + pitch + size + drop
+    keep_out = (x0 - 0.14, x0 + pitch + size + 0.14)
+    return geometry, exits, top_edge, keep_out
+
+
+# Trunks
+def allocate_trunks(bands, width, keep_outs):
+    """Give every net that reaches more than one channel a met3 trunk between them."""
+    levels = {}
+    for index, band in enumerate(bands):
+        if isinstance(band, Channel):
+            for x, net, kind, y in band.items:
+                levels.setdefault(net, []).append((index, x))
+    used = []
+    exit_nets = set()
+    for index, band in enumerate(bands):
+        if isinstance(band, CapBand):
+            for exit in band.exits:
+                target = exit.target_index
+                low, high = min(index, target), max(index, target)
+                if band.name == "injector array":
+                    exit_nets.add(exit.net)
+                    high -= 1
+                used.append((exit.x - exit.half, exit.x + exit.half, low, high))
+                if band.name == "injector array":
+                    used.append((exit.x - exit.half, exit.x + exit.half, high + 1, high + 1, exit_nets))
+    columns = [snap(0.6 + i * TRUNK_PITCH) for i in range(int((width - 1.2) / TRUNK_PITCH) + 1)]
+    nets = sorted(levels, key=lambda net: -(max(i for i, x in levels[net]) - min(i for i, x in levels[net])))
+    trunks = []
+    for net in nets:
+        indices = sorted({i for i, x in levels[net]})
+        if len(indices) < 2:
+            continue
+        low, high = indices[0], indices[-1]
+        centre = sum(x for i, x in levels[net]) / len(levels[net])
+        for x in sorted(columns, key=lambda c: abs(c - centre)):
+            blocked = any(x + TRUNK_W / 2 + 0.3 > entry[0] and x - TRUNK_W / 2 - 0.3 < entry[1]
+                          and low <= entry[3] and entry[2] <= high and (len(entry) == 4 or net in entry[4])
+                          for entry in used)
+            blocked = blocked or any(low <= level <= high and a - 0.2 < x < b + 0.2 for level, a, b in keep_outs)
+            if not blocked:
+                break
+        else:
+            raise RuntimeError(f"no trunk column left for {net}")
+        used.append((x - TRUNK_W / 2, x + TRUNK_W / 2, low, high))
+        for index in indices:
+            bands[index].add(x, net, "m3")
+        trunks.append((net, x, indices))
+    return trunks
+
+
+# Whole core
+PORTS = ["BL", "BLB", "PRE_B", "PS_B", "OC", "OC_B", "XE", "XE_B", "TW", "SAE", "BYE", "BYE_B", "LAT", "DOUT",
+         "TM", "INJE", "SIGN", "MAG0", "MAG1", "MAG2", "MAG3", "INJ", "VDDA", "VDDO", "VDDI", "VSS"]
+
+
+def build():
+    pair_row, tail_row, amp_p = amp_rows()
+    latch_n, latch_p = latch_rows()
+    switch_row, low_n, high_n, low_p, high_p = injector_rows()
+
+    rows = [
+        Row("switches", "n", "VSS", switch_row), Row("decode low", "n", "VSS", low_n),
+        Row("decode pmos low", "p", "VDDI", low_p), Row("decode high", "n", "VSS", high_n),
+        Row("decode pmos high", "p", "VDDI", high_p), Row("latch nmos", "n", "VSS", latch_n + tail_row),
+        Row("latch pmos", "p", "VDDO", latch_p), Row("pair", "n", "VSS", pair_row),
+        Row("amplifier pmos", "p", "VDDA", amp_p),
+    ]
+    array_right = injector_array(0.0)[4]
+    width = snap(max(max(row.width for row in rows), array_right) + 1.0)
+    for attempt in range(12):
+        try:
+            return place(rows, width, array_right)
+        except RuntimeError as error:
+            print(f"  {error} at {width:.2f} um, widening")
+            width = snap(width + 0.7)
+    sys.exit("no width up to 8 um wider leaves room for the trunks")
+
+
+def place(rows, width, array_right):
+    for row in rows:
+        row.x0 = snap((width - row.width) / 2)
+    array_geometry, array_exits, array_top, array_keep, array_right = injector_array(snap((width - array_right) / 2))
+    quad_x0 = snap(width / 2 - (2 * 2.6 + MIM_DIFF_NET) / 2)
+    quad_geometry, quad_exits, quad_top, quad_keep = amp_quad(quad_x0)
+
+    # Stack the bands from the bottom: array, rows with their channels, quad, top channel
+    array = CapBand("injector array", array_geometry, array_exits, 0.0, array_top + 0.6, None)
+    quad = CapBand("amplifier quad", quad_geometry, quad_exits, 0.0, quad_top, quad_keep)
+    bands = [array]
+    for row in rows:
+        bands += [row, Channel()]
+    bands += [quad, Channel()]
+    for index, band in enumerate(bands):
+        if isinstance(band, Row):
+            for x, y, net in band.pins():
+                bands[index + 1].add(x, net, "m1", (band, y))
+    quad_index = bands.index(quad)
+    for exit in array_exits:
+        exit.target_index = 2
+    for exit in quad_exits:
+        exit.target_index = quad_index + 1 if exit.target == "up" else quad_index - 1
+    for exit in array_exits + quad_exits:
+        bands[exit.target_index].add(exit.x, exit.net, "m3")
+    keep_outs = [(quad_index, quad_x0 - MIM_CLEAR, quad_x0 + 2 * 2.6 + MIM_DIFF_NET + MIM_CLEAR)]
+    trunks = allocate_trunks(bands, width, keep_outs)
+    for band in bands:
+        if isinstance(band, Channel):
+            band.assign()
+    bands[2].tracks = {}
+    bands[2].assign({exit.net for exit in array_exits})
+
+    # Set the heights; the first channel clears the array's met3 stubs
+    y = 0.0
+    for index, band in enumerate(bands):
+        if band is quad:
+            y += 0.2
+        if index == 2:
+            y = max(y, array_top + MIM_CLEAR + 0.7)
+        if index == quad_index + 1:
+            y += 0.4
+        band.y0 = y
+        y += band.top if isinstance(band, CapBand) else band.height()
+    height = y + 0.5
+
+    layout = Layout()
+    for band in bands:
+        band.draw(layout)
+
+    # Join same-supply wells that sit one channel apart
+    wells = [row for row in rows if row.kind == "p"]
+    for lower, upper in zip(wells, wells[1:]):
+        if lower.supply == upper.supply and rows.index(upper) == rows.index(lower) + 1:
+            layout.add("nwell", min(lower.x0, upper.x0) - 0.18, lower.well_top - 0.01,
+                       max(lower.x0 + lower.width, upper.x0 + upper.width) + 0.18, upper.y0 - 0.17)
+
+    # Draw the trunks and the risers out of the capacitors
+    y_of = {}
+    for index, band in enumerate(bands):
+        if isinstance(band, Channel):
+            for net in band.tracks:
+                y_of[(index, net)] = band.track_y(net)
+    for net, x, indices in trunks:
+        ys = [y_of[(i, net)] for i in indices]
+        layout.add("m3", x - TRUNK_W / 2, min(ys) - 0.165, x + TRUNK_W / 2, max(ys) + 0.165)
+    for band in (array, quad):
+        for exit in band.exits:
+            ty = y_of[(exit.target_index, exit.net)]
+            start = band.y0 + exit.y
+            low, high = (start - 0.2, ty + 0.165) if exit.target == "up" else (ty - 0.165, start + 0.2)
+            layout.add("m3", exit.x - exit.half, low, exit.x + exit.half, high)
+
+    # Label the ports on their tracks
+    for net in PORTS:
+        for index, band in enumerate(bands):
+            if isinstance(band, Channel) and net in band.tracks:
+                k, low, high = band.tracks[net]
+                layout.labels.append(("text", net, snap((low + high) / 2), band.track_y(net)))
+                break
+        else:
+            sys.exit(f"port {net} has no track")
+    return layout, width, height, rows, bands
+
+
+def write(layout, width, height):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("glasense_core")
+    for layer, x0, y0, x1, y1 in layout.boxes:
+        number, datatype = LAYERS[layer]
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    for label in layout.labels:
+        if label[0] == "npc":
+            number, datatype = LAYERS["npc"]
+            polygon = label[1]
+            polygon.layer, polygon.datatype = number, datatype
+            cell.add(polygon)
+        else:
+            kind, text, x, y = label
+            number, texttype = TEXT["m2"]
+            cell.add(gdstk.Label(text, (x, y), layer=number, texttype=texttype))
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(GDS)
+    return cell
+
+
+def picture(cell, width, height):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Polygon
+
+    colours = [("nwell", "#c8e6c9"), ("diff", "#8bc34a"), ("poly", "#e53935"), ("m1", "#1e88e5"),
+               ("m2", "#8e24aa"), ("m3", "#fb8c00"), ("capm", "#6d4c41"), ("m4", "#00897b")]
+    figure, axes = plt.subplots(figsize=(2.2 + width / 12, 1.0 + height / 12), dpi=110)
+    for layer, colour in colours:
+        number, datatype = LAYERS[layer]
+        for polygon in cell.polygons:
+            if polygon.layer == number and polygon.datatype == datatype:
+                axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=0.45))
+    axes.set_xlim(-0.5, width + 0.5)
+    axes.set_ylim(-0.5, height + 0.5)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"glasense_core, {width:.1f} x {height:.1f} um", fontsize=9)
+    figure.tight_layout()
+    PNG.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(PNG)
+
+
+def lvs_schematic():
+    """The core's netlist without the estimated wiring capacitors, which the layout replaces."""
+    lines = SCHEMATIC.read_text().splitlines()
+    kept = [line for line in lines if not line.upper().startswith("C")]
+    LVS_SCHEMATIC.parent.mkdir(parents=True, exist_ok=True)
+    LVS_SCHEMATIC.write_text("\n".join(kept) + "\n")
+    return len(lines) - len(kept)
+
+
+def main():
+    print(f"dropped {lvs_schematic()} estimated wiring capacitors for {LVS_SCHEMATIC.relative_to(ROOT)}")
+    print("placing rows and assigning tracks")
+    layout, width, height, rows, bands = build()
+    for row in rows:
+        print(f"  {row.name:18s} {row.width:6.2f} um wide")
+    print(f"core {width:.2f} x {height:.2f} um = {width * height:.0f} um2")
+    cell = write(layout, width, height)
+    print(f"wrote {GDS.relative_to(ROOT)}")
+    if "--no-picture" not in sys.argv:
+        picture(cell, width, height)
+        print(f"wrote {PNG.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
