@@ -136,6 +136,11 @@ def transistor(w, l, left, gate, right, supply, pad):
     geometry.add("poly", SD, -0.13, SD + l, yg)
     geometry.add("poly", min(xg, SD), yg - 0.135, max(xg, SD + l), yg + 0.135)
     gate_pad(geometry, xg, yg, gate)
+    # Strap a dummy's gate to its strapped source in li
+    if rail_left and rail_right and gate == supply:
+        geometry.pins.pop()
+        geometry.boxes = [box for box in geometry.boxes if box[0] != "mcon"]
+        geometry.add("li", 0.045, 0, 0.215, yg)
     return geometry
 
 
@@ -215,8 +220,9 @@ class Row:
             for x, y, net in part.pins:
                 yield self.x0 + x, y, net
 
-    def height(self):
-        return DIFF_Y + max(y for x, y, net in self.pins()) + 0.1
+    def top(self, layer=None):
+        return self.y0 + DIFF_Y + max(box[4] for part in self.parts for box in part.boxes
+                                      if layer is None or box[0] == layer)
 
     def draw(self, layout):
         dy = self.y0 + DIFF_Y
@@ -289,21 +295,25 @@ class CapBand:
 
 
 class Channel:
+    """Met2 tracks above a row; each track sinks as low as the vias that land on it allow."""
+
     def __init__(self):
         self.items = []
         self.tracks = {}
-        self.y0 = 0.0
+        self.heights = {}
+        self.top = 0.0
 
-    def add(self, x, net, kind, y=None):
-        self.items.append((x, net, kind, y))
+    def add(self, x, net, kind, floor=None):
+        self.items.append((x, net, kind, floor))
 
     def assign(self, first=()):
-        """Pack the nets onto tracks, the nets in first on the lowest ones."""
+        """Pack the nets onto tracks, keeping the nets in first apart."""
         spans = {}
-        for x, net, kind, y in self.items:
+        for x, net, kind, floor in self.items:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         ends = []
+        self.first = set()
         base = 0
         for group in ([net for net in spans if net in first], [net for net in spans if net not in first]):
             for net in sorted(group, key=lambda net: spans[net][0]):
@@ -316,25 +326,44 @@ class Channel:
                     k = len(ends)
                     ends.append(high)
                 self.tracks[net] = (k, low, high)
-            if group and first:
-                ends += [1e9] * 2
-                base = len(ends)
+                if net in first:
+                    self.first.add(k)
+            base = len(ends)
         self.count = len(ends)
 
-    def track_y(self, net):
-        return self.y0 + 0.3 + TRACK_PITCH * self.tracks[net][0]
+    def floor(self, net):
+        low = -1e9
+        for x, item_net, kind, floor in self.items:
+            if item_net == net and kind == "m1":
+                row, offset = floor
+                low = max(low, row.y0 + DIFF_Y + offset + 0.2)
+            elif item_net == net and floor is not None:
+                low = max(low, floor())
+        return low
 
-    def height(self):
-        return 0.3 + TRACK_PITCH * max(0, self.count - 1) + 0.3 if self.count else 0.6
+    def place(self, base):
+        """Stack the tracks from their floors; the nets in first come lowest, one track apart from the rest."""
+        floors = [base] * self.count
+        for net, (k, low, high) in self.tracks.items():
+            floors[k] = max(floors[k], self.floor(net))
+        y = base - TRACK_PITCH
+        for k in sorted(range(self.count), key=lambda k: (k not in self.first, floors[k])):
+            step = 2 * TRACK_PITCH if self.first and k not in self.first and self.heights.keys() == self.first else TRACK_PITCH
+            y = max(floors[k], y + step)
+            self.heights[k] = y
+        self.top = y + 0.3 if self.count else base
+
+    def track_y(self, net):
+        return self.heights[self.tracks[net][0]]
 
     def draw(self, layout):
         for net, (k, low, high) in self.tracks.items():
             y = self.track_y(net)
             layout.add("m2", low, y - TRACK_W / 2, high, y + TRACK_W / 2)
-        for x, net, kind, y in self.items:
+        for x, net, kind, floor in self.items:
             ty = self.track_y(net)
             if kind == "m1":
-                row, offset = y
+                row, offset = floor
                 layout.add("m1", x - 0.13, row.y0 + DIFF_Y + offset, x + 0.13, ty + 0.16)
                 contact_stack(layout, x, ty, "via1")
             else:
@@ -381,15 +410,15 @@ def amp_rows():
         mos("XDSN", "VSS", "SAE_B", "SAE_D", "VSS"), mos("XDLN", "VSS", "SAE", "SAE_B", "VSS"),
     ]
 
-    # PMOS row: precharge, preset and the PMOS halves of the switches
+    # PMOS row: precharge, preset, the PMOS halves of the switches and the delay
     p_row = [
-        mos("XDLP", "VDDA", "SAE", "SAE_B", "VDDA"), mos("XDSP", "VDDA", "SAE_B", "SAE_D", "VDDA"),
         mos("XMPL", "VDDA", "PRE_B", "BL", "VDDA"), mos("XPSL", "VDDA", "PS_B", "DL", "VDDA"),
         mos("XBYPL", "BL", "BYE_B", "GL", "VDDA"), mos("XOCPL", "GL", "OC_B", "DL", "VDDA"),
         mos("XXEPL", "BLB", "XE_B", "DL", "VDDA"), mos("XMPE", "BL", "PRE_B", "BLB", "VDDA"),
         mos("XXEPR", "DR", "XE_B", "BL", "VDDA", "outer_left"), mos("XOCPR", "DR", "OC_B", "GR", "VDDA", "outer_left"),
         mos("XBYPR", "GR", "BYE_B", "BLB", "VDDA", "outer_left"),
         mos("XPSR", "DR", "PS_B", "VDDA", "VDDA"), mos("XMPR", "BLB", "PRE_B", "VDDA", "VDDA"),
+        mos("XDSP", "SAE_D", "SAE_B", "VDDA", "VDDA"), mos("XDLP", "SAE_B", "SAE", "VDDA", "VDDA"),
     ]
     return pair_row, tail_row, p_row
 
@@ -455,60 +484,65 @@ def injector_rows():
         w, l = size[key] if bit is None else size[key][bit]
         return transistor(w, l, left, gate, right, supply, pad)
 
-    def mirrored(devices):
-        return list(reversed(devices))
+    # Bottom-plate switches under the columns that hold their bits, so each half mirrors the other
+    def ground(side, bit):
+        net, gate = f"bottom_{side}{bit}", f"step_{side}_n{bit}"
+        if side == "left":
+            return mos("switch", "VSS", gate, net, "VSS", bit=bit)
+        return mos("switch", net, gate, "VSS", "VSS", bit=bit)
 
-    # Bottom-plate switches, with the INJ side in the middle so INJ is symmetric
-    switches = {}
-    for side, sign in (("left", "L"), ("right", "R")):
-        pad = "outer_right" if side == "left" else "outer_left"
-        ground = [mos("switch", "VSS", f"step_{side}_n{b}", f"bottom_{side}{b}", "VSS", bit=b) for b in (3, 2, 1, 0)]
-        inject = []
-        for b in (3, 2, 1, 0):
-            pins = (f"bottom_{side}{b}", f"step_{side}{b}", "INJ") if side == "left" else ("INJ", f"step_{side}{b}", f"bottom_{side}{b}")
-            inject.append(mos("switch", pins[0], pins[1], pins[2], "VSS", pad, bit=b))
-        switches[side] = ground + inject
-    mode_left = mos("mode_n", "BL", "TM", "top_left", "VSS")
-    mode_right = mos("mode_n", "top_right", "TM", "BLB", "VSS", "outer_left")
-    switch_row = [mode_left] + switches["left"] + mirrored(switches["right"]) + [mode_right]
+    def inject(side, bit):
+        net, gate = f"bottom_{side}{bit}", f"step_{side}{bit}"
+        if side == "left":
+            return mos("switch", net, gate, "INJ", "VSS", "outer_right", bit=bit)
+        return mos("switch", "INJ", gate, net, "VSS", "outer_left", bit=bit)
+
+    switch_row = [
+        mos("mode_n", "BL", "TM", "top_left", "VSS"), ground("left", 3), inject("left", 3),
+        inject("right", 1), ground("right", 1), inject("right", 0), ground("right", 0),
+        ground("left", 2), inject("left", 2), inject("right", 2), ground("right", 2),
+        ground("left", 0), inject("left", 0), ground("left", 1), inject("left", 1),
+        inject("right", 3), ground("right", 3), mos("mode_n", "top_right", "TM", "BLB", "VSS", "outer_left"),
+    ]
 
     # Decoders: NAND3 of INJE, MAG and the sign, then an inverter, for each bit
-    def select_n(side, bit):
-        sign = "sign_n" if side == "left" else "SIGN"
-        node = f"step_{side}_n{bit}"
+    def nmos_bit(side, bit):
+        sign, node, step = ("sign_n" if side == "left" else "SIGN"), f"step_{side}_n{bit}", f"step_{side}{bit}"
         a, b = f"{side}_s{bit}a", f"{side}_s{bit}b"
-        if side == "left":
-            return [
-                mos("select", "VSS", sign, b, "VSS"), mos("select", b, f"MAG{bit}", a, "VSS"),
-                mos("select", a, "INJE", node, "VSS"), mos("inverter", "VSS", node, f"step_{side}{bit}", "VSS"),
-            ]
-        return [
-            mos("inverter", f"step_{side}{bit}", node, "VSS", "VSS"), mos("select", node, "INJE", a, "VSS", "outer_left"),
-            mos("select", a, f"MAG{bit}", b, "VSS", "outer_left"), mos("select", b, sign, "VSS", "VSS"),
-        ]
+        return [("select", "VSS", sign, b, None), ("select", b, f"MAG{bit}", a, None),
+                ("select", a, "INJE", node, None), ("inverter", "VSS", node, step, None)]
 
-    def select_p(side, bit):
-        sign = "sign_n" if side == "left" else "SIGN"
-        node = f"step_{side}_n{bit}"
-        devices = [
-            mos("select", "VDDI", sign, node, "VDDI"), mos("select", "VDDI", f"MAG{bit}", node, "VDDI"),
-            mos("select", "VDDI", "INJE", node, "VDDI"), mos("step_p", "VDDI", node, f"step_{side}{bit}", "VDDI", bit=bit),
-        ]
-        if side == "right":
-            devices = [mos("step_p", f"step_{side}{bit}", node, "VDDI", "VDDI", bit=bit),
-                       mos("select", node, "INJE", "VDDI", "VDDI"), mos("select", node, f"MAG{bit}", "VDDI", "VDDI"),
-                       mos("select", node, sign, "VDDI", "VDDI")]
+    def pmos_bit(side, bit):
+        sign, node, step = ("sign_n" if side == "left" else "SIGN"), f"step_{side}_n{bit}", f"step_{side}{bit}"
+        return [("select", "VDDI", sign, node, None), ("select", "VDDI", f"MAG{bit}", node, None),
+                ("select", "VDDI", "INJE", node, None), ("step_p", "VDDI", node, step, bit)]
+
+    def half(specs, supply, mirror):
+        """Devices of one half row; the right half is the left one mirrored."""
+        devices = []
+        for key, left, gate, right, bit in (reversed(specs) if mirror else specs):
+            if mirror:
+                left, right = right, left
+            pad = "auto" if supply in (left, right) else "outer_left" if mirror else "outer_right"
+            devices.append(mos(key, left, gate, right, supply, pad, bit))
         return devices
 
-    low_n = ([mos("inverter", "VSS", "TM", "tm_n", "VSS")] + select_n("left", 1) + select_n("left", 0)
-             + select_n("right", 0) + select_n("right", 1) + [mos("inverter", "sign_n", "SIGN", "VSS", "VSS")])
-    high_n = select_n("left", 3) + select_n("left", 2) + select_n("right", 2) + select_n("right", 3)
+    # Each bit's decoder sits over its switches: bits 0 and 1 of the right bank on the left
+    low_n = ([mos("inverter", "VSS", "TM", "tm_n", "VSS")]
+             + half(nmos_bit("right", 1) + nmos_bit("right", 0), "VSS", False)
+             + half(nmos_bit("left", 1) + nmos_bit("left", 0), "VSS", True)
+             + [mos("inverter", "sign_n", "SIGN", "VSS", "VSS")])
+    high_n = (half(nmos_bit("left", 3) + nmos_bit("left", 2), "VSS", False)
+              + half(nmos_bit("right", 3) + nmos_bit("right", 2), "VSS", True))
     low_p = ([mos("inverter", "VDDI", "TM", "tm_n", "VDDI"), mos("mode_p", "BL", "tm_n", "top_left", "VDDI")]
-             + select_p("left", 1) + select_p("left", 0) + select_p("right", 0) + select_p("right", 1)
+             + half(pmos_bit("right", 1) + pmos_bit("right", 0), "VDDI", False)
+             + half(pmos_bit("left", 1) + pmos_bit("left", 0), "VDDI", True)
              + [mos("mode_p", "top_right", "tm_n", "BLB", "VDDI", "outer_left"),
                 mos("inverter", "sign_n", "SIGN", "VDDI", "VDDI")])
-    high_p = ([mos("hold", "VDDI", "TM", "top_left", "VDDI")] + select_p("left", 3) + select_p("left", 2)
-              + select_p("right", 2) + select_p("right", 3) + [mos("hold", "top_right", "TM", "VDDI", "VDDI")])
+    high_p = ([mos("hold", "VDDI", "TM", "top_left", "VDDI")]
+              + half(pmos_bit("left", 3) + pmos_bit("left", 2), "VDDI", False)
+              + half(pmos_bit("right", 3) + pmos_bit("right", 2), "VDDI", True)
+              + [mos("hold", "top_right", "TM", "VDDI", "VDDI")])
     return switch_row, low_n, high_n, low_p, high_p
 
 
@@ -518,7 +552,8 @@ def injector_array(x0):
     Each bank has two columns of bit 3, one of bit 2 and one with bit 0 on top of an empty
     slot and two bit 1 units. Every plate group but bit 1 reaches the top edge and rises in
     met3. Bit 1 goes down to met2 in the gap between its units and comes back to met3
-    clear of the keep-out. top_left is joined above the array, top_right below it.
+    clear of the keep-out. top_left is joined above the array and drops over column 0,
+    top_right is joined below it and rises beside column 7.
     """
     unit = INJECTOR_SIZES["unit"]
     pitch_x, pitch_y = unit + MIM_DIFF_NET, unit + 0.84
@@ -528,7 +563,7 @@ def injector_array(x0):
         content[7 - column] = content[column]
     geometry = Geometry()
     exits = []
-    y0 = 1.3
+    y0 = 1.0
     capm_top = y0 + 3 * pitch_y + unit
     stub_y = capm_top + MIM_CLEAR + 0.3
     for column, bank in enumerate(banks):
@@ -569,7 +604,7 @@ def injector_array(x0):
     geometry.add("m4", right_edge + 0.5, y0 - 0.9, right_edge + 0.9, stub_y)
 
     # Drop both top plates to met3 clear of the capm
-    left_drop = x0 + 3 * pitch_x + unit + 0.74
+    left_drop = x0 + 0.85
     geometry.add("m4", left_drop - 0.2, capm_top + 0.3, left_drop + 0.2, stub_y)
     for x, net in ((left_drop, "top_left"), (right_edge + 0.7, "top_right")):
         contact_stack_geometry(geometry, x, stub_y, "via3")
@@ -623,26 +658,18 @@ def amp_quad(x0):
 
 
 # Trunks
-def allocate_trunks(bands, width, keep_outs):
-    """Give every net that reaches more than one channel a met3 trunk between them."""
+def allocate_trunks(bands, width, keep_outs, fixed):
+    """Give every net that reaches more than one channel a met3 trunk between them.
+
+    fixed holds met3 that is already there: (x0, x1, first level, last level, nets it
+    blocks or None for all).
+    """
     levels = {}
     for index, band in enumerate(bands):
         if isinstance(band, Channel):
             for x, net, kind, y in band.items:
                 levels.setdefault(net, []).append((index, x))
-    used = []
-    exit_nets = set()
-    for index, band in enumerate(bands):
-        if isinstance(band, CapBand):
-            for exit in band.exits:
-                target = exit.target_index
-                low, high = min(index, target), max(index, target)
-                if band.name == "injector array":
-                    exit_nets.add(exit.net)
-                    high -= 1
-                used.append((exit.x - exit.half, exit.x + exit.half, low, high))
-                if band.name == "injector array":
-                    used.append((exit.x - exit.half, exit.x + exit.half, high + 1, high + 1, exit_nets))
+    used = list(fixed)
     columns = [snap(0.6 + i * TRUNK_PITCH) for i in range(int((width - 1.2) / TRUNK_PITCH) + 1)]
     nets = sorted(levels, key=lambda net: -(max(i for i, x in levels[net]) - min(i for i, x in levels[net])))
     trunks = []
@@ -654,14 +681,14 @@ def allocate_trunks(bands, width, keep_outs):
         centre = sum(x for i, x in levels[net]) / len(levels[net])
         for x in sorted(columns, key=lambda c: abs(c - centre)):
             blocked = any(x + TRUNK_W / 2 + 0.3 > entry[0] and x - TRUNK_W / 2 - 0.3 < entry[1]
-                          and low <= entry[3] and entry[2] <= high and (len(entry) == 4 or net in entry[4])
+                          and low <= entry[3] and entry[2] <= high and (entry[4] is None or net in entry[4])
                           for entry in used)
             blocked = blocked or any(low <= level <= high and a - 0.2 < x < b + 0.2 for level, a, b in keep_outs)
             if not blocked:
                 break
         else:
             raise RuntimeError(f"no trunk column left for {net}")
-        used.append((x - TRUNK_W / 2, x + TRUNK_W / 2, low, high))
+        used.append((x - TRUNK_W / 2, x + TRUNK_W / 2, low, high, None))
         for index in indices:
             bands[index].add(x, net, "m3")
         trunks.append((net, x, indices))
@@ -696,6 +723,10 @@ def build():
     sys.exit("no width up to 8 um wider leaves room for the trunks")
 
 
+def upper_kind(band):
+    return band.kind if isinstance(band, Row) else None
+
+
 def place(rows, width, array_right):
     for row in rows:
         row.x0 = snap((width - row.width) / 2)
@@ -703,54 +734,68 @@ def place(rows, width, array_right):
     quad_x0 = snap(width / 2 - (2 * 2.6 + MIM_DIFF_NET) / 2)
     quad_geometry, quad_exits, quad_top, quad_keep = amp_quad(quad_x0)
 
-    # Stack the bands from the bottom: array, rows with their channels, quad, top channel
+    # Stack the array and the rows with their channels; the quad lies over the last two rows
     array = CapBand("injector array", array_geometry, array_exits, 0.0, array_top + 0.6, None)
     quad = CapBand("amplifier quad", quad_geometry, quad_exits, 0.0, quad_top, quad_keep)
     bands = [array]
     for row in rows:
         bands += [row, Channel()]
-    bands += [quad, Channel()]
     for index, band in enumerate(bands):
         if isinstance(band, Row):
             for x, y, net in band.pins():
                 bands[index + 1].add(x, net, "m1", (band, y))
-    quad_index = bands.index(quad)
+    below, above = len(bands) - 5, len(bands) - 1
     for exit in array_exits:
         exit.target_index = 2
     for exit in quad_exits:
-        exit.target_index = quad_index + 1 if exit.target == "up" else quad_index - 1
-    for exit in array_exits + quad_exits:
-        bands[exit.target_index].add(exit.x, exit.net, "m3")
-    keep_outs = [(quad_index, quad_x0 - MIM_CLEAR, quad_x0 + 2 * 2.6 + MIM_DIFF_NET + MIM_CLEAR)]
-    trunks = allocate_trunks(bands, width, keep_outs)
-    for band in bands:
-        if isinstance(band, Channel):
-            band.assign()
-    bands[2].tracks = {}
-    bands[2].assign({exit.net for exit in array_exits})
+        exit.target_index = above if exit.target == "up" else below
+    for exit in array_exits:
+        bands[2].add(exit.x, exit.net, "m3", lambda exit=exit: array.y0 + exit.y + 0.6)
+    for exit in quad_exits:
+        floor = (lambda exit=exit: quad.y0 + exit.y + 0.2) if exit.target == "up" else None
+        bands[exit.target_index].add(exit.x, exit.net, "m3", floor)
 
-    # Set the heights; the first channel clears the array's met3 stubs
+    # Keep trunks off the exits and clear of the quad's capm
+    exit_nets = {exit.net for exit in array_exits}
+    fixed = []
+    for exit in array_exits:
+        fixed.append((exit.x - exit.half, exit.x + exit.half, 0, 1, None))
+        fixed.append((exit.x - exit.half, exit.x + exit.half, 2, 2, exit_nets))
+    for exit in quad_exits:
+        fixed.append((exit.x - exit.half, exit.x + exit.half, exit.target_index, exit.target_index, None))
+    quad_span = (quad_x0 - MIM_CLEAR, quad_x0 + 2 * 2.6 + MIM_DIFF_NET + MIM_CLEAR)
+    keep_outs = [(level, *quad_span) for level in range(below + 1, above)]
+    trunks = allocate_trunks(bands, width, keep_outs, fixed)
+    for index, band in enumerate(bands):
+        if isinstance(band, Channel):
+            band.assign(exit_nets if index == 2 else ())
+
+    # Set the heights from the bottom; a row starts where the rules to the row below allow
     y = 0.0
     for index, band in enumerate(bands):
-        if band is quad:
-            y += 0.2
-        if index == 2:
-            y = max(y, array_top + MIM_CLEAR + 0.7)
-        if index == quad_index + 1:
-            y += 0.4
         band.y0 = y
-        y += band.top if isinstance(band, CapBand) else band.height()
+        if isinstance(band, CapBand):
+            y += band.top
+        elif isinstance(band, Channel):
+            row = bands[index - 1]
+            band.place(row.y0 + 0.55)
+            y = max(band.top, row.top() + 0.15, row.top("diff") + 0.63)
+            upper = bands[index + 1] if index + 1 < len(bands) else None
+            if row.kind == upper_kind(upper) == "p" and row.supply != upper.supply:
+                y = max(y, row.top("diff") + 0.18 + 1.27 + 0.18)
+            if index == below:
+                quad.y0 = band.top
     height = y + 0.5
 
     layout = Layout()
-    for band in bands:
+    for band in bands + [quad]:
         band.draw(layout)
 
     # Join same-supply wells that sit one channel apart
     wells = [row for row in rows if row.kind == "p"]
     for lower, upper in zip(wells, wells[1:]):
         if lower.supply == upper.supply and rows.index(upper) == rows.index(lower) + 1:
-            layout.add("nwell", min(lower.x0, upper.x0) - 0.18, lower.well_top - 0.01,
+            layout.add("nwell", min(lower.x0, upper.x0) - 0.18, lower.top("diff") + 0.17,
                        max(lower.x0 + lower.width, upper.x0 + upper.width) + 0.18, upper.y0 - 0.17)
 
     # Draw the trunks and the risers out of the capacitors
