@@ -18,7 +18,7 @@ LAYERS = {
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
-TEXT = {"m2": (69, 5), "m3": (70, 5)}
+LABEL = (69, 5)
 GRID = 0.005
 
 # Rows: tap strip under the rail, then the devices 0.27 um above it
@@ -27,11 +27,11 @@ DIFF_Y = 0.68
 RAIL_LI_TOP = 0.37
 SD = 0.27
 
-# Channels: 0.28 um met2 tracks on a 0.42 um pitch, met3 trunks on a 0.7 um pitch
+# Channels: 0.28 um met2 tracks on a 0.42 um pitch, met3 trunks on a 0.64 um pitch
 TRACK_W = 0.28
 TRACK_PITCH = 0.42
-TRUNK_W = 0.4
-TRUNK_PITCH = 0.7
+TRUNK_W = 0.34
+TRUNK_PITCH = 0.64
 
 # MIM keep-out: Magic wants unrelated met3 1.34 um from capm
 MIM_CLEAR = 1.34
@@ -83,7 +83,7 @@ def contact_stack(layout, x, y, cut):
     elif cut == "via2":
         layout.add("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         layout.add("m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-        layout.add("m3", x - 0.2, y - 0.165, x + 0.2, y + 0.165)
+        layout.add("m3", x - 0.17, y - 0.165, x + 0.17, y + 0.165)
     elif cut == "via3":
         layout.add("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         layout.add("m3", x - 0.2, y - 0.19, x + 0.2, y + 0.19)
@@ -260,11 +260,10 @@ class Row:
                    max(b[3] for b in diffs) + 0.125, top + 0.125)
         if self.kind == "p":
             layout.add("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, top + 0.18)
-        self.well_top = top + 0.18
 
 
 # One MIM unit
-def mim_unit(geometry, x, y, size, top_net):
+def mim_unit(geometry, x, y, size):
     """capm with its via3 grid and met4 cover; the met3 plate is drawn by the caller."""
     geometry.add("capm", x, y, x + size, y + size)
     count = int((size - 0.4 - 0.2) / 0.5 + 1e-6) + 1
@@ -274,7 +273,6 @@ def mim_unit(geometry, x, y, size, top_net):
             vx, vy = x + 0.2 + snap(i * pitch), y + 0.2 + snap(j * pitch)
             geometry.add("via3", vx, vy, vx + 0.2, vy + 0.2)
     geometry.add("m4", x, y, x + size, y + size)
-    geometry.pins.append((x + size / 2, y + size / 2, top_net))
 
 
 class Exit:
@@ -285,9 +283,8 @@ class Exit:
 
 
 class CapBand:
-    def __init__(self, name, geometry, exits, bottom, top, keep_out):
-        self.name, self.geometry, self.exits = name, geometry, exits
-        self.bottom, self.top, self.keep_out = bottom, top, keep_out
+    def __init__(self, name, geometry, exits, top):
+        self.name, self.geometry, self.exits, self.top = name, geometry, exits, top
         self.y0 = 0.0
 
     def draw(self, layout):
@@ -306,16 +303,28 @@ class Channel:
     def add(self, x, net, kind, floor=None):
         self.items.append((x, net, kind, floor))
 
-    def assign(self, first=()):
-        """Pack the nets onto tracks, keeping the nets in first apart."""
+    def assign(self, centre, first=()):
+        """Pack the nets onto tracks, keeping the nets in first apart.
+
+        The two nets of a differential pair get tracks of mirrored extent, so each carries
+        the same length of met2.
+        """
         spans = {}
         for x, net, kind, floor in self.items:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
+        for a, b in MIRRORED:
+            if a in spans and b in spans:
+                low = min(spans[a][0], 2 * centre - spans[b][1])
+                high = max(spans[a][1], 2 * centre - spans[b][0])
+                spans[a], spans[b] = (low, high), (2 * centre - high, 2 * centre - low)
         ends = []
         self.first = set()
         base = 0
-        for group in ([net for net in spans if net in first], [net for net in spans if net not in first]):
+        nested = [net for net in NESTED if net in spans]
+        nested = nested if len(nested) == len(NESTED) else []
+        packed = [net for net in spans if net not in nested]
+        for group in ([net for net in packed if net in first], [net for net in packed if net not in first]):
             for net in sorted(group, key=lambda net: spans[net][0]):
                 low, high = spans[net][0] - 0.185, spans[net][1] + 0.185
                 for k in range(base, len(ends)):
@@ -329,6 +338,11 @@ class Channel:
                 if net in first:
                     self.first.add(k)
             base = len(ends)
+        self.nested = []
+        for net in nested:
+            self.tracks[net] = (len(ends), spans[net][0] - 0.185, spans[net][1] + 0.185)
+            self.nested.append(len(ends))
+            ends.append(1e9)
         self.count = len(ends)
 
     def floor(self, net):
@@ -346,11 +360,17 @@ class Channel:
         floors = [base] * self.count
         for net, (k, low, high) in self.tracks.items():
             floors[k] = max(floors[k], self.floor(net))
+        units = [[k] for k in range(self.count) if k not in self.nested]
+        if self.nested:
+            units.append(self.nested)
         y = base - TRACK_PITCH
-        for k in sorted(range(self.count), key=lambda k: (k not in self.first, floors[k])):
-            step = 2 * TRACK_PITCH if self.first and k not in self.first and self.heights.keys() == self.first else TRACK_PITCH
-            y = max(floors[k], y + step)
-            self.heights[k] = y
+        for unit in sorted(units, key=lambda unit: (unit[0] not in self.first, max(floors[k] for k in unit))):
+            step = 2 * TRACK_PITCH if self.first and unit[0] not in self.first and self.heights.keys() == self.first else TRACK_PITCH
+            y = max(max(floors[k] for k in unit), y + step)
+            for k in unit:
+                self.heights[k] = y
+                y += TRACK_PITCH
+            y -= TRACK_PITCH
         self.top = y + 0.3 if self.count else base
 
     def track_y(self, net):
@@ -382,6 +402,7 @@ AMP_SIZES = {
     "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (0.42, 0.3),
     "XDLP": (0.42, 0.15), "XDLN": (0.42, 1.8), "XDSP": (0.42, 0.15), "XDSN": (0.42, 0.15),
     "XMTS": (2.0, 0.15),
+    "XCL": 2.6,
 }
 
 
@@ -403,8 +424,8 @@ def amp_rows():
         mos("XBYNR", "GR", "BYE", "BLB", "VSS", "outer_left"),
     ]
 
-    # Footer, tails and the strong-tail delay
-    tail_row = [
+    # Footer, tails and the strong-tail delay, placed in the latch's NMOS row
+    tail = [
         mos("XMF", "S", "S", "FT", "VSS"), mos("XMTW", "VSS", "TW", "FT", "VSS"),
         mos("XMT", "VSS", "SAE", "S", "VSS"), mos("XMTS", "VSS", "SAE_D", "S", "VSS"),
         mos("XDSN", "VSS", "SAE_B", "SAE_D", "VSS"), mos("XDLN", "VSS", "SAE", "SAE_B", "VSS"),
@@ -412,15 +433,16 @@ def amp_rows():
 
     # PMOS row: precharge, preset, the PMOS halves of the switches and the delay
     p_row = [
+        mos("XDLP", "VDDA", "SAE", "SAE_B", "VDDA"),
         mos("XMPL", "VDDA", "PRE_B", "BL", "VDDA"), mos("XPSL", "VDDA", "PS_B", "DL", "VDDA"),
         mos("XBYPL", "BL", "BYE_B", "GL", "VDDA"), mos("XOCPL", "GL", "OC_B", "DL", "VDDA"),
         mos("XXEPL", "BLB", "XE_B", "DL", "VDDA"), mos("XMPE", "BL", "PRE_B", "BLB", "VDDA"),
         mos("XXEPR", "DR", "XE_B", "BL", "VDDA", "outer_left"), mos("XOCPR", "DR", "OC_B", "GR", "VDDA", "outer_left"),
         mos("XBYPR", "GR", "BYE_B", "BLB", "VDDA", "outer_left"),
         mos("XPSR", "DR", "PS_B", "VDDA", "VDDA"), mos("XMPR", "BLB", "PRE_B", "VDDA", "VDDA"),
-        mos("XDSP", "SAE_D", "SAE_B", "VDDA", "VDDA"), mos("XDLP", "SAE_B", "SAE", "VDDA", "VDDA"),
+        mos("XDSP", "SAE_D", "SAE_B", "VDDA", "VDDA"),
     ]
-    return pair_row, tail_row, p_row
+    return pair_row, tail, p_row
 
 
 # Output latch
@@ -443,26 +465,28 @@ def latch_rows():
         w, l = size[name]
         return transistor(w, l, left, gate, right, supply, pad)
 
-    # NMOS: inputs and cross pair about the foot, then the set-reset latch and buffer
-    n_row = [
+    # NMOS: inputs and cross pair about the foot, and the set-reset latch with its buffer
+    inputs = [
         mos("XNCL", "QB", "Q", "XQB", "VSS"), mos("XNIL", "XQB", "BL", "F", "VSS"),
         mos("XNF", "VSS", "LAT", "F", "VSS"),
         mos("XNIR", "F", "BLB", "XQ", "VSS", "outer_left"), mos("XNCR", "XQ", "QB", "Q", "VSS", "outer_left"),
+    ]
+    set_reset = [
         mos("XSN2", "VSS", "DATA_B", "SN1", "VSS"), mos("XSN1", "SN1", "QB", "DATA", "VSS"),
-        mos("XRN2", "VSS", "DATA", "RN1", "VSS"), mos("XRN1", "RN1", "Q", "DATA_B", "VSS"),
         mos("XON", "VSS", "DATA_B", "DOUT", "VSS"),
+        mos("XRN2", "VSS", "DATA", "RN1", "VSS"), mos("XRN1", "RN1", "Q", "DATA_B", "VSS"),
     ]
 
-    # PMOS: load, resets and the NAND pull-ups
+    # PMOS: load and resets about the centre line, NAND pull-ups and buffer at the ends
     p_row = [
-        mos("XRXL", "VDDO", "LAT", "XQB", "VDDO"), mos("XRL", "VDDO", "LAT", "QB", "VDDO"),
-        mos("XPL", "VDDO", "Q", "QB", "VDDO"), mos("XPR", "VDDO", "QB", "Q", "VDDO"),
-        mos("XRR", "VDDO", "LAT", "Q", "VDDO"), mos("XRXR", "VDDO", "LAT", "XQ", "VDDO"),
         mos("XSP1", "VDDO", "QB", "DATA", "VDDO"), mos("XSP2", "VDDO", "DATA_B", "DATA", "VDDO"),
-        mos("XRP2", "VDDO", "DATA", "DATA_B", "VDDO"), mos("XRP1", "VDDO", "Q", "DATA_B", "VDDO"),
-        mos("XOP", "VDDO", "DATA_B", "DOUT", "VDDO"),
+        mos("XRXL", "VDDO", "LAT", "XQB", "VDDO"), mos("XRL", "VDDO", "LAT", "QB", "VDDO"),
+        mos("XPL", "VDDO", "Q", "QB", "VDDO"), mos("XPR", "Q", "QB", "VDDO", "VDDO"),
+        mos("XRR", "Q", "LAT", "VDDO", "VDDO"), mos("XRXR", "XQ", "LAT", "VDDO", "VDDO"),
+        mos("XRP2", "DATA_B", "DATA", "VDDO", "VDDO"), mos("XRP1", "DATA_B", "Q", "VDDO", "VDDO"),
+        mos("XOP", "DOUT", "DATA_B", "VDDO", "VDDO"),
     ]
-    return n_row, p_row
+    return inputs, set_reset, p_row
 
 
 # Margin injector
@@ -498,11 +522,11 @@ def injector_rows():
         return mos("switch", "INJ", gate, net, "VSS", "outer_left", bit=bit)
 
     switch_row = [
-        mos("mode_n", "BL", "TM", "top_left", "VSS"), ground("left", 3), inject("left", 3),
+        ground("left", 3), inject("left", 3),
         inject("right", 1), ground("right", 1), inject("right", 0), ground("right", 0),
         ground("left", 2), inject("left", 2), inject("right", 2), ground("right", 2),
         ground("left", 0), inject("left", 0), ground("left", 1), inject("left", 1),
-        inject("right", 3), ground("right", 3), mos("mode_n", "top_right", "TM", "BLB", "VSS", "outer_left"),
+        inject("right", 3), ground("right", 3),
     ]
 
     # Decoders: NAND3 of INJE, MAG and the sign, then an inverter, for each bit
@@ -532,17 +556,21 @@ def injector_rows():
              + half(nmos_bit("right", 1) + nmos_bit("right", 0), "VSS", False)
              + half(nmos_bit("left", 1) + nmos_bit("left", 0), "VSS", True)
              + [mos("inverter", "sign_n", "SIGN", "VSS", "VSS")])
-    high_n = (half(nmos_bit("left", 3) + nmos_bit("left", 2), "VSS", False)
-              + half(nmos_bit("right", 3) + nmos_bit("right", 2), "VSS", True))
-    low_p = ([mos("inverter", "VDDI", "TM", "tm_n", "VDDI"), mos("mode_p", "BL", "tm_n", "top_left", "VDDI")]
+    low_p = ([mos("inverter", "VDDI", "TM", "tm_n", "VDDI")]
              + half(pmos_bit("right", 1) + pmos_bit("right", 0), "VDDI", False)
              + half(pmos_bit("left", 1) + pmos_bit("left", 0), "VDDI", True)
-             + [mos("mode_p", "top_right", "tm_n", "BLB", "VDDI", "outer_left"),
-                mos("inverter", "sign_n", "SIGN", "VDDI", "VDDI")])
-    high_p = ([mos("hold", "VDDI", "TM", "top_left", "VDDI")]
+             + [mos("inverter", "sign_n", "SIGN", "VDDI", "VDDI")])
+
+    # The mode switches sit in the top rows, next to the latch, so the bitlines stay short
+    high_n = ([mos("mode_n", "BL", "TM", "top_left", "VSS")]
+              + half(nmos_bit("left", 3) + nmos_bit("left", 2), "VSS", False)
+              + half(nmos_bit("right", 3) + nmos_bit("right", 2), "VSS", True)
+              + [mos("mode_n", "top_right", "TM", "BLB", "VSS", "outer_left")])
+    high_p = ([mos("mode_p", "BL", "tm_n", "top_left", "VDDI"), mos("hold", "VDDI", "TM", "top_left", "VDDI")]
               + half(pmos_bit("left", 3) + pmos_bit("left", 2), "VDDI", False)
               + half(pmos_bit("right", 3) + pmos_bit("right", 2), "VDDI", True)
-              + [mos("hold", "top_right", "TM", "VDDI", "VDDI")])
+              + [mos("hold", "top_right", "TM", "VDDI", "VDDI"),
+                 mos("mode_p", "top_right", "tm_n", "BLB", "VDDI", "outer_left")])
     return switch_row, low_n, high_n, low_p, high_p
 
 
@@ -563,16 +591,16 @@ def injector_array(x0):
         content[7 - column] = content[column]
     geometry = Geometry()
     exits = []
-    y0 = 1.0
+    y0 = 0.8
     capm_top = y0 + 3 * pitch_y + unit
-    stub_y = capm_top + MIM_CLEAR + 0.3
+    stub_y = capm_top + MIM_CLEAR + 0.2
     for column, bank in enumerate(banks):
         side = "left" if bank == "L" else "right"
         cx = x0 + column * pitch_x
         rows = content[column]
         for row, bit in enumerate(rows):
             if bit is not None:
-                mim_unit(geometry, cx, y0 + row * pitch_y, unit, f"top_{side}")
+                mim_unit(geometry, cx, y0 + row * pitch_y, unit)
         groups = {}
         for row, bit in enumerate(rows):
             if bit is not None:
@@ -597,11 +625,11 @@ def injector_array(x0):
         if bank == "L":
             geometry.add("m4", cx, y0, cx + unit, capm_top + 0.7)
         else:
-            geometry.add("m4", cx, y0 - 0.9, cx + unit, top_y)
+            geometry.add("m4", cx, y0 - 0.7, cx + unit, top_y)
     right_edge = x0 + 7 * pitch_x + unit
     geometry.add("m4", x0, capm_top + 0.3, x0 + 6 * pitch_x + unit, capm_top + 0.7)
-    geometry.add("m4", x0 + pitch_x, y0 - 0.9, right_edge + 0.9, y0 - 0.5)
-    geometry.add("m4", right_edge + 0.5, y0 - 0.9, right_edge + 0.9, stub_y)
+    geometry.add("m4", x0 + pitch_x, y0 - 0.7, right_edge + 0.9, y0 - 0.3)
+    geometry.add("m4", right_edge + 0.5, y0 - 0.7, right_edge + 0.9, stub_y)
 
     # Drop both top plates to met3 clear of the capm
     left_drop = x0 + 0.85
@@ -609,8 +637,7 @@ def injector_array(x0):
     for x, net in ((left_drop, "top_left"), (right_edge + 0.7, "top_right")):
         contact_stack_geometry(geometry, x, stub_y, "via3")
         exits.append(Exit(net, x, 0.2, stub_y, "up"))
-    keep_out = (x0 - 0.14, right_edge + 0.9)
-    return geometry, exits, capm_top, keep_out, right_edge + 0.9
+    return geometry, exits, capm_top, right_edge + 0.9
 
 
 def contact_stack_geometry(geometry, x, y, cut):
@@ -626,16 +653,16 @@ def amp_quad(x0):
     units into the channel above. Each bottom plate leaves on its outer side and each
     top plate drops to met3 on its inner side, once clear of the keep-out.
     """
-    size = 2.6
+    size = AMP_SIZES["XCL"]
     pitch = size + MIM_DIFF_NET
-    drop = MIM_CLEAR + 0.5
+    drop = MIM_CLEAR + 0.4
     y0 = drop
     geometry = Geometry()
     exits = []
     units = [(0, 0, "GL", "BL"), (1, 0, "GR", "BLB"), (0, 1, "GR", "BLB"), (1, 1, "GL", "BL")]
     for column, row, top, bottom in units:
         x, y = x0 + column * pitch, y0 + row * pitch
-        mim_unit(geometry, x, y, size, top)
+        mim_unit(geometry, x, y, size)
         geometry.add("m3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
         outer = x - 0.14 if column == 0 else x + size + 0.14 - 0.45
         inner = x + size - 0.7 if column == 0 else x + 0.7
@@ -652,12 +679,16 @@ def amp_quad(x0):
             geometry.add("m4", inner - 0.2, y + size, inner + 0.2, high)
             contact_stack_geometry(geometry, inner, high - 0.2, "via3")
             exits.append(Exit(top, inner, 0.2, high, "up"))
-    top_edge = y0 + pitch + size + drop
-    keep_out = (x0 - 0.14, x0 + pitch + size + 0.14)
-    return geometry, exits, top_edge, keep_out
+    return geometry, exits, y0 + pitch + size + drop, x0 + pitch + size
 
 
 # Trunks
+# The bitlines and gate nodes take four tracks of their own in this order wherever all four
+# meet, so each gate node sits between its own bitline and the other gate node.
+NESTED = ["BL", "GL", "GR", "BLB"]
+MIRRORED = [("BL", "BLB"), ("GL", "GR"), ("DL", "DR"), ("top_left", "top_right"), ("QB", "Q"), ("XQB", "XQ")]
+
+
 def allocate_trunks(bands, width, keep_outs, fixed):
     """Give every net that reaches more than one channel a met3 trunk between them.
 
@@ -670,28 +701,58 @@ def allocate_trunks(bands, width, keep_outs, fixed):
             for x, net, kind, y in band.items:
                 levels.setdefault(net, []).append((index, x))
     used = list(fixed)
-    columns = [snap(0.6 + i * TRUNK_PITCH) for i in range(int((width - 1.2) / TRUNK_PITCH) + 1)]
-    nets = sorted(levels, key=lambda net: -(max(i for i, x in levels[net]) - min(i for i, x in levels[net])))
-    trunks = []
-    for net in nets:
-        indices = sorted({i for i, x in levels[net]})
-        if len(indices) < 2:
-            continue
+    centre_x = width / 2
+    half = [snap(centre_x - TRUNK_PITCH / 2 - i * TRUNK_PITCH) for i in range(int((centre_x - TRUNK_PITCH / 2 - 0.5) / TRUNK_PITCH) + 1)]
+    columns = sorted(half + [snap(2 * centre_x - x) for x in half])
+    partner = {a: b for a, b in MIRRORED}
+    partner.update({b: a for a, b in MIRRORED})
+
+    def span(net):
+        indices = sorted({i for i, x in levels.get(net, [])})
+        centre = sum(x for i, x in levels[net]) / len(levels[net]) if net in levels else centre_x
+        return indices, centre
+
+    def free(net, x):
+        indices, centre = span(net)
         low, high = indices[0], indices[-1]
-        centre = sum(x for i, x in levels[net]) / len(levels[net])
-        for x in sorted(columns, key=lambda c: abs(c - centre)):
-            blocked = any(x + TRUNK_W / 2 + 0.3 > entry[0] and x - TRUNK_W / 2 - 0.3 < entry[1]
-                          and low <= entry[3] and entry[2] <= high and (entry[4] is None or net in entry[4])
-                          for entry in used)
-            blocked = blocked or any(low <= level <= high and a - 0.2 < x < b + 0.2 for level, a, b in keep_outs)
-            if not blocked:
-                break
-        else:
-            raise RuntimeError(f"no trunk column left for {net}")
-        used.append((x - TRUNK_W / 2, x + TRUNK_W / 2, low, high, None))
+        return not any(
+            x + TRUNK_W / 2 + 0.3 > entry[0] + 1e-6 and x - TRUNK_W / 2 - 0.3 < entry[1] - 1e-6
+            and low <= entry[3] and entry[2] <= high and (entry[4] is None or net in entry[4])
+            for entry in used) and not any(low <= level <= high and a - 0.2 < x < b + 0.2 for level, a, b in keep_outs)
+
+    def take(net, x):
+        indices, centre = span(net)
+        used.append((x - TRUNK_W / 2, x + TRUNK_W / 2, indices[0], indices[-1], None))
         for index in indices:
             bands[index].add(x, net, "m3")
         trunks.append((net, x, indices))
+
+    # Take the nets in the order their trunks start, which never strands a net while columns last
+    nets = sorted(levels, key=lambda net: (min(i for i, x in levels[net]), -max(i for i, x in levels[net])))
+    trunks = []
+    done = set()
+    for net in nets:
+        if net in done or len(span(net)[0]) < 2:
+            continue
+        centre = span(net)[1]
+
+        # Mirror a differential pair's trunks about the core's centre line
+        other = partner.get(net)
+        if other is not None and len(span(other)[0]) >= 2:
+            other_centre = span(other)[1]
+            options = sorted(columns, key=lambda x: abs(x - centre) + abs(2 * centre_x - x - other_centre))
+            choice = next((x for x in options if free(net, x) and free(other, snap(2 * centre_x - x))), None)
+            if choice is None:
+                raise RuntimeError(f"no mirrored trunk columns left for {net} and {other}")
+            take(net, choice)
+            take(other, snap(2 * centre_x - choice))
+            done |= {net, other}
+            continue
+        choice = next((x for x in sorted(columns, key=lambda c: abs(c - centre)) if free(net, x)), None)
+        if choice is None:
+            raise RuntimeError(f"no trunk column left for {net}")
+        take(net, choice)
+        done.add(net)
     return trunks
 
 
@@ -701,25 +762,26 @@ PORTS = ["BL", "BLB", "PRE_B", "PS_B", "OC", "OC_B", "XE", "XE_B", "TW", "SAE", 
 
 
 def build():
-    pair_row, tail_row, amp_p = amp_rows()
-    latch_n, latch_p = latch_rows()
+    pair_row, tail, amp_p = amp_rows()
+    latch_inputs, set_reset, latch_p = latch_rows()
+    latch_n = tail[:3] + set_reset[:3] + latch_inputs + set_reset[3:] + tail[3:]
     switch_row, low_n, high_n, low_p, high_p = injector_rows()
 
     rows = [
         Row("switches", "n", "VSS", switch_row), Row("decode low", "n", "VSS", low_n),
         Row("decode pmos low", "p", "VDDI", low_p), Row("decode high", "n", "VSS", high_n),
-        Row("decode pmos high", "p", "VDDI", high_p), Row("latch nmos", "n", "VSS", latch_n + tail_row),
+        Row("decode pmos high", "p", "VDDI", high_p), Row("latch nmos", "n", "VSS", latch_n),
         Row("latch pmos", "p", "VDDO", latch_p), Row("pair", "n", "VSS", pair_row),
         Row("amplifier pmos", "p", "VDDA", amp_p),
     ]
-    array_right = injector_array(0.0)[4]
-    width = snap(max(max(row.width for row in rows), array_right) + 1.0)
+    array_right = injector_array(0.0)[3]
+    width = round((max(max(row.width for row in rows), array_right) + 0.4) / 0.01) * 0.01
     for attempt in range(12):
         try:
             return place(rows, width, array_right)
         except RuntimeError as error:
             print(f"  {error} at {width:.2f} um, widening")
-            width = snap(width + 0.7)
+            width = round((width + 2 * TRUNK_PITCH) / 0.01) * 0.01
     sys.exit("no width up to 8 um wider leaves room for the trunks")
 
 
@@ -730,13 +792,13 @@ def upper_kind(band):
 def place(rows, width, array_right):
     for row in rows:
         row.x0 = snap((width - row.width) / 2)
-    array_geometry, array_exits, array_top, array_keep, array_right = injector_array(snap((width - array_right) / 2))
-    quad_x0 = snap(width / 2 - (2 * 2.6 + MIM_DIFF_NET) / 2)
-    quad_geometry, quad_exits, quad_top, quad_keep = amp_quad(quad_x0)
+    array_geometry, array_exits, array_top, array_right = injector_array(snap((width - array_right) / 2))
+    quad_x0 = snap(width / 2 - (2 * AMP_SIZES["XCL"] + MIM_DIFF_NET) / 2)
+    quad_geometry, quad_exits, quad_top, quad_x1 = amp_quad(quad_x0)
 
     # Stack the array and the rows with their channels; the quad lies over the last two rows
-    array = CapBand("injector array", array_geometry, array_exits, 0.0, array_top + 0.6, None)
-    quad = CapBand("amplifier quad", quad_geometry, quad_exits, 0.0, quad_top, quad_keep)
+    array = CapBand("injector array", array_geometry, array_exits, array_top + 0.6)
+    quad = CapBand("amplifier quad", quad_geometry, quad_exits, quad_top)
     bands = [array]
     for row in rows:
         bands += [row, Channel()]
@@ -750,7 +812,7 @@ def place(rows, width, array_right):
     for exit in quad_exits:
         exit.target_index = above if exit.target == "up" else below
     for exit in array_exits:
-        bands[2].add(exit.x, exit.net, "m3", lambda exit=exit: array.y0 + exit.y + 0.6)
+        bands[2].add(exit.x, exit.net, "m3", lambda exit=exit: array.y0 + exit.y + 0.45)
     for exit in quad_exits:
         floor = (lambda exit=exit: quad.y0 + exit.y + 0.2) if exit.target == "up" else None
         bands[exit.target_index].add(exit.x, exit.net, "m3", floor)
@@ -763,12 +825,11 @@ def place(rows, width, array_right):
         fixed.append((exit.x - exit.half, exit.x + exit.half, 2, 2, exit_nets))
     for exit in quad_exits:
         fixed.append((exit.x - exit.half, exit.x + exit.half, exit.target_index, exit.target_index, None))
-    quad_span = (quad_x0 - MIM_CLEAR, quad_x0 + 2 * 2.6 + MIM_DIFF_NET + MIM_CLEAR)
-    keep_outs = [(level, *quad_span) for level in range(below + 1, above)]
+    keep_outs = [(level, quad_x0 - MIM_CLEAR, quad_x1 + MIM_CLEAR) for level in range(below + 1, above)]
     trunks = allocate_trunks(bands, width, keep_outs, fixed)
     for index, band in enumerate(bands):
         if isinstance(band, Channel):
-            band.assign(exit_nets if index == 2 else ())
+            band.assign(width / 2, exit_nets if index == 2 else ())
 
     # Set the heights from the bottom; a row starts where the rules to the row below allow
     y = 0.0
@@ -785,7 +846,6 @@ def place(rows, width, array_right):
                 y = max(y, row.top("diff") + 0.18 + 1.27 + 0.18)
             if index == below:
                 quad.y0 = band.top
-    height = y + 0.5
 
     layout = Layout()
     for band in bands + [quad]:
@@ -819,53 +879,48 @@ def place(rows, width, array_right):
         for index, band in enumerate(bands):
             if isinstance(band, Channel) and net in band.tracks:
                 k, low, high = band.tracks[net]
-                layout.labels.append(("text", net, snap((low + high) / 2), band.track_y(net)))
+                layout.labels.append((net, snap((low + high) / 2), band.track_y(net)))
                 break
         else:
             sys.exit(f"port {net} has no track")
-    return layout, width, height, rows, bands
+    return layout, rows
 
 
-def write(layout, width, height):
+def write(layout):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("glasense_core")
     for layer, x0, y0, x1, y1 in layout.boxes:
         number, datatype = LAYERS[layer]
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-    for label in layout.labels:
-        if label[0] == "npc":
-            number, datatype = LAYERS["npc"]
-            polygon = label[1]
-            polygon.layer, polygon.datatype = number, datatype
-            cell.add(polygon)
-        else:
-            kind, text, x, y = label
-            number, texttype = TEXT["m2"]
-            cell.add(gdstk.Label(text, (x, y), layer=number, texttype=texttype))
+    for text, x, y in layout.labels:
+        cell.add(gdstk.Label(text, (x, y), layer=LABEL[0], texttype=LABEL[1]))
     GDS.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(GDS)
     return cell
 
 
-def picture(cell, width, height):
+def picture(cell):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.patches import Polygon
+    from matplotlib.patches import Patch, Polygon
 
+    (x0, y0), (x1, y1) = cell.bounding_box()
     colours = [("nwell", "#c8e6c9"), ("diff", "#8bc34a"), ("poly", "#e53935"), ("m1", "#1e88e5"),
                ("m2", "#8e24aa"), ("m3", "#fb8c00"), ("capm", "#6d4c41"), ("m4", "#00897b")]
-    figure, axes = plt.subplots(figsize=(2.2 + width / 12, 1.0 + height / 12), dpi=110)
+    figure, axes = plt.subplots(figsize=(3.4 + (x1 - x0) / 12, 1.0 + (y1 - y0) / 12), dpi=110)
     for layer, colour in colours:
         number, datatype = LAYERS[layer]
         for polygon in cell.polygons:
             if polygon.layer == number and polygon.datatype == datatype:
                 axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=0.45))
-    axes.set_xlim(-0.5, width + 0.5)
-    axes.set_ylim(-0.5, height + 0.5)
+    axes.set_xlim(x0 - 0.5, x1 + 0.5)
+    axes.set_ylim(y0 - 0.5, y1 + 0.5)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(f"glasense_core, {width:.1f} x {height:.1f} um", fontsize=9)
+    axes.set_title(f"glasense_core, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=9)
+    axes.legend(handles=[Patch(facecolor=colour, alpha=0.45, label=layer) for layer, colour in colours],
+                loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     PNG.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PNG)
@@ -883,14 +938,15 @@ def lvs_schematic():
 def main():
     print(f"dropped {lvs_schematic()} estimated wiring capacitors for {LVS_SCHEMATIC.relative_to(ROOT)}")
     print("placing rows and assigning tracks")
-    layout, width, height, rows, bands = build()
+    layout, rows = build()
     for row in rows:
         print(f"  {row.name:18s} {row.width:6.2f} um wide")
-    print(f"core {width:.2f} x {height:.2f} um = {width * height:.0f} um2")
-    cell = write(layout, width, height)
+    cell = write(layout)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"core {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
     print(f"wrote {GDS.relative_to(ROOT)}")
     if "--no-picture" not in sys.argv:
-        picture(cell, width, height)
+        picture(cell)
         print(f"wrote {PNG.relative_to(ROOT)}")
 
 
