@@ -391,10 +391,11 @@ class Channel:
 
 
 # Sense amplifier and precharge
-# (w, l) in um, as in cells/glasense_senseamp.spice and cells/glasense_precharge.spice
+# (w, l) in um as in cells/glasense_senseamp.spice and cells/glasense_precharge.spice, one
+# finger for the pair, and the side of a CL or CR unit
 AMP_SIZES = {
     "XMPL": (0.84, 0.15), "XMPR": (0.84, 0.15), "XMPE": (0.42, 0.15),
-    "XM1": (1.0, 0.5), "XM2": (1.0, 0.5),
+    "XM1A": (1.0, 0.5),
     "XOCNL": (0.42, 0.15), "XOCPL": (1.26, 0.15), "XOCNR": (0.42, 0.15), "XOCPR": (1.26, 0.15),
     "XXENL": (0.84, 0.15), "XXEPL": (0.84, 0.15), "XXENR": (0.84, 0.15), "XXEPR": (0.84, 0.15),
     "XBYNL": (0.42, 0.15), "XBYPL": (0.42, 0.15), "XBYNR": (0.42, 0.15), "XBYPR": (0.42, 0.15),
@@ -402,7 +403,7 @@ AMP_SIZES = {
     "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (0.42, 0.3),
     "XDLP": (0.42, 0.15), "XDLN": (0.42, 1.8), "XDSP": (0.42, 0.15), "XDSN": (0.42, 0.15),
     "XMTS": (2.0, 0.15),
-    "XCL": 2.6,
+    "XCL1": 2.6,
 }
 
 
@@ -414,7 +415,7 @@ def amp_rows():
         return transistor(w, l, left, gate, right, supply, pad)
 
     # Pair row: each half mirrors the other about DR, with a shorted dummy at each end
-    w, l = size["XM1"]
+    w, l = size["XM1A"]
     pair = finger_strip(w, l, ["DL", "S", "DR", "S", "DL"], ["GL", "GR", "GR", "GL"])
     dummy = transistor(w, l, "VSS", "VSS", "VSS", "VSS", "left")
     pair_row = [
@@ -653,7 +654,7 @@ def amp_quad(x0):
     units into the channel above. Each bottom plate leaves on its outer side and each
     top plate drops to met3 on its inner side, once clear of the keep-out.
     """
-    size = AMP_SIZES["XCL"]
+    size = AMP_SIZES["XCL1"]
     pitch = size + MIM_DIFF_NET
     drop = MIM_CLEAR + 0.4
     y0 = drop
@@ -793,7 +794,7 @@ def place(rows, width, array_right):
     for row in rows:
         row.x0 = snap((width - row.width) / 2)
     array_geometry, array_exits, array_top, array_right = injector_array(snap((width - array_right) / 2))
-    quad_x0 = snap(width / 2 - (2 * AMP_SIZES["XCL"] + MIM_DIFF_NET) / 2)
+    quad_x0 = snap(width / 2 - (2 * AMP_SIZES["XCL1"] + MIM_DIFF_NET) / 2)
     quad_geometry, quad_exits, quad_top, quad_x1 = amp_quad(quad_x0)
 
     # Stack the array and the rows with their channels; the quad lies over the last two rows
@@ -929,10 +930,12 @@ def picture(cell):
 def lvs_schematic():
     """The core's netlist without the estimated wiring capacitors, which the layout replaces."""
     lines = SCHEMATIC.read_text().splitlines()
-    kept = [line for line in lines if not line.upper().startswith("C")]
+    dropped = {i for i, line in enumerate(lines) if line.upper().startswith("C")}
+    dropped |= {i - 1 for i in dropped if lines[i - 1].startswith("*")}
+    kept = [line for i, line in enumerate(lines) if i not in dropped]
     LVS_SCHEMATIC.parent.mkdir(parents=True, exist_ok=True)
     LVS_SCHEMATIC.write_text("\n".join(kept) + "\n")
-    return len(lines) - len(kept)
+    return sum(1 for i in dropped if lines[i].upper().startswith("C"))
 
 
 def main():
