@@ -414,13 +414,15 @@ def amp_rows():
         w, l = size[name]
         return transistor(w, l, left, gate, right, supply, pad)
 
-    # Pair row: each half mirrors the other about DR, with a shorted dummy at each end
+    # Pair row: ABBA as an A-B strip and a B-A strip, so that each drain has two end regions
+    # and the sources are inside, with a shorted dummy at each end and the switches mirrored
     w, l = size["XM1A"]
-    pair = finger_strip(w, l, ["DL", "S", "DR", "S", "DL"], ["GL", "GR", "GR", "GL"])
     dummy = transistor(w, l, "VSS", "VSS", "VSS", "VSS", "left")
     pair_row = [
         mos("XBYNL", "BL", "BYE", "GL", "VSS"), mos("XOCNL", "GL", "OC", "DL", "VSS"),
-        mos("XXENL", "BLB", "XE", "DL", "VSS"), dummy, pair, dummy,
+        mos("XXENL", "BLB", "XE", "DL", "VSS"), dummy,
+        finger_strip(w, l, ["DL", "S", "DR"], ["GL", "GR"]), finger_strip(w, l, ["DR", "S", "DL"], ["GR", "GL"]),
+        dummy,
         mos("XXENR", "DR", "XE", "BL", "VSS", "outer_left"), mos("XOCNR", "DR", "OC", "GR", "VSS", "outer_left"),
         mos("XBYNR", "GR", "BYE", "BLB", "VSS", "outer_left"),
     ]
