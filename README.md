@@ -92,23 +92,23 @@ The transistors stand in rows, each with its tap strip and supply rail along the
 | injector decoders | NMOS and PMOS rows for bits 0 and 1, then for bits 2 and 3 with the mode switches |
 | latch NMOS | set-reset latch, CVSL inputs on the centre line, footer, tails and strong-tail delay |
 | latch PMOS | loads and resets on the centre line, set-reset pull-ups and buffer |
-| pair | M1 and M2 as ABBA fingers with a shorted dummy at each end, NMOS switches mirrored about them |
+| pair | M1 and M2 as ABBA fingers (an A-B and a B-A strip) with a shorted dummy at each end, NMOS switches mirrored about them |
 | amplifier PMOS | precharge and equalizer, drain preset, PMOS switches and the delay's PMOS |
 
 CL and CR lie over the last two rows as a cross-quad, CL at the lower left and upper right. The PMOS of each supply group sit in their own n-wells (VDDI, VDDO, VDDA), and VSS is the only net that taps the substrate. The nets of each differential pair have mirrored trunks and tracks, and BL, GL, GR and BLB run side by side in that order wherever they meet (note on unequal wiring on the differential nets).
 
 Every device size sits in a table above its block's function (AMP_SIZES, LATCH_SIZES, INJECTOR_SIZES), so when a size changes in cells/ you change the same entry there and run `make layout`. A device added or removed must also be added to or removed from its row.
 
-The figures below come from `signoff run signoff/core.toml` and `signoff extract signoff/core.toml glasense_core` on the layout of commit cb618b4. The row core_sense_delay is pending, because the testbench of the core alone is not written yet, so that run ends in SIGNOFF OPEN.
+The figures below come from `signoff run signoff/core.toml` and `signoff extract signoff/core.toml glasense_core` on the layout of commit ddce49d. The row core_sense_delay is pending, because the testbench of the core alone is not written yet, so that run ends in SIGNOFF OPEN.
 
 | Figure | Value |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no error |
 | LVS, Magic extraction against netgen | 174 devices and 26 ports match, the 2 dummies dropped |
-| Area (glasense_core.area_um2) | 1154.4 um2, 21.9 by 52.6 um |
-| Wiring capacitance (glasense_core.wiring_fF) | 372.9 fF |
-| Wiring on BL and BLB | 28.0 and 27.3 fF, against the 2 fF estimated in the schematic |
-| Wiring on GL and GR | 17.3 and 17.7 fF |
+| Area (glasense_core.area_um2) | 1145.2 um2, 21.9 by 52.2 um |
+| Wiring capacitance (glasense_core.wiring_fF) | 369.5 fF |
+| Wiring on BL and BLB | 27.9 and 27.1 fF, against the 2 fF estimated in the schematic |
+| Wiring on GL and GR | 17.3 and 17.9 fF |
 
 The area is above the 1,000 um2 that the plan aims for. The column benches still simulate the schematic core, so no figure in the Results above reads the drawing yet (note on bitline wiring of the drawn core).
 
