@@ -537,7 +537,7 @@ def injector_rows():
         sign, node, step = ("sign_n" if side == "left" else "SIGN"), f"step_{side}_n{bit}", f"step_{side}{bit}"
         a, b = f"{side}_s{bit}a", f"{side}_s{bit}b"
         return [("select", "VSS", sign, b, None), ("select", b, f"MAG{bit}", a, None),
-                ("select", a, "INJE", node, None), ("inverter", "VSS", node, step, None)]
+                ("select", a, "INJE", node, None), ("step_n", "VSS", node, step, bit)]
 
     def pmos_bit(side, bit):
         sign, node, step = ("sign_n" if side == "left" else "SIGN"), f"step_{side}_n{bit}", f"step_{side}{bit}"
