@@ -24,7 +24,7 @@ benches: venv
 tables: venv
 	$(PYTHON) design/tables.py
 
-# drawn core, its LVS netlist and doc/layout.png
+# drawn core and doc/layout.png
 layout: venv
 	$(PYTHON) layout/core.py
 

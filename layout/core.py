@@ -8,15 +8,13 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/glasense_core.gds"
-SCHEMATIC = ROOT / "cells/glasense_core.spice"
-LVS_SCHEMATIC = ROOT / "build/layout/glasense_core.spice"
 PNG = ROOT / "doc/layout.png"
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
 }
 LABEL = (69, 5)
 GRID = 0.005
@@ -117,7 +115,7 @@ def gate_pad(geometry, xg, yg, net):
 
 
 # One transistor
-def transistor(w, l, left, gate, right, supply, pad):
+def transistor(w, l, left, gate, right, supply, pad, low_threshold=False):
     """A single-finger MOSFET with its origin at the diffusion's lower left.
 
     A terminal on the row's supply is strapped down to the rail in li. The gate lands
@@ -136,6 +134,11 @@ def transistor(w, l, left, gate, right, supply, pad):
     geometry.add("poly", SD, -0.13, SD + l, yg)
     geometry.add("poly", min(xg, SD), yg - 0.135, max(xg, SD + l), yg + 0.135)
     gate_pad(geometry, xg, yg, gate)
+
+    # Cover a low-threshold device's diffusion and gate with lvtn
+    if low_threshold:
+        geometry.add("lvtn", -0.18, -0.18, length + 0.18, w + 0.18)
+
     # Strap a dummy's gate to its strapped source in li
     if rail_left and rail_right and gate == supply:
         geometry.pins.pop()
@@ -147,15 +150,22 @@ def transistor(w, l, left, gate, right, supply, pad):
 def finger_strip(w, l, terminals, gates):
     """Shared-diffusion fingers, every terminal contacted and every gate landed above its own finger."""
     geometry = Geometry()
-    end, inner = 0.29, 0.32
+
+    # Keep every met1 riser 0.14 um from the next one. The outer landings move inward
+    # rather than the ends growing, so the drains keep their 0.29 um end regions.
+    end = 0.29
+    shift = max(0.0, snap(0.53 - end - l / 2))
+    inner = max(0.32, snap(0.8 - l + 2 * shift))
     length = 2 * end + len(gates) * l + (len(gates) - 1) * inner
     geometry.add("diff", 0, 0, length, w)
     yg = w + 0.36
     centres = [0.13]
     for i, net in enumerate(gates):
         x0 = end + i * (l + inner)
+        xg = x0 + l / 2 + (shift if i == 0 else -shift if i == len(gates) - 1 else 0.0)
         geometry.add("poly", x0, -0.13, x0 + l, yg + 0.135)
-        gate_pad(geometry, x0 + l / 2, yg, net)
+        geometry.add("poly", min(x0, xg - 0.165), yg - 0.135, max(x0 + l, xg + 0.165), yg + 0.135)
+        gate_pad(geometry, xg, yg, net)
         centres.append(x0 + l + inner / 2 if i < len(gates) - 1 else length - 0.13)
     for xc, net in zip(centres, terminals):
         contact_column(geometry, xc, w, net, False)
@@ -395,16 +405,15 @@ class Channel:
 # finger for the pair, and the side of a CL or CR unit
 AMP_SIZES = {
     "XMPL": (0.84, 0.15), "XMPR": (0.84, 0.15), "XMPE": (0.42, 0.15),
-    "XM1A": (1.0, 0.5),
+    "XM1A": (1.0, 0.25),
     "XOCNL": (0.42, 0.15), "XOCPL": (1.26, 0.15), "XOCNR": (0.42, 0.15), "XOCPR": (1.26, 0.15),
     "XXENL": (0.84, 0.15), "XXEPL": (0.84, 0.15), "XXENR": (0.84, 0.15), "XXEPR": (0.84, 0.15),
     "XBYNL": (0.42, 0.15), "XBYPL": (0.42, 0.15), "XBYNR": (0.42, 0.15), "XBYPR": (0.42, 0.15),
     "XPSL": (0.42, 0.15), "XPSR": (0.42, 0.15),
-    "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (0.42, 0.3),
-    "XDLP": (0.42, 0.15), "XDLN": (0.42, 1.8), "XDSP": (0.42, 0.15), "XDSN": (0.42, 0.15),
-    "XMTS": (2.0, 0.15),
+    "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (0.84, 0.6),
     "XCL1": 2.6,
 }
+LOW_THRESHOLD = {"XMF"}
 
 
 def amp_rows():
@@ -412,7 +421,7 @@ def amp_rows():
 
     def mos(name, left, gate, right, supply, pad="auto"):
         w, l = size[name]
-        return transistor(w, l, left, gate, right, supply, pad)
+        return transistor(w, l, left, gate, right, supply, pad, name in LOW_THRESHOLD)
 
     # Pair row: ABBA as an A-B strip and a B-A strip, so that each drain has two end regions
     # and the sources are inside, with a shorted dummy at each end and the switches mirrored
@@ -427,23 +436,20 @@ def amp_rows():
         mos("XBYNR", "GR", "BYE", "BLB", "VSS", "outer_left"),
     ]
 
-    # Footer, tails and the strong-tail delay, placed in the latch's NMOS row
+    # Footer and tail, placed in the latch's NMOS row
     tail = [
         mos("XMF", "S", "S", "FT", "VSS"), mos("XMTW", "VSS", "TW", "FT", "VSS"),
-        mos("XMT", "VSS", "SAE", "S", "VSS"), mos("XMTS", "VSS", "SAE_D", "S", "VSS"),
-        mos("XDSN", "VSS", "SAE_B", "SAE_D", "VSS"), mos("XDLN", "VSS", "SAE", "SAE_B", "VSS"),
+        mos("XMT", "VSS", "SAE", "S", "VSS"),
     ]
 
-    # PMOS row: precharge, preset, the PMOS halves of the switches and the delay
+    # PMOS row: precharge, preset and the PMOS halves of the switches
     p_row = [
-        mos("XDLP", "VDDA", "SAE", "SAE_B", "VDDA"),
         mos("XMPL", "VDDA", "PRE_B", "BL", "VDDA"), mos("XPSL", "VDDA", "PS_B", "DL", "VDDA"),
         mos("XBYPL", "BL", "BYE_B", "GL", "VDDA"), mos("XOCPL", "GL", "OC_B", "DL", "VDDA"),
         mos("XXEPL", "BLB", "XE_B", "DL", "VDDA"), mos("XMPE", "BL", "PRE_B", "BLB", "VDDA"),
         mos("XXEPR", "DR", "XE_B", "BL", "VDDA", "outer_left"), mos("XOCPR", "DR", "OC_B", "GR", "VDDA", "outer_left"),
         mos("XBYPR", "GR", "BYE_B", "BLB", "VDDA", "outer_left"),
         mos("XPSR", "DR", "PS_B", "VDDA", "VDDA"), mos("XMPR", "BLB", "PRE_B", "VDDA", "VDDA"),
-        mos("XDSP", "SAE_D", "SAE_B", "VDDA", "VDDA"),
     ]
     return pair_row, tail, p_row
 
@@ -451,13 +457,12 @@ def amp_rows():
 # Output latch
 # (w, l) in um, as in cells/glasense_outlatch.spice
 LATCH_SIZES = {
-    "XNIL": (0.84, 0.15), "XNIR": (0.84, 0.15), "XNF": (0.84, 0.15),
-    "XNCL": (0.84, 0.15), "XNCR": (0.84, 0.15),
+    "XNIL": (1.68, 0.3), "XNIR": (1.68, 0.3), "XNF": (1.68, 0.15),
+    "XNCL": (1.68, 0.3), "XNCR": (1.68, 0.3),
     "XPL": (0.42, 0.15), "XPR": (0.42, 0.15), "XRL": (0.42, 0.15), "XRR": (0.42, 0.15),
     "XRXL": (0.42, 0.15), "XRXR": (0.42, 0.15),
-    "XSP1": (0.42, 0.15), "XSP2": (0.42, 0.15), "XSN1": (0.42, 0.15), "XSN2": (0.42, 0.15),
-    "XRP1": (0.42, 0.15), "XRP2": (0.42, 0.15), "XRN1": (0.42, 0.15), "XRN2": (0.42, 0.15),
-    "XOP": (0.84, 0.15), "XON": (0.42, 0.15),
+    "XSP1": (2.52, 0.15), "XSP2": (0.42, 0.15), "XSN1": (1.26, 0.15), "XSN2": (1.26, 0.15),
+    "XRP1": (2.52, 0.15), "XRP2": (0.42, 0.15), "XRN1": (1.26, 0.15), "XRN2": (1.26, 0.15),
 }
 
 
@@ -468,26 +473,24 @@ def latch_rows():
         w, l = size[name]
         return transistor(w, l, left, gate, right, supply, pad)
 
-    # NMOS: inputs and cross pair about the foot, and the set-reset latch with its buffer
+    # NMOS: inputs and cross pair about the foot, and the set-reset stacks mirrored at the ends
     inputs = [
         mos("XNCL", "QB", "Q", "XQB", "VSS"), mos("XNIL", "XQB", "BL", "F", "VSS"),
         mos("XNF", "VSS", "LAT", "F", "VSS"),
         mos("XNIR", "F", "BLB", "XQ", "VSS", "outer_left"), mos("XNCR", "XQ", "QB", "Q", "VSS", "outer_left"),
     ]
     set_reset = [
-        mos("XSN2", "VSS", "DATA_B", "SN1", "VSS"), mos("XSN1", "SN1", "QB", "DATA", "VSS"),
-        mos("XON", "VSS", "DATA_B", "DOUT", "VSS"),
-        mos("XRN2", "VSS", "DATA", "RN1", "VSS"), mos("XRN1", "RN1", "Q", "DATA_B", "VSS"),
+        mos("XSN1", "VSS", "QB", "SN1", "VSS"), mos("XSN2", "SN1", "DATA_B", "DOUT", "VSS"),
+        mos("XRN2", "DATA_B", "DOUT", "RN1", "VSS", "outer_left"), mos("XRN1", "RN1", "Q", "VSS", "VSS"),
     ]
 
-    # PMOS: load and resets about the centre line, NAND pull-ups and buffer at the ends
+    # PMOS: load and resets about the centre line, NAND pull-ups at the ends
     p_row = [
-        mos("XSP1", "VDDO", "QB", "DATA", "VDDO"), mos("XSP2", "VDDO", "DATA_B", "DATA", "VDDO"),
+        mos("XSP1", "VDDO", "QB", "DOUT", "VDDO"), mos("XSP2", "VDDO", "DATA_B", "DOUT", "VDDO"),
         mos("XRXL", "VDDO", "LAT", "XQB", "VDDO"), mos("XRL", "VDDO", "LAT", "QB", "VDDO"),
         mos("XPL", "VDDO", "Q", "QB", "VDDO"), mos("XPR", "Q", "QB", "VDDO", "VDDO"),
         mos("XRR", "Q", "LAT", "VDDO", "VDDO"), mos("XRXR", "XQ", "LAT", "VDDO", "VDDO"),
-        mos("XRP2", "DATA_B", "DATA", "VDDO", "VDDO"), mos("XRP1", "DATA_B", "Q", "VDDO", "VDDO"),
-        mos("XOP", "DOUT", "DATA_B", "VDDO", "VDDO"),
+        mos("XRP2", "DATA_B", "DOUT", "VDDO", "VDDO"), mos("XRP1", "DATA_B", "Q", "VDDO", "VDDO"),
     ]
     return inputs, set_reset, p_row
 
@@ -767,7 +770,7 @@ PORTS = ["BL", "BLB", "PRE_B", "PS_B", "OC", "OC_B", "XE", "XE_B", "TW", "SAE", 
 def build():
     pair_row, tail, amp_p = amp_rows()
     latch_inputs, set_reset, latch_p = latch_rows()
-    latch_n = tail[:3] + set_reset[:3] + latch_inputs + set_reset[3:] + tail[3:]
+    latch_n = tail + set_reset[:2] + latch_inputs + set_reset[2:]
     switch_row, low_n, high_n, low_p, high_p = injector_rows()
 
     rows = [
@@ -929,19 +932,7 @@ def picture(cell):
     figure.savefig(PNG)
 
 
-def lvs_schematic():
-    """The core's netlist without the estimated wiring capacitors, which the layout replaces."""
-    lines = SCHEMATIC.read_text().splitlines()
-    dropped = {i for i, line in enumerate(lines) if line.upper().startswith("C")}
-    dropped |= {i - 1 for i in dropped if lines[i - 1].startswith("*")}
-    kept = [line for i, line in enumerate(lines) if i not in dropped]
-    LVS_SCHEMATIC.parent.mkdir(parents=True, exist_ok=True)
-    LVS_SCHEMATIC.write_text("\n".join(kept) + "\n")
-    return sum(1 for i in dropped if lines[i].upper().startswith("C"))
-
-
 def main():
-    print(f"dropped {lvs_schematic()} estimated wiring capacitors for {LVS_SCHEMATIC.relative_to(ROOT)}")
     print("placing rows and assigning tracks")
     layout, rows = build()
     for row in rows:

@@ -79,7 +79,7 @@ Every block file is hand-written, with the reason for each size beside the devic
 
 ## Layout
 
-The core (precharge, amplifier, output latch and injector) is drawn as one flat cell, glasense_core, by layout/core.py with gdstk on sky130A layers. `make layout` writes the GDS to build/layout/glasense_core.gds, the netlist that LVS compares it with to build/layout/glasense_core.spice (cells/glasense_core.spice without its estimated wiring capacitors) and the picture doc/layout.png. signoff/core.toml (kind analog) judges the drawing, and `signoff extract signoff/core.toml glasense_core` writes the extracted netlist to build/extracted/glasense_core.spice.
+The core (precharge, amplifier, output latch and injector) is drawn as one flat cell, glasense_core, by layout/core.py with gdstk on sky130A layers. `make layout` writes the GDS to build/layout/glasense_core.gds and the picture doc/layout.png. LVS compares the GDS with cells/glasense_core.spice and its four subcircuits. signoff/core.toml (kind analog) judges the drawing, and `signoff extract signoff/core.toml glasense_core` writes the extracted netlist to build/extracted/glasense_core.spice.
 
 ![glasense core](doc/layout.png)
 
@@ -90,10 +90,10 @@ The transistors stand in rows, each with its tap strip and supply rail along the
 | injector array | the 30 MIM units in eight columns, L R R L R L L R, one bank to a column |
 | injector NMOS | bottom-plate switches under the columns that hold their bits, INJ on the centre line |
 | injector decoders | NMOS and PMOS rows for bits 0 and 1, then for bits 2 and 3 with the mode switches |
-| latch NMOS | set-reset latch, CVSL inputs on the centre line, footer, tails and strong-tail delay |
-| latch PMOS | loads and resets on the centre line, set-reset pull-ups and buffer |
+| latch NMOS | footer (low threshold, under lvtn) and tail, set-reset stacks mirrored about the CVSL inputs on the centre line |
+| latch PMOS | loads and resets on the centre line, set-reset pull-ups |
 | pair | M1 and M2 as ABBA fingers (an A-B and a B-A strip) with a shorted dummy at each end, NMOS switches mirrored about them |
-| amplifier PMOS | precharge and equalizer, drain preset, PMOS switches and the delay's PMOS |
+| amplifier PMOS | precharge and equalizer, drain preset, PMOS switches |
 
 CL and CR lie over the last two rows as a cross-quad, CL at the lower left and upper right. The PMOS of each supply group sit in their own n-wells (VDDI, VDDO, VDDA), and VSS is the only net that taps the substrate. The nets of each differential pair have mirrored trunks and tracks, and BL, GL, GR and BLB run side by side in that order wherever they meet (note on unequal wiring on the differential nets).
 
