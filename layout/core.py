@@ -219,11 +219,17 @@ def plan_row(devices, supply):
 
 
 class Row:
-    def __init__(self, name, kind, supply, devices):
+    def __init__(self, name, kind, supply, devices, centre=None):
         self.name, self.kind, self.supply = name, kind, supply
         self.parts, self.width = plan_row(devices, supply)
         self.x0 = 0.0
         self.y0 = 0.0
+
+        # Find the x that goes on the core's centre line: a named device's diffusion, or the row's middle
+        self.middle = self.width / 2
+        if centre is not None:
+            diffs = [box for box in self.parts[centre + 1].boxes if box[0] == "diff"]
+            self.middle = (min(box[1] for box in diffs) + max(box[3] for box in diffs)) / 2
 
     def pins(self):
         for part in self.parts:
@@ -424,15 +430,17 @@ def amp_rows():
         return transistor(w, l, left, gate, right, supply, pad, name in LOW_THRESHOLD)
 
     # Pair row: ABBA as an A-B strip and a B-A strip, so that each drain has two end regions
-    # and the sources are inside, with a shorted dummy at each end and the switches mirrored
+    # and the sources are inside, with a shorted dummy at each end and the switches mirrored.
+    # Each NMOS cross switch sits on the side of its bitline, so the drains cross the row
+    # instead of the bitlines.
     w, l = size["XM1A"]
     dummy = transistor(w, l, "VSS", "VSS", "VSS", "VSS", "left")
     pair_row = [
         mos("XBYNL", "BL", "BYE", "GL", "VSS"), mos("XOCNL", "GL", "OC", "DL", "VSS"),
-        mos("XXENL", "BLB", "XE", "DL", "VSS"), dummy,
+        mos("XXENR", "BL", "XE", "DR", "VSS"), dummy,
         finger_strip(w, l, ["DL", "S", "DR"], ["GL", "GR"]), finger_strip(w, l, ["DR", "S", "DL"], ["GR", "GL"]),
         dummy,
-        mos("XXENR", "DR", "XE", "BL", "VSS", "outer_left"), mos("XOCNR", "DR", "OC", "GR", "VSS", "outer_left"),
+        mos("XXENL", "DL", "XE", "BLB", "VSS", "outer_left"), mos("XOCNR", "DR", "OC", "GR", "VSS", "outer_left"),
         mos("XBYNR", "GR", "BYE", "BLB", "VSS", "outer_left"),
     ]
 
@@ -776,7 +784,7 @@ def build():
     rows = [
         Row("switches", "n", "VSS", switch_row), Row("decode low", "n", "VSS", low_n),
         Row("decode pmos low", "p", "VDDI", low_p), Row("decode high", "n", "VSS", high_n),
-        Row("decode pmos high", "p", "VDDI", high_p), Row("latch nmos", "n", "VSS", latch_n),
+        Row("decode pmos high", "p", "VDDI", high_p), Row("latch nmos", "n", "VSS", latch_n, latch_n.index(latch_inputs[2])),
         Row("latch pmos", "p", "VDDO", latch_p), Row("pair", "n", "VSS", pair_row),
         Row("amplifier pmos", "p", "VDDA", amp_p),
     ]
@@ -797,7 +805,7 @@ def upper_kind(band):
 
 def place(rows, width, array_right):
     for row in rows:
-        row.x0 = snap((width - row.width) / 2)
+        row.x0 = snap(min(max(width / 2 - row.middle, 0.2), width - row.width - 0.2))
     array_geometry, array_exits, array_top, array_right = injector_array(snap((width - array_right) / 2))
     quad_x0 = snap(width / 2 - (2 * AMP_SIZES["XCL1"] + MIM_DIFF_NET) / 2)
     quad_geometry, quad_exits, quad_top, quad_x1 = amp_quad(quad_x0)
