@@ -1,5 +1,5 @@
 * glasense control
-.subckt glasense_control CLK RD WR BYP TM BL BLB PRE_B PS_B OC OC_B XE XE_B SAE INJE LAT
+.subckt glasense_control CLK RD WR BYP TM PRE_B PS_B OC OC_B XE XE_B TW SAE INJE LAT
 + WLE WE BYE BYE_B VDD VDDW VSS
 
 * decode the cycle, static through the access
@@ -19,8 +19,13 @@ XCDL cancel_ramp VSS cancel_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.12
 XCDN cancel_ramp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the ramp at the rise
 XCRI cancel_ramp cancel_n VDD VSS glasense_inv
 
-* preset the drains until the cancel, footer on from then to the fall
+* preset the drains until the cancel
 XPSG clk_n cancel_n PS_B VDD VSS glasense_nand2
+
+* hold the footer on from the cancel to the fall of a read
+* The footer stays off in idle and write accesses, so the pair cannot regenerate slowly on a
+* calibration or injection split while XE is closed.
+XTWG clk_n cancel_n CLK read_n TW VDD VSS glasense_aoi22
 
 * close the offset switches during the cancel
 XOCG CLK BYP cancel_n OC VDD VSS glasense_nor3
@@ -34,26 +39,29 @@ XXEG clk_n OC WR XE VDD VSS glasense_nor3 wn=0.42 wp=1.26
 XXEI XE XE_B VDD VSS glasense_inv
 
 * first tail step in reads, until LAT
-XSAG PRE_B RD sae_n VDD VSS glasense_nand2
+* CLK sits in the enable as well, so that SAE and WLE stay low when LAT drops at the fall
+* before the precharge has turned on.
+XSAG CLK PRE_B RD sae_n VDD VSS glasense_nand3
 XSAD sae_n LAT SAE VDD VSS glasense_nor2 wn=0.42 wp=1.26
 
 * time LAT from the first tail step
 * The long NMOS sits above the switch with its gate at VDD, so it passes about the same
 * current at every corner, as the bounded tail does, and its channel never shares charge with
 * the timed node. The delay therefore tracks the regeneration rather than the gate delays.
-XLTP lat_timer PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the timer in the precharge
+XLTP lat_timer CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the timer at the fall
 XLTL lat_timer VDD lat_timer_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets SAE to LAT
 XLTS lat_timer_s SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 
 * fire and hold LAT
 * LAT pulls the timer down once it has tripped, which sharpens the edge and holds LAT after
-* SAE has opened the switch, until the precharge restores the timer at the fall.
+* SAE has opened the switch. The clock frees and restores the timer at the fall, so LAT drops
+* one gate after the fall, ahead of the precharge.
 XLAI lat_timer LAT VDD VSS glasense_inv wn=0.84 wp=2.52
 XLKN lat_timer LAT lat_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
-XLKP lat_keep PRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, frees the timer in the precharge
+XLKP lat_keep CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, frees the timer at the fall
 
 * raise the selected wordline after the precharge, until LAT
-XWLG PRE_B row_sel wle_n VDD VSS glasense_nand2
+XWLG CLK PRE_B row_sel wle_n VDD VSS glasense_nand3
 XWLD wle_n LAT WLE VDDW VSS glasense_nor2 wn=0.84 wp=2.52
 
 * step the injector in margin mode
@@ -84,12 +92,33 @@ XNA Y A S VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd
 XNB S B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends glasense_nand2
 
+.subckt glasense_nand3 A B C Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA Y A S1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNB S1 B S2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNC S2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends glasense_nand3
+
 * NAND with the second input inverted, Y = !(A & !B)
 .subckt glasense_nand2b A B Y VDD VSS
 XBP B_N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBN B_N B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG A B_N Y VDD VSS glasense_nand2
 .ends glasense_nand2b
+
+* AND-OR-invert, Y = !(A & B | C & D)
+.subckt glasense_aoi22 A B C D Y VDD VSS
+XPA S A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB S B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC Y C S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPD Y D S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA Y A M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB M1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNC Y C M2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND M2 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends glasense_aoi22
 
 .subckt glasense_nor2 A B Y VDD VSS wn=0.42 wp=0.84
 XPA S A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -106,14 +135,3 @@ XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends glasense_nor3
-
-.subckt glasense_nor4 A B C D Y VDD VSS wn=0.42 wp=1.26
-XPA S1 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPB S2 B S1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPC S3 C S2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPD Y D S3 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XND Y D VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends glasense_nor4
