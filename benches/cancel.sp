@@ -1,4 +1,6 @@
 glasense cancel loop stability
+.include $ROOT/cells/glasense_precharge.spice
+.include $ROOT/cells/glasense_senseamp.spice
 
 * supply, ramped from zero for the transient
 VVDD vdd 0 dc {vdd} pwl(0 0 0.5n {vdd})

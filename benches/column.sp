@@ -83,7 +83,7 @@ CLD dout 0 5f
 
 .param inj=0
 .tran 50p 580.0n
-.save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa.gl) v(xcol.xcore.xsa.gr)
+.save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)
 .save v(xcol.wl0) v(xcol.wl1) v(xcol.wl2) v(xcol.wl3) v(xcol.wl4) v(xcol.wl5) v(xcol.wl6) v(xcol.wl7) v(xcol.wl8) v(xcol.wl9) v(xcol.wl10) v(xcol.wl11) v(xcol.wl12) v(xcol.wl13) v(xcol.wl14) v(xcol.wl15)
 .save i(vVDDA) i(vVDDO) i(vVDDW) i(vVDDC) i(vVDDM) i(vVDDD) i(vVDDI)
 
@@ -925,8 +925,8 @@ echo "wordline_energy_pj = $&wordline_energy_pj"
 let control_energy_pj = -q_control*vdd_c/48*1e12
 let read_energy_pj = read_energy_pj + control_energy_pj
 echo "control_energy_pj = $&control_energy_pj"
-meas tran glmin min v(xcol.xcore.xsa.gl)
-meas tran grmin min v(xcol.xcore.xsa.gr)
+meas tran glmin min v(xcol.xcore.xsa_gl)
+meas tran grmin min v(xcol.xcore.xsa_gr)
 let gate_min_v = glmin
 if grmin < glmin
   let gate_min_v = grmin

@@ -172,7 +172,7 @@ def column_bench():
             program[f"RS{row}"][cycle] = 1
     lines = header("glasense column write and read", cycles, program)
     lines += [".param inj=0", f".tran 50p {PERIOD * cycles:.1f}n",
-              ".save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa.gl) v(xcol.xcore.xsa.gr)",
+              ".save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)",
               ".save " + " ".join(f"v(xcol.wl{row})" for row in range(ROWS)),
               ".save " + " ".join(f"i(v{supply})" for supply in SUPPLIES),
               "", ".control", "run", "let errors = 0", "let half = vdd_c/2"]
@@ -206,7 +206,7 @@ def column_bench():
         lines.append(f"let {group}_energy_pj = -q_{group}*vdd_c/{count}*1e12")
         lines.append(f"let read_energy_pj = read_energy_pj + {group}_energy_pj")
         lines.append(f"echo \"{group}_energy_pj = $&{group}_energy_pj\"")
-    lines += ["meas tran glmin min v(xcol.xcore.xsa.gl)", "meas tran grmin min v(xcol.xcore.xsa.gr)",
+    lines += ["meas tran glmin min v(xcol.xcore.xsa_gl)", "meas tran grmin min v(xcol.xcore.xsa_gr)",
               "let gate_min_v = glmin", "if grmin < glmin", "  let gate_min_v = grmin", "end",
               "echo \"errors = $&errors\"", "echo \"read_energy_pj = $&read_energy_pj\"",
               "echo \"gate_min_v = $&gate_min_v\"", "echo \"wordline_low_max_v = $&wordline_low_max\"",
