@@ -32,7 +32,8 @@ XOCG CLK BYP cancel_n OC VDD VSS glasense_nor3
 XOCI OC OC_B VDD VSS glasense_inv
 
 * release the precharge one gate after the offset switches open
-XPRG clk_n OC PRE_B VDD VSS glasense_nor2 wn=0.42 wp=1.26
+* Low-threshold PMOS in the release path turn on with less input swing at 1.62 V and -40 C.
+XPRG clk_n OC PRE_B VDD VSS glasense_nor2l
 
 * close the loop with the precharge, outside writes
 XXEG clk_n OC WR XE VDD VSS glasense_nor3 wn=0.42 wp=1.26
@@ -41,22 +42,24 @@ XXEI XE XE_B VDD VSS glasense_inv
 * first tail step in reads, until LAT
 * CLK sits in the enable as well, so that SAE and WLE stay low when LAT drops at the fall
 * before the precharge has turned on.
-XSAG CLK PRE_B RD sae_n VDD VSS glasense_nand3
-XSAD sae_n LAT SAE VDD VSS glasense_nor2 wn=0.42 wp=1.26
+XSAG PRE_B CLK RD sae_n VDD VSS glasense_nand3
+XSAD LAT sae_n SAE VDD VSS glasense_nor2l
 
 * time LAT from the first tail step
 * The long NMOS sits above the switch with its gate at VDD, so it passes about the same
 * current at every corner, as the bounded tail does, and its channel never shares charge with
 * the timed node. The delay therefore tracks the regeneration rather than the gate delays.
 XLTP lat_timer CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the timer at the fall
-XLTL lat_timer VDD lat_timer_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets SAE to LAT
+XLTL lat_timer VDD lat_timer_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets SAE to LAT
 XLTS lat_timer_s SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 
 * fire and hold LAT
 * LAT pulls the timer down once it has tripped, which sharpens the edge and holds LAT after
 * SAE has opened the switch. The clock frees and restores the timer at the fall, so LAT drops
 * one gate after the fall, ahead of the precharge.
-XLAI lat_timer LAT VDD VSS glasense_inv wn=0.84 wp=2.52
+* The timer node falls slowly, so LAT's inverter is skewed high with a low-threshold PMOS.
+XLAP LAT lat_timer VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.78 l=0.35 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ 9x at 0.35 um, LAT rises 0.1 ns after the timer at ss
+XLAN LAT lat_timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, LAT falls at the clock fall, off the critical path
 XLKN lat_timer LAT lat_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
 XLKP lat_keep CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, frees the timer at the fall
 
@@ -119,6 +122,13 @@ XNB M1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XNC Y C M2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XND M2 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends glasense_aoi22
+
+.subckt glasense_nor2l A B Y VDD VSS
+XPA S A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPB Y B S VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends glasense_nor2l
 
 .subckt glasense_nor2 A B Y VDD VSS wn=0.42 wp=0.84
 XPA S A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}

@@ -2,16 +2,16 @@
 .subckt glasense_senseamp BL BLB OC OC_B XE XE_B PS_B TW SAE BYE BYE_B VDD VSS
 
 * threshold storage, two units a side for the cross-quad
-XCL1 GL BL sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, CL/(CL+C_GL) near 0.85
-XCL2 GL BL sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ second unit of CL
-XCR1 GR BLB sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, matches CL
-XCR2 GR BLB sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ second unit of CR
+XCL1 GL BL sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ about 29 fF a unit, CL/(CL+C_GL) near 0.8 with the drawn gate wiring
+XCL2 GL BL sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ second unit of CL
+XCR1 GR BLB sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ matches CL
+XCR2 GR BLB sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ second unit of CR
 
 * cross-coupled pair, two fingers a side for ABBA
-XM1A DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 8 a side, gm near 0.4 mS at 40 uA, gate load small against CL
-XM1B DL GL S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M1
-XM2A DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches M1
-XM2B DR GR S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of M2
+XM1A DL GL S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 16 a side, regenerates through the drawn bitline load
+XM1B DL GL S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second finger of M1
+XM2A DR GR S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches M1
+XM2B DR GR S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second finger of M2
 
 * offset switches, gate to drain
 * The gate and drain settle near 1.2 V, where the NMOS with its gate at VDD is off at ss and
@@ -23,10 +23,10 @@ XOCNR GR OC DR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XOCPR GR OC_B DR VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches XOCPL
 
 * cross switches, drain to opposite bitline
-XXENL DL XE BLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum, keeps the loop fast
-XXEPL DL XE_B BLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ carries the pair current near VDD
-XXENR DR XE BL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XXENL
-XXEPR DR XE_B BL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XXEPL
+XXENL DL XE BLB VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x, the pair current crosses with little drop
+XXEPL DL XE_B BLB VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ carries the pair current near VDD
+XXENR DR XE BL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XXENL
+XXEPR DR XE_B BL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XXEPL
 
 * bypass switches, gate to own bitline
 XBYNL GL BYE BL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only sets a dc level
@@ -42,9 +42,8 @@ XPSR DR PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMF S S FT VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low threshold, holds S near 0.45 V so the diodes keep headroom at 1.62 V and -40 C
 XMTW FT TW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
 
-* The tail is one long device with its gate at VDD. Its current stays near 80 uA over the
-* corners because the hot corners are also the high-supply ones, so the pair decides at about
-* 0.2 V of overdrive with no bias circuit.
-XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 40 uA a side, regeneration near 0.14 ns on 47 fF
+* The tail is one long device switched by SAE. A low-threshold device keeps its current up
+* at 1.62 V and -40 C, where the regeneration would otherwise be slowest.
+XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ gain at LAT of 10 or more at every corner with the timer
 
 .ends glasense_senseamp
