@@ -57,12 +57,9 @@ CROSSINGS := signoff/crossings/glasense.toml
 CROSSING_CORNERS ?= ss ss_hot ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES ?= cancel inject delay column
 crossings: venv
-	@for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner | grep -E "^$$bench |^row " || exit 1; \
-	  done; \
-	done
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P $(CORES) -n 2 bash -c 'set -o pipefail; echo "crossings: $$0 at $$1"; \
+	    signoff sim $(CROSSINGS) $$0 --corner $$1 --out build/crossings/$$0-$$1 | grep -E "^$$0 |^row " | sed "s/^/[$$1] /"'
 
 clean:
 	rm -rf build spec
