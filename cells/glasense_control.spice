@@ -69,7 +69,7 @@ XWLD wle_n LAT WLE VDDW VSS glasense_nor2 wn=0.84 wp=2.52
 
 * step the injector in margin mode
 XIJG PRE_B inject_sel_n inject_n VDD VSS glasense_nand2b
-XIJD inject_n INJE VDD VSS glasense_inv wn=0.42 wp=1.26
+XIJD inject_n INJE VDD VSS glasense_inv wn=1.26 wp=3.78
 
 * enable the write driver
 XWEG PRE_B WR we_n VDD VSS glasense_nand2
