@@ -40,6 +40,25 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+# Left-half nets and their mirrors; names with left or right swap the word
+MIRROR = {"BL": "BLB", "GL": "GR", "DL": "DR", "QB": "Q", "XQB": "XQ", "DOUT": "DATA_B", "SN1": "RN1",
+          "sign_n": "SIGN"}
+MIRROR.update({right: left for left, right in list(MIRROR.items())})
+
+
+def mirror_net(net):
+    if "@" in net:
+        base, side = net.split("@")
+        return f"{mirror_net(base)}@{'R' if side == 'L' else 'L'}"
+    if net in MIRROR:
+        return MIRROR[net]
+    if "left" in net:
+        return net.replace("left", "right")
+    if "right" in net:
+        return net.replace("right", "left")
+    return net
+
+
 class Geometry:
     """Rectangles and pins of one placed thing, in its own coordinates."""
 
@@ -55,6 +74,16 @@ class Geometry:
         other.boxes = [(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy) for layer, x0, y0, x1, y1 in self.boxes]
         other.pins = [(x + dx, y + dy, net) for x, y, net in self.pins]
         return other
+
+    def mirrored(self, axis):
+        other = Geometry()
+        other.boxes = [(layer, 2 * axis - x1, y0, 2 * axis - x0, y1) for layer, x0, y0, x1, y1 in self.boxes]
+        other.pins = [(2 * axis - x, y, mirror_net(net)) for x, y, net in self.pins]
+        return other
+
+    def extent(self, layer="diff"):
+        boxes = [box for box in self.boxes if box[0] == layer]
+        return min(box[1] for box in boxes), max(box[3] for box in boxes)
 
 
 class Layout:
@@ -119,7 +148,8 @@ def transistor(w, l, left, gate, right, supply, pad, low_threshold=False):
     """A single-finger MOSFET with its origin at the diffusion's lower left.
 
     A terminal on the row's supply is strapped down to the rail in li. The gate lands
-    above the diffusion, over a strapped terminal or beyond the pinned ones.
+    above the diffusion, over a strapped terminal or beyond the pinned ones, or on both
+    sides for a device on the centre line.
     """
     geometry = Geometry()
     length = SD + l + SD
@@ -129,11 +159,12 @@ def transistor(w, l, left, gate, right, supply, pad, low_threshold=False):
     contact_column(geometry, SD + l + 0.14, w, right, rail_right)
     if pad == "auto":
         pad = "left" if rail_left else "right" if rail_right else "outer_right"
-    xg = {"left": 0.13, "right": l + 0.41, "outer_right": l + 0.84, "outer_left": -0.30}[pad]
     yg = w + 0.36
     geometry.add("poly", SD, -0.13, SD + l, yg)
-    geometry.add("poly", min(xg, SD), yg - 0.135, max(xg, SD + l), yg + 0.135)
-    gate_pad(geometry, xg, yg, gate)
+    for side in ("outer_left", "outer_right") if pad == "both" else (pad,):
+        xg = {"left": 0.13, "right": l + 0.41, "outer_right": l + 0.84, "outer_left": -0.30, "middle": SD + l / 2}[side]
+        geometry.add("poly", min(xg, SD), yg - 0.135, max(xg, SD + l), yg + 0.135)
+        gate_pad(geometry, xg, yg, gate)
 
     # Cover a low-threshold device's diffusion and gate with lvtn
     if low_threshold:
@@ -172,6 +203,65 @@ def finger_strip(w, l, terminals, gates):
     return geometry
 
 
+def home(net):
+    """The side a net belongs to, L or R, or None for a net of both halves."""
+    base = net.split("@")[0]
+    if base in LEFT_NETS or "left" in base:
+        return "L"
+    if mirror_net(base) in LEFT_NETS or "right" in base:
+        return "R"
+    return None
+
+
+def away(net, x, centre):
+    """A pin of a differential net on the other half is routed as a net of its own, net@side."""
+    side = "L" if x < centre else "R"
+    return net if home(net) in (None, side) else f"{net}@{side}"
+
+
+def pair_strips(w, l, terminals, gates):
+    """The ABBA pair as two strips on the centre line, joined across it below the channel.
+
+    Gate pads of one net are joined in li, at pad height when no other pad lies between
+    them and 0.37 um higher otherwise. Drains that face each other across the gap are
+    joined in li, the outer ones by a met2 track of their own (join_DL). Every pin keeps
+    its riser, so both halves see the same risers.
+    """
+    first = finger_strip(w, l, terminals[:3], gates[:2])
+    second = finger_strip(w, l, terminals[3:], gates[2:])
+    offset = next_offset(spacing_boxes(first), second)
+    group = merged([first, second.moved(offset, 0)])
+    low, high = group.extent()
+    centre = (low + high) / 2
+    yg = w + 0.36
+    pads = [(x, net) for x, y, net in group.pins if y > w]
+    columns = [(x, y, net) for x, y, net in group.pins if y < w]
+
+    # Join the gate pads of each net
+    for net in sorted({net for x, net in pads}):
+        xs = sorted(x for x, other in pads if other == net)
+        if len(xs) < 2:
+            continue
+        between = any(xs[0] < x < xs[-1] and other != net for x, other in pads)
+        level = yg + 0.46 if between else yg
+        for x in xs:
+            group.add("li", x - 0.085, yg, x + 0.085, level + 0.085)
+        group.add("li", xs[0] - 0.085, level - 0.085, xs[-1] + 0.085, level + 0.085)
+
+    # Join the drains: facing ones in li across the gap, outer ones on a track
+    pins = [(x, y, away(net, x, centre)) for x, y, net in group.pins]
+    for net in sorted({net for x, y, net in columns if net != "S"}):
+        ends = sorted(x for x, y, other in columns if other == net)
+        if len(ends) < 2:
+            continue
+        if ends[-1] - ends[0] < 1.0:
+            group.add("li", ends[0] - 0.085, w / 2 - 0.085, ends[-1] + 0.085, w / 2 + 0.085)
+        else:
+            pins += [(x, y, f"join_{net}") for x, y, other in columns if other == net]
+    group.pins = pins
+    return group
+
+
 # Row placement
 SPACING = [
     ("diff", "diff", 0.27), ("poly", "poly", 0.21), ("li", "li", 0.17), ("m1", "m1", 0.14),
@@ -203,33 +293,54 @@ def next_offset(placed, part):
     return snap(offset + GRID / 2)
 
 
-def plan_row(devices, supply):
-    """Place the devices of one row left to right, after the pin that lifts the rail."""
-    rail_pin = Geometry()
-    rail_pin.pins.append((0.13, 0.35 - DIFF_Y, supply))
-    placed = spacing_boxes(rail_pin)
-    parts = [rail_pin]
+def pack(devices, placed):
+    """Place devices left to right after what is placed, each as close as the spacing table allows."""
+    parts = []
     for device in devices:
-        x = next_offset(placed, device)
+        x = next_offset(placed, device) if placed else 0.0
         moved = device.moved(x, 0)
         placed += spacing_boxes(moved)
         parts.append(moved)
-    width = max(x1 for layer, x0, y0, x1, y1 in placed if layer in ("diff", "poly", "li", "npc")) + 0.2
-    return parts, snap(width)
+    return parts
+
+
+def merged(parts):
+    geometry = Geometry()
+    for part in parts:
+        geometry.boxes += part.boxes
+        geometry.pins += part.pins
+    return geometry
 
 
 class Row:
-    def __init__(self, name, kind, supply, devices, centre=None):
+    """One row of devices: a left half after the pin that lifts the rail, the devices
+    that sit on the centre line, and the left half mirrored with its nets renamed.
+    """
+
+    def __init__(self, name, kind, supply, half, centre=()):
         self.name, self.kind, self.supply = name, kind, supply
-        self.parts, self.width = plan_row(devices, supply)
+        rail_pin = Geometry()
+        rail_pin.pins.append((0.13, 0.35 - DIFF_Y, supply))
+        placed = spacing_boxes(rail_pin)
+        left = [rail_pin] + pack(half, placed)
+
+        # Find the centre line: the centre group clears the half both ways round, or the
+        # half clears its own mirror image
+        if centre:
+            group = merged(pack(centre, []))
+            low, high = group.extent()
+            middle = (low + high) / 2
+            offset = max(next_offset(placed, group), next_offset(placed, group.mirrored(middle)))
+            axis = snap(offset + middle + GRID / 2)
+            centre_parts = [group.moved(axis - middle, 0)]
+        else:
+            axis = snap(next_offset(placed, merged(left).mirrored(0)) / 2 + GRID / 2)
+            centre_parts = []
+        self.parts = left + centre_parts + [part.mirrored(axis) for part in reversed(left)]
+        self.middle = axis
+        self.width = 2 * axis
         self.x0 = 0.0
         self.y0 = 0.0
-
-        # Find the x that goes on the core's centre line: a named device's diffusion, or the row's middle
-        self.middle = self.width / 2
-        if centre is not None:
-            diffs = [box for box in self.parts[centre + 1].boxes if box[0] == "diff"]
-            self.middle = (min(box[1] for box in diffs) + max(box[3] for box in diffs)) / 2
 
     def pins(self):
         for part in self.parts:
@@ -262,11 +373,11 @@ class Row:
         layout.add("tap", x0, y0, x1, y0 + TAP_H)
         layout.add("li", x0, y0 + 0.04, x1, y0 + RAIL_LI_TOP)
         layout.add("m1", x0, y0 + 0.06, x1, y0 + 0.35)
-        x = x0 + 0.12
-        while x + 0.17 + 0.12 <= x1:
-            layout.add("licon", x, y0 + 0.12, x + 0.17, y0 + 0.29)
-            layout.add("mcon", x, y0 + 0.12, x + 0.17, y0 + 0.29)
-            x += 0.51
+        count = int((self.width - 0.41) / 0.51) + 1
+        x = x0 + (self.width - 0.17 - 0.51 * (count - 1)) / 2
+        for i in range(count):
+            layout.add("licon", x + 0.51 * i, y0 + 0.12, x + 0.51 * i + 0.17, y0 + 0.29)
+            layout.add("mcon", x + 0.51 * i, y0 + 0.12, x + 0.51 * i + 0.17, y0 + 0.29)
         diffs = [box for box in device_boxes if box[0] == "diff"]
         top = max(box[4] for box in diffs)
         split = y0 + (TAP_H + DIFF_Y) / 2
@@ -320,46 +431,70 @@ class Channel:
         self.items.append((x, net, kind, floor))
 
     def assign(self, centre, first=()):
-        """Pack the nets onto tracks, keeping the nets in first apart.
+        """Pack the nets onto tracks mirrored about the centre line, the nets in first lowest.
 
-        The two nets of a differential pair get tracks of mirrored extent, so each carries
-        the same length of met2.
+        A net and its mirror share one track when each keeps to its own side. The pairs that
+        would cross the centre line take a track each, stacked as one group that reads the
+        same from either end with the names swapped, with an empty track around each.
         """
-        spans = {}
+        spans, counts = {}, {}
         for x, net, kind, floor in self.items:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
-        for a, b in MIRRORED:
-            if a in spans and b in spans:
-                low = min(spans[a][0], 2 * centre - spans[b][1])
-                high = max(spans[a][1], 2 * centre - spans[b][0])
-                spans[a], spans[b] = (low, high), (2 * centre - high, 2 * centre - low)
-        ends = []
+            counts[net] = counts.get(net, 0) + 1
+        for net, count in counts.items():
+            if count == 1 and net not in PORTS:
+                del spans[net]
+        units, crossing, done = [], [], set()
+        for net in sorted(spans):
+            if net in done:
+                continue
+            other = mirror_net(net)
+            low, high = spans[net]
+            if other not in spans:
+                units.append([(net, low, high)])
+                continue
+            done |= {net, other}
+            low, high = min(low, 2 * centre - spans[other][1]), max(high, 2 * centre - spans[other][0])
+            if other == net:
+                units.append([(net, low, high)])
+            elif high + 0.255 <= centre or low - 0.255 >= centre:
+                units.append([(net, low, high), (other, 2 * centre - high, 2 * centre - low)])
+            else:
+                if home(net) != "L":
+                    net, other, low, high = other, net, 2 * centre - high, 2 * centre - low
+                crossing.append((net, other, low, high))
+
+        # Fill the tracks from the bottom, first the nets in first
+        tracks = []
         self.first = set()
         base = 0
-        nested = [net for net in NESTED if net in spans]
-        nested = nested if len(nested) == len(NESTED) else []
-        packed = [net for net in spans if net not in nested]
-        for group in ([net for net in packed if net in first], [net for net in packed if net not in first]):
-            for net in sorted(group, key=lambda net: spans[net][0]):
-                low, high = spans[net][0] - 0.185, spans[net][1] + 0.185
-                for k in range(base, len(ends)):
-                    if ends[k] + 0.14 <= low:
-                        ends[k] = high
+        for group in ([unit for unit in units if unit[0][0] in first], [unit for unit in units if unit[0][0] not in first]):
+            for unit in sorted(group, key=lambda unit: min(low for net, low, high in unit)):
+                wanted = [(net, low - 0.185, high + 0.185) for net, low, high in unit]
+                for k in range(base, len(tracks)):
+                    if all(b + 0.14 <= a0 or b0 >= a1 + 0.14 for net, a0, a1 in wanted for n, b0, b in tracks[k]):
                         break
                 else:
-                    k = len(ends)
-                    ends.append(high)
-                self.tracks[net] = (k, low, high)
-                if net in first:
+                    k = len(tracks)
+                    tracks.append([])
+                tracks[k] += wanted
+                if unit[0][0] in first:
                     self.first.add(k)
-            base = len(ends)
-        self.nested = []
-        for net in nested:
-            self.tracks[net] = (len(ends), spans[net][0] - 0.185, spans[net][1] + 0.185)
-            self.nested.append(len(ends))
-            ends.append(1e9)
-        self.count = len(ends)
+            base = len(tracks)
+        self.groups = []
+        if crossing:
+            crossing.sort(key=lambda item: CROSSING_ORDER.index(item[0].split("@")[0])
+                          if item[0].split("@")[0] in CROSSING_ORDER else len(CROSSING_ORDER))
+            order = [(net, low, high) for net, other, low, high in crossing]
+            order += [(other, 2 * centre - high, 2 * centre - low) for net, other, low, high in reversed(crossing)]
+            group = []
+            for entry in [None] + [item for entry in order for item in (entry, None)]:
+                group.append(len(tracks))
+                tracks.append([] if entry is None else [(entry[0], entry[1] - 0.185, entry[2] + 0.185)])
+            self.groups.append(group)
+        self.tracks = {net: (k, low, high) for k, track in enumerate(tracks) for net, low, high in track}
+        self.count = len(tracks)
 
     def floor(self, net):
         low = -1e9
@@ -376,9 +511,8 @@ class Channel:
         floors = [base] * self.count
         for net, (k, low, high) in self.tracks.items():
             floors[k] = max(floors[k], self.floor(net))
-        units = [[k] for k in range(self.count) if k not in self.nested]
-        if self.nested:
-            units.append(self.nested)
+        grouped = {k for group in self.groups for k in group}
+        units = [[k] for k in range(self.count) if k not in grouped] + self.groups
         y = base - TRACK_PITCH
         for unit in sorted(units, key=lambda unit: (unit[0] not in self.first, max(floors[k] for k in unit))):
             step = 2 * TRACK_PITCH if self.first and unit[0] not in self.first and self.heights.keys() == self.first else TRACK_PITCH
@@ -397,6 +531,10 @@ class Channel:
             y = self.track_y(net)
             layout.add("m2", low, y - TRACK_W / 2, high, y + TRACK_W / 2)
         for x, net, kind, floor in self.items:
+            if net not in self.tracks:
+                row, offset = floor
+                layout.add("m1", x - 0.13, row.y0 + DIFF_Y + offset, x + 0.13, row.y0 + DIFF_Y + offset + 0.35)
+                continue
             ty = self.track_y(net)
             if kind == "m1":
                 row, offset = floor
@@ -429,37 +567,39 @@ def amp_rows():
         w, l = size[name]
         return transistor(w, l, left, gate, right, supply, pad, name in LOW_THRESHOLD)
 
-    # Pair row: ABBA as an A-B strip and a B-A strip, so that each drain has two end regions
-    # and the sources are inside, with a shorted dummy at each end and the switches mirrored.
-    # Each NMOS cross switch sits on the side of its bitline, so the drains cross the row
-    # instead of the bitlines.
+    # Pair row: ABBA as an A-B strip and a B-A strip on the centre line, so each drain has
+    # two end regions and the sources are inside, with a shorted dummy at each end. Each
+    # cross switch sits on the side of its bitline and reaches the other drain through
+    # the pair.
     w, l = size["XM1A"]
-    dummy = transistor(w, l, "VSS", "VSS", "VSS", "VSS", "left")
-    pair_row = [
+    pair_half = [
         mos("XBYNL", "BL", "BYE", "GL", "VSS"), mos("XOCNL", "GL", "OC", "DL", "VSS"),
-        mos("XXENR", "BL", "XE", "DR", "VSS"), dummy,
-        finger_strip(w, l, ["DL", "S", "DR"], ["GL", "GR"]), finger_strip(w, l, ["DR", "S", "DL"], ["GR", "GL"]),
-        dummy,
-        mos("XXENL", "DL", "XE", "BLB", "VSS", "outer_left"), mos("XOCNR", "DR", "OC", "GR", "VSS", "outer_left"),
-        mos("XBYNR", "GR", "BYE", "BLB", "VSS", "outer_left"),
+        mos("XXENR", "BL", "XE", "DR@L", "VSS"), transistor(w, l, "VSS", "VSS", "VSS", "VSS", "left"),
     ]
+    pair_centre = [pair_strips(w, l, ["DL", "S", "DR", "DR", "S", "DL"], ["GL", "GR", "GR", "GL"])]
 
-    # Footer and tail, placed in the latch's NMOS row
-    tail = [
-        mos("XMF", "S", "S", "FT", "VSS"), mos("XMTW", "VSS", "TW", "FT", "VSS"),
-        mos("XMT", "VSS", "SAE", "S", "VSS"),
-    ]
+    # Footer and tail, on the centre line of the latch's NMOS row
+    tail = [mos("XMT", "VSS", "SAE", "S", "VSS"), mos("XMF", "S", "S", "FT", "VSS"), mos("XMTW", "FT", "TW", "VSS", "VSS")]
 
     # PMOS row: precharge, preset and the PMOS halves of the switches
-    p_row = [
+    p_half = [
         mos("XMPL", "VDDA", "PRE_B", "BL", "VDDA"), mos("XPSL", "VDDA", "PS_B", "DL", "VDDA"),
         mos("XBYPL", "BL", "BYE_B", "GL", "VDDA"), mos("XOCPL", "GL", "OC_B", "DL", "VDDA"),
-        mos("XXEPL", "BLB", "XE_B", "DL", "VDDA"), mos("XMPE", "BL", "PRE_B", "BLB", "VDDA"),
-        mos("XXEPR", "DR", "XE_B", "BL", "VDDA", "outer_left"), mos("XOCPR", "DR", "OC_B", "GR", "VDDA", "outer_left"),
-        mos("XBYPR", "GR", "BYE_B", "BLB", "VDDA", "outer_left"),
-        mos("XPSR", "DR", "PS_B", "VDDA", "VDDA"), mos("XMPR", "BLB", "PRE_B", "VDDA", "VDDA"),
     ]
-    return pair_row, tail, p_row
+    # The equalizer sits between the PMOS cross switches, its ends joined in li to theirs
+    # and its gate landed in the middle, so both bitlines rise beside it at mirrored places
+    equalizer = mos("XMPE", "BL", "PRE_B", "BLB", "VDDA", "middle")
+    equalizer.pins = [pin for pin in equalizer.pins if pin[2] == "PRE_B"]
+    equalizer.boxes = [box for box in equalizer.boxes if box[0] != "mcon" or box[2] > 0.5]
+    switches = [mos("XXEPR", "DR@L", "XE_B", "BL", "VDDA", "outer_left"), equalizer,
+                mos("XXEPL", "BLB", "XE_B", "DL@R", "VDDA", "outer_right")]
+    group = merged(pack(switches, []))
+    columns = sorted((box[1] + box[3]) / 2 for box in group.boxes if box[0] == "licon" and box[2] < 0.3)
+    middle = sum(group.extent()) / 2
+    for side in (-1, 1):
+        inner = sorted((x for x in columns if (x - middle) * side > 0), key=lambda x: abs(x - middle))[:2]
+        group.add("li", min(inner) - 0.085, 0.125, max(inner) + 0.085, 0.295)
+    return (pair_half, pair_centre), tail, (p_half, [group])
 
 
 # Output latch
@@ -481,26 +621,20 @@ def latch_rows():
         w, l = size[name]
         return transistor(w, l, left, gate, right, supply, pad)
 
-    # NMOS: inputs and cross pair about the foot, and the set-reset stacks mirrored at the ends
-    inputs = [
-        mos("XNCL", "QB", "Q", "XQB", "VSS"), mos("XNIL", "XQB", "BL", "F", "VSS"),
-        mos("XNF", "VSS", "LAT", "F", "VSS"),
-        mos("XNIR", "F", "BLB", "XQ", "VSS", "outer_left"), mos("XNCR", "XQ", "QB", "Q", "VSS", "outer_left"),
-    ]
-    set_reset = [
+    # NMOS: set-reset stack at the end, cross pair and input towards the foot
+    n_half = [
         mos("XSN1", "VSS", "QB", "SN1", "VSS"), mos("XSN2", "SN1", "DATA_B", "DOUT", "VSS"),
-        mos("XRN2", "DATA_B", "DOUT", "RN1", "VSS", "outer_left"), mos("XRN1", "RN1", "Q", "VSS", "VSS"),
+        mos("XNCL", "QB", "Q", "XQB", "VSS"), mos("XNIL", "XQB", "BL", "F", "VSS"),
     ]
+    foot = mos("XNF", "VSS", "LAT", "F", "VSS")
 
-    # PMOS: load and resets about the centre line, NAND pull-ups at the ends
-    p_row = [
+    # PMOS: NAND pull-ups at the end, load and resets towards the centre line
+    p_half = [
         mos("XSP1", "VDDO", "QB", "DOUT", "VDDO"), mos("XSP2", "VDDO", "DATA_B", "DOUT", "VDDO"),
         mos("XRXL", "VDDO", "LAT", "XQB", "VDDO"), mos("XRL", "VDDO", "LAT", "QB", "VDDO"),
-        mos("XPL", "VDDO", "Q", "QB", "VDDO"), mos("XPR", "Q", "QB", "VDDO", "VDDO"),
-        mos("XRR", "Q", "LAT", "VDDO", "VDDO"), mos("XRXR", "XQ", "LAT", "VDDO", "VDDO"),
-        mos("XRP2", "DATA_B", "DOUT", "VDDO", "VDDO"), mos("XRP1", "DATA_B", "Q", "VDDO", "VDDO"),
+        mos("XPL", "VDDO", "Q", "QB", "VDDO"),
     ]
-    return inputs, set_reset, p_row
+    return n_half, foot, p_half
 
 
 # Margin injector
@@ -535,18 +669,15 @@ def injector_rows():
             return mos("switch", net, gate, "INJ", "VSS", "outer_right", bit=bit)
         return mos("switch", "INJ", gate, net, "VSS", "outer_left", bit=bit)
 
-    switch_row = [
-        ground("left", 3), inject("left", 3),
-        inject("right", 1), ground("right", 1), inject("right", 0), ground("right", 0),
-        ground("left", 2), inject("left", 2), inject("right", 2), ground("right", 2),
-        ground("left", 0), inject("left", 0), ground("left", 1), inject("left", 1),
-        inject("right", 3), ground("right", 3),
+    switch_half = [
+        ground("left", 3), inject("left", 3), inject("right", 1), ground("right", 1),
+        inject("right", 0), ground("right", 0), ground("left", 2), inject("left", 2),
     ]
 
     # Decoders: NAND3 of INJE, MAG and the sign, then an inverter, for each bit
     def nmos_bit(side, bit):
         sign, node, step = ("sign_n" if side == "left" else "SIGN"), f"step_{side}_n{bit}", f"step_{side}{bit}"
-        a, b = f"{side}_s{bit}a", f"{side}_s{bit}b"
+        a, b = f"step_{side}_s{bit}a", f"step_{side}_s{bit}b"
         return [("select", "VSS", sign, b, None), ("select", b, f"MAG{bit}", a, None),
                 ("select", a, "INJE", node, None), ("step_n", "VSS", node, step, bit)]
 
@@ -555,37 +686,25 @@ def injector_rows():
         return [("select", "VDDI", sign, node, None), ("select", "VDDI", f"MAG{bit}", node, None),
                 ("select", "VDDI", "INJE", node, None), ("step_p", "VDDI", node, step, bit)]
 
-    def half(specs, supply, mirror):
-        """Devices of one half row; the right half is the left one mirrored."""
+    def row(specs, supply):
         devices = []
-        for key, left, gate, right, bit in (reversed(specs) if mirror else specs):
-            if mirror:
-                left, right = right, left
-            pad = "auto" if supply in (left, right) else "outer_left" if mirror else "outer_right"
+        for key, left, gate, right, bit in specs:
+            pad = "auto" if supply in (left, right) else "outer_right"
             devices.append(mos(key, left, gate, right, supply, pad, bit))
         return devices
 
-    # Each bit's decoder sits over its switches: bits 0 and 1 of the right bank on the left
-    low_n = ([mos("inverter", "VSS", "TM", "tm_n", "VSS")]
-             + half(nmos_bit("right", 1) + nmos_bit("right", 0), "VSS", False)
-             + half(nmos_bit("left", 1) + nmos_bit("left", 0), "VSS", True)
-             + [mos("inverter", "sign_n", "SIGN", "VSS", "VSS")])
-    low_p = ([mos("inverter", "VDDI", "TM", "tm_n", "VDDI")]
-             + half(pmos_bit("right", 1) + pmos_bit("right", 0), "VDDI", False)
-             + half(pmos_bit("left", 1) + pmos_bit("left", 0), "VDDI", True)
-             + [mos("inverter", "sign_n", "SIGN", "VDDI", "VDDI")])
+    # Each bit's decoder sits over its switches, so bits 0 and 1 of the right bank are on
+    # the left. The mode and sign inverters sit on the centre line.
+    low_n = (row(nmos_bit("right", 1) + nmos_bit("right", 0), "VSS"),
+             [mos("inverter", "VSS", "TM", "tm_n", "VSS"), mos("inverter", "sign_n", "SIGN", "VSS", "VSS")])
+    low_p = (row(pmos_bit("right", 1) + pmos_bit("right", 0), "VDDI"),
+             [mos("inverter", "VDDI", "TM", "tm_n", "VDDI"), mos("inverter", "sign_n", "SIGN", "VDDI", "VDDI")])
 
     # The mode switches sit in the top rows, next to the latch, so the bitlines stay short
-    high_n = ([mos("mode_n", "BL", "TM", "top_left", "VSS")]
-              + half(nmos_bit("left", 3) + nmos_bit("left", 2), "VSS", False)
-              + half(nmos_bit("right", 3) + nmos_bit("right", 2), "VSS", True)
-              + [mos("mode_n", "top_right", "TM", "BLB", "VSS", "outer_left")])
+    high_n = ([mos("mode_n", "BL", "TM", "top_left", "VSS")] + row(nmos_bit("left", 3) + nmos_bit("left", 2), "VSS"), [])
     high_p = ([mos("mode_p", "BL", "tm_n", "top_left", "VDDI"), mos("hold", "VDDI", "TM", "top_left", "VDDI")]
-              + half(pmos_bit("left", 3) + pmos_bit("left", 2), "VDDI", False)
-              + half(pmos_bit("right", 3) + pmos_bit("right", 2), "VDDI", True)
-              + [mos("hold", "top_right", "TM", "VDDI", "VDDI"),
-                 mos("mode_p", "top_right", "tm_n", "BLB", "VDDI", "outer_left")])
-    return switch_row, low_n, high_n, low_p, high_p
+              + row(pmos_bit("left", 3) + pmos_bit("left", 2), "VDDI"), [])
+    return (switch_half, []), low_n, high_n, low_p, high_p
 
 
 def injector_array(x0):
@@ -594,8 +713,9 @@ def injector_array(x0):
     Each bank has two columns of bit 3, one of bit 2 and one with bit 0 on top of an empty
     slot and two bit 1 units. Every plate group but bit 1 reaches the top edge and rises in
     met3. Bit 1 goes down to met2 in the gap between its units and comes back to met3
-    clear of the keep-out. top_left is joined above the array and drops over column 0,
-    top_right is joined below it and rises beside column 7.
+    clear of the keep-out. The risers of the right half mirror those of the left. top_left
+    is joined above the array and drops over column 0, top_right is joined below it and
+    rises over column 7.
     """
     unit = INJECTOR_SIZES["unit"]
     pitch_x, pitch_y = unit + MIM_DIFF_NET, unit + 0.84
@@ -624,11 +744,12 @@ def injector_array(x0):
             geometry.add("m3", cx - 0.14, low - 0.14, cx + unit + 0.14, high + 0.14)
             net = f"bottom_{side}{bit}"
             if max(members) == len(rows) - 1:
-                geometry.add("m3", cx - 0.14, high, cx + 0.31, stub_y)
-                exits.append(Exit(net, cx + 0.085, 0.225, stub_y, "up"))
+                riser = cx + 0.085 if column < 4 else cx + unit - 0.085
+                geometry.add("m3", riser - 0.225, high, riser + 0.225, stub_y)
+                exits.append(Exit(net, riser, 0.225, stub_y, "up"))
             else:
                 gap_y = y0 + min(members) * pitch_y + unit + 0.42
-                via_x = cx + 0.85
+                via_x = cx + 0.85 if column < 4 else cx + unit - 0.85
                 contact_stack_geometry(geometry, via_x, gap_y, "via2")
                 geometry.add("m2", via_x - 0.14, gap_y, via_x + 0.14, stub_y)
                 contact_stack_geometry(geometry, via_x, stub_y, "via2")
@@ -642,16 +763,16 @@ def injector_array(x0):
             geometry.add("m4", cx, y0 - 0.7, cx + unit, top_y)
     right_edge = x0 + 7 * pitch_x + unit
     geometry.add("m4", x0, capm_top + 0.3, x0 + 6 * pitch_x + unit, capm_top + 0.7)
-    geometry.add("m4", x0 + pitch_x, y0 - 0.7, right_edge + 0.9, y0 - 0.3)
-    geometry.add("m4", right_edge + 0.5, y0 - 0.7, right_edge + 0.9, stub_y)
+    geometry.add("m4", x0 + pitch_x, y0 - 0.7, right_edge, y0 - 0.3)
 
-    # Drop both top plates to met3 clear of the capm
-    left_drop = x0 + 0.85
+    # Drop both top plates to met3 clear of the capm, over the outer columns
+    left_drop, right_drop = x0 + 0.85, right_edge - 0.85
     geometry.add("m4", left_drop - 0.2, capm_top + 0.3, left_drop + 0.2, stub_y)
-    for x, net in ((left_drop, "top_left"), (right_edge + 0.7, "top_right")):
+    geometry.add("m4", right_drop - 0.2, capm_top, right_drop + 0.2, stub_y)
+    for x, net in ((left_drop, "top_left"), (right_drop, "top_right")):
         contact_stack_geometry(geometry, x, stub_y, "via3")
         exits.append(Exit(net, x, 0.2, stub_y, "up"))
-    return geometry, exits, capm_top, right_edge + 0.9
+    return geometry, exits, capm_top, right_edge
 
 
 def contact_stack_geometry(geometry, x, y, cut):
@@ -664,8 +785,9 @@ def amp_quad(x0):
     """CL and CR as a cross-quad: CL at lower left and upper right, CR at the other corners.
 
     The lower units drop their plates and top plates into the channel below, the upper
-    units into the channel above. Each bottom plate leaves on its outer side and each
-    top plate drops to met3 on its inner side, once clear of the keep-out.
+    units rise into the channel above, where their nets cross to their own halves. Each
+    bottom plate leaves on its outer side and each top plate drops to met3 on its inner
+    side, once clear of the keep-out.
     """
     size = AMP_SIZES["XCL1"]
     pitch = size + MIM_DIFF_NET
@@ -697,15 +819,17 @@ def amp_quad(x0):
 
 
 # Trunks
-# The bitlines and gate nodes take four tracks of their own in this order wherever all four
-# meet, so each gate node sits between its own bitline and the other gate node.
-NESTED = ["BL", "GL", "GR", "BLB"]
-MIRRORED = [("BL", "BLB"), ("GL", "GR"), ("DL", "DR"), ("top_left", "top_right"), ("QB", "Q"), ("XQB", "XQ")]
+# Crossing pairs are stacked from the outside in, in this order, so the gate nodes lie
+# farthest apart and each bitline lies next to its own gate node
+LEFT_NETS = {"BL", "GL", "DL", "QB", "XQB", "DOUT", "SN1", "sign_n", "top_left"}
+CROSSING_ORDER = ["GL", "BL", "DL", "QB", "XQB", "DOUT", "SN1", "sign_n", "top_left"]
 
 
 def allocate_trunks(bands, width, keep_outs, fixed):
     """Give every net that reaches more than one channel a met3 trunk between them.
 
+    A net and its mirror take mirrored columns. A net that is its own mirror takes the
+    column on the centre line, or a mirrored pair of columns when that one is taken.
     fixed holds met3 that is already there: (x0, x1, first level, last level, nets it
     blocks or None for all).
     """
@@ -716,10 +840,8 @@ def allocate_trunks(bands, width, keep_outs, fixed):
                 levels.setdefault(net, []).append((index, x))
     used = list(fixed)
     centre_x = width / 2
-    half = [snap(centre_x - TRUNK_PITCH / 2 - i * TRUNK_PITCH) for i in range(int((centre_x - TRUNK_PITCH / 2 - 0.5) / TRUNK_PITCH) + 1)]
-    columns = sorted(half + [snap(2 * centre_x - x) for x in half])
-    partner = {a: b for a, b in MIRRORED}
-    partner.update({b: a for a, b in MIRRORED})
+    count = int((centre_x - 0.5) / TRUNK_PITCH)
+    sides = [snap(centre_x - i * TRUNK_PITCH) for i in range(1, count + 1)]
 
     def span(net):
         indices = sorted({i for i, x in levels.get(net, [])})
@@ -742,19 +864,23 @@ def allocate_trunks(bands, width, keep_outs, fixed):
         trunks.append((net, x, indices))
 
     # Take the nets in the order their trunks start, which never strands a net while columns last
-    nets = sorted(levels, key=lambda net: (min(i for i, x in levels[net]), -max(i for i, x in levels[net])))
+    nets = sorted(levels, key=lambda net: (min(i for i, x in levels[net]), -max(i for i, x in levels[net]), net))
     trunks = []
     done = set()
     for net in nets:
         if net in done or len(span(net)[0]) < 2:
             continue
+        other = mirror_net(net)
         centre = span(net)[1]
-
-        # Mirror a differential pair's trunks about the core's centre line
-        other = partner.get(net)
-        if other is not None and len(span(other)[0]) >= 2:
+        if other == net and free(net, centre_x):
+            take(net, centre_x)
+            done.add(net)
+            continue
+        if other == net or other in levels:
             other_centre = span(other)[1]
-            options = sorted(columns, key=lambda x: abs(x - centre) + abs(2 * centre_x - x - other_centre))
+            options = sides + [snap(2 * centre_x - x) for x in sides] if other != net else sides
+            options = sorted(options, key=lambda x: ((x - centre_x) * (centre - centre_x) < 0,
+                                                     abs(x - centre) + abs(2 * centre_x - x - other_centre)))
             choice = next((x for x in options if free(net, x) and free(other, snap(2 * centre_x - x))), None)
             if choice is None:
                 raise RuntimeError(f"no mirrored trunk columns left for {net} and {other}")
@@ -762,6 +888,7 @@ def allocate_trunks(bands, width, keep_outs, fixed):
             take(other, snap(2 * centre_x - choice))
             done |= {net, other}
             continue
+        columns = sides + [centre_x] + [snap(2 * centre_x - x) for x in sides]
         choice = next((x for x in sorted(columns, key=lambda c: abs(c - centre)) if free(net, x)), None)
         if choice is None:
             raise RuntimeError(f"no trunk column left for {net}")
@@ -777,16 +904,15 @@ PORTS = ["BL", "BLB", "PRE_B", "PS_B", "OC", "OC_B", "XE", "XE_B", "TW", "SAE", 
 
 def build():
     pair_row, tail, amp_p = amp_rows()
-    latch_inputs, set_reset, latch_p = latch_rows()
-    latch_n = tail + set_reset[:2] + latch_inputs + set_reset[2:]
+    latch_n, foot, latch_p = latch_rows()
     switch_row, low_n, high_n, low_p, high_p = injector_rows()
 
     rows = [
-        Row("switches", "n", "VSS", switch_row), Row("decode low", "n", "VSS", low_n),
-        Row("decode pmos low", "p", "VDDI", low_p), Row("decode high", "n", "VSS", high_n),
-        Row("decode pmos high", "p", "VDDI", high_p), Row("latch nmos", "n", "VSS", latch_n, latch_n.index(latch_inputs[2])),
-        Row("latch pmos", "p", "VDDO", latch_p), Row("pair", "n", "VSS", pair_row),
-        Row("amplifier pmos", "p", "VDDA", amp_p),
+        Row("switches", "n", "VSS", *switch_row), Row("decode low", "n", "VSS", *low_n),
+        Row("decode pmos low", "p", "VDDI", *low_p), Row("decode high", "n", "VSS", *high_n),
+        Row("decode pmos high", "p", "VDDI", *high_p), Row("latch nmos", "n", "VSS", latch_n, tail[:1] + [foot] + tail[1:]),
+        Row("latch pmos", "p", "VDDO", latch_p), Row("pair", "n", "VSS", *pair_row),
+        Row("amplifier pmos", "p", "VDDA", *amp_p),
     ]
     array_right = injector_array(0.0)[3]
     width = round((max(max(row.width for row in rows), array_right) + 0.4) / 0.01) * 0.01
@@ -805,22 +931,23 @@ def upper_kind(band):
 
 def place(rows, width, array_right):
     for row in rows:
-        row.x0 = snap(min(max(width / 2 - row.middle, 0.2), width - row.width - 0.2))
+        row.x0 = snap(width / 2 - row.middle)
     array_geometry, array_exits, array_top, array_right = injector_array(snap((width - array_right) / 2))
     quad_x0 = snap(width / 2 - (2 * AMP_SIZES["XCL1"] + MIM_DIFF_NET) / 2)
     quad_geometry, quad_exits, quad_top, quad_x1 = amp_quad(quad_x0)
 
-    # Stack the array and the rows with their channels; the quad lies over the last two rows
+    # Stack the array, the rows with their channels, and the quad with a channel of its own on top
     array = CapBand("injector array", array_geometry, array_exits, array_top + 0.6)
     quad = CapBand("amplifier quad", quad_geometry, quad_exits, quad_top)
     bands = [array]
     for row in rows:
         bands += [row, Channel()]
+    bands += [quad, Channel()]
     for index, band in enumerate(bands):
         if isinstance(band, Row):
             for x, y, net in band.pins():
                 bands[index + 1].add(x, net, "m1", (band, y))
-    below, above = len(bands) - 5, len(bands) - 1
+    below, above = len(bands) - 3, len(bands) - 1
     for exit in array_exits:
         exit.target_index = 2
     for exit in quad_exits:
@@ -835,12 +962,12 @@ def place(rows, width, array_right):
     exit_nets = {exit.net for exit in array_exits}
     fixed = []
     for exit in array_exits:
-        fixed.append((exit.x - exit.half, exit.x + exit.half, 0, 1, None))
-        fixed.append((exit.x - exit.half, exit.x + exit.half, 2, 2, exit_nets))
+        fixed.append((exit.x - exit.half, exit.x + exit.half, 0, 2, None))
     for exit in quad_exits:
         fixed.append((exit.x - exit.half, exit.x + exit.half, exit.target_index, exit.target_index, None))
-    keep_outs = [(level, quad_x0 - MIM_CLEAR, quad_x1 + MIM_CLEAR) for level in range(below + 1, above)]
+    keep_outs = [(below + 1, quad_x0 - MIM_CLEAR, quad_x1 + MIM_CLEAR)]
     trunks = allocate_trunks(bands, width, keep_outs, fixed)
+
     for index, band in enumerate(bands):
         if isinstance(band, Channel):
             band.assign(width / 2, exit_nets if index == 2 else ())
@@ -851,6 +978,9 @@ def place(rows, width, array_right):
         band.y0 = y
         if isinstance(band, CapBand):
             y += band.top
+        elif isinstance(band, Channel) and isinstance(bands[index - 1], CapBand):
+            band.place(y)
+            y = band.top
         elif isinstance(band, Channel):
             row = bands[index - 1]
             band.place(row.y0 + 0.55)
@@ -858,11 +988,9 @@ def place(rows, width, array_right):
             upper = bands[index + 1] if index + 1 < len(bands) else None
             if row.kind == upper_kind(upper) == "p" and row.supply != upper.supply:
                 y = max(y, row.top("diff") + 0.18 + 1.27 + 0.18)
-            if index == below:
-                quad.y0 = band.top
 
     layout = Layout()
-    for band in bands + [quad]:
+    for band in bands:
         band.draw(layout)
 
     # Join same-supply wells that sit one channel apart
