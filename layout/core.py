@@ -35,6 +35,9 @@ TRUNK_PITCH = 0.64
 MIM_CLEAR = 1.34
 MIM_DIFF_NET = 1.48
 
+# CL and CR units sit wider apart than the rule, to keep the gate nodes' plates apart
+QUAD_GAP = 2.5
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -312,6 +315,24 @@ def merged(parts):
     return geometry
 
 
+def join_neighbours(parts):
+    """Join facing terminals of one net in li and keep only the left one's riser."""
+    def end(part, pick):
+        x = pick((box[1] + box[3]) / 2 for box in part.boxes if box[0] == "licon")
+        top = max(box[4] for box in part.boxes if box[0] == "diff")
+        return next((pin for pin in part.pins if abs(pin[0] - x) < 1e-6 and pin[1] < top), None)
+
+    for a, b in zip(parts, parts[1:]):
+        ra, lb = end(a, max), end(b, min)
+        if ra is None or lb is None or ra[2] != lb[2]:
+            continue
+        bottom = max(min(box[2] for box in part.boxes if box[0] == "licon" and abs((box[1] + box[3]) / 2 - x) < 1e-6)
+                     for part, x in ((a, ra[0]), (b, lb[0])))
+        a.add("li", ra[0] - 0.085, bottom, lb[0] + 0.085, bottom + 0.17)
+        b.pins.remove(lb)
+        b.boxes = [box for box in b.boxes if not (box[0] == "mcon" and abs((box[1] + box[3]) / 2 - lb[0]) < 1e-6)]
+
+
 class Row:
     """One row of devices: a left half after the pin that lifts the rail, the devices
     that sit on the centre line, and the left half mirrored with its nets renamed.
@@ -323,6 +344,7 @@ class Row:
         rail_pin.pins.append((0.13, 0.35 - DIFF_Y, supply))
         placed = spacing_boxes(rail_pin)
         left = [rail_pin] + pack(half, placed)
+        join_neighbours(left[1:])
 
         # Find the centre line: the centre group clears the half both ways round, or the
         # half clears its own mirror image
@@ -513,10 +535,24 @@ class Channel:
             floors[k] = max(floors[k], self.floor(net))
         grouped = {k for group in self.groups for k in group}
         units = [[k] for k in range(self.count) if k not in grouped] + self.groups
+        on_track = {}
+        for net, (k, low, high) in self.tracks.items():
+            on_track.setdefault(k, []).append((net.split("@")[0].replace("join_", ""), low, high))
+
+        def apart(k, j):
+            return any(low < b_high and b_low < high and (frozenset((a, b)) in KEEP_APART or ((a in QUIET) != (b in QUIET)
+                       and a not in SUPPLIES and b not in SUPPLIES))
+                       for a, low, high in on_track.get(k, []) for b, b_low, b_high in on_track.get(j, []))
+
         y = base - TRACK_PITCH
-        for unit in sorted(units, key=lambda unit: (unit[0] not in self.first, max(floors[k] for k in unit))):
+        last = None
+        quiet = {k for k, nets in on_track.items() if any(net in QUIET for net, low, high in nets)}
+        for unit in sorted(units, key=lambda unit: (unit[0] not in self.first, unit[0] not in quiet, max(floors[k] for k in unit))):
             step = 2 * TRACK_PITCH if self.first and unit[0] not in self.first and self.heights.keys() == self.first else TRACK_PITCH
+            if last is not None and apart(last, unit[0]):
+                step = max(step, 2 * TRACK_PITCH)
             y = max(max(floors[k] for k in unit), y + step)
+            last = unit[-1]
             for k in unit:
                 self.heights[k] = y
                 y += TRACK_PITCH
@@ -573,7 +609,7 @@ def amp_rows():
     # the pair.
     w, l = size["XM1A"]
     pair_half = [
-        mos("XBYNL", "BL", "BYE", "GL", "VSS"), mos("XOCNL", "GL", "OC", "DL", "VSS"),
+        mos("XBYNL", "BL", "BYE", "GL", "VSS", "outer_left"), mos("XOCNL", "GL", "OC", "DL", "VSS"),
         mos("XXENR", "BL", "XE", "DR@L", "VSS"), transistor(w, l, "VSS", "VSS", "VSS", "VSS", "left"),
     ]
     pair_centre = [pair_strips(w, l, ["DL", "S", "DR", "DR", "S", "DL"], ["GL", "GR", "GR", "GL"])]
@@ -584,7 +620,7 @@ def amp_rows():
     # PMOS row: precharge, preset and the PMOS halves of the switches
     p_half = [
         mos("XMPL", "VDDA", "PRE_B", "BL", "VDDA"), mos("XPSL", "VDDA", "PS_B", "DL", "VDDA"),
-        mos("XBYPL", "BL", "BYE_B", "GL", "VDDA"), mos("XOCPL", "GL", "OC_B", "DL", "VDDA"),
+        mos("XBYPL", "BL", "BYE_B", "GL", "VDDA", "outer_left"), mos("XOCPL", "GL", "OC_B", "DL", "VDDA"),
     ]
     # The equalizer sits between the PMOS cross switches, its ends joined in li to theirs
     # and its gate landed in the middle, so both bitlines rise beside it at mirrored places
@@ -700,10 +736,10 @@ def injector_rows():
     low_p = (row(pmos_bit("right", 1) + pmos_bit("right", 0), "VDDI"),
              [mos("inverter", "VDDI", "TM", "tm_n", "VDDI"), mos("inverter", "sign_n", "SIGN", "VDDI", "VDDI")])
 
-    # The mode switches sit in the top rows, next to the latch, so the bitlines stay short
-    high_n = ([mos("mode_n", "BL", "TM", "top_left", "VSS")] + row(nmos_bit("left", 3) + nmos_bit("left", 2), "VSS"), [])
-    high_p = ([mos("mode_p", "BL", "tm_n", "top_left", "VDDI"), mos("hold", "VDDI", "TM", "top_left", "VDDI")]
-              + row(pmos_bit("left", 3) + pmos_bit("left", 2), "VDDI"), [])
+    # The mode switches sit at the inner ends of the top rows, under the amplifier, so the bitlines stay short
+    high_n = (row(nmos_bit("left", 3) + nmos_bit("left", 2), "VSS") + [mos("mode_n", "top_left", "TM", "BL", "VSS", "outer_right")], [])
+    high_p = (row(pmos_bit("left", 3) + pmos_bit("left", 2), "VDDI")
+              + [mos("hold", "VDDI", "TM", "top_left", "VDDI"), mos("mode_p", "top_left", "tm_n", "BL", "VDDI", "outer_right")], [])
     return (switch_half, []), low_n, high_n, low_p, high_p
 
 
@@ -781,28 +817,29 @@ def contact_stack_geometry(geometry, x, y, cut):
     geometry.boxes += staging.boxes
 
 
-def amp_quad(x0):
-    """CL and CR as a cross-quad: CL at lower left and upper right, CR at the other corners.
+def amp_quad(x0, row):
+    """One row of the cross-quad: CL at lower left and upper right, CR at the other corners.
 
-    The lower units drop their plates and top plates into the channel below, the upper
-    units rise into the channel above, where their nets cross to their own halves. Each
-    bottom plate leaves on its outer side and each top plate drops to met3 on its inner
-    side, once clear of the keep-out.
+    The two rows face each other across a channel of their own, where the diagonals
+    cross back to their own halves. The top plates drop to met3 once clear of the keep-out.
     """
     size = AMP_SIZES["XCL1"]
-    pitch = size + MIM_DIFF_NET
+    pitch = size + QUAD_GAP
     drop = MIM_CLEAR + 0.4
-    y0 = drop
     geometry = Geometry()
     exits = []
-    units = [(0, 0, "GL", "BL"), (1, 0, "GR", "BLB"), (0, 1, "GR", "BLB"), (1, 1, "GL", "BL")]
-    for column, row, top, bottom in units:
-        x, y = x0 + column * pitch, y0 + row * pitch
+    units = [(0, "GL", "BL"), (1, "GR", "BLB")] if row == 0 else [(0, "GR", "BLB"), (1, "GL", "BL")]
+    y = drop
+    for column, top, bottom in units:
+        x = x0 + column * pitch
         mim_unit(geometry, x, y, size)
         geometry.add("m3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
-        outer = x - 0.14 if column == 0 else x + size + 0.14 - 0.45
-        inner = x + size - 0.7 if column == 0 else x + 0.7
-        if row == 0:
+        # The exits of both rows share the channel between them, in the order GL, BL, BLB, GR
+        # from the left, so neither gate node's riser stands beside the other's
+        place = (0.7, 0.0) if row == 0 else (1.45, 2.2)
+        outer = x + place[0] if column == 0 else x + size - place[0] - 0.45
+        inner = x + place[1] + 0.2 if column == 0 else x + size - place[1] - 0.2
+        if row == 1:
             geometry.add("m3", outer, 0.0, outer + 0.45, y)
             exits.append(Exit(bottom, outer + 0.225, 0.225, 0.0, "down"))
             geometry.add("m4", inner - 0.2, 0.0, inner + 0.2, y)
@@ -815,12 +852,23 @@ def amp_quad(x0):
             geometry.add("m4", inner - 0.2, y + size, inner + 0.2, high)
             contact_stack_geometry(geometry, inner, high - 0.2, "via3")
             exits.append(Exit(top, inner, 0.2, high, "up"))
-    return geometry, exits, y0 + pitch + size + drop, x0 + pitch + size
+    top = y + size + (drop if row == 0 else 0.6)
+    return geometry, exits, top, x0 + pitch + size
 
 
 # Trunks
 # Crossing pairs are stacked from the outside in, in this order, so the gate nodes lie
 # farthest apart and each bitline lies next to its own gate node
+# Nets that never take neighbouring tracks: a gate node with the other gate node, with
+# either drain and with the other bitline, and a bitline with the latch's inner nodes
+KEEP_APART = {frozenset(pair) for pair in [
+    ("GL", "GR"), ("GL", "DL"), ("GR", "DR"), ("GL", "DR"), ("GR", "DL"), ("GL", "BLB"), ("GR", "BL"),
+    ("BL", "QB"), ("BL", "Q"), ("BLB", "QB"), ("BLB", "Q"), ("BL", "XQB"), ("BLB", "XQ"),
+    ("BL", "XQ"), ("BLB", "XQB")]}
+# The bitlines and gate nodes keep the trunk columns beside them and the tracks beside
+# them free of other signals, and take the lowest tracks of a channel
+QUIET = {"BL", "BLB", "GL", "GR"}
+SUPPLIES = {"VSS", "VDDA", "VDDO", "VDDI"}
 LEFT_NETS = {"BL", "GL", "DL", "QB", "XQB", "DOUT", "SN1", "sign_n", "top_left"}
 CROSSING_ORDER = ["GL", "BL", "DL", "QB", "XQB", "DOUT", "SN1", "sign_n", "top_left"]
 
@@ -828,28 +876,35 @@ CROSSING_ORDER = ["GL", "BL", "DL", "QB", "XQB", "DOUT", "SN1", "sign_n", "top_l
 def allocate_trunks(bands, width, keep_outs, fixed):
     """Give every net that reaches more than one channel a met3 trunk between them.
 
-    A net and its mirror take mirrored columns. A net that is its own mirror takes the
-    column on the centre line, or a mirrored pair of columns when that one is taken.
-    fixed holds met3 that is already there: (x0, x1, first level, last level, nets it
-    blocks or None for all).
+    A net and its mirror take mirrored columns, placed by the pins of the left one. A net
+    that is its own mirror takes the column on the centre line, or a mirrored pair of
+    columns when that one is taken. The bitlines and gate nodes go first and keep the
+    columns beside them empty. fixed holds met3 that is already there: (x0, x1, first
+    level, last level, nets it blocks or None for all).
     """
-    levels = {}
+    levels, pins = {}, {}
     for index, band in enumerate(bands):
         if isinstance(band, Channel):
             for x, net, kind, y in band.items:
                 levels.setdefault(net, []).append((index, x))
+                if kind == "m1":
+                    pins.setdefault(net, []).append(x)
     used = list(fixed)
     centre_x = width / 2
     count = int((centre_x - 0.5) / TRUNK_PITCH)
     sides = [snap(centre_x - i * TRUNK_PITCH) for i in range(1, count + 1)]
 
     def span(net):
-        indices = sorted({i for i, x in levels.get(net, [])})
-        centre = sum(x for i, x in levels[net]) / len(levels[net]) if net in levels else centre_x
-        return indices, centre
+        return sorted({i for i, x in levels.get(net, [])})
+
+    def centre(net):
+        xs = pins.get(net) or [x for i, x in levels[net]]
+        if mirror_net(net) == net:
+            xs = [min(x, 2 * centre_x - x) for x in xs]
+        return sum(xs) / len(xs)
 
     def free(net, x):
-        indices, centre = span(net)
+        indices = span(net)
         low, high = indices[0], indices[-1]
         return not any(
             x + TRUNK_W / 2 + 0.3 > entry[0] + 1e-6 and x - TRUNK_W / 2 - 0.3 < entry[1] - 1e-6
@@ -857,30 +912,28 @@ def allocate_trunks(bands, width, keep_outs, fixed):
             for entry in used) and not any(low <= level <= high and a - 0.2 < x < b + 0.2 for level, a, b in keep_outs)
 
     def take(net, x):
-        indices, centre = span(net)
-        used.append((x - TRUNK_W / 2, x + TRUNK_W / 2, indices[0], indices[-1], None))
+        indices = span(net)
+        reach = TRUNK_PITCH if net in QUIET else 0.0
+        used.append((x - TRUNK_W / 2 - reach, x + TRUNK_W / 2 + reach, indices[0], indices[-1], None))
         for index in indices:
             bands[index].add(x, net, "m3")
         trunks.append((net, x, indices))
 
-    # Take the nets in the order their trunks start, which never strands a net while columns last
-    nets = sorted(levels, key=lambda net: (min(i for i, x in levels[net]), -max(i for i, x in levels[net]), net))
+    # The differential nets first, then the rest in the order their trunks start
+    nets = sorted(levels, key=lambda net: (net not in QUIET, min(i for i, x in levels[net]), -max(i for i, x in levels[net]), net))
     trunks = []
     done = set()
     for net in nets:
-        if net in done or len(span(net)[0]) < 2:
+        if net in done or len(span(net)) < 2:
             continue
         other = mirror_net(net)
-        centre = span(net)[1]
         if other == net and free(net, centre_x):
             take(net, centre_x)
             done.add(net)
             continue
         if other == net or other in levels:
-            other_centre = span(other)[1]
             options = sides + [snap(2 * centre_x - x) for x in sides] if other != net else sides
-            options = sorted(options, key=lambda x: ((x - centre_x) * (centre - centre_x) < 0,
-                                                     abs(x - centre) + abs(2 * centre_x - x - other_centre)))
+            options = sorted(options, key=lambda x: ((x - centre_x) * (centre(net) - centre_x) < 0, abs(x - centre(net))))
             choice = next((x for x in options if free(net, x) and free(other, snap(2 * centre_x - x))), None)
             if choice is None:
                 raise RuntimeError(f"no mirrored trunk columns left for {net} and {other}")
@@ -889,7 +942,7 @@ def allocate_trunks(bands, width, keep_outs, fixed):
             done |= {net, other}
             continue
         columns = sides + [centre_x] + [snap(2 * centre_x - x) for x in sides]
-        choice = next((x for x in sorted(columns, key=lambda c: abs(c - centre)) if free(net, x)), None)
+        choice = next((x for x in sorted(columns, key=lambda c: abs(c - centre(net))) if free(net, x)), None)
         if choice is None:
             raise RuntimeError(f"no trunk column left for {net}")
         take(net, choice)
@@ -909,9 +962,9 @@ def build():
 
     rows = [
         Row("switches", "n", "VSS", *switch_row), Row("decode low", "n", "VSS", *low_n),
-        Row("decode pmos low", "p", "VDDI", *low_p), Row("decode high", "n", "VSS", *high_n),
-        Row("decode pmos high", "p", "VDDI", *high_p), Row("latch nmos", "n", "VSS", latch_n, tail[:1] + [foot] + tail[1:]),
-        Row("latch pmos", "p", "VDDO", latch_p), Row("pair", "n", "VSS", *pair_row),
+        Row("decode pmos low", "p", "VDDI", *low_p), Row("latch pmos", "p", "VDDO", latch_p),
+        Row("latch nmos", "n", "VSS", latch_n, tail[:1] + [foot] + tail[1:]), Row("decode high", "n", "VSS", *high_n),
+        Row("decode pmos high", "p", "VDDI", *high_p), Row("pair", "n", "VSS", *pair_row),
         Row("amplifier pmos", "p", "VDDA", *amp_p),
     ]
     array_right = injector_array(0.0)[3]
@@ -933,30 +986,32 @@ def place(rows, width, array_right):
     for row in rows:
         row.x0 = snap(width / 2 - row.middle)
     array_geometry, array_exits, array_top, array_right = injector_array(snap((width - array_right) / 2))
-    quad_x0 = snap(width / 2 - (2 * AMP_SIZES["XCL1"] + MIM_DIFF_NET) / 2)
-    quad_geometry, quad_exits, quad_top, quad_x1 = amp_quad(quad_x0)
+    quad_x0 = snap(width / 2 - (2 * AMP_SIZES["XCL1"] + QUAD_GAP) / 2)
+    quad_rows = [CapBand(f"quad row {row}", *amp_quad(quad_x0, row)[:3]) for row in (0, 1)]
+    quad_x1 = amp_quad(quad_x0, 0)[3]
 
-    # Stack the array, the rows with their channels, and the quad with a channel of its own on top
+    # Stack the array, the rows with their channels, and the quad's two rows about a channel of their own
     array = CapBand("injector array", array_geometry, array_exits, array_top + 0.6)
-    quad = CapBand("amplifier quad", quad_geometry, quad_exits, quad_top)
     bands = [array]
     for row in rows:
         bands += [row, Channel()]
-    bands += [quad, Channel()]
+    bands += [quad_rows[0], Channel(), quad_rows[1]]
     for index, band in enumerate(bands):
         if isinstance(band, Row):
             for x, y, net in band.pins():
                 bands[index + 1].add(x, net, "m1", (band, y))
-    below, above = len(bands) - 3, len(bands) - 1
+    middle = len(bands) - 2
     for exit in array_exits:
         exit.target_index = 2
-    for exit in quad_exits:
-        exit.target_index = above if exit.target == "up" else below
     for exit in array_exits:
         bands[2].add(exit.x, exit.net, "m3", lambda exit=exit: array.y0 + exit.y + 0.45)
-    for exit in quad_exits:
-        floor = (lambda exit=exit: quad.y0 + exit.y + 0.2) if exit.target == "up" else None
-        bands[exit.target_index].add(exit.x, exit.net, "m3", floor)
+    quad_exits = []
+    for quad in quad_rows:
+        for exit in quad.exits:
+            exit.target_index = middle
+            floor = (lambda exit=exit, quad=quad: quad.y0 + exit.y + 0.2) if exit.target == "up" else None
+            bands[middle].add(exit.x, exit.net, "m3", floor)
+            quad_exits.append(exit)
 
     # Keep trunks off the exits and clear of the quad's capm
     exit_nets = {exit.net for exit in array_exits}
@@ -965,7 +1020,7 @@ def place(rows, width, array_right):
         fixed.append((exit.x - exit.half, exit.x + exit.half, 0, 2, None))
     for exit in quad_exits:
         fixed.append((exit.x - exit.half, exit.x + exit.half, exit.target_index, exit.target_index, None))
-    keep_outs = [(below + 1, quad_x0 - MIM_CLEAR, quad_x1 + MIM_CLEAR)]
+    keep_outs = [(middle - 1, quad_x0 - MIM_CLEAR, quad_x1 + MIM_CLEAR)]
     trunks = allocate_trunks(bands, width, keep_outs, fixed)
 
     for index, band in enumerate(bands):
@@ -1009,7 +1064,7 @@ def place(rows, width, array_right):
     for net, x, indices in trunks:
         ys = [y_of[(i, net)] for i in indices]
         layout.add("m3", x - TRUNK_W / 2, min(ys) - 0.165, x + TRUNK_W / 2, max(ys) + 0.165)
-    for band in (array, quad):
+    for band in [array] + quad_rows:
         for exit in band.exits:
             ty = y_of[(exit.target_index, exit.net)]
             start = band.y0 + exit.y
