@@ -251,16 +251,18 @@ def pair_strips(w, l, terminals, gates):
             group.add("li", x - 0.085, yg, x + 0.085, level + 0.085)
         group.add("li", xs[0] - 0.085, level - 0.085, xs[-1] + 0.085, level + 0.085)
 
-    # Join the drains: facing ones in li across the gap, outer ones on a track
+    # Join the drains: facing ones in li across the gap, outer ones on a track. The facing
+    # ones also rise to a track of the same length, so both drains carry the same met2.
     pins = [(x, y, away(net, x, centre)) for x, y, net in group.pins]
+    outer = max(abs(x - centre) for x, y, net in columns)
     for net in sorted({net for x, y, net in columns if net != "S"}):
-        ends = sorted(x for x, y, other in columns if other == net)
+        ends = sorted((x, y) for x, y, other in columns if other == net)
         if len(ends) < 2:
             continue
-        if ends[-1] - ends[0] < 1.0:
-            group.add("li", ends[0] - 0.085, w / 2 - 0.085, ends[-1] + 0.085, w / 2 + 0.085)
-        else:
-            pins += [(x, y, f"join_{net}") for x, y, other in columns if other == net]
+        if ends[-1][0] - ends[0][0] < 1.0:
+            group.add("li", ends[0][0] - 0.085, w / 2 - 0.085, ends[-1][0] + 0.085, w / 2 + 0.085)
+            pins += [(centre - outer, ends[0][1], f"span:join_{net}"), (centre + outer, ends[0][1], f"span:join_{net}")]
+        pins += [(x, y, f"join_{net}") for x, y in ends]
     group.pins = pins
     return group
 
@@ -457,7 +459,8 @@ class Channel:
 
         A net and its mirror share one track when each keeps to its own side. The pairs that
         would cross the centre line take a track each, stacked as one group that reads the
-        same from either end with the names swapped, with an empty track around each.
+        same from either end with the names swapped, with an empty track around each where
+        a bitline or gate node is among them.
         """
         spans, counts = {}, {}
         for x, net, kind, floor in self.items:
@@ -511,7 +514,9 @@ class Channel:
             order = [(net, low, high) for net, other, low, high in crossing]
             order += [(other, 2 * centre - high, 2 * centre - low) for net, other, low, high in reversed(crossing)]
             group = []
-            for entry in [None] + [item for entry in order for item in (entry, None)]:
+            if any(entry[0].split("@")[0] in QUIET for entry in order):
+                order = [None] + [item for entry in order for item in (entry, None)]
+            for entry in order:
                 group.append(len(tracks))
                 tracks.append([] if entry is None else [(entry[0], entry[1] - 0.185, entry[2] + 0.185)])
             self.groups.append(group)
@@ -529,7 +534,8 @@ class Channel:
         return low
 
     def place(self, base):
-        """Stack the tracks from their floors; the nets in first come lowest, one track apart from the rest."""
+        """Stack the tracks from their floors: the nets in first, the bitlines and gate nodes, then the rest
+        with the crossing group in its middle."""
         floors = [base] * self.count
         for net, (k, low, high) in self.tracks.items():
             floors[k] = max(floors[k], self.floor(net))
@@ -547,7 +553,14 @@ class Channel:
         y = base - TRACK_PITCH
         last = None
         quiet = {k for k, nets in on_track.items() if any(net in QUIET for net, low, high in nets)}
-        for unit in sorted(units, key=lambda unit: (unit[0] not in self.first, unit[0] not in quiet, max(floors[k] for k in unit))):
+        # Keep the crossing group in the middle of the other tracks, away from the bitlines
+        # and gate nodes below and from the row above
+        rest = sorted([unit for unit in units if unit[0] not in quiet and unit not in self.groups],
+                      key=lambda unit: max(floors[k] for k in unit))
+        middle = {id(unit): 1 if i < len(rest) // 2 else 3 for i, unit in enumerate(rest)}
+        middle.update({id(unit): 2 for unit in self.groups})
+        for unit in sorted(units, key=lambda unit: (unit[0] not in self.first, unit[0] not in quiet, middle.get(id(unit), 0),
+                                                    max(floors[k] for k in unit))):
             step = 2 * TRACK_PITCH if self.first and unit[0] not in self.first and self.heights.keys() == self.first else TRACK_PITCH
             if last is not None and apart(last, unit[0]):
                 step = max(step, 2 * TRACK_PITCH)
@@ -567,6 +580,8 @@ class Channel:
             y = self.track_y(net)
             layout.add("m2", low, y - TRACK_W / 2, high, y + TRACK_W / 2)
         for x, net, kind, floor in self.items:
+            if kind == "span":
+                continue
             if net not in self.tracks:
                 row, offset = floor
                 layout.add("m1", x - 0.13, row.y0 + DIFF_Y + offset, x + 0.13, row.y0 + DIFF_Y + offset + 0.35)
@@ -858,7 +873,8 @@ def amp_quad(x0, row):
 
 # Trunks
 # Crossing pairs are stacked from the outside in, in this order, so the gate nodes lie
-# farthest apart and each bitline lies next to its own gate node
+# farthest apart, each bitline lies next to its own gate node, and the latch nodes, whose
+# risers pass the bitlines, rise to neighbouring tracks
 # Nets that never take neighbouring tracks: a gate node with the other gate node, with
 # either drain and with the other bitline, and a bitline with the latch's inner nodes
 KEEP_APART = {frozenset(pair) for pair in [
@@ -870,7 +886,7 @@ KEEP_APART = {frozenset(pair) for pair in [
 QUIET = {"BL", "BLB", "GL", "GR"}
 SUPPLIES = {"VSS", "VDDA", "VDDO", "VDDI"}
 LEFT_NETS = {"BL", "GL", "DL", "QB", "XQB", "DOUT", "SN1", "sign_n", "top_left"}
-CROSSING_ORDER = ["GL", "BL", "DL", "QB", "XQB", "DOUT", "SN1", "sign_n", "top_left"]
+CROSSING_ORDER = ["GL", "BL", "DL", "DOUT", "SN1", "XQB", "QB", "sign_n", "top_left"]
 
 
 def allocate_trunks(bands, width, keep_outs, fixed):
@@ -879,16 +895,18 @@ def allocate_trunks(bands, width, keep_outs, fixed):
     A net and its mirror take mirrored columns, placed by the pins of the left one. A net
     that is its own mirror takes the column on the centre line, or a mirrored pair of
     columns when that one is taken. The bitlines and gate nodes go first and keep the
-    columns beside them empty. fixed holds met3 that is already there: (x0, x1, first
-    level, last level, nets it blocks or None for all).
+    columns beside them empty. Their trunks keep off other nets' met1 risers in the channel where they start. fixed holds
+    met3 that is already there: (x0, x1, first level, last level, nets it blocks or None
+    for all).
     """
-    levels, pins = {}, {}
+    levels, pins, risers = {}, {}, []
     for index, band in enumerate(bands):
         if isinstance(band, Channel):
             for x, net, kind, y in band.items:
                 levels.setdefault(net, []).append((index, x))
                 if kind == "m1":
                     pins.setdefault(net, []).append(x)
+                    risers.append((index, x, net))
     used = list(fixed)
     centre_x = width / 2
     count = int((centre_x - 0.5) / TRUNK_PITCH)
@@ -909,7 +927,9 @@ def allocate_trunks(bands, width, keep_outs, fixed):
         return not any(
             x + TRUNK_W / 2 + 0.3 > entry[0] + 1e-6 and x - TRUNK_W / 2 - 0.3 < entry[1] - 1e-6
             and low <= entry[3] and entry[2] <= high and (entry[4] is None or net in entry[4])
-            for entry in used) and not any(low <= level <= high and a - 0.2 < x < b + 0.2 for level, a, b in keep_outs)
+            for entry in used) and not any(low <= level <= high and a - 0.2 < x < b + 0.2 for level, a, b in keep_outs) \
+            and not (net in QUIET and any(level == low and abs(x - at) < 0.4 and other != net
+                                          for level, at, other in risers))
 
     def take(net, x):
         indices = span(net)
@@ -999,7 +1019,10 @@ def place(rows, width, array_right):
     for index, band in enumerate(bands):
         if isinstance(band, Row):
             for x, y, net in band.pins():
-                bands[index + 1].add(x, net, "m1", (band, y))
+                if net.startswith("span:"):
+                    bands[index + 1].add(x, net[5:], "span")
+                else:
+                    bands[index + 1].add(x, net, "m1", (band, y))
     middle = len(bands) - 2
     for exit in array_exits:
         exit.target_index = 2
