@@ -36,7 +36,7 @@ MIM_CLEAR = 1.34
 MIM_DIFF_NET = 1.48
 
 # CL and CR units sit wider apart than the rule, to keep the gate nodes' plates apart
-QUAD_GAP = 2.5
+QUAD_GAP = 4.0
 
 
 def snap(value):
@@ -226,9 +226,10 @@ def pair_strips(w, l, terminals, gates):
     """The ABBA pair as two strips on the centre line, joined across it below the channel.
 
     Gate pads of one net are joined in li, at pad height when no other pad lies between
-    them and 0.37 um higher otherwise. Drains that face each other across the gap are
-    joined in li, the outer ones by a met2 track of their own (join_DL). Every pin keeps
-    its riser, so both halves see the same risers.
+    them and 0.9 um higher otherwise, and only the pad on the net's own half rises to the
+    channel. Drains that face each other across the gap are joined in li, the outer ones
+    by a met2 track of their own (join_DL). Each drain also rises to a join track of the
+    same extent, so DL and DR carry the same met2.
     """
     first = finger_strip(w, l, terminals[:3], gates[:2])
     second = finger_strip(w, l, terminals[3:], gates[2:])
@@ -246,10 +247,17 @@ def pair_strips(w, l, terminals, gates):
         if len(xs) < 2:
             continue
         between = any(xs[0] < x < xs[-1] and other != net for x, other in pads)
-        level = yg + 0.46 if between else yg
+        level = yg + 0.9 if between else yg
         for x in xs:
             group.add("li", x - 0.085, yg, x + 0.085, level + 0.085)
         group.add("li", xs[0] - 0.085, level - 0.085, xs[-1] + 0.085, level + 0.085)
+
+    # Leave the pads on the other half without a riser, since their net reaches them in li
+    away_pads = [(x, y, net) for x, y, net in group.pins if y > w and away(net, x, centre) != net]
+    for x, y, net in away_pads:
+        group.pins.remove((x, y, net))
+        group.boxes = [box for box in group.boxes if not (box[0] == "mcon" and abs((box[1] + box[3]) / 2 - x) < 1e-6
+                                                          and box[2] > w)]
 
     # Join the drains: facing ones in li across the gap, outer ones on a track. The facing
     # ones also rise to a track of the same length, so both drains carry the same met2.
