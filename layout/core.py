@@ -759,7 +759,8 @@ def injector_rows():
     low_p = (row(pmos_bit("right", 1) + pmos_bit("right", 0), "VDDI"),
              [mos("inverter", "VDDI", "TM", "tm_n", "VDDI"), mos("inverter", "sign_n", "SIGN", "VDDI", "VDDI")])
 
-    # The mode switches sit at the inner ends of the top rows, under the amplifier, so the bitlines stay short
+    # The mode switches sit at the inner ends of the top rows, under the amplifier, so the
+    # bitlines stay short
     high_n = (row(nmos_bit("left", 3) + nmos_bit("left", 2), "VSS") + [mos("mode_n", "top_left", "TM", "BL", "VSS", "outer_right")], [])
     high_p = (row(pmos_bit("left", 3) + pmos_bit("left", 2), "VDDI")
               + [mos("hold", "VDDI", "TM", "top_left", "VDDI"), mos("mode_p", "top_left", "tm_n", "BL", "VDDI", "outer_right")], [])
@@ -880,20 +881,24 @@ def amp_quad(x0, row):
 
 
 # Trunks
-# Crossing pairs are stacked from the outside in, in this order, so the gate nodes lie
-# farthest apart, each bitline lies next to its own gate node, and the latch nodes, whose
-# risers pass the bitlines, rise to neighbouring tracks
 # Nets that never take neighbouring tracks: a gate node with the other gate node, with
 # either drain and with the other bitline, and a bitline with the latch's inner nodes
 KEEP_APART = {frozenset(pair) for pair in [
     ("GL", "GR"), ("GL", "DL"), ("GR", "DR"), ("GL", "DR"), ("GR", "DL"), ("GL", "BLB"), ("GR", "BL"),
     ("BL", "QB"), ("BL", "Q"), ("BLB", "QB"), ("BLB", "Q"), ("BL", "XQB"), ("BLB", "XQ"),
     ("BL", "XQ"), ("BLB", "XQB")]}
+
 # The bitlines and gate nodes keep the trunk columns beside them and the tracks beside
 # them free of other signals, and take the lowest tracks of a channel
 QUIET = {"BL", "BLB", "GL", "GR"}
 SUPPLIES = {"VSS", "VDDA", "VDDO", "VDDI"}
+
+# Nets of the left half; their mirrors belong to the right half
 LEFT_NETS = {"BL", "GL", "DL", "QB", "XQB", "DOUT", "SN1", "sign_n", "top_left"}
+
+# Crossing pairs are stacked from the outside in, in this order, so the gate nodes lie
+# farthest apart, each bitline lies next to its own gate node, and the latch nodes, whose
+# risers pass the bitlines, rise to neighbouring tracks
 CROSSING_ORDER = ["GL", "BL", "DL", "DOUT", "SN1", "XQB", "QB", "sign_n", "top_left"]
 
 
