@@ -608,15 +608,15 @@ class Channel:
 # finger for the pair, and the side of a CL or CR unit
 AMP_SIZES = {
     "XMPL": (0.84, 0.15), "XMPR": (0.84, 0.15), "XMPE": (0.42, 0.15),
-    "XM1A": (1.0, 0.25),
+    "XM1A": (2.0, 0.25),
     "XOCNL": (0.42, 0.15), "XOCPL": (1.26, 0.15), "XOCNR": (0.42, 0.15), "XOCPR": (1.26, 0.15),
-    "XXENL": (0.84, 0.15), "XXEPL": (0.84, 0.15), "XXENR": (0.84, 0.15), "XXEPR": (0.84, 0.15),
+    "XXENL": (1.68, 0.15), "XXEPL": (1.68, 0.15), "XXENR": (1.68, 0.15), "XXEPR": (1.68, 0.15),
     "XBYNL": (0.42, 0.15), "XBYPL": (0.42, 0.15), "XBYNR": (0.42, 0.15), "XBYPR": (0.42, 0.15),
     "XPSL": (0.42, 0.15), "XPSR": (0.42, 0.15),
-    "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (0.84, 0.6),
-    "XCL1": 2.6,
+    "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (2.52, 0.6),
+    "XCL1": 3.7,
 }
-LOW_THRESHOLD = {"XMF"}
+LOW_THRESHOLD = {"XMF", "XMT"}
 
 
 def amp_rows():
@@ -668,9 +668,10 @@ LATCH_SIZES = {
     "XNCL": (1.68, 0.3), "XNCR": (1.68, 0.3),
     "XPL": (0.42, 0.15), "XPR": (0.42, 0.15), "XRL": (0.42, 0.15), "XRR": (0.42, 0.15),
     "XRXL": (0.42, 0.15), "XRXR": (0.42, 0.15),
-    "XSP1": (2.52, 0.15), "XSP2": (0.42, 0.15), "XSN1": (1.26, 0.15), "XSN2": (1.26, 0.15),
-    "XRP1": (2.52, 0.15), "XRP2": (0.42, 0.15), "XRN1": (1.26, 0.15), "XRN2": (1.26, 0.15),
+    "XSP1": (3.78, 0.35), "XSP2": (0.42, 0.15), "XSN1": (1.26, 0.15), "XSN2": (1.26, 0.15),
+    "XRP1": (3.78, 0.35), "XRP2": (0.42, 0.15), "XRN1": (1.26, 0.15), "XRN2": (1.26, 0.15),
 }
+LATCH_LOW_THRESHOLD = {"XSP1", "XRP1"}
 
 
 def latch_rows():
@@ -678,7 +679,7 @@ def latch_rows():
 
     def mos(name, left, gate, right, supply, pad="auto"):
         w, l = size[name]
-        return transistor(w, l, left, gate, right, supply, pad)
+        return transistor(w, l, left, gate, right, supply, pad, name in LATCH_LOW_THRESHOLD)
 
     # NMOS: set-reset stack at the end, cross pair and input towards the foot
     n_half = [
@@ -700,7 +701,7 @@ def latch_rows():
 # (w, l) in um, as in cells/glasense_injector.spice; the bit lists are indexed by bit
 INJECTOR_SIZES = {
     "inverter": (0.42, 0.15), "mode_n": (1.0, 0.15), "mode_p": (2.0, 0.15), "hold": (0.42, 0.15),
-    "select": (0.42, 0.15),
+    "select": (0.42, 0.15), "select_n": (1.26, 0.15),
     "step_n": [(0.42, 0.15)] * 4,
     "step_p": [(0.42, 0.15), (0.42, 0.15), (0.84, 0.15), (1.68, 0.15)],
     "switch": [(0.42, 0.15), (0.42, 0.15), (0.84, 0.15), (1.68, 0.15)],
@@ -737,8 +738,8 @@ def injector_rows():
     def nmos_bit(side, bit):
         sign, node, step = ("sign_n" if side == "left" else "SIGN"), f"step_{side}_n{bit}", f"step_{side}{bit}"
         a, b = f"step_{side}_s{bit}a", f"step_{side}_s{bit}b"
-        return [("select", "VSS", sign, b, None), ("select", b, f"MAG{bit}", a, None),
-                ("select", a, "INJE", node, None), ("step_n", "VSS", node, step, bit)]
+        return [("select_n", "VSS", sign, b, None), ("select_n", b, f"MAG{bit}", a, None),
+                ("select_n", a, "INJE", node, None), ("step_n", "VSS", node, step, bit)]
 
     def pmos_bit(side, bit):
         sign, node, step = ("sign_n" if side == "left" else "SIGN"), f"step_{side}_n{bit}", f"step_{side}{bit}"
