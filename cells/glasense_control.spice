@@ -22,21 +22,30 @@ XCRI cancel_ramp cancel_n VDD VSS glasense_inv
 * preset the drains until the cancel
 XPSG clk_n cancel_n PS_B VDD VSS glasense_nand2
 
-* hold the footer on from the cancel to the fall of a read
+* hold the footer on from the cancel to LAT of a read
 * The footer stays off in idle and write accesses, so the pair cannot regenerate slowly on a
-* calibration or injection split while XE is closed.
-XTWG clk_n cancel_n CLK read_n TW VDD VSS glasense_aoi22
+* calibration or injection split while XE is closed. It turns off at LAT, so S and the losing
+* drain stop falling once the output latch has the data.
+XTWR RD LAT read_done_n VDD VSS glasense_nand2b
+XTWG clk_n cancel_n CLK read_done_n TW VDD VSS glasense_aoi22
 
 * close the offset switches during the cancel
-XOCG CLK BYP cancel_n OC VDD VSS glasense_nor3
+XOCG CLK BYP cancel_n OC VDD VSS glasense_nor3 wn=0.42 wp=2.52
 XOCI OC OC_B VDD VSS glasense_inv
 
 * release the precharge one gate after the offset switches open
 * Low-threshold PMOS in the release path turn on with less input swing at 1.62 V and -40 C.
 XPRG clk_n OC PRE_B VDD VSS glasense_nor2l
 
-* close the loop with the precharge, outside writes
-XXEG clk_n OC WR XE VDD VSS glasense_nor3 wn=0.42 wp=1.26
+* close the loop from release to LAT of a read
+XXWN WR LAT write_lat_n VDD VSS glasense_nor2
+XXWI write_lat_n write_lat VDD VSS glasense_inv
+XXEG clk_n OC write_lat xe_read VDD VSS glasense_nor3 wn=0.42 wp=1.26
+
+* close the cross switches during the drain preset as well
+* The bitline precharge then restores the drains with the bitlines, so both drains are equal
+* when OC closes and the gate nodes start the cancel from equal charges.
+XXEP PS_B xe_read XE VDD VSS glasense_nand2b
 XXEI XE XE_B VDD VSS glasense_inv
 
 * first tail step in reads, until LAT

@@ -2,15 +2,15 @@
 .subckt glasense_outlatch BL BLB LAT DOUT VDD VSS
 
 * CVSL inputs and foot
-XNIL XQB BL F VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x area, 6.8 mV sigma of difference, under 1 mV referred at a gain of 8
-XNIR XQ BLB F VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XNIL
-XNF F LAT VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ foot, 4x, resolves in 0.1 ns
+XNIL XQB BL F VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 4x area, 6.8 mV sigma of difference, short for speed at ss
+XNIR XQ BLB F VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ matches XNIL
+XNF F LAT VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.58 ps=7.58 $ foot, 8x, takes 0.1 ns off the latch at ss
 
 * The bitlines sit near 1.2 V when LAT fires, so both inputs conduct. An NMOS cross pair
 * between the inputs and the outputs makes the stage regenerative, so the losing output
 * still reaches VSS and the winner returns to VDD.
-XNCL QB Q XQB VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ cross pair sized as the inputs, its offset adds to theirs
-XNCR Q QB XQ VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XNCL
+XNCL QB Q XQB VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ cross pair sized as the inputs, its offset adds to theirs
+XNCR Q QB XQ VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ matches XNCL
 
 * cross-coupled load
 XPL QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the winner

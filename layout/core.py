@@ -607,12 +607,12 @@ class Channel:
 # (w, l) in um as in cells/glasense_senseamp.spice and cells/glasense_precharge.spice, one
 # finger for the pair, and the side of a CL or CR unit
 AMP_SIZES = {
-    "XMPL": (0.84, 0.15), "XMPR": (0.84, 0.15), "XMPE": (0.42, 0.15),
+    "XMPL": (1.68, 0.15), "XMPR": (1.68, 0.15), "XMPE": (0.84, 0.15),
     "XM1A": (2.0, 0.25),
     "XOCNL": (0.42, 0.15), "XOCPL": (1.26, 0.15), "XOCNR": (0.42, 0.15), "XOCPR": (1.26, 0.15),
     "XXENL": (1.68, 0.15), "XXEPL": (1.68, 0.15), "XXENR": (1.68, 0.15), "XXEPR": (1.68, 0.15),
     "XBYNL": (0.42, 0.15), "XBYPL": (0.42, 0.15), "XBYNR": (0.42, 0.15), "XBYPR": (0.42, 0.15),
-    "XPSL": (0.42, 0.15), "XPSR": (0.42, 0.15),
+    "XPSL": (1.26, 0.15), "XPSR": (1.26, 0.15),
     "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (2.52, 0.6),
     "XCL1": 3.7,
 }
@@ -649,7 +649,7 @@ def amp_rows():
     # and its gate landed in the middle, so both bitlines rise beside it at mirrored places
     equalizer = mos("XMPE", "BL", "PRE_B", "BLB", "VDDA", "middle")
     equalizer.pins = [pin for pin in equalizer.pins if pin[2] == "PRE_B"]
-    equalizer.boxes = [box for box in equalizer.boxes if box[0] != "mcon" or box[2] > 0.5]
+    equalizer.boxes = [box for box in equalizer.boxes if box[0] != "mcon" or box[2] > size["XMPE"][0]]
     switches = [mos("XXEPR", "DR@L", "XE_B", "BL", "VDDA", "outer_left"), equalizer,
                 mos("XXEPL", "BLB", "XE_B", "DL@R", "VDDA", "outer_right")]
     group = merged(pack(switches, []))
@@ -664,8 +664,8 @@ def amp_rows():
 # Output latch
 # (w, l) in um, as in cells/glasense_outlatch.spice
 LATCH_SIZES = {
-    "XNIL": (1.68, 0.3), "XNIR": (1.68, 0.3), "XNF": (1.68, 0.15),
-    "XNCL": (1.68, 0.3), "XNCR": (1.68, 0.3),
+    "XNIL": (2.52, 0.2), "XNIR": (2.52, 0.2), "XNF": (3.36, 0.15),
+    "XNCL": (2.52, 0.2), "XNCR": (2.52, 0.2),
     "XPL": (0.42, 0.15), "XPR": (0.42, 0.15), "XRL": (0.42, 0.15), "XRR": (0.42, 0.15),
     "XRXL": (0.42, 0.15), "XRXR": (0.42, 0.15),
     "XSP1": (3.78, 0.35), "XSP2": (0.42, 0.15), "XSN1": (1.26, 0.15), "XSN2": (1.26, 0.15),
