@@ -81,7 +81,7 @@ CLD dout 0 5f
 .csparam vdd_c={vdd}
 .options klu
 
-.param inj=0.0502
+.param inj=0.0915
 .tran 20p 27.0n 17.000n
 .save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb)
 

@@ -81,7 +81,7 @@ CLD dout 0 5f
 .csparam vdd_c={vdd}
 .options klu
 
-.param inj=0.0502
+.param inj=0.0915
 .tran 50p 155.0n
 .save v(xcol.bl) v(xcol.blb)
 

@@ -9,7 +9,7 @@ SETUP = 2.0
 ROWS = 16
 INPUTS = ["RD", "WR", "D", "TM", "SIGN", "MAG0", "MAG1", "MAG2", "MAG3", "BYP"] + [f"RS{row}" for row in range(ROWS)]
 SUPPLIES = ["VDDA", "VDDO", "VDDW", "VDDC", "VDDM", "VDDD", "VDDI"]
-INJ_MV = 50.2
+INJ_MV = 91.5
 # The split is read 1 ns after the rise, once the injector step has settled, because the
 # floating pair slowly moves the bitlines for the rest of an idle access.
 SAMPLE = 1.0

@@ -88,7 +88,7 @@ CLD dout 0 5f
 .control
 * calibrate the code in an idle cycle
 alterparam read=0
-alterparam inj=0.0502
+alterparam inj=0.0915
 reset
 run
 let difference = v(xcol.bl)-v(xcol.blb)
@@ -96,7 +96,7 @@ meas tran cal find difference at=8.500n
 set split = $&cal
 * results of each run live in its own plot, so the search keeps its state in const
 setplot const
-let gain = $split/0.0502
+let gain = $split/0.0915
 echo "calibration: $&gain volt of split per volt of INJ"
 alterparam read=1
 * search with BYP=0

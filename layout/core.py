@@ -701,7 +701,7 @@ def latch_rows():
 # (w, l) in um, as in cells/glasense_injector.spice; the bit lists are indexed by bit
 INJECTOR_SIZES = {
     "inverter": (0.42, 0.15), "mode_n": (1.0, 0.15), "mode_p": (2.0, 0.15), "hold": (0.42, 0.15),
-    "select": (0.42, 0.15), "select_n": (1.26, 0.15),
+    "select": (0.42, 0.15), "select_n": (1.26, 0.15), "rail": (1.68, 0.15),
     "step_n": [(0.42, 0.15)] * 4,
     "step_p": [(0.42, 0.15), (0.42, 0.15), (0.84, 0.15), (1.68, 0.15)],
     "switch": [(0.42, 0.15), (0.42, 0.15), (0.84, 0.15), (1.68, 0.15)],
@@ -726,24 +726,24 @@ def injector_rows():
     def inject(side, bit):
         net, gate = f"bottom_{side}{bit}", f"step_{side}{bit}"
         if side == "left":
-            return mos("switch", net, gate, "INJ", "VSS", "outer_right", bit=bit)
-        return mos("switch", "INJ", gate, net, "VSS", "outer_left", bit=bit)
+            return mos("switch", net, gate, "rail_left", "VSS", "outer_right", bit=bit)
+        return mos("switch", "rail_right", gate, net, "VSS", "outer_left", bit=bit)
 
     switch_half = [
         ground("left", 3), inject("left", 3), inject("right", 1), ground("right", 1),
         inject("right", 0), ground("right", 0), ground("left", 2), inject("left", 2),
+        mos("rail", "INJ", "sign_n", "rail_left", "VSS", "outer_right"), mos("rail", "rail_left", "sign_left", "VSS", "VSS"),
     ]
 
-    # Decoders: NAND3 of INJE, MAG and the sign, then an inverter, for each bit
+    # Decoders: NAND2 of INJE and MAG, then an inverter, for each bit of both banks
     def nmos_bit(side, bit):
-        sign, node, step = ("sign_n" if side == "left" else "SIGN"), f"step_{side}_n{bit}", f"step_{side}{bit}"
-        a, b = f"step_{side}_s{bit}a", f"step_{side}_s{bit}b"
-        return [("select_n", "VSS", sign, b, None), ("select_n", b, f"MAG{bit}", a, None),
+        node, step, a = f"step_{side}_n{bit}", f"step_{side}{bit}", f"step_{side}_s{bit}a"
+        return [("select_n", "VSS", f"MAG{bit}", a, None),
                 ("select_n", a, "INJE", node, None), ("step_n", "VSS", node, step, bit)]
 
     def pmos_bit(side, bit):
-        sign, node, step = ("sign_n" if side == "left" else "SIGN"), f"step_{side}_n{bit}", f"step_{side}{bit}"
-        return [("select", "VDDI", sign, node, None), ("select", "VDDI", f"MAG{bit}", node, None),
+        node, step = f"step_{side}_n{bit}", f"step_{side}{bit}"
+        return [("select", "VDDI", f"MAG{bit}", node, None),
                 ("select", "VDDI", "INJE", node, None), ("step_p", "VDDI", node, step, bit)]
 
     def row(specs, supply):
@@ -755,9 +755,9 @@ def injector_rows():
 
     # Each bit's decoder sits over its switches, so bits 0 and 1 of the right bank are on
     # the left. The mode and sign inverters sit on the centre line.
-    low_n = (row(nmos_bit("right", 1) + nmos_bit("right", 0), "VSS"),
+    low_n = (row(nmos_bit("right", 1) + nmos_bit("right", 0), "VSS") + [mos("inverter", "sign_left", "sign_n", "VSS", "VSS")],
              [mos("inverter", "VSS", "TM", "tm_n", "VSS"), mos("inverter", "sign_n", "SIGN", "VSS", "VSS")])
-    low_p = (row(pmos_bit("right", 1) + pmos_bit("right", 0), "VDDI"),
+    low_p = (row(pmos_bit("right", 1) + pmos_bit("right", 0), "VDDI") + [mos("inverter", "sign_left", "sign_n", "VDDI", "VDDI")],
              [mos("inverter", "VDDI", "TM", "tm_n", "VDDI"), mos("inverter", "sign_n", "SIGN", "VDDI", "VDDI")])
 
     # The mode switches sit at the inner ends of the top rows, under the amplifier, so the
