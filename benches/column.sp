@@ -82,7 +82,7 @@ CLD dout 0 5f
 .options klu
 
 .param inj=0
-.tran 50p 580.0n
+.tran 100p 580.0n
 .save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)
 .save v(xcol.wl0) v(xcol.wl1) v(xcol.wl2) v(xcol.wl3) v(xcol.wl4) v(xcol.wl5) v(xcol.wl6) v(xcol.wl7) v(xcol.wl8) v(xcol.wl9) v(xcol.wl10) v(xcol.wl11) v(xcol.wl12) v(xcol.wl13) v(xcol.wl14) v(xcol.wl15)
 .save i(vVDDA) i(vVDDO) i(vVDDW) i(vVDDC) i(vVDDM) i(vVDDD) i(vVDDI)

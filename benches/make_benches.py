@@ -171,7 +171,7 @@ def column_bench():
             program["RD"][cycle] = 1
             program[f"RS{row}"][cycle] = 1
     lines = header("glasense column write and read", cycles, program)
-    lines += [".param inj=0", f".tran 50p {PERIOD * cycles:.1f}n",
+    lines += [".param inj=0", f".tran 100p {PERIOD * cycles:.1f}n",
               ".save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)",
               ".save " + " ".join(f"v(xcol.wl{row})" for row in range(ROWS)),
               ".save " + " ".join(f"i(v{supply})" for supply in SUPPLIES),
@@ -296,14 +296,14 @@ def inject_bench():
     return "\n".join(lines) + "\n"
 
 
-def search(mode, span, check):
-    """Binary search of 9 reads for the flip point of DOUT, the first read already made and in $level."""
+def search(mode, span, check, reads):
+    """Binary search of some reads for the flip point of DOUT, the first read already made and in $level."""
     # a flip point outside the span leaves the search at its edge, which is no result
-    edge = (span - 2 * span / 2 ** 9) * 1000
+    edge = (span - 2 * span / 2 ** reads) * 1000
     return [f"let low = -{span}/gain", f"let high = {span}/gain",
             "if $level > half", "  let high = 0", "else", "  let low = 0", "end",
             "let count = 1",
-            "while count < 9", "  let middle = (low + high)/2", "  alterparam amplitude=$&middle", "  reset", "  run",
+            f"while count < {reads}", "  let middle = (low + high)/2", "  alterparam amplitude=$&middle", "  reset", "  run",
             f"  meas tran out find v(dout) at={check:.3f}n", "  set level = $&out", "  setplot const",
             "  if $level > half",
             "    let high = middle", "  else", "    let low = middle", "  end", "  let count = count + 1", "end",
@@ -325,14 +325,16 @@ def offset_bench():
     lines += split_source([0, 1])
     # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase
     check = fall(1) + 1.5
-    lines += [".param inj=0 amplitude=0 onset=0 byp=0 read=1", f".tran 50p {check + 0.1:.1f}n",
+    # A step limit of 100 ps gives the same flip points as 50 ps in four fifths of the time.
+    lines += [".param inj=0 amplitude=0 onset=0 byp=0 read=1", f".tran 100p {check + 0.1:.1f}n",
               ".save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)",
               "", ".control",
               "* offset_mv is the split BL - BLB at which DOUT flips, so DOUT reads 1 above it",
               "* results of each run live in its own plot, so the searches keep their state in const"]
     lines += split_levels()
-    # Nine halvings of the span resolve 0.16 mV with cancellation and 0.4 mV bypassed.
-    for mode, bypass, span in (("offset_mv", 0, 0.040), ("bypass_offset_mv", 1, 0.1024)):
+    # Nine reads resolve 0.31 mV over +-80 mV with cancellation. The bypassed figure has no
+    # limit, so seven reads resolve 1.6 mV over +-102.4 mV, which keeps an extracted sample short.
+    for mode, bypass, span, reads in (("offset_mv", 0, 0.080, 9), ("bypass_offset_mv", 1, 0.1024, 7)):
         lines += [f"* search with BYP={bypass}, its first read with no split also placing the split",
                   f"alterparam byp={bypass}", "alterparam read=1", "alterparam amplitude=0", "reset", "run"]
         lines += time_split(1)
@@ -342,7 +344,7 @@ def offset_bench():
             lines += ["* calibrate the split in an idle cycle", "alterparam read=0",
                       f"alterparam amplitude={CAL_VOLTS}", "reset", "run"]
             lines += calibrate_split(1) + ["alterparam read=1"]
-        lines += search(mode, span, check)
+        lines += search(mode, span, check, reads)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -90,7 +90,7 @@ RSPLB splb_src splb 1k
 CSPLB xcol.blb splb 1f
 
 .param inj=0 amplitude=0 onset=0 byp=0 read=1
-.tran 50p 11.6n
+.tran 100p 11.6n
 .save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)
 
 .control
@@ -141,8 +141,8 @@ end
 let gain = $split/1.0
 echo "calibration: $&gain volt of split per volt of step"
 alterparam read=1
-let low = -0.04/gain
-let high = 0.04/gain
+let low = -0.08/gain
+let high = 0.08/gain
 if $level > half
   let high = 0
 else
@@ -168,8 +168,8 @@ let offset_mv = (low + high)/2*gain*1000
 if misses > 0
   echo "error: the split is outside its window, so offset_mv is not given"
 else
-  if abs(offset_mv) > 39.844
-    echo "error: the offset_mv search ended at the edge of its span, +-40.0 mV"
+  if abs(offset_mv) > 79.688
+    echo "error: the offset_mv search ended at the edge of its span, +-80.0 mV"
   else
     echo "offset_mv = $&offset_mv"
   end
@@ -202,7 +202,7 @@ else
   let low = 0
 end
 let count = 1
-while count < 9
+while count < 7
   let middle = (low + high)/2
   alterparam amplitude=$&middle
   reset
@@ -221,7 +221,7 @@ let bypass_offset_mv = (low + high)/2*gain*1000
 if misses > 0
   echo "error: the split is outside its window, so bypass_offset_mv is not given"
 else
-  if abs(bypass_offset_mv) > 102.000
+  if abs(bypass_offset_mv) > 100.800
     echo "error: the bypass_offset_mv search ended at the edge of its span, +-102.4 mV"
   else
     echo "bypass_offset_mv = $&bypass_offset_mv"

@@ -174,7 +174,7 @@ These findings came from reading the first column's waveforms and from a review 
      - A bridged injector bank moves its split by +18% and -22% over the capacitor corners.
      - fixed
      - The direct banks stay.
-     - inject_accuracy at every corner and at the crossings (doc/crossings.md)
+     - inject_accuracy at every corner and at the crossings (the crossings record)
    * - 21
      - The delay budget counted too few stages at too short a gate delay.
      - fixed
@@ -190,3 +190,136 @@ These findings came from reading the first column's waveforms and from a review 
      - wrong for this circuit
      - See case 6 above.
      - cancel_loop_stability
+
+Findings on the drawn core
+--------------------------
+
+These cases came from the first runs of the extracted core and from a review of the control block and the bounded-tail amplifier. Figures are from development runs with ``signoff sim`` on the extracted core at the corner named, unless the README names a CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 24
+     - The read energy was 0.60 pJ on the schematic and 0.87 pJ on the first extracted core at tt, against 0.4 pJ.
+     - open
+     - Three attempts are in the note on control energy per read. On the current core a column read costs 1.36 pJ at tt, because a cell read drives the bitline to VSS before LAT.
+     - energy_read (pending)
+   * - 25
+     - The bounded tail's current was flat only at the paired corners, so regeneration was slower at sf and fs than the timer allowed.
+     - open
+     - The tail is one low-threshold device of 2.52/0.6 switched by SAE. The gain at LAT is met at every corner in the core delay testbench (10.4 at sf); the glasense rows are in the README.
+     - gain_at_lat; ``make crossings``
+   * - 26
+     - The output latch's pair mismatch is nearer 10 mV sigma than 6.8 mV.
+     - fixed in the row
+     - The gain_at_lat row's text gives 9.6 mV for the input and cross pairs together, so a gain of 10 keeps them under 1 mV referred. The pairs are now 2.52/0.2, the same area.
+     - gain_at_lat
+   * - 27
+     - The split window of the delay and offset testbenches is tight at some corners.
+     - covered
+     - The decks print an error in place of their figures if the step lands outside the window (note on the bench split window).
+     - delay and offset testbenches
+   * - 28
+     - TW was the preset's complement, so the pair regenerated slowly in idle accesses and during the calibration.
+     - fixed
+     - TW has its own gate (note on the footer in idle cycles and the wordline at the fall).
+     - inject_accuracy; the delay testbench's calibration
+   * - 29
+     - LAT fell before the precharge at the clock fall and WLE rose again to 0.33 V.
+     - fixed
+     - SAE and WLE enables include CLK (same note).
+     - wordline_released (0.026 V at tt on the schematic)
+   * - 30
+     - The margin-mode gain at LAT is low and INJE switches at the same gate as SAE.
+     - open
+     - Recorded, not a binding row.
+     - ``make margin-record`` (pending)
+   * - 31
+     - Asymmetric couplings in the first layout (OC to DL 1.24 fF against 0.23 fF to DR) kicked 15 to 25 mV of split, and the second read failed.
+     - fixed
+     - The core is drawn as a left half and its mirror (note on the mirrored halves).
+     - LVS of core.toml, core_sense_delay, the wiring checker in layout/parasitics.py
+   * - 32
+     - The drawn load slowed regeneration (gain 2.5 at LAT at tt).
+     - fixed
+     - Wider pair and cross switches, larger CL, low-threshold tail (note on gain and delay on the drawn load).
+     - gain_at_lat, core_sense_delay
+   * - 33
+     - The injector's gate lines couple 1 fF to the other bank's top plate, ten times one unit's step.
+     - open
+     - Both banks' gate lines step and the sign picks the rails; INJ raised to 91.5 mV. Worst error 34% at tt (note on the injector's gate lines).
+     - inject_accuracy (pending)
+   * - 34
+     - The previous read stays stored at release (3 to 15 mV of residual).
+     - open
+     - Cross switches open and footer off at LAT, drains preset through the cross switches. Residual 1 to 2.3 mV (note on memory at release).
+     - residual_at_release (pending)
+   * - 35
+     - A cell read drives the bitline below VSS before LAT, and the gate node to -0.48 V at tt.
+     - open
+     - Not attempted (note on the gate floor in column reads).
+     - gate_floor (pending)
+
+Reading of the changed phases
+-----------------------------
+
+After the drawn core was extracted the phases changed: the cross switches open and the footer turns off at LAT, and the cross switches close again while PS_B is low, so the precharge also lifts the drains. A reviewer given only the specification, the plan and a page describing these changes with their figures worked the cases below by hand. Figures marked as estimates are the reviewer's hand estimates. No simulation was run for this reading; the last column says what covers each case and whether it has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 36
+
+   * - #
+     - Case
+     - Severity
+     - Covered by
+   * - R1
+     - Sense delay at ss is 1.65 ns on the changed phases' own figures, and the drain on the regenerating node roughly doubles its capacitance; the gain at LAT at sf has 4% margin.
+     - fatal
+     - sense_delay and core_sense_delay at every corner (run; ss missed, in pending); ``make crossings`` (run, the crossings record)
+   * - R2
+     - Presetting both 30 fF drains each cycle and the deeper bitline fall put the read near 0.5 pJ (estimate).
+     - fatal
+     - energy_read at tt (run; 1.36 pJ, in pending)
+   * - R3
+     - The preset window comes from a long-channel ramp whose spread at the corners is comparable to what the residual tolerates.
+     - serious
+     - residual_at_release at every corner (run; open). Not run at ff 1.98 V -40 C or with another clock duty.
+   * - R4
+     - The residual of 1 to 2.3 mV shifts the offset, and a read of the same data twice in a row was never run.
+     - serious
+     - residual_at_release (open); the same-data case is not run.
+   * - R5
+     - The first read after a write carries a larger memory, because the write leaves a bitline at VSS.
+     - serious
+     - column_rw, whose passes read after writes (run); the residual after a write is not printed.
+   * - R6
+     - The changed phase table omits WLE at LAT; if built that way the wordline would stay up for the whole access.
+     - serious if built as tabled
+     - The control block lowers WLE at LAT (XWLD); wordline_released and gate_floor (run; gate_floor missed for the reason of case 35).
+   * - R7
+     - Closing the cross switches after release shares the drains, which differ by the stored offset, with the bitlines.
+     - serious at ss
+     - offset_sigma with mismatch at every corner (run); the injection offset of case 33 is this effect.
+   * - R8
+     - Margin-mode reads regenerate on about 105 fF with the same LAT timer, so the gain at LAT is near 4 at ss (estimate).
+     - serious for the tester
+     - ``make margin-record`` (not run on this core, in pending)
+   * - R9
+     - With BYP high, TW still rises at the cancel and the floating drains discharge, and the plain latch then decides on the drains' dump.
+     - serious for the bypass figure
+     - bypass offset printed by the offset testbench (run; not a binding row)
+   * - R10
+     - The cancel ends at about 4 uA a side at 200 MHz and much lower after a long clock low.
+     - serious for the tester
+     - cancel_loop_stability (run); the long clock low is given in the datasheet (pending)
+   * - R11
+     - The changed table dropped the write bypass opening and the end-of-access falls of XE and TW.
+     - minor
+     - The control netlist keeps them (XBYG, XXEG, XTWG); column_rw (run).

@@ -7,9 +7,9 @@ glasense is an offset-cancelled sense-amplifier column for SRAM on SKY130 at 1.8
              |                       |
      +-------v-------+        +------v------+
      | row drivers   |<-WLE---|   control   |--PRE_B PS_B OC XE TW SAE INJE LAT WE BYE
-     +-------+-------+        +------^------+           |
-             | WL[15:0]              | BL BLB (detector) |
-     +-------v-------+               |                   v
+     +-------+-------+        +-------------+           |
+             | WL[15:0]                                  |
+     +-------v-------+                                   v
      | 16 6T cells   |====BL/BLB=====+=====> precharge, sense amplifier (CL, CR),
      +---------------+       ^             output latch ---> DOUT
                              |             margin injector <--- SIGN MAG[3:0] INJ
@@ -67,10 +67,10 @@ That CI run took 589 s of wall time on 8 cores, of which the sign-off took 526 s
 | Row driver | cells/glasense_rowdrv.spice | select inverter and a transmission gate from WLE to the wordline |
 | Write driver | cells/glasense_wrdrv.spice | data inverters and NMOS pass devices on WE |
 | Precharge | cells/glasense_precharge.spice | PMOS precharge and equalizer on PRE_B |
-| Sense amplifier | cells/glasense_senseamp.spice | NMOS pair with CL and CR, offset, cross and bypass switches, drain preset, diode footer, two-step tail |
+| Sense amplifier | cells/glasense_senseamp.spice | NMOS pair with CL and CR, offset, cross and bypass switches, drain preset, diode footer, low-threshold tail |
 | Output latch | cells/glasense_outlatch.spice | regenerative CVSL stage on LAT and a NAND set-reset latch driving DOUT |
-| Margin injector | cells/glasense_injector.spice | two binary banks of 3.3 fF MIM units switched from VSS to INJ |
-| Control | cells/glasense_control.spice | every phase from CLK, RD, WR, BYP and TM, with the LAT detector and its backup delay |
+| Margin injector | cells/glasense_injector.spice | two binary banks of 3.3 fF MIM units, each switched from VSS to its own rail, which the sign sets to INJ or VSS |
+| Control | cells/glasense_control.spice | every phase from CLK, RD, WR, BYP and TM, as small gate cells, with the cancel ramp and the LAT timer |
 | Core | cells/glasense_core.spice | precharge, amplifier, output latch and injector |
 | Column | cells/glasense_column.spice | 16 cells and row drivers, write driver, core and control, written by cells/make_column.py |
 | Core layout | layout/core.py | gdstk drawing of the core on sky130A layers, written to build/layout/glasense_core.gds by `make layout`, with the picture doc/layout.png |
@@ -123,7 +123,7 @@ The area is above the 1,000 um2 that the plan aims for. The column benches still
 | DOUT | out | read data, valid from LAT until the next LAT |
 | TM | in | margin mode, connects both injector banks |
 | SIGN, MAG[3:0] | in | injection code, sign and magnitude |
-| INJ | in | injection level, 50.2 mV for 2 mV a code |
+| INJ | in | injection level, 91.5 mV for 2 mV a code on the extracted core |
 | BYP | in | bypasses offset cancellation |
 | VDDA, VDDO, VDDW, VDDC | supply | precharge and amplifier, output latch, wordline, control |
 | VDDM, VDDD, VDDI, VSS | supply | cells, write driver, injector, ground |
@@ -132,9 +132,11 @@ RD, WR, RS, D, TM, SIGN, MAG and BYP must change only while CLK is low, from 0.3
 
 ## Operation
 
-While CLK is low the bitlines are precharged and equalized, the amplifier drains are preset to VDD, and each device of the pair is then diode-connected through the offset switches, with its source held one footer VGS above VSS. Each gate node settles one threshold above the source, so the threshold of each device is stored on its series capacitor. When CLK rises the offset switches open, the cross switches close, the precharge turns off and the selected wordline rises. SAE then opens a weak tail, and a local delay opens the strong tail about 0.2 ns later. LAT fires when either bitline falls through about VDD/2, or after a backup delay if it does not, and the output latch captures the split. The wordline, tails and cross switches then turn off, which limits the bitline swing. Every phase is ordered by gate delays from one clock edge, and the end of the access is taken from the falling edge.
+While CLK is low the bitlines are precharged and equalized. For the first few tenths of a nanosecond PS_B is low: the drain preset PMOS pull DL and DR up, and the cross switches are closed, so the precharge lifts the drains with the bitlines. Then PS_B rises, the cross switches open, the offset switches close and TW turns the footer on, so each device of the pair is diode-connected with its source one footer VGS above VSS. Each gate node discharges toward one threshold above the source, so the threshold of each device is stored on its series capacitor.
 
-In margin mode (TM high) both injector banks are connected to the bitlines. The tester sets INJ and the code while CLK is low, and one gate after the precharge turns off the selected bits of one bank switch their bottom plates from VSS to INJ, so the bitline split is the code times 2 mV. With BYP high the offset switches never close and the bypass switches tie each gate to its bitline, so the pair becomes a plain latch. The bypass switches also close during writes, so a bitline driven to VSS does not pull its gate node below VSS.
+When CLK rises the offset switches open, the cross switches close, the precharge turns off and the selected wordline rises. SAE then turns on the tail, one long low-threshold device. LAT comes from a timer started by SAE, whose long NMOS passes about the same current at every corner as the tail does, so the gain at LAT tracks the regeneration. At LAT the output latch captures the split, and SAE, the wordline, the cross switches and the footer turn off. Every phase is ordered by gate delays from one clock edge, and the end of the access is taken from the falling edge.
+
+In margin mode (TM high) both injector banks are connected to the bitlines. The tester sets INJ and the code while CLK is low. One gate after the precharge turns off, the gate lines of the selected magnitude bits step in both banks, and the bottom plates of those bits move from VSS to their bank's rail, which is INJ in the bank chosen by SIGN and VSS in the other. With BYP high the offset switches never close and the bypass switches tie each gate to its bitline, so the pair becomes a plain latch. The bypass switches also close during writes, so a bitline driven to VSS does not pull its gate node below VSS.
 
 ## Testbenches
 
@@ -144,7 +146,8 @@ In margin mode (TM high) both injector banks are connected to the bitlines. The 
 | offset | benches/offset.sp | one run a mismatch sample, at the normal load. An idle cycle calibrates the split per volt of bench step, then two binary searches of 9 reads each find the step at which DOUT flips, with cancellation on (span of 40 mV either side, 0.16 mV resolution) and bypassed (51.2 mV either side, 0.2 mV). Prints offset_mv and bypass_offset_mv, the split BL - BLB at which DOUT flips, or an error where a search ends at the edge of its span or the step leaves its window |
 | delay | benches/delay.sp | normal-load reads of +30, -30, +30 and -30 mV with no row selected, the split set by an idle-cycle calibration in the same run. glasense/measure.py reads the last two reads from the raw file and prints sense_delay_ns (release to 90% DOUT swing), split_at_lat_mv, gain_at_lat (split at LAT over 30 mV) and residual_mv (split at release), each the worse of the two |
 | inject | benches/inject.sp | the 30 nonzero codes in idle cycles with TM high, each split read 1 ns after the rise. Prints worst_error_pct against code times 2 mV |
-| cancel | benches/cancel.sp | a write and the cancel after it, then each diode loop broken at a copy of its offset switch with a Tian probe and biased at its current at the end of cancel. Prints phase_margin_deg, unity_gain_mhz and loop_dc_gain_db of the worse loop, phase_margin_10x_deg, and phase_margin_held_deg with the drain held at VDD |
+| cancel | benches/cancel.sp | a write and the cancel after it, then each diode loop broken at a copy of its offset switch with a Tian probe and biased at its current at the end of cancel. Prints phase_margin_deg, unity_gain_mhz and loop_dc_gain_db of the worse loop, phase_margin_10x_deg, and phase_margin_held_deg with the drain held at VDD. It includes the schematic precharge and amplifier, because the loop is broken at a copy of the offset switch, which the flat extracted core does not have, so this row alone reads the schematic amplifier |
+| core_delay | benches/core_delay.sp | in signoff/core.toml: the delay testbench's reads on the extracted core with the schematic control, bitcells, row drivers and write driver around it. Prints the same figures as the delay testbench |
 | offset_margin | benches/offset_margin.sp | the offset searches in margin mode, with the split from the injector at code +15 and the INJ level as the search variable |
 | delay_margin | benches/delay_margin.sp | margin-mode reads at codes +15, -15, +15 and -15, measured as in the delay testbench |
 

@@ -1,0 +1,15 @@
+# Injector gate lines on the extracted core
+
+## Symptom
+On the extracted core the injection testbench at tt gave splits of the wrong sign and size: code +1 gave -4.2 mV, +2 gave +1.5 mV, +8 gave +5.3 mV, where the row asks for the code times 2 mV within 15%. The worst error was 311%, and 339% on the layout before the cross-switch change.
+
+## Cause
+The decoders of bits 0 and 1 of one bank sit on the other half of the core, over that half's switches. The extraction gave 1.02 fF from the gate line of bit 0 of the BL bank to the BLB bank's top plate, and the same in mirror. That gate line swings 1.8 V when the bit is selected, which puts about 1.8 fC on the other bitline, ten times the 0.17 fC of one unit stepping by INJ. The schematic has no such capacitance, so the rows met there.
+
+## Attempts
+1. Decoder NMOS stacks at 3x, so that INJE and the gate lines step well before the split is read (earlier commit): the steps arrived in time, but the split still had the wrong sign.
+2. Both banks' gate lines step on every code, and the sign picks each bank's rail (INJ for the selected bank, VSS for the other) through a pair of NMOS switches. The gate-line coupling is then common to both bitlines. Injection testbench at tt, signoff sim inject: every split has the right sign and grows with the code, at about 1.1 mV a code and an offset near -0.45 mV. Worst error 74%.
+3. INJ raised from 50.2 mV to 91.5 mV, because the extracted bitline with its closed cross switches and larger drains is about 1.8 times the schematic's: 1.33 mV at code +1 and 2.16 mV at code -1, worst error 34% at tt.
+
+## Status
+Not met. The offset of about -0.4 mV comes from the idle access itself: the cross switches close after release and share the drains, which end the cancel unequal (see the note on memory at release), with the bitlines, and the floating pair moves them until the split is read. The code's error is largest at the small positive codes.
