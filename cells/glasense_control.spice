@@ -77,7 +77,7 @@ XWLG CLK PRE_B row_sel wle_n VDD VSS glasense_nand3
 XWLD wle_n LAT WLE VDDW VSS glasense_nor2 wn=0.84 wp=2.52
 
 * step the injector in margin mode
-XIJG PRE_B inject_sel_n inject_n VDD VSS glasense_nand2b
+XIJG PRE_B inject_sel_n inject_n VDD VSS glasense_nand2b wn=1.26 wp=1.26
 XIJD inject_n INJE VDD VSS glasense_inv wn=1.26 wp=3.78
 
 * enable the write driver
@@ -114,10 +114,10 @@ XNC S2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.
 .ends glasense_nand3
 
 * NAND with the second input inverted, Y = !(A & !B)
-.subckt glasense_nand2b A B Y VDD VSS
+.subckt glasense_nand2b A B Y VDD VSS wn=0.42 wp=0.42
 XBP B_N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBN B_N B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG A B_N Y VDD VSS glasense_nand2
+XG A B_N Y VDD VSS glasense_nand2 wn={wn} wp={wp}
 .ends glasense_nand2b
 
 * AND-OR-invert, Y = !(A & B | C & D)
