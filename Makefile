@@ -29,8 +29,10 @@ layout: venv
 	$(PYTHON) layout/core.py
 
 # main job: write and read the column at typical
-column: venv
-	signoff sim $(CONFIG) column --corner tt
+column: venv layout
+	@mkdir -p build
+	signoff sim $(CONFIG) column --corner tt | tee build/column.log
+	@grep -q "^row column_rw_tt, met" build/column.log
 
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -38,17 +40,17 @@ test: venv
 # one bench at one corner, e.g. make sim BENCH=delay CORNER=ss
 BENCH ?= column
 CORNER ?= tt
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: venv
+signoff: venv layout
 	signoff run $(CONFIG)
 
 # margin-mode offset and delay at every corner, outside CI; DRY_RUN=1 only prints the runs
 CORNERS ?= tt ss ff sf fs
 SAMPLES ?= 30
 CORES ?= 2
-margin-record: venv
+margin-record: venv layout
 	$(PYTHON) benches/margin_record.py --config $(CONFIG) --corners $(CORNERS) --samples $(SAMPLES) \
 		--cores $(CORES) --output build/margin-record.md $(if $(DRY_RUN),--dry-run)
 
@@ -56,7 +58,7 @@ margin-record: venv
 CROSSINGS := signoff/crossings/glasense.toml
 CROSSING_CORNERS ?= ss ss_hot ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES ?= cancel inject delay column
-crossings: venv
+crossings: venv layout
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -P $(CORES) -n 2 bash -c 'set -o pipefail; echo "crossings: $$0 at $$1"; \
 	    signoff sim $(CROSSINGS) $$0 --corner $$1 --out build/crossings/$$0-$$1 | grep -E "^$$0 |^row " | sed "s/^/[$$1] /"'

@@ -214,7 +214,7 @@ These cases came from the first runs of the extracted core and from a review of 
      - The bounded tail's current was flat only at the paired corners, so regeneration was slower at sf and fs than the timer allowed.
      - open
      - The tail is one low-threshold device of 2.52/0.6 switched by SAE. The gain at LAT is met at every corner in the core delay testbench (10.4 at sf); the glasense rows are in the README.
-     - gain_at_lat; ``make crossings``
+     - gain_at_lat; ``make crossings`` (the crossings record)
    * - 26
      - The output latch's pair mismatch is nearer 10 mV sigma than 6.8 mV.
      - fixed in the row
@@ -253,7 +253,7 @@ These cases came from the first runs of the extracted core and from a review of 
    * - 33
      - The injector's gate lines couple 1 fF to the other bank's top plate, ten times one unit's step.
      - open
-     - Both banks' gate lines step and the sign picks the rails; INJ raised to 91.5 mV. Worst error 34% at tt (note on the injector's gate lines).
+     - Both banks' gate lines step and the sign picks the rails, INJ is 91.5 mV, and the gate lines have stronger drivers. Worst error 16.7% at tt and 88% at ss (note on the injector's gate lines).
      - inject_accuracy (pending)
    * - 34
      - The previous read stays stored at release (3 to 15 mV of residual).
@@ -261,10 +261,15 @@ These cases came from the first runs of the extracted core and from a review of 
      - Cross switches open and footer off at LAT, drains preset through the cross switches. Residual 1 to 2.3 mV (note on memory at release).
      - residual_at_release (pending)
    * - 35
+     - The offset with cancellation is 9.3 mV at ss and 19.3 mV at sf on the extracted core (CI run of commit 9452272), because the cancel does not converge at the slow-NMOS corners.
+     - open
+     - Met at tt, ff and fs (3.0 to 3.2 mV). The attempts are in the notes on offset with cancellation at ss and on memory at release.
+     - offset_sigma (pending)
+   * - 36
      - A cell read drives the bitline below VSS before LAT, and the gate node to -0.48 V at tt.
      - open
-     - Not attempted (note on the gate floor in column reads).
-     - gate_floor (pending)
+     - Three attempts, none kept: a split detector that stops the tail, and PMOS-only cross switches, both too slow or too weak (note on the gate floor in column reads).
+     - gate_floor (pending); the crossings record (-0.59 V at ff_passives_high)
 
 Reading of the changed phases
 -----------------------------

@@ -18,46 +18,54 @@ glasense is an offset-cancelled sense-amplifier column for SRAM on SKY130 at 1.8
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 76a9f94 on 2026-12-25, which ran `signoff run signoff/glasense.toml` on the schematic netlists at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from that run. Every row reads the schematic, because the core is not drawn yet. The run ended in SIGNOFF OPEN, and every row it missed is listed in signoff/pending with its reason.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 9452272 on 2026-12-25, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run; only the text of the gain row has been brought up to the current pair sizes, which keep the same area. Every row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | column writes and reads a checkerboard and its inverse at 200 MHz, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | column writes and reads a checkerboard and its inverse at 200 MHz, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 0.68757 | pJ | tt | 0.68757 | 0.68757 | missed on the schematic |
-| offset sigma with cancellation on, untrimmed | at most 4 | 14.391 | mV | ff, sigma of 30 samples | 3.7583 | 14.391 | missed on the schematic |
-| offset sigma with cancellation on, stretch | at most 2.5 | 14.391 | mV | ff, sigma of 30 samples | 3.7583 | 14.391 | missed on the schematic (stretch) |
-| offset sigma with cancellation bypassed, reported | no limit | 10.354 | mV | tt, sigma of 30 samples | 8.6684 | 13.509 | measured on the schematic (stretch) |
-| feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 2.5599 | ns | ss | 1.1737 | 2.5599 | missed on the schematic |
-| sense delay, stretch | at most 0.8 | 2.5599 | ns | ss | 1.1737 | 2.5599 | missed on the schematic (stretch) |
-| worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 14.134 | % | ff | 4.0963 | 14.134 | met on the schematic |
+| energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 1.321 | pJ | tt | 1.321 | 1.321 | missed on the schematic |
+| offset sigma with cancellation on, untrimmed | at most 4 | 19.272 | mV | sf, sigma of 30 samples | 3.0444 | 19.272 | missed on the schematic |
+| offset sigma with cancellation on, stretch | at most 2.5 | 19.272 | mV | sf, sigma of 30 samples | 3.0444 | 19.272 | missed on the schematic (stretch) |
+| offset sigma with cancellation bypassed, reported | no limit | 16.037 | mV | tt, sigma of 30 samples | 13.116 | 28.741 | measured on the schematic (stretch) |
+| feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 1.6809 | ns | ss | 1.1898 | 1.6809 | missed on the schematic |
+| sense delay, stretch | at most 0.8 | 1.6809 | ns | ss | 1.1898 | 1.6809 | missed on the schematic (stretch) |
+| phase margin of the offset-cancellation loop (each pair device diode-connected through its offset switch) at the operating point of the end of cancel | at least 45 | 92.882 | deg | ss | 92.882 | 111.97 | met on the schematic |
+| worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 87.856 | % | ss | 16.483 | 87.856 | missed on the schematic |
 | model sense delay against the extracted core | at most 15 |  | % |  |  |  | not measured |
 | self-checking bench of the margin search against its model | at most 0 |  | errors |  |  |  | not measured |
 | outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | violations after the stock OpenROAD flow routes the margin search | at most 0 |  | violations |  |  |  | not measured |
 | worst setup or hold slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup or hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| area of the drawn core, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
-| highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.030316 | V | ff | 0.013302 | 0.030316 | met on the schematic |
-| lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.32381 | V | ff | -0.32381 | -0.015605 | missed on the schematic |
+| highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.03459 | V | ff | 0.010094 | 0.03459 | met on the schematic |
+| lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.55867 | V | ff | -0.55867 | -0.25235 | missed on the schematic |
+| gain of the first stage at LAT, which keeps the output latch's offset (input and cross pairs of 2.52/0.2, 9.6 mV sigma together) under 1 mV referred to the inputs | at least 10 | 12.944 | V/V | sf | 12.944 | 27.449 | met on the schematic |
+| bitline split left at release after a read of the opposite data | at most 0.5 | 2.6113 | mV | fs | 0.8674 | 2.6113 | missed on the schematic |
 
-The last two rows are the project's own. The selected wordline must be released after the access, and the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions. Two more rows of the project's own came after that run: the first stage's gain at LAT must be at least 15, which keeps the output latch's offset under 1 mV referred to the inputs, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV. In that run the offset and delay rows were read in margin mode, and the column testbench had no back-to-back pass. The testbenches below have changed since.
+The last four rows are the project's own. The selected wordline must be released after the access, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
 
 The same run gave these figures at each corner:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| offset sigma, cancellation on (mV) | 3.76 | 6.52 | 14.39 | 5.15 | 10.17 |
-| offset sigma, cancellation bypassed (mV) | 10.35 | 8.67 | 11.98 | 13.51 | 10.77 |
-| sense delay (ns) | 1.64 | 2.56 | 1.17 | 2.21 | 1.44 |
-| injection worst error (%) | 4.10 | 4.28 | 14.13 | 4.51 | 5.38 |
-| lowest gate node (V) | -0.13 | -0.02 | -0.32 | -0.03 | -0.22 |
+| offset sigma, cancellation on (mV) | 3.15 | 9.30 | 3.04 | 19.27 | 3.16 |
+| offset sigma, cancellation bypassed (mV) | 16.04 | 18.91 | 13.38 | 28.74 | 13.12 |
+| sense delay (ns) | 1.33 | 1.68 | 1.19 | 1.42 | 1.42 |
+| sense delay of the core alone, core.toml (ns) | 1.33 | 1.68 | 1.19 | 1.42 | 1.42 |
+| gain at LAT | 26.1 | 18.9 | 17.8 | 12.9 | 27.4 |
+| residual at release (mV) | 2.55 | 0.87 | 1.93 | 1.65 | 2.61 |
+| injection worst error (%) | 16.7 | 87.9 | 26.7 | 31.5 | 16.5 |
+| lowest gate node (V) | -0.46 | -0.26 | -0.56 | -0.25 | -0.54 |
+| cancel loop phase margin (deg) | 105.9 | 92.9 | 112.0 | 99.8 | 109.6 |
 
-At tt the column testbench prints the read energy of each supply group: control 0.41 pJ, precharge and amplifier 0.14 pJ, wordline 0.09 pJ and output latch 0.05 pJ.
+signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. A development run of the column testbench at tt on the same core (signoff sim column --corner tt) split the read energy into control 0.75 pJ, output latch 0.26 pJ, precharge and amplifier 0.23 pJ and wordline 0.08 pJ.
+
+The crossings of the specification's ranges are in doc/crossings.md (the crossings record), and the margin-mode record has not been run on this core.
 
 ### Run time
 
-That CI run took 589 s of wall time on 8 cores, of which the sign-off took 526 s for the testbenches and 42 s for the planted fault. It used 68.8 minutes of user CPU time and 0.9 minutes of system time, within the 80 core-minute ceiling for the whole sign-off run. One offset sample (one ngspice run with its calibration and two searches of 9 reads) took 20 to 33 s of wall time, 25 s on average, with 8 samples running at once. One column run took about 50 s, one injection run 15 s and one delay run 5 s.
+That CI run took 1195 s of wall time on 8 cores and 139.3 minutes of user CPU time (1.5 minutes of system time), which is above the 80 core-minute ceiling for the whole sign-off run. The glasense.toml testbenches took 1045 s of it and its planted fault 69 s. One extracted offset sample (one ngspice run with its calibration and two flip-point searches of 9 and 7 reads) costs about 48 s of CPU time at tt, against 25 s with the schematic core, so the 150 samples of the offset rows take about 120 core-minutes (note on the cost of the offset rows). One column run takes about 90 s, one injection run 40 s and one delay run 20 s.
 
 ## Blocks
 
@@ -75,7 +83,7 @@ That CI run took 589 s of wall time on 8 cores, of which the sign-off took 526 s
 | Column | cells/glasense_column.spice | 16 cells and row drivers, write driver, core and control, written by cells/make_column.py |
 | Core layout | layout/core.py | gdstk drawing of the core on sky130A layers, written to build/layout/glasense_core.gds by `make layout`, with the picture doc/layout.png |
 
-Every block file is hand-written, with the reason for each size beside the device. The column netlist and the six testbench decks are written by short scripts (cells/make_column.py and benches/make_benches.py), and `make test` checks that the committed files match them. The cancel testbench is hand-written. The sizing tables in design/tables are generated by design/tables.py from the decks beside it.
+Every block file is hand-written, with the reason for each size beside the device. The column netlist and the seven generated testbench decks are written by short scripts (cells/make_column.py and benches/make_benches.py), and `make test` checks that the committed files match them. The cancel testbench is hand-written. The sizing tables in design/tables are generated by design/tables.py from the decks beside it.
 
 ## Layout
 
@@ -88,8 +96,8 @@ The transistors stand in rows, each with its tap strip and supply rail along the
 | Rows | Contents |
 |---|---|
 | injector array | the 30 MIM units in eight columns, L R R L R L L R, one bank to a column |
-| injector NMOS | bottom-plate switches under the columns that hold their bits, INJ on the centre line |
-| injector decoders | NMOS and PMOS rows for bits 0 and 1, then for bits 2 and 3 with the mode switches |
+| injector NMOS | bottom-plate switches under the columns that hold their bits, and each bank's rail switches |
+| injector decoders | NMOS and PMOS rows for bits 0 and 1 with the sign inverters, then for bits 2 and 3 with the mode switches |
 | latch NMOS | footer (low threshold, under lvtn) and tail, set-reset stacks mirrored about the CVSL inputs on the centre line |
 | latch PMOS | loads and resets on the centre line, set-reset pull-ups |
 | pair | M1 and M2 as ABBA fingers (an A-B and a B-A strip) with a shorted dummy at each end, NMOS switches mirrored about them |
@@ -99,18 +107,19 @@ CL and CR lie over the last two rows as a cross-quad, CL at the lower left and u
 
 Every device size sits in a table above its block's function (AMP_SIZES, LATCH_SIZES, INJECTOR_SIZES), so when a size changes in cells/ you change the same entry there and run `make layout`. A device added or removed must also be added to or removed from its row.
 
-The figures below come from `signoff run signoff/core.toml` and `signoff extract signoff/core.toml glasense_core` on the layout of commit ddce49d. The row core_sense_delay is pending, because the testbench of the core alone is not written yet, so that run ends in SIGNOFF OPEN.
+The figures below come from `signoff run signoff/core.toml`, `signoff extract signoff/core.toml glasense_core` and the wiring checker layout/parasitics.py on the layout of commit 9452272. The wiring checker's targets are development targets of this layout, not rows; it misses four of them (the bitline wiring, the gate nodes' mutual coupling by 0.01 fF and the gate nodes' coupling to VSS by 0.11 fF).
 
 | Figure | Value |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no error |
-| LVS, Magic extraction against netgen | 174 devices and 26 ports match, the 2 dummies dropped |
-| Area (glasense_core.area_um2) | 1145.2 um2, 21.9 by 52.2 um |
-| Wiring capacitance (glasense_core.wiring_fF) | 369.5 fF |
-| Wiring on BL and BLB | 27.9 and 27.1 fF, against the 2 fF estimated in the schematic |
-| Wiring on GL and GR | 17.3 and 17.9 fF |
+| LVS, Magic extraction against netgen | 159 devices match uniquely, the dummies dropped |
+| Area (glasense_core.area_um2) | 2418.6 um2, 29.8 by 81.1 um |
+| Wiring on BL and BLB, without CL and CR | 16.7 and 16.7 fF (23.2 fF with the bitline's coupling to its own gate node) |
+| Wiring on GL and GR, without CL and CR | 7.6 and 7.3 fF |
+| Coupling between GL and GR | 0.51 fF |
+| Capacitance on each drain, DL and DR | 11.6 and 11.5 fF of wiring and coupling, about 30 fF with the devices |
 
-The area is above the 1,000 um2 that the plan aims for. The column benches still simulate the schematic core, so no figure in the Results above reads the drawing yet (note on bitline wiring of the drawn core).
+The area is more than twice the 1,000 um2 that the plan aims for: the pair, CL and CR and the switches grew to regenerate on the drawn load (note on gain and delay on the drawn load), and the injector gained its rail switches and stronger gate-line drivers (note on the injector's gate lines). The core_area row of signoff/core.toml reports it with no limit.
 
 ## Ports
 
@@ -143,7 +152,7 @@ In margin mode (TM high) both injector banks are connected to the bitlines. The 
 | Testbench | Deck | What it does |
 |---|---|---|
 | column | benches/column.sp | from power-up, writes a checkerboard into the 16 rows, reads each row with an idle cycle after it, then does the same with the inverse. A last pass reads the 16 rows in consecutive cycles, so reads of opposite data run back to back at 200 MHz. DOUT is checked just before the next read's LAT. Prints errors over both passes, read_energy_pj and each supply group's energy averaged over the 48 reads, gate_min_v and wordline_low_max_v |
-| offset | benches/offset.sp | one run a mismatch sample, at the normal load. An idle cycle calibrates the split per volt of bench step, then two binary searches of 9 reads each find the step at which DOUT flips, with cancellation on (span of 40 mV either side, 0.16 mV resolution) and bypassed (51.2 mV either side, 0.2 mV). Prints offset_mv and bypass_offset_mv, the split BL - BLB at which DOUT flips, or an error where a search ends at the edge of its span or the step leaves its window |
+| offset | benches/offset.sp | one run a mismatch sample, at the normal load. An idle cycle calibrates the split per volt of bench step, then two binary searches find the step at which DOUT flips, with cancellation on (9 reads over 80 mV either side, 0.31 mV resolution) and bypassed (7 reads over 102.4 mV either side, 1.6 mV). Prints offset_mv and bypass_offset_mv, the split BL - BLB at which DOUT flips, or an error where a search ends at the edge of its span or the step leaves its window |
 | delay | benches/delay.sp | normal-load reads of +30, -30, +30 and -30 mV with no row selected, the split set by an idle-cycle calibration in the same run. glasense/measure.py reads the last two reads from the raw file and prints sense_delay_ns (release to 90% DOUT swing), split_at_lat_mv, gain_at_lat (split at LAT over 30 mV) and residual_mv (split at release), each the worse of the two |
 | inject | benches/inject.sp | the 30 nonzero codes in idle cycles with TM high, each split read 1 ns after the rise. Prints worst_error_pct against code times 2 mV |
 | cancel | benches/cancel.sp | a write and the cancel after it, then each diode loop broken at a copy of its offset switch with a Tian probe and biased at its current at the end of cancel. Prints phase_margin_deg, unity_gain_mhz and loop_dc_gain_db of the worse loop, phase_margin_10x_deg, and phase_margin_held_deg with the drain held at VDD. It includes the schematic precharge and amplifier, because the loop is broken at a copy of the offset switch, which the flat extracted core does not have, so this row alone reads the schematic amplifier |
@@ -163,7 +172,7 @@ Two commands do the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make column` | Creates the Python environment, then writes and reads a checkerboard and its inverse at 200 MHz at the typical corner, printing DOUT of every read and the error count |
+| `make column` | Creates the Python environment and draws the core, then writes and reads a checkerboard and its inverse at 200 MHz at the typical corner on the extracted core, printing the error count and each row's figure; DOUT of every read is in the run log. It fails only if a bit reads wrong, since rows such as the read energy are still missed at tt |
 | `make test` | Runs the tests of the measurement, the margin-mode record and the generated netlists |
 
 `make sim BENCH=delay CORNER=ss` runs one testbench at one corner, `make margin-record` records margin mode at every corner, and `make signoff` runs the whole sign-off. `bash .ci/run` is what CI runs.

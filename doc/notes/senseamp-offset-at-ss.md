@@ -13,3 +13,6 @@ The offset with cancellation follows the bypassed offset of the same sample at 1
 
 ## Status
 Not met at ss. The next changes to try are a larger CL, which lowers the share of the threshold that the gate node's own capacitance leaves uncancelled, and a drain preset to a level a fixed step above the settling point rather than to VDD.
+
+## On the extracted core
+With the drawn core, the larger CL (two 3.7 um units a side), the drains preset through the cross switches and the cross switches opening at LAT, the CI run of commit 9452272 gave 3.1 mV at tt, 3.0 mV at ff and 3.2 mV at fs, so the normal-load offset is met at those corners. At ss it gave 9.3 mV (18.9 mV bypassed) and at sf 19.3 mV (28.7 mV bypassed), where the samples spread from -42 to +33 mV. At the slow-NMOS corners the diodes end the cancel far from converged (the cancel testbench at ss shows 0.24 and 2.5 uA in the two diodes with no mismatch), so the stored voltage holds part of the previous read rather than the threshold (note on memory at release). The attempts there that make the cancel converge also cut the gain at LAT, so none is kept yet.

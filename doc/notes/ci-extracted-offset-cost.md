@@ -1,0 +1,18 @@
+# Cost of the offset rows on the extracted core
+
+## Symptom
+With the extracted core in every column deck, one offset sample (one ngspice run with its calibration and two flip-point searches) took 71 s of CPU time at tt, against about 25 s with the schematic core. The offset rows ask for 30 samples at each of five corners, so they alone came to about 180 core-minutes, above the 80 core-minute ceiling for the whole sign-off run.
+
+## Cause
+The extracted core carries about a thousand capacitors, most of them couplings between its nets, and every search read simulates the power-up, an idle access and the read, 11.6 ns in all. About three quarters of each read's time goes on the part before the split is applied, which is the same in every read of a sample.
+
+## Attempts
+Each figure is the CPU time of one sample at tt, with two samples running at once (signoff sim offset --corner tt --samples 2).
+
+1. Step limit of 100 ps instead of 50 ps (the .tran print step, which ngspice also takes as its largest step): 57 s, the same flip points to the last digit.
+2. Attempt 1 with nine reads over 80 mV either side with cancellation (0.31 mV, where one sample at sf had lain beyond the old 40 mV span) and seven reads over 102.4 mV bypassed (1.6 mV, for a figure with no limit): 44 to 53 s, flip points within one step of the earlier ones.
+3. One access instead of two before the read: 38 s, but both samples moved by about 0.9 mV, because the cancel after power-up is not the one after an access. Not kept.
+4. Solver settings (trtol 10, reltol 2e-3, vntol 1e-5, Gear integration) on one read: at most 15% less time, and reltol 2e-3 moved a flip point. Not kept.
+
+## Status
+Not met. Attempts 1 and 2 are kept. The offset rows cost about 120 core-minutes, and the README gives the measured CI run. Restarting each read from a saved state just before the split, or a search that uses the regenerated split rather than DOUT alone, would cut it further.
