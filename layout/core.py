@@ -2,6 +2,7 @@
 # glasense core layout
 
 import sys
+from functools import partial
 from pathlib import Path
 
 import gdstk
@@ -616,15 +617,18 @@ AMP_SIZES = {
     "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (2.52, 0.6),
     "XCL1": 3.7,
 }
-LOW_THRESHOLD = {"XMF", "XMT"}
+LOW_THRESHOLD = {"XMF", "XMT", "XSP1", "XRP1"}
+
+
+def sized(table, name, left, gate, right, supply, pad="auto"):
+    """A transistor of the named size, low-threshold where LOW_THRESHOLD lists it."""
+    w, l = table[name]
+    return transistor(w, l, left, gate, right, supply, pad, name in LOW_THRESHOLD)
 
 
 def amp_rows():
     size = AMP_SIZES
-
-    def mos(name, left, gate, right, supply, pad="auto"):
-        w, l = size[name]
-        return transistor(w, l, left, gate, right, supply, pad, name in LOW_THRESHOLD)
+    mos = partial(sized, size)
 
     # Pair row: ABBA as an A-B strip and a B-A strip on the centre line, so each drain has
     # two end regions and the sources are inside, with a shorted dummy at each end. Each
@@ -671,15 +675,10 @@ LATCH_SIZES = {
     "XSP1": (3.78, 0.35), "XSP2": (0.42, 0.15), "XSN1": (1.26, 0.15), "XSN2": (1.26, 0.15),
     "XRP1": (3.78, 0.35), "XRP2": (0.42, 0.15), "XRN1": (1.26, 0.15), "XRN2": (1.26, 0.15),
 }
-LATCH_LOW_THRESHOLD = {"XSP1", "XRP1"}
 
 
 def latch_rows():
-    size = LATCH_SIZES
-
-    def mos(name, left, gate, right, supply, pad="auto"):
-        w, l = size[name]
-        return transistor(w, l, left, gate, right, supply, pad, name in LATCH_LOW_THRESHOLD)
+    mos = partial(sized, LATCH_SIZES)
 
     # NMOS: set-reset stack at the end, cross pair and input towards the foot
     n_half = [
