@@ -18,7 +18,7 @@ glasense is an offset-cancelled sense-amplifier column for SRAM on SKY130 at 1.8
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 9452272 on 2026-12-25, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run; only the text of the gain row has been brought up to the current pair sizes, which keep the same area. Every row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 6ce5c3e on 2026-12-25 (an earlier run on commit 9452272 gave the same figures to the last digit), which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run; only the text of the gain row has been brought up to the current pair sizes, which keep the same area. Every row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The crossings of the specification's ranges are in doc/crossings.md (the crossin
 
 ### Run time
 
-That CI run took 1195 s of wall time on 8 cores and 139.3 minutes of user CPU time (1.5 minutes of system time), which is above the 80 core-minute ceiling for the whole sign-off run. The glasense.toml testbenches took 1045 s of it and its planted fault 69 s. One extracted offset sample (one ngspice run with its calibration and two flip-point searches of 9 and 7 reads) costs about 48 s of CPU time at tt, against 25 s with the schematic core, so the 150 samples of the offset rows take about 120 core-minutes (note on the cost of the offset rows). One column run takes about 90 s, one injection run 40 s and one delay run 20 s.
+The CI run of commit 6ce5c3e took 660 s of wall time on 8 cores and 75.1 minutes of user CPU time (1.1 minutes of system time), just inside the 80 core-minute ceiling for the whole sign-off run. The glasense.toml testbenches took 563 s of it. The run of commit 9452272, with the same netlists and the same figures, took 1195 s and 139.3 user minutes on the same machine, so the margin depends on the machine's load and is not assured. The offset rows dominate: the 150 extracted offset samples (one ngspice run each, with its calibration and two flip-point searches of 9 and 7 reads) took 26 to 34 s each with eight running at once in the faster run, against about 25 s with the schematic core before (note on the cost of the offset rows). One column run takes about 90 s, one injection run 40 s and one delay run 20 s.
 
 ## Blocks
 

@@ -12,7 +12,7 @@ The corner rows run at tt, ss, ff, sf and fs. The specification's ranges (1.62 t
 
 ## Results
 
-The table below comes from `make crossings CORES=8` on commit 252113b, with the extracted core. The injection figures of that run predate the faster gate-line drivers of commit 9452272; the injection testbench was rerun at the crossings on that commit (second table).
+The table below comes from `make crossings CORES=8` on commit 252113b, with the extracted core. The injection figures of that run predate the faster gate-line drivers of commit 9452272; the injection testbench was rerun at the crossings on commit 6ce5c3e, whose injector is that of 9452272 (second table).
 
 | Crossing | Sense delay (ns) | Gain at LAT | Residual (mV) | Column errors | Read energy (pJ) | Lowest gate node (V) | Wordline after the access (V) | Cancel phase margin (deg) | Injection worst error (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -21,6 +21,14 @@ The table below comes from `make crossings CORES=8` on commit 252113b, with the 
 | ff_hot_low | 1.63 | 10.9 | 0.39 | 0 | 1.22 | -0.12 | 0.026 | 102.5 | 44 |
 | ss_passives_low | 1.66 | 18.4 | 0.68 | 0 | 1.00 | -0.23 | 0.010 | 90.8 | 133 |
 | ff_passives_high | 1.18 | 18.3 | 2.23 | 0 | 1.85 | -0.59 | 0.034 | 113.6 | 32 |
+
+| Crossing | Injection worst error (%), commit 6ce5c3e |
+|---|---|
+| ss | 87.9 |
+| ss_hot | 124 |
+| ff_hot_low | 34.1 |
+| ss_passives_low | 89.5 |
+| ff_passives_high | 35.3 |
 
 Limits: sense delay at most 1.5 ns, gain at LAT at least 10, residual at most 0.5 mV, no column errors, read energy at most 0.4 pJ (set at tt only), lowest gate node at least -0.3 V, wordline at most 0.1 V, phase margin at least 45 degrees, injection error at most 15%.
 
