@@ -194,7 +194,7 @@ These findings came from reading the first column's waveforms and from a review 
 Findings on the drawn core
 --------------------------
 
-These cases came from the first runs of the extracted core and from a review of the control block and the bounded-tail amplifier. Figures are from development runs with ``signoff sim`` on the extracted core at the corner named, unless the README names a CI run.
+These cases came from the first runs of the extracted core and from a review of the control block and the bounded-tail amplifier. Each figure comes from the run that the cited note names, or from a CI run that the README names.
 
 .. list-table::
    :header-rows: 1

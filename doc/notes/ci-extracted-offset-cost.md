@@ -7,7 +7,7 @@ With the extracted core in every column deck, one offset sample (one ngspice run
 The extracted core carries about a thousand capacitors, most of them couplings between its nets, and every search read simulates the power-up, an idle access and the read, 11.6 ns in all. About three quarters of each read's time goes on the part before the split is applied, which is the same in every read of a sample.
 
 ## Attempts
-Each figure is the CPU time of one sample at tt, with two samples running at once (signoff sim offset --corner tt --samples 2).
+Each figure is the CPU time of one sample at tt, with two samples running at once (signoff sim offset --corner tt --samples 2, on the extracted core of commit 7405438, with the deck changes applied in the working tree before commit 252113b).
 
 1. Step limit of 100 ps instead of 50 ps (the .tran print step, which ngspice also takes as its largest step): 57 s, the same flip points to the last digit.
 2. Attempt 1 with nine reads over 80 mV either side with cancellation (0.31 mV, where one sample at sf had lain beyond the old 40 mV span) and seven reads over 102.4 mV bypassed (1.6 mV, for a figure with no limit): 44 to 53 s, flip points within one step of the earlier ones.

@@ -7,4 +7,4 @@ Two faults of the control block showed on the column testbench at tt after the L
 TW has a gate of its own (an AOI22 of the inverted clock with cancel_n, and of the clock with the read's own term), so the footer is on from the cancel to the end of a read only. The LAT timer is restored by the clock, and the SAE and WLE enables are NAND3 gates that include CLK, so both stay low once the clock has fallen, whatever LAT does. The wordline row (wordline_released, at most 0.1 V) then read 0.026 V at tt on the schematic.
 
 ## Runs
-The figures come from the column testbench at tt (signoff sim column --corner tt) on the commit that made the change, on the schematic core.
+The figures come from the column testbench at tt (signoff sim column --corner tt) on commit 62de6e1, which made the change, on the schematic core.

@@ -45,9 +45,9 @@ The whole column then drew 0.60 pJ a read in the column testbench at tt: control
 1. Control rebuilt from gate cells with one gate a phase: control 0.41 to 0.33 pJ, whole read 0.58 pJ.
 2. Backup delay and detector removed, LAT from the timer: control 0.29 pJ, whole read 0.60 pJ, because the output latch grew at the same time.
 
-3. LAT's inverter halved (XLAP and XLAN at half width), on the extracted core of the first drawn layout at tt: control 0.430 to 0.415 pJ, whole read 0.867 to 0.848 pJ. The slower LAT edge cost more delay at ss than it saved, so the change was reverted.
+3. LAT's inverter halved (XLAP and XLAN at half width), on the extracted core of the first drawn layout (commit e9e757d) at tt, in the column testbench: control 0.430 to 0.415 pJ, whole read 0.867 to 0.848 pJ. The slower LAT edge cost more delay at ss than it saved, so the change was reverted.
 
-On the extracted core with the cross switches opening at LAT, the drains preset through the cross switches, a 1.68 um precharge and the faster output latch, the column testbench at tt (development run of that commit, signoff sim column --corner tt) gave 1.36 pJ a read: control 0.76 pJ, output latch 0.27 pJ, precharge and amplifier 0.25 pJ and wordline 0.08 pJ. The bitline falls to VSS in a column read before the LAT timer fires (see the note on the gate floor in column reads), so the bitline, drain and XE energies are at their largest.
+On the extracted core with the cross switches opening at LAT, the drains preset through the cross switches, a 1.68 um precharge and the faster output latch, the column testbench at tt (signoff sim column --corner tt on commit 92dfd4e) gave 1.36 pJ a read: control 0.76 pJ, output latch 0.27 pJ, precharge and amplifier 0.25 pJ and wordline 0.08 pJ. The bitline falls to VSS in a column read before the LAT timer fires (see the note on the gate floor in column reads), so the bitline, drain and XE energies are at their largest.
 
 ## Status
 Not met. The largest items left are LAT's own driver and load, the timer node (whose inverter input and long device make it about 10 fF), and PRE_B. The next step is a smaller LAT inverter with the WLE stop moved off LAT, and a timer node that drives a minimum inverter.

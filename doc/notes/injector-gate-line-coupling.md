@@ -8,10 +8,10 @@ The decoders of bits 0 and 1 of one bank sit on the other half of the core, over
 
 ## Attempts
 1. Decoder NMOS stacks at 3x, so that INJE and the gate lines step well before the split is read (earlier commit): the steps arrived in time, but the split still had the wrong sign.
-2. Both banks' gate lines step on every code, and the sign picks each bank's rail (INJ for the selected bank, VSS for the other) through a pair of NMOS switches. The gate-line coupling is then common to both bitlines. Injection testbench at tt, signoff sim inject: every split has the right sign and grows with the code, at about 1.1 mV a code and an offset near -0.45 mV. Worst error 74%.
-3. INJ raised from 50.2 mV to 91.5 mV, because the extracted bitline with its closed cross switches and larger drains is about 1.8 times the schematic's: 1.33 mV at code +1 and 2.16 mV at code -1, worst error 34% at tt.
+2. Both banks' gate lines step on every code, and the sign picks each bank's rail (INJ for the selected bank, VSS for the other) through a pair of NMOS switches. The gate-line coupling is then common to both bitlines. Injection testbench at tt, signoff sim inject on the working tree that became commit 7405438, with INJ still at 50.2 mV: every split has the right sign and grows with the code, at about 1.1 mV a code and an offset near -0.45 mV. Worst error 74%.
+3. INJ raised from 50.2 mV to 91.5 mV (commit 7405438), because the extracted bitline with its closed cross switches and larger drains is about 1.8 times the schematic's: 1.33 mV at code +1 and 2.16 mV at code -1, worst error 34% at tt.
 
-4. The gate lines' inverters at 4x to 8x and INJE's NAND at 3x, because at ss the gate line of bit 0 rose in 0.85 ns from a minimum PMOS and the split was read before the plates had moved. Injection testbench at the five corners (signoff sim inject, development run): 16.7% at tt, 88% at ss, 27% at ff, 31% at sf and 16.5% at fs.
+4. The gate lines' inverters at 4x to 8x and INJE's NAND at 3x, because at ss the gate line of bit 0 rose in 0.85 ns from a minimum PMOS and the split was read before the plates had moved. Injection testbench at the five corners (signoff sim inject on commit 9452272; the CI runs of 9452272 and 6ce5c3e gave the same figures): 16.7% at tt, 88% at ss, 27% at ff, 31% at sf and 16.5% at fs.
 
 ## Status
 Not met. The offset of about -0.4 mV comes from the idle access itself: the cross switches close after release and share the drains, which end the cancel unequal (see the note on memory at release), with the bitlines, and the floating pair moves them until the split is read. The error is largest at the small positive codes. At ss the plates of bit 2 and bit 3 also settle later than the read at 1 ns after the rise.

@@ -4,7 +4,7 @@
 After the memory fix of the note on memory at release the core delay row (sense delay of the drawn core alone, at most 1.5 ns) was met at tt and ff but was 1.81 ns at ss and 1.53 ns at sf and fs. From LAT to DOUT took 0.5 to 0.6 ns at ss, because the output latch resolved slowly: Q fell in about 0.3 ns through its NMOS cross pair of 1.68/0.3.
 
 ## Attempts
-Figures are from the core delay testbench on the extracted core in a development harness, as tt / ss / ff / sf / fs, all on attempt 3 of the memory note.
+Figures are from the core delay testbench on the extracted core of commit 34f658f in a development harness (as in the note on memory at release), as tt / ss / ff / sf / fs, all on attempt 3 of the memory note.
 
 | Attempt | Change | Sense delay (ns) |
 |---|---|---|

@@ -7,7 +7,7 @@ On the extracted core the column testbench at tt gave a lowest gate node of -0.4
 The LAT timer fires about 0.87 ns after release at tt, which suits the 30 mV split of the delay testbench. A cell read gives a split of more than 100 mV by the time the tail opens, so the pair regenerates to the rail before LAT opens the cross switches. The drawn core's larger pair and tail, sized for the gain at LAT on the drawn load (see the note on gain and delay on the drawn load), make this faster.
 
 ## Attempts
-Column testbench at tt on the extracted core, in a development harness.
+Column testbench at tt on the extracted core of commit 92dfd4e, in a development harness (the signoff deck of the column copied with signoff's start-up file, the change applied to it).
 
 1. The core as committed: lowest gate node -0.47 V, no read error, 1.34 pJ a read.
 2. A NAND2 on BL and BLB that turns SAE, WLE and the cross switches off once either bitline falls through its trip point: -0.40 V, one read error, 1.36 pJ. The losing bitline still reached 0.05 V, because the detector and its gates take about 0.2 ns, in which the bitline falls about 0.7 V.

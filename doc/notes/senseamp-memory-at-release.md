@@ -7,7 +7,7 @@ On the extracted core the core delay testbench (two reads of opposite data at 20
 The diodes can only pull a gate node down. A gate that starts the cancel below its final level stays there, and the other side settles alone, so the pair stores the previous read. Three things left the halves unequal when OC closed. The cross switches stayed closed and the footer on until the clock fell, so the losing drain ended near 0.1 V and the losing bitline near 0.3 V. The drain preset (PS_B low for about 0.25 ns at tt, a minimum PMOS) lifted the losing drain only to about 0.7 V while the other sat at 1.8 V. The bitlines were still rising through CL when OC closed.
 
 ## Attempts
-Each figure is from the core delay testbench on the extracted core, run at the five corners in a development harness, as tt / ss / ff / sf / fs.
+Each figure is from the core delay testbench on the extracted core, run at the five corners in a development harness (the signoff decks of core_delay copied with signoff's start-up file, the change applied to the deck and the extracted netlist), as tt / ss / ff / sf / fs. The row before and attempts 1 to 4 ran on the extracted core of commit 34f658f, attempts 5 to 9 on that of commit 7405438.
 
 | Attempt | Change | Sense delay (ns) | Residual (mV) | Gain at LAT |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ Each figure is from the core delay testbench on the extracted core, run at the f
 | 8 | 6 with a regular-threshold footer | 1.43 / 1.77 / 1.22 / 1.98 / 1.46 | 0.46 / 1.1 / 0.19 / 0.85 / 0.40 | 10 / 19 / 8.2 / 5.1 / 12 |
 | 9 | 6 with the LAT timer's long device at l = 2.5 | 1.52 / 1.90 / 1.32 / 1.83 / 1.57 | 0.33 / 2.0 / 0.14 / 0.88 / 0.32 | 9.9 / 23 / 8.6 / 7.5 / 13 |
 
-A ramp of l = 1.8 without attempt 3's change failed the second read at ss and sf. Attempts 5 to 9 show the trade. Once the preset window is long enough for the drains to be equal when OC closes, the memory goes (residual 0.1 to 0.4 mV where the cancel finishes), and both reads of a pair regenerate alike. But the drains' 30 fF, preset to VDD, leave the gate nodes high, and in the time left the cancel ends with the gates near threshold only where it converges; there the pair starts its regeneration from a low overdrive, and the gain at LAT falls to 5 to 10. At sf and ss the long-channel ramp also takes the cancel time away. Attempt 4 shows that a longer preset removes most of the memory at tt, but the long-channel ramp grows so much at ss that the cancel left after it is too short. Attempt 3 is kept, with the faster output latch of the note on the core delay at ss, because it meets the delay at four corners and the gain at LAT at all five. Attempts 5 to 9 were run on that commit's extracted core.
+A ramp of l = 1.8 without attempt 3's change failed the second read at ss and sf. Attempts 5 to 9 show the trade. Once the preset window is long enough for the drains to be equal when OC closes, the memory goes (residual 0.1 to 0.4 mV where the cancel finishes), and both reads of a pair regenerate alike. But the drains' 30 fF, preset to VDD, leave the gate nodes high, and in the time left the cancel ends with the gates near threshold only where it converges; there the pair starts its regeneration from a low overdrive, and the gain at LAT falls to 5 to 10. At sf and ss the long-channel ramp also takes the cancel time away. Attempt 4 shows that a longer preset removes most of the memory at tt, but the long-channel ramp grows so much at ss that the cancel left after it is too short. Attempt 3 is kept, with the faster output latch of the note on the core delay at ss, because it meets the delay at four corners and the gain at LAT at all five.
 
 ## Status
 Not met. The residual row stays open at 1 to 2.3 mV. A preset window that tracks the drains' restore rather than a long-channel ramp, or a restore of the drains in the dead time after LAT, is the next step; both change the phases of the plan and need their own review first.
