@@ -124,21 +124,19 @@ def test_worst_figures_in_either_order(tmp_path, capsys, case):
                                           "gain_at_lat": 25.0 / 30, "residual_mv": 0.0}, abs=1e-3)
 
 
-@pytest.mark.parametrize("case", ["gain_low_first", "gain_low_last"])
-def test_worst_gain_in_either_order(tmp_path, capsys, case):
+GAIN_WORST = {"gain_at_lat": (15.0, GAIN_TOLERANCE), "split_at_lat_mv": (450.0, SPLIT_TOLERANCE_MV)}
+RESIDUAL_WORST = {"residual_mv": (0.45, RESIDUAL_TOLERANCE_MV)}
+
+
+@pytest.mark.parametrize("case, expected", [("gain_low_first", GAIN_WORST), ("gain_low_last", GAIN_WORST),
+                                            ("residual_high_first", RESIDUAL_WORST),
+                                            ("residual_high_last", RESIDUAL_WORST)])
+def test_worst_of_one_figure_in_either_order(tmp_path, capsys, case, expected):
     path = make_raw.write_case(tmp_path, case)
     code, out, _ = run(capsys, path, "--vdd", 1.8, "--expect", "1,0", "--applied-mv", 30)
     assert code == 0
-    assert figures(out)["gain_at_lat"] == pytest.approx(15.0, abs=GAIN_TOLERANCE)
-    assert figures(out)["split_at_lat_mv"] == pytest.approx(450.0, abs=SPLIT_TOLERANCE_MV)
-
-
-@pytest.mark.parametrize("case", ["residual_high_first", "residual_high_last"])
-def test_worst_residual_in_either_order(tmp_path, capsys, case):
-    path = make_raw.write_case(tmp_path, case)
-    code, out, _ = run(capsys, path, "--vdd", 1.8, "--expect", "1,0", "--applied-mv", 30)
-    assert code == 0
-    assert figures(out)["residual_mv"] == pytest.approx(0.45, abs=RESIDUAL_TOLERANCE_MV)
+    for name, (value, tolerance) in expected.items():
+        assert figures(out)[name] == pytest.approx(value, abs=tolerance)
 
 
 def test_worst_figures_function():
