@@ -61,7 +61,7 @@ The same run gave these figures at each corner:
 
 signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. A run of the column testbench at tt (signoff sim column --corner tt on the working tree that became commit 252113b, whose read energy, 1.320 pJ, is within 0.1% of the CI figure) split the read energy into control 0.75 pJ, output latch 0.26 pJ, precharge and amplifier 0.23 pJ and wordline 0.08 pJ.
 
-The crossings of the specification's ranges are in doc/crossings.md (the crossings record), and the margin-mode record has not been run on this core.
+The crossings of the specification's ranges are in the crossings record (Crossings of the specification's ranges), and the margin-mode record has not been run on this core.
 
 ### Run time
 
