@@ -65,7 +65,7 @@ The crossings of the specification's ranges are in the crossings record (Crossin
 
 ### Run time
 
-The CI run of commit 6ce5c3e took 660 s of wall time on 8 cores and 75.1 minutes of user CPU time (1.1 minutes of system time), just inside the 80 core-minute ceiling for the whole sign-off run. The glasense.toml testbenches took 563 s of it. The run of commit 9452272, with the same netlists and the same figures, took 1195 s and 139.3 user minutes on the same machine, so the margin depends on the machine's load and is not assured. The offset rows dominate: the 150 extracted offset samples (one ngspice run each, with its calibration and two flip-point searches of 9 and 7 reads) took 26 to 34 s each with eight running at once in the faster run, against about 25 s with the schematic core before (note on the cost of the offset rows). One column run takes about 90 s, one injection run 40 s and one delay run 20 s.
+The CI run of commit 6ce5c3e took 660 s of wall time on 8 cores and 75.1 minutes of user CPU time (1.1 minutes of system time), just inside the 80 core-minute ceiling for the whole sign-off run. The glasense.toml testbenches took 563 s of it. The runs of commit 9452272 and of commit 14f98b9 (which changes only tests and documents), with the same netlists and the same figures, took 1195 s and 139.3 user minutes, and 774 s and 88.3 user minutes, on the same machine, so the ceiling holds only when the machine is otherwise idle and is not assured. The offset rows dominate: the 150 extracted offset samples (one ngspice run each, with its calibration and two flip-point searches of 9 and 7 reads) took 26 to 34 s each with eight running at once in the faster run, against about 25 s with the schematic core before (note on the cost of the offset rows). One column run takes about 90 s, one injection run 40 s and one delay run 20 s.
 
 ## Blocks
 

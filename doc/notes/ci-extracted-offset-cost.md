@@ -15,4 +15,4 @@ Each figure is the CPU time of one sample at tt, with two samples running at onc
 4. Solver settings (trtol 10, reltol 2e-3, vntol 1e-5, Gear integration) on one read: at most 15% less time, and reltol 2e-3 moved a flip point. Not kept.
 
 ## Status
-Attempts 1 and 2 are kept. Two CI runs of the same netlists then took 141 core-minutes (commit 9452272) and 76.2 core-minutes (commit 6ce5c3e) on this machine, so the ceiling holds only when the machine is otherwise idle. The README gives both runs. Restarting each read from a saved state just before the split, or a search that uses the regenerated split rather than DOUT alone, would cut it further.
+Attempts 1 and 2 are kept. Three CI runs of the same netlists then took 141 core-minutes (commit 9452272), 76.2 (commit 6ce5c3e) and 89.5 (commit 14f98b9) on this machine, so the ceiling is not assured. The README gives the runs. Restarting each read from a saved state just before the split, or a search that uses the regenerated split rather than DOUT alone, would cut it further.
