@@ -390,8 +390,19 @@ def offset_margin_bench():
     return "\n".join(lines) + "\n"
 
 
+def model_sense_bench():
+    """The delay testbench with the tail enable and both gate nodes written as well, for the model."""
+    text = delay_bench().replace("glasense sense delay", "glasense sense delay for the model", 1)
+    text = text.replace(" v(spl) v(splb)\n", " v(spl) v(splb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)\n", 1)
+    return text.replace("  write delay.raw oc dout lat bl blb\n",
+                        "  let sae = v(xcol.sae)\n  let gl = v(xcol.xcore.xsa_gl)\n  let gr = v(xcol.xcore.xsa_gr)\n"
+                        "  write sense.raw oc dout lat bl blb sae gl gr\n", 1).replace(
+                        "so delay.raw is not written", "so sense.raw is not written", 1)
+
+
 BENCHES = {"column": column_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench,
-           "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench, "core_delay": core_delay_bench}
+           "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench, "core_delay": core_delay_bench,
+           "model_sense": model_sense_bench}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
