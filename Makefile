@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/glasense.toml
 
-.PHONY: all venv column test netlists benches tables layout signoff sim margin-record crossings clean
+.PHONY: all venv column test netlists benches tables layout signoff sim margin-record model-record crossings clean
 
 all: netlists benches
 
@@ -53,6 +53,11 @@ CORES ?= 2
 margin-record: venv layout
 	$(PYTHON) benches/margin_record.py --config $(CONFIG) --corners $(CORNERS) --samples $(SAMPLES) \
 		--cores $(CORES) --output build/margin-record.md $(if $(DRY_RUN),--dry-run)
+
+# model over supply and temperature at every process corner, outside CI
+model-record: venv layout
+	$(PYTHON) benches/model_record.py --config $(CONFIG) --corners $(CORNERS) --cores $(CORES) \
+		--output build/model-record.md $(if $(DRY_RUN),--dry-run)
 
 # shortest testbench of each block at the crossings of the ranges, outside CI
 CROSSINGS := signoff/crossings/glasense.toml

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Model record over supply and temperature."""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+SUPPLIES = ["1.62", "1.8", "1.98"]
+TEMPERATURES = ["-40", "27", "105"]
+FIGURES = ["residual_offset_mv", "noise_estimate_mv", "sense_delay_ns", "model_sense_delay_ns", "delay_error_pct"]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def simulate(config, corner, folder, cores, dry_run):
+    """Run the model at one process corner over every supply and temperature."""
+    command = ["signoff", "sim", config, "model", "--corner", corner, "--out", str(folder), "-j", str(cores),
+               "--at", "vdd=" + ",".join(SUPPLIES), "--at", "temp=" + ",".join(TEMPERATURES)]
+    print("model-record: " + " ".join(command), flush=True)
+    if dry_run:
+        return
+    done = subprocess.run(command, capture_output=True, text=True)
+    print(done.stdout, end="", flush=True)
+    if done.returncode:
+        print(done.stderr, end="", file=sys.stderr)
+        print(f"model-record: signoff sim of the model at {corner} ended with {done.returncode}", file=sys.stderr)
+
+
+def read_run(path):
+    """Figures of one model run, or the reason there are none."""
+    if not path.is_file():
+        return {}, [f"{path} is missing"]
+    values, problems = {}, []
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in FIGURES:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                problems.append(f"{path}: unreadable figure '{line.strip()}'")
+        elif line.startswith("model: error:"):
+            problems.append(f"{path.parent.name}: {line}")
+    problems += [f"{path.parent.name}: no {name}" for name in FIGURES if name not in values and not problems]
+    return values, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Record the model's offset, noise and delay over supply and "
+                                                 "temperature at each process corner.")
+    parser.add_argument("--config", default="signoff/glasense.toml")
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--output", type=Path, default=Path("build/model-record.md"))
+    parser.add_argument("--dry-run", action="store_true", help="print the simulations and run nothing")
+    args = parser.parse_args(argv)
+    if args.cores < 1:
+        parser.error("--cores must be at least 1")
+    base = args.output.parent / "model-record"
+
+    # simulate each process corner
+    for corner in args.corners:
+        simulate(args.config, corner, base / corner, args.cores, args.dry_run)
+    if args.dry_run:
+        print(f"model-record: would write {args.output}")
+        return 0
+
+    # collect the figures
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    rows, problems = [], []
+    for corner in args.corners:
+        for temperature in TEMPERATURES:
+            for supply in SUPPLIES:
+                run = base / corner / "spec" / "model" / f"{corner}_temp_{float(temperature)}_vdd_{supply}"
+                values, run_problems = read_run(run / "command.log")
+                problems += run_problems
+                text = [f"{values[name]:.3f}" if name in values else "-" for name in FIGURES]
+                rows.append(f"| {corner} | {temperature} | {supply} | " + " | ".join(text) + " |")
+
+    # write and print the record
+    lines = ["# Model record", "",
+             f"Written by benches/model_record.py (make model-record) from signoff sim runs of the model testbench "
+             f"on commit {commit or 'unknown'}, nominal matching. The sense delays are the extracted core's, read "
+             "in each run's own sense testbench. Offset and noise are the model's. The noise is an estimate from "
+             ".noise, because ngspice has no periodic noise analysis.", "",
+             "| Process | Temperature (C) | Supply (V) | residual offset (mV) | noise estimate (mV rms) "
+             "| sense delay, extracted (ns) | sense delay, model (ns) | model error (%) |",
+             "|---|---|---|---|---|---|---|---|"] + rows
+    if problems:
+        lines += ["", "Runs that gave no figure:", ""] + [f"- {problem}" for problem in problems]
+    text = "\n".join(lines) + "\n"
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text(text)
+    print(text, end="")
+    print(f"model-record: wrote {args.output}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
