@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Testbench writer for the column benches."""
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +26,8 @@ SPLIT_RETURN = 0.5
 OFF_LEVEL = 0.7
 TAIL_LEVEL = 0.3
 CHECK_AFTER = 0.1
+# clock low phase of the long_low testbench, ns
+LONG_LOW_NS = 10000.0
 
 
 def rise(cycle):
@@ -390,6 +393,39 @@ def offset_margin_bench():
     return "\n".join(lines) + "\n"
 
 
+def delayed(text, after, pause):
+    """Every time of the form 12.345n later than after moved on by pause, ns."""
+    def shift(match):
+        value = float(match.group(1))
+        return f"{value + pause if value > after else value:.3f}n"
+    return re.sub(r"(?<![\w.])(\d+\.\d{3})n", shift, text)
+
+
+def long_low_bench():
+    """Margin reads at +15 and -15 either side of a 10 us clock low phase, no row selected."""
+    codes = [0, 15, -15, 15, -15]
+    cycles = len(codes)
+    program = program_of(cycles, TM=1)
+    for cycle, code in enumerate(codes):
+        set_code(program, cycle, code)
+        program["RD"][cycle] = 1 if cycle else 0
+    lines = header("glasense long clock low", cycles, program)
+    lines += [f".param inj={INJ_MV / 1000}", f".tran 20p {PERIOD * cycles + 1.0:.3f}n",
+              ".save v(dout) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)", "", ".control", "run", "let errors = 0"]
+    for cycle, code in enumerate(codes):
+        if not code:
+            continue
+        lines += [f"meas tran out find v(dout) at={fall(cycle) + 0.3:.3f}n",
+                  f"if out {'<' if code > 0 else '>'} vdd_c/2", "  let errors = errors + 1",
+                  f"  echo \"error: the read of code {code:+d} gave DOUT $&out V\"", "end"]
+    # gate nodes at the end of the pause
+    lines += [f"meas tran gl_end find v(xcol.xcore.xsa_gl) at={rise(3) - 0.1:.3f}n",
+              f"meas tran gr_end find v(xcol.xcore.xsa_gr) at={rise(3) - 0.1:.3f}n",
+              "echo \"gate_left_v = $&gl_end\"", "echo \"gate_right_v = $&gr_end\"",
+              "echo \"errors = $&errors\"", ".endc", ".end"]
+    return delayed("\n".join(lines) + "\n", fall(2) + 0.2, LONG_LOW_NS)
+
+
 def model_sense_bench():
     """The delay testbench with the tail enable and both gate nodes written as well, for the model."""
     text = delay_bench().replace("glasense sense delay", "glasense sense delay for the model", 1)
@@ -402,7 +438,7 @@ def model_sense_bench():
 
 BENCHES = {"column": column_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench,
            "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench, "core_delay": core_delay_bench,
-           "model_sense": model_sense_bench}
+           "model_sense": model_sense_bench, "long_low": long_low_bench}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
