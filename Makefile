@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/glasense.toml
 
-.PHONY: all venv column test netlists benches tables layout signoff sim margin-record crossings clean
+.PHONY: all venv column test netlists benches tables layout signoff sim margin-record crossings logic flow flip-record clean
 
 all: netlists benches
 
@@ -62,6 +62,19 @@ crossings: venv layout
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -P $(CORES) -n 2 bash -c 'set -o pipefail; echo "crossings: $$0 at $$1"; \
 	    signoff sim $(CROSSINGS) $$0 --corner $$1 --out build/crossings/$$0-$$1 | grep -E "^$$0 |^row " | sed "s/^/[$$1] /"'
+
+# margin search: Icarus testbench and reset test, then the stock OpenROAD flow in build/flow
+logic: venv
+	$(PYTHON) rtl/tb/run.py --out build/logic
+
+flow: venv
+	$(PYTHON) flow/run.py --out build/flow
+
+# flip codes that the search reports over many random columns, outside CI
+FLIP_COLUMNS ?= 10000
+flip-record: venv
+	@mkdir -p build
+	$(PYTHON) rtl/tb/run.py --out build/flip-record --record $(FLIP_COLUMNS) | tee build/flip-record.log
 
 clean:
 	rm -rf build spec
