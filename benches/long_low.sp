@@ -82,7 +82,7 @@ CLD dout 0 5f
 .options klu
 
 .param inj=0.0915
-.tran 20p 10026.000n
+.tran 100p 10026.000n
 .save v(dout) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)
 
 .control

@@ -410,7 +410,8 @@ def long_low_bench():
         set_code(program, cycle, code)
         program["RD"][cycle] = 1 if cycle else 0
     lines = header("glasense long clock low", cycles, program)
-    lines += [f".param inj={INJ_MV / 1000}", f".tran 20p {PERIOD * cycles + 1.0:.3f}n",
+    # A 100 ps step limit, as in the column testbench, keeps the pause to 100,000 steps.
+    lines += [f".param inj={INJ_MV / 1000}", f".tran 100p {PERIOD * cycles + 1.0:.3f}n",
               ".save v(dout) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)", "", ".control", "run", "let errors = 0"]
     for cycle, code in enumerate(codes):
         if not code:
