@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/glasense.toml
 
-.PHONY: all venv column test netlists benches tables layout signoff sim margin-record crossings clean
+.PHONY: all venv column test netlists benches cosim tables layout signoff sim margin-record crossings clean
 
 all: netlists benches
 
@@ -20,6 +20,13 @@ netlists: venv
 
 benches: venv
 	$(PYTHON) benches/make_benches.py
+
+# margin search wrapped for d_cosim, run by the search testbench
+cosim: build/cosim/search.vvp
+
+build/cosim/search.vvp: benches/search_cosim.sv rtl/margin_search.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s search_cosim -o $@ $^
 
 tables: venv
 	$(PYTHON) design/tables.py
@@ -40,10 +47,10 @@ test: venv
 # one bench at one corner, e.g. make sim BENCH=delay CORNER=ss
 BENCH ?= column
 CORNER ?= tt
-sim: venv layout
+sim: venv layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: venv layout
+signoff: venv layout cosim
 	signoff run $(CONFIG)
 
 # margin-mode offset and delay at every corner, outside CI; DRY_RUN=1 only prints the runs

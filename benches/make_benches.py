@@ -25,6 +25,13 @@ SPLIT_RETURN = 0.5
 OFF_LEVEL = 0.7
 TAIL_LEVEL = 0.3
 CHECK_AFTER = 0.1
+# The margin search leaves reset SEARCH_RESET_CYCLES cycles after power-up. Its outputs leave d_cosim
+# SEARCH_OUTPUT_DELAY after the clock falls and must be within SETTLE of the rail SEARCH_SETUP before the rise.
+SEARCH_CYCLES = 22
+SEARCH_RESET_CYCLES = 3
+SEARCH_OUTPUT_DELAY = 1.3
+SEARCH_SETUP = 1.0
+SETTLE = 0.05
 
 
 def rise(cycle):
@@ -55,8 +62,8 @@ def clock(cycles):
     return " ".join(points)
 
 
-def header(title, cycles, program, scales=None):
-    """Supplies, stimuli through 1 kOhm, the column and the DOUT load."""
+def header(title, cycles, program, scales=None, bridged=()):
+    """Supplies, stimuli through 1 kOhm, the column and the DOUT load; bridged inputs get no source here."""
     scales = scales or {}
     lines = [title, ".include $ROOT/cells/glasense_core.spice", ".include $ROOT/cells/glasense_column.spice", ""]
     lines.append("* supplies, one a group, ramped from zero")
@@ -66,7 +73,8 @@ def header(title, cycles, program, scales=None):
     lines.append(f"VCLK clk_src 0 pwl({clock(cycles)})")
     lines.append("RCLK clk_src clk 1k")
     for name in INPUTS:
-        lines.append(f"V{name} {name.lower()}_src 0 pwl({pwl(program[name], scales.get(name, 'vdd'))})")
+        if name not in bridged:
+            lines.append(f"V{name} {name.lower()}_src 0 pwl({pwl(program[name], scales.get(name, 'vdd'))})")
         lines.append(f"R{name} {name.lower()}_src {name.lower()} 1k")
     lines.append("VINJ inj_src 0 {inj}")
     lines.append("RINJ inj_src inj 200")
@@ -390,8 +398,105 @@ def offset_margin_bench():
     return "\n".join(lines) + "\n"
 
 
+def search_bench():
+    """The margin search, compiled by Icarus and run through d_cosim, finds the flip code on the column."""
+    cycles = SEARCH_CYCLES
+    program = program_of(cycles)
+    driven = ["TM", "RD", "SIGN", "MAG3", "MAG2", "MAG1", "MAG0"]
+    results = ["done", "flipped", "flip_sign", "flip_mag3", "flip_mag2", "flip_mag1", "flip_mag0"]
+    lines = header("glasense margin search on the column", cycles, program, bridged=driven)
+    release = rise(SEARCH_RESET_CYCLES)
+    started = rise(SEARCH_RESET_CYCLES + 1)
+    logic_in = " ".join(f"{name}_logic" for name in ("clk", "rst_n", "start", "dout"))
+    column_logic = " ".join(f"{name.lower()}_logic" for name in driven)
+    result_logic = " ".join(f"{name}_logic" for name in results)
+    lines += ["* reset from power-up, then one start", f"VRESET rst_n 0 pwl(0 0 {release:.3f}n 0 {release + EDGE:.3f}n {{vdd}})",
+              f"VSTART start 0 pwl(0 0 {release:.3f}n 0 {release + EDGE:.3f}n {{vdd}} {started:.3f}n {{vdd}} "
+              f"{started + EDGE:.3f}n 0)", "",
+              "* margin search, clocked at the fall of CLK",
+              f"ALOGIC [clk rst_n start dout] [{logic_in}] to_logic",
+              f"ASEARCH [~clk_logic rst_n_logic start_logic dout_logic] [{column_logic} {result_logic}] search",
+              f"ACOLUMN [{column_logic}] [{' '.join(f'{name.lower()}_src' for name in driven)}] to_analog",
+              f"ARESULT [{result_logic}] [{' '.join(results)}] to_analog",
+              ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+              f".model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={EDGE * 1000:.0f}p "
+              f"t_fall={EDGE * 1000:.0f}p",
+              "* The output delay lets the slowest input (TM at ff) settle 1.0 ns before the next rise, the least",
+              "* setup that the search's timing allows, so the run shows that the column accepts it.",
+              f".model search d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/cosim/search.vvp\"] "
+              f"delay={SEARCH_OUTPUT_DELAY}n", ""]
+    end = PERIOD * cycles
+    lines += [f".param inj={INJ_MV / 1000}", f".tran 100p {end:.1f}n",
+              ".save v(clk) v(dout) v(xcol.lat) v(xcol.bl) v(xcol.blb) " + " ".join(f"v({name.lower()})" for name in driven),
+              ".save " + " ".join(f"v({name})" for name in results),
+              ".save v(xcol.oc) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)", "", ".control", "run", "let half = vdd_c/2",
+              "let gate_split = v(xcol.xcore.xsa_gl) - v(xcol.xcore.xsa_gr)"]
+
+    # stop on a search that never ends
+    lines += [f"meas tran done_level find v(done) at={end - 0.1:.3f}n",
+              "if done_level < half",
+              f"  echo \"error: done did not rise within {end:.0f} ns\"",
+              "  quit 1",
+              "end",
+              "meas tran done_at when v(done)=half rise=1"]
+
+    # time the first edge of the inputs that rise with the first read
+    lines += [f"let setup_ns = {PERIOD}", "foreach net tm rd mag3 mag2 mag1 mag0",
+              f"  meas tran settled when v($net)={1 - SETTLE}*vdd_c rise=1",
+              f"  let margin = ceil((settled - {rise(0)}e-9)/{PERIOD}e-9)*{PERIOD} + {rise(0)} - settled*1e9",
+              "  if margin < setup_ns", "    let setup_ns = margin", "  end", "end"]
+
+    # list the reads and check that every input settles ahead of the rise and holds to the fall
+    lines += ["let reads = 0", "let late = 0", f"let cycle = {SEARCH_RESET_CYCLES + 1}",
+              f"while cycle < {cycles - 2}",
+              f"  let at = (cycle + 0.5)*{PERIOD}e-9",
+              f"  let before_at = at - {SEARCH_SETUP}e-9",
+              f"  let after_at = at + {PERIOD / 2 - 0.1}e-9",
+              "  foreach net " + " ".join(name.lower() for name in driven),
+              "    meas tran before find v($net) at=$&before_at",
+              "    meas tran after find v($net) at=$&after_at",
+              f"    if abs(after - before) > {SETTLE}*vdd_c",
+              "      let late = late + 1",
+              "      let at_ns = at*1e9",
+              f"      echo \"error: $net is still moving {SEARCH_SETUP} ns before the rise at $&at_ns ns\"",
+              "    end",
+              "  end",
+              "  meas tran level find v(rd) at=$&at",
+              "  if level > half and done_at > at",
+              "    let reads = reads + 1",
+              "    foreach net sign mag0 mag1 mag2 mag3",
+              "      meas tran level_$net find v($net) at=$&at",
+              "    end",
+              f"    let sample_at = at + {1.5 * PERIOD - 0.1}e-9",
+              "    meas tran dout_level find v(dout) at=$&sample_at",
+              "    let code = (1 - 2*(level_sign gt half))*((level_mag0 gt half) + 2*(level_mag1 gt half)"
+              " + 4*(level_mag2 gt half) + 8*(level_mag3 gt half))",
+              "    let bit = dout_level gt half",
+              "    let from_at = at - 0.2e-9",
+              "    meas tran gates find gate_split when v(xcol.oc)=half fall=1 from=$&from_at",
+              "    let at_ns = at*1e9",
+              "    let gates_mv = gates*1000",
+              "    echo \"read $&reads at $&at_ns ns: code $&code, DOUT $&bit, GL - GR at release $&gates_mv mV\"",
+              "  end",
+              "  let cycle = cycle + 1",
+              "end"]
+
+    # read the result
+    lines += ["foreach net flipped flip_sign flip_mag0 flip_mag1 flip_mag2 flip_mag3",
+              f"  meas tran level_$net find v($net) at={end - 0.1:.3f}n",
+              "end",
+              "let flip_code = (1 - 2*(level_flip_sign gt half))*((level_flip_mag0 gt half) + 2*(level_flip_mag1 gt half)"
+              " + 4*(level_flip_mag2 gt half) + 8*(level_flip_mag3 gt half))",
+              "let flipped = level_flipped gt half",
+              "let done_ns = done_at*1e9",
+              "if late > 0", "  echo \"error: $&late inputs settled late\"", "  quit 1", "end",
+              "echo \"setup_ns = $&setup_ns\"", "echo \"done_ns = $&done_ns\"", "echo \"reads = $&reads\"",
+              "echo \"flipped = $&flipped\"", "echo \"flip_code = $&flip_code\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 BENCHES = {"column": column_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench,
-           "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench, "core_delay": core_delay_bench}
+           "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench, "core_delay": core_delay_bench, "search": search_bench}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
