@@ -27,7 +27,7 @@ TAIL_LEVEL = 0.3
 CHECK_AFTER = 0.1
 # The margin search leaves reset SEARCH_RESET_CYCLES cycles after power-up. Its outputs leave d_cosim
 # SEARCH_OUTPUT_DELAY after the clock falls and must be within SETTLE of the rail SEARCH_SETUP before the rise.
-SEARCH_CYCLES = 22
+SEARCH_CYCLES = 20
 SEARCH_RESET_CYCLES = 3
 SEARCH_OUTPUT_DELAY = 1.3
 SEARCH_SETUP = 1.0

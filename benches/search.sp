@@ -12,7 +12,7 @@ VVDDD vddd 0 pwl(0 0 0.5n {vdd})
 VVDDI vddi 0 pwl(0 0 0.5n {vdd})
 
 * clock and inputs through 1 kOhm
-VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0 12.500n 0 12.550n {vdd} 15.000n {vdd} 15.050n 0 17.500n 0 17.550n {vdd} 20.000n {vdd} 20.050n 0 22.500n 0 22.550n {vdd} 25.000n {vdd} 25.050n 0 27.500n 0 27.550n {vdd} 30.000n {vdd} 30.050n 0 32.500n 0 32.550n {vdd} 35.000n {vdd} 35.050n 0 37.500n 0 37.550n {vdd} 40.000n {vdd} 40.050n 0 42.500n 0 42.550n {vdd} 45.000n {vdd} 45.050n 0 47.500n 0 47.550n {vdd} 50.000n {vdd} 50.050n 0 52.500n 0 52.550n {vdd} 55.000n {vdd} 55.050n 0 57.500n 0 57.550n {vdd} 60.000n {vdd} 60.050n 0 62.500n 0 62.550n {vdd} 65.000n {vdd} 65.050n 0 67.500n 0 67.550n {vdd} 70.000n {vdd} 70.050n 0 72.500n 0 72.550n {vdd} 75.000n {vdd} 75.050n 0 77.500n 0 77.550n {vdd} 80.000n {vdd} 80.050n 0 82.500n 0 82.550n {vdd} 85.000n {vdd} 85.050n 0 87.500n 0 87.550n {vdd} 90.000n {vdd} 90.050n 0 92.500n 0 92.550n {vdd} 95.000n {vdd} 95.050n 0 97.500n 0 97.550n {vdd} 100.000n {vdd} 100.050n 0 102.500n 0 102.550n {vdd} 105.000n {vdd} 105.050n 0 107.500n 0 107.550n {vdd} 110.000n {vdd} 110.050n 0)
+VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0 12.500n 0 12.550n {vdd} 15.000n {vdd} 15.050n 0 17.500n 0 17.550n {vdd} 20.000n {vdd} 20.050n 0 22.500n 0 22.550n {vdd} 25.000n {vdd} 25.050n 0 27.500n 0 27.550n {vdd} 30.000n {vdd} 30.050n 0 32.500n 0 32.550n {vdd} 35.000n {vdd} 35.050n 0 37.500n 0 37.550n {vdd} 40.000n {vdd} 40.050n 0 42.500n 0 42.550n {vdd} 45.000n {vdd} 45.050n 0 47.500n 0 47.550n {vdd} 50.000n {vdd} 50.050n 0 52.500n 0 52.550n {vdd} 55.000n {vdd} 55.050n 0 57.500n 0 57.550n {vdd} 60.000n {vdd} 60.050n 0 62.500n 0 62.550n {vdd} 65.000n {vdd} 65.050n 0 67.500n 0 67.550n {vdd} 70.000n {vdd} 70.050n 0 72.500n 0 72.550n {vdd} 75.000n {vdd} 75.050n 0 77.500n 0 77.550n {vdd} 80.000n {vdd} 80.050n 0 82.500n 0 82.550n {vdd} 85.000n {vdd} 85.050n 0 87.500n 0 87.550n {vdd} 90.000n {vdd} 90.050n 0 92.500n 0 92.550n {vdd} 95.000n {vdd} 95.050n 0 97.500n 0 97.550n {vdd} 100.000n {vdd} 100.050n 0)
 RCLK clk_src clk 1k
 RRD rd_src rd 1k
 VWR wr_src 0 pwl(0.000n {0*vdd})
@@ -90,7 +90,7 @@ ARESULT [done_logic flipped_logic flip_sign_logic flip_mag3_logic flip_mag2_logi
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/search.vvp"] delay=1.3n
 
 .param inj=0.0915
-.tran 100p 110.0n
+.tran 100p 100.0n
 .save v(clk) v(dout) v(xcol.lat) v(xcol.bl) v(xcol.blb) v(tm) v(rd) v(sign) v(mag3) v(mag2) v(mag1) v(mag0)
 .save v(done) v(flipped) v(flip_sign) v(flip_mag3) v(flip_mag2) v(flip_mag1) v(flip_mag0)
 .save v(xcol.oc) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)
@@ -99,9 +99,9 @@ ARESULT [done_logic flipped_logic flip_sign_logic flip_mag3_logic flip_mag2_logi
 run
 let half = vdd_c/2
 let gate_split = v(xcol.xcore.xsa_gl) - v(xcol.xcore.xsa_gr)
-meas tran done_level find v(done) at=109.900n
+meas tran done_level find v(done) at=99.900n
 if done_level < half
-  echo "error: done did not rise within 110 ns"
+  echo "error: done did not rise within 100 ns"
   quit 1
 end
 meas tran done_at when v(done)=half rise=1
@@ -116,7 +116,7 @@ end
 let reads = 0
 let late = 0
 let cycle = 4
-while cycle < 20
+while cycle < 18
   let at = (cycle + 0.5)*5.0e-9
   let before_at = at - 1.0e-9
   let after_at = at + 2.4e-9
@@ -148,7 +148,7 @@ while cycle < 20
   let cycle = cycle + 1
 end
 foreach net flipped flip_sign flip_mag0 flip_mag1 flip_mag2 flip_mag3
-  meas tran level_$net find v($net) at=109.900n
+  meas tran level_$net find v($net) at=99.900n
 end
 let flip_code = (1 - 2*(level_flip_sign gt half))*((level_flip_mag0 gt half) + 2*(level_flip_mag1 gt half) + 4*(level_flip_mag2 gt half) + 8*(level_flip_mag3 gt half))
 let flipped = level_flipped gt half
