@@ -76,6 +76,8 @@ The flow script (flow/run.py) runs the stock OpenROAD flow on sky130hd in build/
 
 The planted fault tests/faults/search_code_step.patch drops the +1 from the magnitude of a negative code, so every negative code reaches MAG one step nearer zero than the search takes it for. It is caught by the testbench.
 
+The search testbench (benches/search.sp, written by benches/make_benches.py) runs the same RTL on the transistor column in ngspice. `make cosim` compiles it with the wrapper benches/search_cosim.sv into build/cosim/search.vvp, which d_cosim loads through Icarus (simulation "ivlng"). The column runs at 200 MHz with INJ at 91.5 mV and no mismatch. The search is clocked by CLK inverted, leaves reset three cycles after power-up and gets one start. Its outputs reach the column through bridges and 1 kOhm and settle 1.0 ns before the next CLK rise at the slowest corner, so the run also shows whether the column accepts the search's output timing. DOUT returns through a bridge at VDD/2. The testbench lists every read with its code, DOUT and the gate split GL - GR at release, and prints flip_code, flipped, reads, setup_ns and done_ns. The run fails if done does not rise within its 100 ns or if an input is still moving 1.0 ns before a rise. The row search_flip_code holds the flip code within one code of zero at every corner. The codes found so far are in the note on the margin search biased by the previous read.
+
 ## Results
 
 The figures below come from commit f85ead2 in a fresh clone, with `.venv/bin/python rtl/tb/run.py`, `.venv/bin/python flow/run.py` and `.venv/bin/python rtl/tb/run.py --record 10000` (the commands of `make logic`, `make flow` and `make flip-record`). On the same files, `signoff sim signoff/glasense.toml logic --corner tt` and the same for flow gave the same figures. The planted fault was applied to another clone of that commit with `patch -p1` before the testbench was run.
