@@ -3,8 +3,8 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/glasense.toml
 
-.PHONY: all venv column test netlists benches tables layout signoff sim margin-record model-record crossings logic flow \
-	flip-record clean
+.PHONY: all venv column test netlists benches cosim tables layout signoff sim margin-record model-record crossings \
+	logic flow flip-record clean
 
 all: netlists benches
 
@@ -21,6 +21,13 @@ netlists: venv
 
 benches: venv
 	$(PYTHON) benches/make_benches.py
+
+# margin search wrapped for d_cosim, run by the search testbench
+cosim: build/cosim/search.vvp
+
+build/cosim/search.vvp: benches/search_cosim.sv rtl/margin_search.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s search_cosim -o $@ $^
 
 tables: venv
 	$(PYTHON) design/tables.py
@@ -41,10 +48,10 @@ test: venv
 # one bench at one corner, e.g. make sim BENCH=delay CORNER=ss
 BENCH ?= column
 CORNER ?= tt
-sim: venv layout
+sim: venv layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: venv layout
+signoff: venv layout cosim
 	signoff run $(CONFIG)
 
 # margin-mode offset and delay at every corner, outside CI; DRY_RUN=1 only prints the runs
