@@ -30,7 +30,7 @@ CHECK_AFTER = 0.1
 LONG_LOW_NS = 10000.0
 # The margin search leaves reset SEARCH_RESET_CYCLES cycles after power-up. Its outputs leave d_cosim
 # SEARCH_OUTPUT_DELAY after the clock falls and must be within SETTLE of the rail SEARCH_SETUP before the rise.
-SEARCH_CYCLES = 20
+SEARCH_CYCLES = 72
 SEARCH_RESET_CYCLES = 3
 SEARCH_OUTPUT_DELAY = 1.3
 SEARCH_SETUP = 1.0
@@ -452,13 +452,14 @@ def search_bench():
     driven = ["TM", "RD", "SIGN", "MAG3", "MAG2", "MAG1", "MAG0"]
     results = ["done", "flipped", "flip_sign", "flip_mag3", "flip_mag2", "flip_mag1", "flip_mag0"]
     lines = header("glasense margin search on the column", cycles, program, bridged=driven)
+    # start waits out the search's reset synchronizer, two of its clock edges after release
     release = rise(SEARCH_RESET_CYCLES)
-    started = rise(SEARCH_RESET_CYCLES + 1)
+    asked, started = rise(SEARCH_RESET_CYCLES + 2), rise(SEARCH_RESET_CYCLES + 3)
     logic_in = " ".join(f"{name}_logic" for name in ("clk", "rst_n", "start", "dout"))
     column_logic = " ".join(f"{name.lower()}_logic" for name in driven)
     result_logic = " ".join(f"{name}_logic" for name in results)
     lines += ["* reset from power-up, then one start", f"VRESET rst_n 0 pwl(0 0 {release:.3f}n 0 {release + EDGE:.3f}n {{vdd}})",
-              f"VSTART start 0 pwl(0 0 {release:.3f}n 0 {release + EDGE:.3f}n {{vdd}} {started:.3f}n {{vdd}} "
+              f"VSTART start 0 pwl(0 0 {asked:.3f}n 0 {asked + EDGE:.3f}n {{vdd}} {started:.3f}n {{vdd}} "
               f"{started + EDGE:.3f}n 0)", "",
               "* margin search, clocked at the fall of CLK",
               f"ALOGIC [clk rst_n start dout] [{logic_in}] to_logic",

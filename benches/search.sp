@@ -12,7 +12,7 @@ VVDDD vddd 0 pwl(0 0 0.5n {vdd})
 VVDDI vddi 0 pwl(0 0 0.5n {vdd})
 
 * clock and inputs through 1 kOhm
-VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0 12.500n 0 12.550n {vdd} 15.000n {vdd} 15.050n 0 17.500n 0 17.550n {vdd} 20.000n {vdd} 20.050n 0 22.500n 0 22.550n {vdd} 25.000n {vdd} 25.050n 0 27.500n 0 27.550n {vdd} 30.000n {vdd} 30.050n 0 32.500n 0 32.550n {vdd} 35.000n {vdd} 35.050n 0 37.500n 0 37.550n {vdd} 40.000n {vdd} 40.050n 0 42.500n 0 42.550n {vdd} 45.000n {vdd} 45.050n 0 47.500n 0 47.550n {vdd} 50.000n {vdd} 50.050n 0 52.500n 0 52.550n {vdd} 55.000n {vdd} 55.050n 0 57.500n 0 57.550n {vdd} 60.000n {vdd} 60.050n 0 62.500n 0 62.550n {vdd} 65.000n {vdd} 65.050n 0 67.500n 0 67.550n {vdd} 70.000n {vdd} 70.050n 0 72.500n 0 72.550n {vdd} 75.000n {vdd} 75.050n 0 77.500n 0 77.550n {vdd} 80.000n {vdd} 80.050n 0 82.500n 0 82.550n {vdd} 85.000n {vdd} 85.050n 0 87.500n 0 87.550n {vdd} 90.000n {vdd} 90.050n 0 92.500n 0 92.550n {vdd} 95.000n {vdd} 95.050n 0 97.500n 0 97.550n {vdd} 100.000n {vdd} 100.050n 0)
+VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0 12.500n 0 12.550n {vdd} 15.000n {vdd} 15.050n 0 17.500n 0 17.550n {vdd} 20.000n {vdd} 20.050n 0 22.500n 0 22.550n {vdd} 25.000n {vdd} 25.050n 0 27.500n 0 27.550n {vdd} 30.000n {vdd} 30.050n 0 32.500n 0 32.550n {vdd} 35.000n {vdd} 35.050n 0 37.500n 0 37.550n {vdd} 40.000n {vdd} 40.050n 0 42.500n 0 42.550n {vdd} 45.000n {vdd} 45.050n 0 47.500n 0 47.550n {vdd} 50.000n {vdd} 50.050n 0 52.500n 0 52.550n {vdd} 55.000n {vdd} 55.050n 0 57.500n 0 57.550n {vdd} 60.000n {vdd} 60.050n 0 62.500n 0 62.550n {vdd} 65.000n {vdd} 65.050n 0 67.500n 0 67.550n {vdd} 70.000n {vdd} 70.050n 0 72.500n 0 72.550n {vdd} 75.000n {vdd} 75.050n 0 77.500n 0 77.550n {vdd} 80.000n {vdd} 80.050n 0 82.500n 0 82.550n {vdd} 85.000n {vdd} 85.050n 0 87.500n 0 87.550n {vdd} 90.000n {vdd} 90.050n 0 92.500n 0 92.550n {vdd} 95.000n {vdd} 95.050n 0 97.500n 0 97.550n {vdd} 100.000n {vdd} 100.050n 0 102.500n 0 102.550n {vdd} 105.000n {vdd} 105.050n 0 107.500n 0 107.550n {vdd} 110.000n {vdd} 110.050n 0 112.500n 0 112.550n {vdd} 115.000n {vdd} 115.050n 0 117.500n 0 117.550n {vdd} 120.000n {vdd} 120.050n 0 122.500n 0 122.550n {vdd} 125.000n {vdd} 125.050n 0 127.500n 0 127.550n {vdd} 130.000n {vdd} 130.050n 0 132.500n 0 132.550n {vdd} 135.000n {vdd} 135.050n 0 137.500n 0 137.550n {vdd} 140.000n {vdd} 140.050n 0 142.500n 0 142.550n {vdd} 145.000n {vdd} 145.050n 0 147.500n 0 147.550n {vdd} 150.000n {vdd} 150.050n 0 152.500n 0 152.550n {vdd} 155.000n {vdd} 155.050n 0 157.500n 0 157.550n {vdd} 160.000n {vdd} 160.050n 0 162.500n 0 162.550n {vdd} 165.000n {vdd} 165.050n 0 167.500n 0 167.550n {vdd} 170.000n {vdd} 170.050n 0 172.500n 0 172.550n {vdd} 175.000n {vdd} 175.050n 0 177.500n 0 177.550n {vdd} 180.000n {vdd} 180.050n 0 182.500n 0 182.550n {vdd} 185.000n {vdd} 185.050n 0 187.500n 0 187.550n {vdd} 190.000n {vdd} 190.050n 0 192.500n 0 192.550n {vdd} 195.000n {vdd} 195.050n 0 197.500n 0 197.550n {vdd} 200.000n {vdd} 200.050n 0 202.500n 0 202.550n {vdd} 205.000n {vdd} 205.050n 0 207.500n 0 207.550n {vdd} 210.000n {vdd} 210.050n 0 212.500n 0 212.550n {vdd} 215.000n {vdd} 215.050n 0 217.500n 0 217.550n {vdd} 220.000n {vdd} 220.050n 0 222.500n 0 222.550n {vdd} 225.000n {vdd} 225.050n 0 227.500n 0 227.550n {vdd} 230.000n {vdd} 230.050n 0 232.500n 0 232.550n {vdd} 235.000n {vdd} 235.050n 0 237.500n 0 237.550n {vdd} 240.000n {vdd} 240.050n 0 242.500n 0 242.550n {vdd} 245.000n {vdd} 245.050n 0 247.500n 0 247.550n {vdd} 250.000n {vdd} 250.050n 0 252.500n 0 252.550n {vdd} 255.000n {vdd} 255.050n 0 257.500n 0 257.550n {vdd} 260.000n {vdd} 260.050n 0 262.500n 0 262.550n {vdd} 265.000n {vdd} 265.050n 0 267.500n 0 267.550n {vdd} 270.000n {vdd} 270.050n 0 272.500n 0 272.550n {vdd} 275.000n {vdd} 275.050n 0 277.500n 0 277.550n {vdd} 280.000n {vdd} 280.050n 0 282.500n 0 282.550n {vdd} 285.000n {vdd} 285.050n 0 287.500n 0 287.550n {vdd} 290.000n {vdd} 290.050n 0 292.500n 0 292.550n {vdd} 295.000n {vdd} 295.050n 0 297.500n 0 297.550n {vdd} 300.000n {vdd} 300.050n 0 302.500n 0 302.550n {vdd} 305.000n {vdd} 305.050n 0 307.500n 0 307.550n {vdd} 310.000n {vdd} 310.050n 0 312.500n 0 312.550n {vdd} 315.000n {vdd} 315.050n 0 317.500n 0 317.550n {vdd} 320.000n {vdd} 320.050n 0 322.500n 0 322.550n {vdd} 325.000n {vdd} 325.050n 0 327.500n 0 327.550n {vdd} 330.000n {vdd} 330.050n 0 332.500n 0 332.550n {vdd} 335.000n {vdd} 335.050n 0 337.500n 0 337.550n {vdd} 340.000n {vdd} 340.050n 0 342.500n 0 342.550n {vdd} 345.000n {vdd} 345.050n 0 347.500n 0 347.550n {vdd} 350.000n {vdd} 350.050n 0 352.500n 0 352.550n {vdd} 355.000n {vdd} 355.050n 0 357.500n 0 357.550n {vdd} 360.000n {vdd} 360.050n 0)
 RCLK clk_src clk 1k
 RRD rd_src rd 1k
 VWR wr_src 0 pwl(0.000n {0*vdd})
@@ -76,7 +76,7 @@ CLD dout 0 5f
 
 * reset from power-up, then one start
 VRESET rst_n 0 pwl(0 0 17.500n 0 17.550n {vdd})
-VSTART start 0 pwl(0 0 17.500n 0 17.550n {vdd} 22.500n {vdd} 22.550n 0)
+VSTART start 0 pwl(0 0 27.500n 0 27.550n {vdd} 32.500n {vdd} 32.550n 0)
 
 * margin search, clocked at the fall of CLK
 ALOGIC [clk rst_n start dout] [clk_logic rst_n_logic start_logic dout_logic] to_logic
@@ -90,7 +90,7 @@ ARESULT [done_logic flipped_logic flip_sign_logic flip_mag3_logic flip_mag2_logi
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/search.vvp"] delay=1.3n
 
 .param inj=0.0915
-.tran 100p 100.0n
+.tran 100p 360.0n
 .save v(clk) v(dout) v(xcol.lat) v(xcol.bl) v(xcol.blb) v(tm) v(rd) v(sign) v(mag3) v(mag2) v(mag1) v(mag0)
 .save v(done) v(flipped) v(flip_sign) v(flip_mag3) v(flip_mag2) v(flip_mag1) v(flip_mag0)
 .save v(xcol.oc) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)
@@ -99,9 +99,9 @@ ARESULT [done_logic flipped_logic flip_sign_logic flip_mag3_logic flip_mag2_logi
 run
 let half = vdd_c/2
 let gate_split = v(xcol.xcore.xsa_gl) - v(xcol.xcore.xsa_gr)
-meas tran done_level find v(done) at=99.900n
+meas tran done_level find v(done) at=359.900n
 if done_level < half
-  echo "error: done did not rise within 100 ns"
+  echo "error: done did not rise within 360 ns"
   quit 1
 end
 meas tran done_at when v(done)=half rise=1
@@ -116,7 +116,7 @@ end
 let reads = 0
 let late = 0
 let cycle = 4
-while cycle < 18
+while cycle < 70
   let at = (cycle + 0.5)*5.0e-9
   let before_at = at - 1.0e-9
   let after_at = at + 2.4e-9
@@ -148,7 +148,7 @@ while cycle < 18
   let cycle = cycle + 1
 end
 foreach net flipped flip_sign flip_mag0 flip_mag1 flip_mag2 flip_mag3
-  meas tran level_$net find v($net) at=99.900n
+  meas tran level_$net find v($net) at=359.900n
 end
 let flip_code = (1 - 2*(level_flip_sign gt half))*((level_flip_mag0 gt half) + 2*(level_flip_mag1 gt half) + 4*(level_flip_mag2 gt half) + 8*(level_flip_mag3 gt half))
 let flipped = level_flipped gt half

@@ -1,6 +1,11 @@
 // Margin search
 
-module margin_search (
+module margin_search #(
+  // idle cycles after each read, with TM high
+  // Each read leaves part of its split stored in the amplifier, and in margin mode that part
+  // moves the next read by several codes unless the precharge gets a few cycles to wash it out.
+  parameter int IDLE_CYCLES = 8
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
@@ -24,6 +29,23 @@ module margin_search (
   logic [4:0] probe;
   logic [4:0] trial;
   logic       bottom_check;
+  logic       connect;
+  logic [2:0] gap;
+
+  // release reset on clk
+  // Reset still clears every output at once, but its release reaches the state two clk rises
+  // later, so recovery and removal are timed like any other path.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
 
   // magnitude of an offset code
   function automatic logic [3:0] magnitude(input logic [4:0] offset_code);
@@ -54,8 +76,8 @@ module margin_search (
   assign last_zero_sign = last_zero < 5'd15;
   assign last_zero_mag  = last_zero[4] ? last_zero[3:0] + 4'd1 : ~last_zero[3:0];
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       tm           <= 1'b0;
       rd           <= 1'b0;
       sign         <= 1'b0;
@@ -67,11 +89,16 @@ module margin_search (
       probe        <= 5'd0;
       trial        <= 5'd0;
       bottom_check <= 1'b0;
+      connect      <= 1'b0;
+      gap          <= 3'd0;
     end else if (!tm) begin
-      // start with the top end check
+      // connect the banks for one idle cycle, then the top end check
+      // The banks float while TM is low, so the precharge gets a whole cycle to restore
+      // the charge that they share with the bitlines before the first read.
       if (start) begin
         tm           <= 1'b1;
-        rd           <= 1'b1;
+        rd           <= 1'b0;
+        connect      <= 1'b1;
         sign         <= 1'b0;
         mag          <= magnitude(TOP);
         done         <= 1'b0;
@@ -82,9 +109,15 @@ module margin_search (
         trial        <= 5'd0;
         bottom_check <= 1'b0;
       end
+    end else if (connect) begin
+      rd      <= 1'b1;
+      connect <= 1'b0;
     end else if (rd) begin
-      // idle cycle after each read
-      rd <= 1'b0;
+      // idle cycles after each read
+      rd  <= 1'b0;
+      gap <= 3'(IDLE_CYCLES - 1);
+    end else if (gap != 3'd0) begin
+      gap <= gap - 3'd1;
     end else if (trial == 5'd0 && !bottom_check) begin
       // top end: no flip if +15 reads 0
       if (!dout) begin

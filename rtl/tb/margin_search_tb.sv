@@ -37,6 +37,8 @@ module margin_search_tb;
   integer columns;
   integer record;
   integer noise_uv;
+  integer tolerance;
+  integer case_noise_uv = 0;
 
   integer failures = 0;
   integer exact = 0;
@@ -85,7 +87,7 @@ module margin_search_tb;
   realtime last_rise = -1.0;
   realtime last_reset = -1.0;
   logic    read_before = 1'b0;
-  logic    idle_before = 1'b0;
+  integer  idle_run = 0;
 
   always @(posedge clk) last_rise = $realtime;
   always @(negedge rst_n) last_reset = $realtime;
@@ -101,15 +103,15 @@ module margin_search_tb;
         fail("protocol", "rd high with tm low");
       if (read_before && (rd || !tm))
         fail("protocol", "a read not followed by an idle cycle with tm high");
-      if (idle_before && tm && !rd)
-        fail("protocol", "two idle cycles in a row");
+      if (idle_run >= dut.IDLE_CYCLES && tm && !rd)
+        fail("protocol", "more idle cycles in a row than the search waits after a read");
       if (done && (tm || rd))
         fail("protocol", "tm or rd high with done");
       if (sign && mag == 4'd0)
         fail("protocol", "code -0 presented");
     end
     read_before = rst_n && rd;
-    idle_before = rst_n && tm && !rd && !read_before;
+    idle_run = (rst_n && tm && !rd) ? idle_run + 1 : 0;
   end
 
   // run one search on a column and check it
@@ -125,19 +127,19 @@ module margin_search_tb;
 
     column.clear();
     column.offset_uv = offset_uv;
-    column.noise_sigma_uv = noise_uv;
+    column.noise_sigma_uv = case_noise_uv;
 
     // pulse start
     @(posedge clk);
     #1 start = 1'b1;
     @(posedge clk);
     #1 start = 1'b0;
-    if (!(tm && rd && !sign && mag == 4'd15 && !done))
-      fail(name, "the first read is not code +15 with tm high");
+    if (!(tm && !rd && !sign && mag == 4'd15 && !done))
+      fail(name, "the first access is not code +15 with tm high and rd low");
 
     // wait for done, counted in clk cycles
     cycles = 0;
-    while (!done && cycles < 40) begin
+    while (!done && cycles < 80) begin
       if (cycles == second_start)
         start = 1'b1;
       @(posedge clk);
@@ -147,7 +149,7 @@ module margin_search_tb;
 
     position = 99;
     if (!done) begin
-      fail(name, "no done within 40 cycles");
+      fail(name, "no done within 80 cycles");
     end else begin
       code = flip_sign ? -flip_mag : flip_mag;
       if (flipped)
@@ -163,7 +165,7 @@ module margin_search_tb;
         fail(name, "flip code -0");
       if (flipped && (code < -14 || code > 15))
         fail(name, $sformatf("flip code %0d outside -14..+15", code));
-      if (cycles != 2 * column.reads)
+      if (cycles != (1 + dut.IDLE_CYCLES) * column.reads + 1)
         fail(name, $sformatf("done after %0d cycles and %0d reads", cycles, column.reads));
 
       // the result must follow from the reads that the column made
@@ -191,9 +193,9 @@ module margin_search_tb;
           fail(name, $sformatf("flip %0s, expected %0s", position_text(position), position_text(expected)));
       end else begin
         moved = moved + 1;
-        if (position - expected > 1 || expected - position > 1)
-          fail(name, $sformatf("flip %0s, expected %0s within one code (%0d reads changed by noise)",
-                               position_text(position), position_text(expected), column.noisy_reads));
+        if (position - expected > tolerance || expected - position > tolerance)
+          fail(name, $sformatf("flip %0s, expected %0s within %0d codes (%0d reads changed by noise)",
+                               position_text(position), position_text(expected), tolerance, column.noisy_reads));
       end
       if (position - expected > 1 || expected - position > 1)
         beyond_one = beyond_one + 1;
@@ -239,6 +241,9 @@ module margin_search_tb;
     end
     record = $test$plusargs("record");
     noise_uv = $rtoi(noise_sigma_mv * 1000.0);
+    // A read changes with noise only within about 3 sigma of the flip point, so a search
+    // under noise may end that many codes beyond the one-code band.
+    tolerance = 1 + 3 * noise_uv / 2000;
     offset_seed = seed;
     column.noise_seed = seed + 1;
     column.delay_seed = seed + 2;
@@ -246,17 +251,19 @@ module margin_search_tb;
       histogram_found[index] = 0;
       histogram_true[index] = 0;
     end
-    $display("logic: offset sigma %0.3f mV, read noise %0.3f mV rms, seed %0d, %0d random columns",
-             offset_sigma_mv, noise_sigma_mv, seed, columns);
+    $display("logic: offset sigma %0.3f mV, read noise %0.3f mV rms, seed %0d, %0d random columns, %0d codes allowed under noise",
+             offset_sigma_mv, noise_sigma_mv, seed, columns, tolerance);
 
     // reset
     #0.3 rst_n = 1'b0;
     armed = 1'b1;
     repeat (2) @(posedge clk);
     #1 rst_n = 1'b1;
+    repeat (2) @(posedge clk);
 
     if (!record) begin
-      // ends of the range and beyond
+      // ends of the range and beyond, without noise, so each has one right answer
+      case_noise_uv = 0;
       run_column("flip at +15", 29000, 0, 1'b1, position);
       run_column("flip at -14", -29000, 0, 1'b1, position);
       run_column("beyond +15", 35000, 0, 1'b1, position);
@@ -264,6 +271,7 @@ module margin_search_tb;
       run_column("zero offset", 0, 0, 1'b1, position);
 
       // ends under noise, where the last read repeats an end check
+      case_noise_uv = noise_uv;
       for (index = 0; index < 2; index = index + 1) begin
         flips_found = 0;
         repeated_ends = 0;
@@ -280,6 +288,7 @@ module margin_search_tb;
       end
 
       // a start while busy is ignored
+      case_noise_uv = 0;
       run_column("start while busy", 5000, 4, 1'b1, position);
 
       // reset in the middle of a search
@@ -307,6 +316,7 @@ module margin_search_tb;
     end
 
     // random columns
+    case_noise_uv = noise_uv;
     exact = 0;
     moved = 0;
     beyond_one = 0;
@@ -320,7 +330,7 @@ module margin_search_tb;
       if (index % (record ? 1000 : 50) == 0)
         $display("logic: %0d of %0d random columns, %0d failures so far", index, columns, failures);
     end
-    $display("logic: random columns: %0d with no read changed by noise (exact check), %0d within one code, %0d more than one code from the true flip code",
+    $display("logic: random columns: %0d with no read changed by noise (exact check), %0d with reads changed by noise (checked within the allowance), %0d more than one code from the true flip code",
              exact, moved, beyond_one);
 
     // flip codes found against true ones

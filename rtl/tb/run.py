@@ -12,11 +12,10 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "margin_search.sv"
 TB = ROOT / "rtl" / "tb"
 
-# Column figures. The offset sigma is the extracted core's at tt with cancellation on
-# (CI run of commit 6ce5c3e); the read noise is an assumed 0.5 mV rms. Both give way to
-# the column model's figures once it exists.
-OFFSET_SIGMA_MV = 3.15
-NOISE_SIGMA_MV = 0.5
+# Column figures from the model at tt (signoff sim of the model testbench on commit c322d9a):
+# residual offset 1.38 mV and read noise 1.09 mV rms, the latter an estimate from .noise.
+OFFSET_SIGMA_MV = 1.38
+NOISE_SIGMA_MV = 1.09
 
 SEED = 1
 COLUMNS = 200
