@@ -91,36 +91,31 @@ The search testbench (benches/search.sp, written by benches/make_benches.py) run
 
 ## Results
 
-The figures below come from commit f85ead2 in a fresh clone, with `.venv/bin/python rtl/tb/run.py`, `.venv/bin/python flow/run.py` and `.venv/bin/python rtl/tb/run.py --record 10000` (the commands of `make logic`, `make flow` and `make flip-record`). On the same files, `signoff sim signoff/glasense.toml logic --corner tt` and the same for flow gave the same figures. The planted fault was applied to another clone of that commit with `patch -p1` before the testbench was run.
+The figures below come from commit 81e3515: `make logic` and `make flip-record` on that commit, the flow script on the working tree that became it (`.venv/bin/python flow/run.py`, the command of `make flow`), the planted fault applied with `git apply` to a copy of rtl/ before the testbench was run, and `signoff sim signoff/glasense.toml search --corner C` at each corner on the same working tree.
 
 | Figure | Value |
 |---|---|
 | testbench failures | 0 |
-| random columns checked exactly, within one code | 162, 38 |
+| random columns checked exactly, within the allowance | 132, 68 (2 of them more than one code off) |
 | unknown outputs after reset | 0 |
 | route violations | 0 |
-| slack at the slow corner, derated (setup, hold) | 0.108 ns (0.108, 0.915) |
-| slack at the fast corner, derated (setup, hold) | 0.296 ns (1.008, 0.296) |
-| cells, without taps and fill | 189, of which 25 flip-flops |
-| cell area, without taps and fill | 1824.3 um2 |
-| core area, die area | 5506.5 um2, 5998.5 um2 |
-| testbench failures with the planted fault | 610 |
+| slack at the slow corner, derated (setup, hold) | 0.080 ns (0.080, 0.235) |
+| slack at the fast corner, derated (setup, hold) | 0.087 ns (1.000, 0.087) |
+| cells, without taps and fill | 226 |
+| cell area, without taps and fill | 2203.4 um2 |
+| core area, die area | 6060.8 um2, 6751.9 um2 |
+| testbench failures with the planted fault | 1285 |
+| flip code on the transistor column, no mismatch (tt, ss, ff, sf, fs) | +1, 0, 0, 0, 0 |
 
 The setup slack at the slow corner is set by the outputs (clock tree, then clock to Q of rd into the 3.5 ns output delay). The SDC sets no load on the outputs.
 
-The flip-code record ran 10,000 random columns (offset sigma 3.15 mV, read noise 0.5 mV rms, seed 1). In 8074 columns noise changed no read, in 1926 it did, and no column ended more than one code from its true flip code.
+The flip-code record ran 10,000 random columns with the model's figures at tt (offset sigma 1.38 mV, read noise 1.09 mV rms, seed 1). In 6028 columns noise changed no read, in 3972 it did, and 82 columns ended more than one code from their true flip code.
 
 | Flip code | Found | True |
 |---|---|---|
-| -5 | 3 | 2 |
-| -4 | 70 | 61 |
-| -3 | 249 | 227 |
-| -2 | 741 | 746 |
-| -1 | 1652 | 1634 |
-| 0 | 2396 | 2438 |
-| +1 | 2323 | 2353 |
-| +2 | 1540 | 1552 |
-| +3 | 750 | 721 |
-| +4 | 228 | 223 |
-| +5 | 43 | 39 |
-| +6 | 5 | 4 |
+| -2 | 105 | 18 |
+| -1 | 1077 | 744 |
+| 0 | 3881 | 4344 |
+| +1 | 3784 | 4181 |
+| +2 | 1047 | 699 |
+| +3 | 106 | 14 |

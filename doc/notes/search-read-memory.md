@@ -28,8 +28,14 @@ Separate probe runs at tt, with plain bench sources and the same INJ, show that 
 
 At the end of the read at -15 the bitlines were 159 mV apart when CLK fell, against 38 mV after an idle access at the same code. The search's protocol puts one idle cycle between reads, which is too short for the cancel to forget a read in margin mode.
 
-## Status
-Not fixed. The analog blocks are unchanged, and the search_flip_code row stays as it is, missed at four corners. The changes that the note on memory at release names for the residual row (a drain preset that tracks the drains' restore, or a restore of the drains after LAT) would also act here. At tt, three more idle cycles between reads removed the memory in a probe run, but that changes the search's protocol.
+## Fix
+The search now waits a number of idle cycles with TM high after each read (the parameter IDLE_CYCLES), which gives the cancel time to wash out the stored read.
+
+1. One idle cycle, the first protocol: -5 at tt, ss, sf and fs, as above.
+2. Four idle cycles: 0 at tt with GL - GR under 0.25 mV at every release, but -4 at ss, where GL - GR still reached 12.6 mV (`signoff sim signoff/glasense.toml search` at tt and ss on the working tree of commit 81e3515 with IDLE_CYCLES at 4).
+3. Eight idle cycles: +1 at tt and 0 at ss, ff, sf and fs, with GL - GR within 2.1 mV at ss (the same command at each corner with IDLE_CYCLES at 8, as committed in 81e3515).
+
+A search now takes 64 cycles (320 ns) instead of 15, which costs a tester nothing that matters. The analog cause stays, and the residual_at_release row still misses for it.
 
 ## Runs
 The table and the gate splits come from `signoff sim signoff/glasense.toml search --corner CORNER` at commit 140548e, run two corners at a time. The 2.0 ns case is the same command on a copy of the search deck whose d_cosim output delay is 0.3 ns instead of 1.3 ns. The other probe runs used decks that are not kept (the column with fixed codes from bench sources, on the circuits of commit 98b383d). The offset testbench in margin mode gave 2.9 mV at tt with no mismatch on the same circuits.
