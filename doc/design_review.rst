@@ -315,7 +315,7 @@ After the drawn core was extracted the phases changed: the cross switches open a
    * - R8
      - Margin-mode reads regenerate on about 105 fF with the same LAT timer, so the gain at LAT is near 4 at ss (estimate).
      - serious for the tester
-     - ``make margin-record`` (not run on this core, in pending)
+     - ``make margin-record`` on commit 98b383d (run): the gain at LAT in margin mode is 13.7 at ss and 11.9 to 18.2 at the other corners
    * - R9
      - With BYP high, TW still rises at the cancel and the floating drains discharge, and the plain latch then decides on the drains' dump.
      - serious for the bypass figure
@@ -323,8 +323,60 @@ After the drawn core was extracted the phases changed: the cross switches open a
    * - R10
      - The cancel ends at about 4 uA a side at 200 MHz and much lower after a long clock low.
      - serious for the tester
-     - cancel_loop_stability (run); the long clock low is given in the datasheet (pending)
+     - cancel_loop_stability (run); the long_low testbench held CLK low for 10 us at every corner and every read after it latched the right value (run, datasheet, Timing)
    * - R11
      - The changed table dropped the write bypass opening and the end-of-access falls of XE and TW.
      - minor
      - The control netlist keeps them (XBYG, XXEG, XTWG); column_rw (run).
+
+Reading of the margin search
+----------------------------
+
+The margin search fixed how the search connects to the column and times its reads. Two readings were made by reviewers given only the specification, the plan and a page describing the search's connection, codes, search and timing. The first stopped after two findings (M1 and M2); the second worked every area (M2 to M7). Figures marked as estimates are the reviewers' hand estimates. The last column says what covers each case and whether it has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - If LAT came from a split detector, a margin read near the flip point would never fire LAT before the CLK fall at ss (margin-mode bitline about 75 fF, estimate), so DOUT would keep the previous read and the search would report a code three to four codes off.
+     - high if built so
+     - None needed: LAT comes from the timer started by SAE, so it fires in every read, with or without a split.
+     - delay_margin testbench in ``make margin-record`` (run on commit 98b383d, gain at LAT 11.9 to 18.2), long_low testbench (run, every read latched), search_flip_code (run)
+   * - M2
+     - TM connects the floating banks in the same low phase as the first read. Banks left about 0.45 V apart by a reset during a read would share with the bitlines and leave up to 29 mV of split at the first read (estimate).
+     - medium
+     - The search raises TM with RD low for one access with code +15 before its first read.
+     - logic testbench, which checks that first access (run); search_flip_code at every corner (run)
+   * - M3
+     - rst_n was asynchronous and untimed. A release inside the recovery window of the edge that samples start could leave the state running with code 0 on the outputs, and the +15 check would read code 0.
+     - medium
+     - A two-stage reset synchronizer: reset still clears every output at once, and its release reaches the state on clk, so the flow times recovery and removal.
+     - flow_slack_slow and flow_slack_fast (run, recovery and removal among the checked paths); logic_reset (run)
+   * - M4
+     - The offset interval 2(F - 1) to 2F mV holds only for flipped = 1. With flipped = 0, code +15 means above +30 mV and -15 below -30 mV. A column whose DOUT falls with the code would match both end rules.
+     - medium
+     - The datasheet and the Margin search guide give the three intervals separately. The falling column is not detected by the search, because it stops at the first end check that fails; the column testbenches show that DOUT rises with the split.
+     - datasheet, Margin test; inject testbench (run, the sign of every code)
+   * - M5
+     - At zero mismatch the read at code 0 has no split but the column's own, so the result depends on the column's systematic offset, and a check of one code either side would pass a search that reported F - 1.
+     - medium
+     - None in the row, which the specification states as within one code of zero. The logic testbench checks the exact flip code of every noiseless column, including zero offset.
+     - logic_bench (run); search_flip_code (run, +1 at tt and 0 elsewhere)
+   * - M6
+     - In margin mode DOUT may come up to 2.35 ns after the CLK rise at ss (estimate), later than the 2.0 ns that the DOUT input delay assumed.
+     - low
+     - The DOUT input delay is now 5.0 ns at most (LAT before the CLK fall) and 2.5 ns at least, with the multicycle path kept, and DOUT is sampled only after the idle accesses.
+     - flow_slack_slow and flow_slack_fast (run); margin-mode sense delay 1.64 ns at ss (``make margin-record``, run)
+   * - M7
+     - The output delay's minimum of 0 could never fail, yet the column needs RD and TM to hold until its end step has fallen, two gates after the CLK fall (0.32 ns at ss, estimate).
+     - low
+     - The outputs have a minimum output delay of -0.3 ns, so the flow holds them 0.3 ns past the clk rise.
+     - flow_slack_fast and flow_slack_slow (run); no transistor run changes an input less than 0.5 ns after the fall (datasheet, Timing)
+
+A finding that came from the transistor-level run rather than from the readings is in the note on the margin search biased by the previous read: with one idle access between reads the search reported -5 at four corners, and it now waits eight.
