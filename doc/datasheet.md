@@ -1,0 +1,204 @@
+# glasense datasheet
+
+glasense is one SRAM column for SKY130 at 1.8 V: sixteen 6T cells with their wordline drivers, a write driver, a PMOS precharge and equalizer, an NMOS cross-coupled sense amplifier whose threshold mismatch is stored on series MIM capacitors, a CVSL output latch with a set-reset stage, a capacitive margin injector and a control block that makes every phase from the clock. The offset cancellation lets a small bitline split read reliably. The margin injector adds a known split of up to 30 mV of either sign in 2 mV steps, so that a production tester can measure each column's offset with the margin search (rtl/margin_search.sv).
+
+This datasheet gives what you need to integrate the column. It states which figures meet the specification and which do not. Where a figure misses, the miss is listed in signoff/pending with its reason, and the design notes in doc/notes give the attempts made.
+
+## Figures and their sources
+
+Unless a table says otherwise, the figures come from one run of `bash .ci/run` on commit CIRUN, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. Each figure says where it comes from:
+
+| Source | Meaning |
+|---|---|
+| extracted | the drawn core (precharge, amplifier, output latch and injector), extracted by Magic with its wiring capacitance, inside the column, whose control block, cells, row drivers and write driver are schematics with estimated wire loads |
+| schematic | the schematic amplifier and precharge (only the cancel loop's phase margin) |
+| model | the Python model (glasense/model.py), with its parameters from block simulations at the same corner |
+| logic | the SystemVerilog margin search in Icarus or through the OpenROAD flow |
+
+| Corner | Transistors | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 | 27 | typical |
+| ss | slow | 1.62 | -40 | high |
+| ff | fast | 1.98 | 105 | low |
+| sf | slow NMOS, fast PMOS | 1.62 | -40 | typical |
+| fs | fast NMOS, slow PMOS | 1.98 | 105 | typical |
+
+## Block diagram
+
+```
+          RS[15:0]            CLK RD WR BYP TM
+             |                       |
+     +-------v-------+        +------v------+
+     | row drivers   |<-WLE---|   control   |--PRE_B PS_B OC XE TW SAE INJE LAT WE BYE
+     +-------+-------+        +-------------+           |
+             | WL[15:0]                                  |
+     +-------v-------+                                   v
+     | 16 6T cells   |====BL/BLB=====+=====> precharge, sense amplifier (CL, CR),
+     +---------------+       ^             output latch ---> DOUT
+                             |             margin injector <--- SIGN MAG[3:0] INJ
+                      write driver <--- D
+```
+
+![drawn core](layout.png)
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| CLK | in | 200 MHz clock, the high phase is the access |
+| RD, WR | in | read or write access, both low is an idle access |
+| RS[15:0] | in | row selects, one high in a read or write |
+| D | in | write data |
+| DOUT | out | read data, valid from LAT of a read until LAT of the next read |
+| TM | in | margin mode, connects both injector banks to the bitlines |
+| SIGN, MAG[3:0] | in | injection code, sign and magnitude |
+| INJ | in | injection level, 91.5 mV for 2 mV a code |
+| BYP | in | bypasses offset cancellation |
+| VDDA, VDDO, VDDW, VDDC | supply | precharge and amplifier, output latch, wordline, control |
+| VDDM, VDDD, VDDI, VSS | supply | cells, write driver, injector, ground |
+
+Drive every supply pin at the same voltage. They are separate only so that the testbenches can measure each group's share of the read energy.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 105 C |
+| clock | 200 MHz, 50% duty cycle, every testbench edge 50 ps |
+| DOUT load | an inverter of 0.84/0.15 and 0.42/0.15 plus 5 fF |
+| INJ | 91.5 mV through 200 Ohm, settled before the rise of CLK |
+| input source impedance in the testbenches | 1 kOhm |
+
+## Timing
+
+An access is one clock cycle. Every step inside it is ordered by gate delays from one clock edge:
+
+| Step | Starts on | Action |
+|---|---|---|
+| end | CLK falls | LAT, SAE, TW, XE, WLE, WE and INJE fall |
+| precharge | the fall plus two gates | PRE_B and PS_B fall, the drains are preset with the cross switches closed |
+| cancel | a delay after the fall | PS_B rises, the cross switches open, the offset switches close and TW turns the footer on, so each pair device stores its threshold |
+| release | CLK rises | the offset switches open |
+| sense | one gate later | the cross switches close, PRE_B rises, then the selected wordline (read or write), WE (write) and INJE (margin mode) rise |
+| tail | SAE | the tail turns on and the pair regenerates |
+| latch | the LAT timer | LAT rises, the output latch captures the split, and SAE, the wordline, the cross switches and the footer turn off |
+
+RD, WR, RS, D, TM, SIGN, MAG and BYP may change only while CLK is low, from 0.3 ns after the fall until 1.0 ns before the rise. The column testbenches change them 0.5 ns after the fall, and the margin search co-simulation lets TM, RD, SIGN and MAG settle 1.011 to 1.047 ns before the rise at every corner (search testbench, see the margin test below). No testbench changes an input less than 0.5 ns after the fall, so the 0.3 ns hold is a design figure (two control gates at ss) that has not been simulated.
+
+DOUT is valid from LAT of a read until LAT of the next read, and holds through idle and write accesses. The sense delay below is measured from release (OC falling through VDD/2) to 90% of the DOUT swing.
+
+The longest clock low phase simulated is 10 us. The long_low testbench (`signoff sim signoff/glasense.toml long_low --corner C` on commit 997dddd, outside CI) holds CLK low for 10 us between margin reads at codes +15 and -15, and every read before and after the pause latched the right value at all five corners. DOUT held through the pause. At the end of the pause both gate nodes had settled at the same level, 0.70 V at tt, 0.95 V at ss, 0.85 V at ff, 0.79 V at sf and 0.96 V at fs.
+
+## Electrical characteristics
+
+| Figure | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| checkerboard write and read errors at 200 MHz (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| sense delay, 30 mV split (ns) | at most 1.5 | 1.33 | **1.68** | 1.19 | 1.42 | 1.42 | extracted |
+| read energy (pJ) | at most 0.4 at tt | **1.32** | 1.01 | 1.85 | 1.02 | 1.89 | extracted |
+| offset sigma, cancellation on, 30 samples (mV) | at most 4 | 3.15 | **9.30** | 3.04 | **19.27** | 3.16 | extracted |
+| offset sigma, cancellation bypassed, 30 samples (mV) | reported | 16.04 | 18.91 | 13.38 | 28.74 | 13.12 | extracted |
+| worst injection error of a nonzero code (%) | at most 15 | **16.7** | **87.9** | **26.7** | **31.5** | **16.5** | extracted |
+| gain of the first stage at LAT | at least 10 | 26.1 | 18.9 | 17.8 | 12.9 | 27.4 | extracted |
+| bitline split left at release after a read of the opposite data (mV) | at most 0.5 | **2.55** | **0.87** | **1.93** | **1.65** | **2.61** | extracted |
+| lowest amplifier gate node over the checkerboard (V) | at least -0.3 | **-0.46** | -0.26 | **-0.56** | -0.25 | **-0.54** | extracted |
+| selected wordline after the access (V) | at most 0.1 | 0.029 | 0.010 | 0.035 | 0.013 | 0.028 | extracted |
+| cancel loop phase margin (deg) | at least 45 | 105.9 | 92.9 | 112.0 | 99.8 | 109.6 | schematic |
+| model sense delay against the extracted core (%) | at most 15 | 7.5 | 13.5 | 4.8 | 7.3 | 3.8 | model |
+| flip code of the margin search, no mismatch (codes) | -1 to +1 | +1 | 0 | 0 | 0 | 0 | extracted, with the logic |
+
+Figures in bold miss their limit. The read energy limit applies at tt, and the energy at the other corners is reported. The gate-node, wordline and gain rows and the flip-code row are the project's own.
+
+![sense delay and read energy by corner](delay_energy.png)
+
+The read energy at tt splits into 0.75 pJ of control, 0.26 pJ of output latch, 0.23 pJ of precharge and amplifier and 0.08 pJ of wordline. It misses the 0.4 pJ limit by more than three times, mostly because a cell read pulls a bitline far down before LAT and the drains are preset every cycle (note on control read energy).
+
+## Offset
+
+At the normal load (TM low) the split is applied through two 1 fF testbench capacitors and calibrated in the same run, and a binary search finds the split at which DOUT flips. Each of the 30 fixed-seed mismatch samples at each corner is one such run.
+
+![offset with cancellation on and bypassed](offset.png)
+
+With cancellation on the offset sigma is 3.0 to 3.2 mV at tt, ff and fs, within the 4 mV limit, and 9.3 mV at ss and 19.3 mV at sf, where it misses. At the slow-NMOS corners the diode cancel does not settle within the low phase, so each read leaves part of itself stored and part of the threshold is not stored (notes on offset with cancellation at ss and on memory at release).
+
+The model gives the part of the offset that the cancellation itself leaves, from the threshold mismatch that CL/(CL + C_GL) does not store and the charge that the offset switches leave at release, and a noise estimate. The noise is an estimate from .noise at the first tail step, integrated over the regeneration, with kT/C of each gate node, because ngspice has no periodic noise analysis and its devices are silent in transient. It is not a simulated figure.
+
+| Figure | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|
+| residual offset after cancellation, sigma (mV) | 1.38 | 1.15 | 1.43 | 1.54 | 1.25 | model |
+| read noise, estimate (mV rms) | 1.09 | 0.84 | 1.19 | 0.95 | 1.29 | model |
+| CL/(CL + C_GL), the lower of the two reads | 0.72 | 0.77 | 0.71 | 0.68 | 0.75 | model, from the amplifier's small-signal run |
+
+In margin mode (TM high) the injector's banks load the bitlines and the split comes from the injector at code +15, with INJ as the search variable. `make margin-record` on commit 98b383d (30 samples a corner, outside CI) gave these figures:
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| offset sigma, cancellation on (mV) | 7.29 | 9.74 | 4.93 | 16.72 (28 of 30) | MRFS_ON |
+| offset sigma, cancellation bypassed (mV) | 34.96 | 8.14 | 22.88 | 23.79 | MRFS_BYP |
+| sense delay, codes +15 and -15 (ns) | 1.32 | 1.64 | 1.19 | 1.37 | MRFS_DELAY |
+| gain at LAT | 18.2 | 13.7 | 12.1 | 11.9 | MRFS_GAIN |
+
+Two sf samples gave no figure, because their flip point lay beyond the search's 40 mV span. The bypassed figure at ss is smaller than the one with cancellation on because the injector's split at ss is far from its design value (88% error), so the calibration scales that corner's figures unreliably.
+
+## Margin injector
+
+![split against the injection code](injection.png)
+
+Each code should land at code times 2 mV at the amplifier's bitlines. The split is measured in idle accesses with TM high. The worst code misses the 15% limit at every corner: by 1.7 points at tt and fs, and by 73 points at ss, where the bank's gate lines and plates settle after the split is sampled (note on the injector's gate lines).
+
+## Margin test
+
+The margin search (rtl/margin_search.sv, described in the Margin search guide) measures one column's offset. It is clocked by CLK inverted, so its outputs change at the end of every access and hold through the next one.
+
+1. Hold WR and every row select low and BYP at the mode you want to test, and set INJ to 91.5 mV.
+2. Release the search's reset, wait two clock cycles, and raise start for one clock.
+3. The search raises TM for one idle access, reads code +15, then code -15, then bisects the range with five more reads. Each read is followed by eight idle accesses with TM high, because each read leaves part of its split stored in the amplifier (note on the margin search biased by the previous read).
+4. Read the result when done rises, at most 64 cycles (320 ns) after start.
+
+| Result | Meaning |
+|---|---|
+| flipped = 1, flip code F | the offset lies between 2(F - 1) and 2F mV |
+| flipped = 0, flip code +15 | the offset is above +30 mV |
+| flipped = 0, flip code -15 | the offset is below -30 mV |
+
+The offset is the split (BL - BLB) that the column needs to read 1. A binary search takes 7 reads where a linear sweep takes up to 31, which keeps the tester time and the transistor-level co-simulation short. Under read noise it lands within the noise band of the flip code rather than at its first crossing.
+
+| Figure | Value | Source |
+|---|---|---|
+| self-checking testbench failures, 200 random columns and the directed cases | 0 | logic (`make logic`, commit 81e3515) |
+| outputs unknown after reset, Icarus | 0 | logic (`make logic`, commit 81e3515) |
+| route violations, stock OpenROAD flow on sky130hd | 0 | logic (flow script on commit 81e3515) |
+| worst slack, slow corner (ss, -40 C, 1.60 V) with 5% derate | 0.080 ns | logic (flow script on commit 81e3515) |
+| worst slack, fast corner (ff, 100 C, 1.95 V) with 5% derate | 0.087 ns | logic (flow script on commit 81e3515) |
+| cells and their area | 226 cells, 2203 um2 (6752 um2 die) | logic (flow script on commit 81e3515) |
+| flip code on the column, no mismatch (tt, ss, ff, sf, fs) | +1, 0, 0, 0, 0 | extracted, with the logic (search testbench on commit 81e3515) |
+
+`make flip-record` (commit 81e3515) ran the search on 10,000 behavioural columns with the model's figures at tt (offset sigma 1.38 mV, read noise 1.09 mV rms). 82 of them ended more than one code from their true flip code, all through read noise.
+
+## Sense delay and the model
+
+The model computes the sense delay as the control block's delay from release to the tail, plus the regeneration t = tau ln(G)/(A - 1), plus the delay from LAT to DOUT. Both control delays and the gain G at LAT come from the model's own run of the extracted core at the corner. Tau and A come from the admittance of half the latch, simulated at each read's operating point at the tail step and fitted with the pole that the cross switches add to the loop (note on the model's regeneration rate).
+
+![model sense delay against the extracted core](model_delay.png)
+
+| Figure | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|
+| sense delay (ns) | 1.33 | 1.68 | 1.19 | 1.42 | 1.42 | extracted |
+| sense delay (ns) | 1.35 | 1.46 | 1.13 | 1.32 | 1.37 | model |
+| worst error of the two reads (%) | 7.5 | 13.5 | 4.8 | 7.3 | 3.8 | model against extracted |
+
+`make model-record` on commit 7a57a4f ran the model over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C at each process corner (45 points, outside CI, recorded in the Model record section of the records, below). The model stayed within 13.5% of the extracted core at every point. The extracted core's sense delay reached 2.15 ns at ss, 105 C and 1.62 V, a crossing that no corner row covers.
+
+## Area
+
+| Block | Area |
+|---|---|
+| drawn core (precharge, amplifier, output latch, injector) | 2418.6 um2, 29.8 by 81.1 um (core.toml, extracted) |
+| margin search, routed on sky130hd | 2203 um2 of cells in a 6752 um2 die |
+
+The cells, row drivers, write driver and control block are schematics and have no layout.
+
+## Model record
+
+MODEL_RECORD
