@@ -327,36 +327,87 @@ def search(mode, span, check, reads):
             "  else", f"    echo \"{mode} = $&{mode}\"", "  end", "end"]
 
 
+def scaled_inputs(lines, names):
+    """Each named input as a unit source scaled by an E source, whose gain alter can set."""
+    out = []
+    for line in lines:
+        for name in names:
+            if line.startswith(f"V{name} {name.lower()}_src 0 "):
+                line = line.replace(f"V{name} {name.lower()}_src 0 ", f"V{name} {name.lower()}_unit 0 ", 1)
+                out += [line, f"E{name} {name.lower()}_src 0 {name.lower()}_unit 0 1"]
+                break
+        else:
+            out.append(line)
+    return out
+
+
+def scaled_split(cycle):
+    """Bench split on BL and BLB, a unit step whose onset and scale alter sets, through 1 kOhm."""
+    on, off = rise(cycle), fall(cycle) + SPLIT_RETURN
+    return ["* split through 1 fF on each bitline, stepped through 1 kOhm",
+            f"VSPLU spl_unit 0 pwl(0 0 {on:.3f}n 0 {on + SPLIT_EDGE:.3f}n 0.5 {off:.3f}n 0.5 {off + SPLIT_EDGE:.3f}n 0)",
+            "ESPL spl_src 0 spl_unit 0 0", "RSPL spl_src spl 1k", "CSPL xcol.bl spl 1f",
+            "ESPLB splb_src 0 spl_unit 0 0", "RSPLB splb_src splb 1k", "CSPLB xcol.blb splb 1f", ""]
+
+
+def altered(lines, cycle):
+    """Control lines with every parameter change made by alter, so no run needs a reset."""
+    on, off = rise(cycle), fall(cycle) + SPLIT_RETURN
+    out = []
+    for line in lines:
+        indent = line[:len(line) - len(line.lstrip())]
+        text = line.strip()
+        if text == "reset":
+            continue
+        if text.startswith("alterparam read="):
+            out.append(f"{indent}alter @erd[gain] = {text.split('=', 1)[1]}")
+        elif text.startswith("alterparam byp="):
+            out.append(f"{indent}alter @ebyp[gain] = {text.split('=', 1)[1]}")
+        elif text.startswith("alterparam amplitude="):
+            value = text.split("=", 1)[1]
+            out += [f"{indent}let split_gain = {value.replace('$&', '')}", f"{indent}let split_gain_b = -split_gain",
+                    f"{indent}alter @espl[gain] = $&split_gain", f"{indent}alter @esplb[gain] = $&split_gain_b"]
+        elif text == "alterparam onset=$&onset":
+            out += [f"{indent}let split_on = onset + {on:.3f}e-9", f"{indent}let split_up = onset + {on + SPLIT_EDGE:.3f}e-9",
+                    f"{indent}alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 {off:.3f}n 0.5 "
+                    f"{off + SPLIT_EDGE:.3f}n 0 ]"]
+        else:
+            out.append(line)
+    return out
+
+
 def offset_bench():
     """Flip-point searches at the normal load with cancellation on and bypassed, scaled by an idle-cycle calibration."""
     cycles = 2
     program = program_of(cycles, BYP=1)
     program["RD"][1] = 1
-    lines = header("glasense offset", cycles, program, {"RD": "read*vdd", "BYP": "byp*vdd"})
-    lines += split_source([0, 1])
+    lines = scaled_inputs(header("glasense offset", cycles, program), ["RD", "BYP"])
+    lines += scaled_split(1)
     # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase
     check = fall(1) + 1.5
     # A step limit of 100 ps gives the same flip points as 50 ps in four fifths of the time.
-    lines += [".param inj=0 amplitude=0 onset=0 byp=0 read=1", f".tran 100p {check + 0.1:.1f}n",
+    lines += [".param inj=0", f".tran 100p {check + 0.1:.1f}n",
               ".save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)",
               "", ".control",
               "* offset_mv is the split BL - BLB at which DOUT flips, so DOUT reads 1 above it",
-              "* results of each run live in its own plot, so the searches keep their state in const"]
-    lines += split_levels()
+              "* results of each run live in its own plot, so the searches keep their state in const",
+              "* Every change between runs is made by alter rather than alterparam, because the reset",
+              "* that alterparam needs reloads the whole deck and cost half of each sample's time."]
+    control = split_levels()
     # Nine reads resolve 0.31 mV over +-80 mV with cancellation. The bypassed figure has no
     # limit, so seven reads resolve 1.6 mV over +-102.4 mV, which keeps an extracted sample short.
     for mode, bypass, span, reads in (("offset_mv", 0, 0.080, 9), ("bypass_offset_mv", 1, 0.1024, 7)):
-        lines += [f"* search with BYP={bypass}, its first read with no split also placing the split",
-                  f"alterparam byp={bypass}", "alterparam read=1", "alterparam amplitude=0", "reset", "run"]
-        lines += time_split(1)
-        lines += [f"meas tran out find v(dout) at={check:.3f}n", "set level = $&out", "setplot const"]
-        lines += place_split(1)
+        control += [f"* search with BYP={bypass}, its first read with no split also placing the split",
+                    f"alterparam byp={bypass}", "alterparam read=1", "alterparam amplitude=0", "reset", "run"]
+        control += time_split(1)
+        control += [f"meas tran out find v(dout) at={check:.3f}n", "set level = $&out", "setplot const"]
+        control += place_split(1)
         if not bypass:
-            lines += ["* calibrate the split in an idle cycle", "alterparam read=0",
-                      f"alterparam amplitude={CAL_VOLTS}", "reset", "run"]
-            lines += calibrate_split(1) + ["alterparam read=1"]
-        lines += search(mode, span, check, reads)
-    lines += [".endc", ".end"]
+            control += ["* calibrate the split in an idle cycle", "alterparam read=0",
+                        f"alterparam amplitude={CAL_VOLTS}", "reset", "run"]
+            control += calibrate_split(1) + ["alterparam read=1"]
+        control += search(mode, span, check, reads)
+    lines += altered(control, 1) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

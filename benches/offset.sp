@@ -14,7 +14,8 @@ VVDDI vddi 0 pwl(0 0 0.5n {vdd})
 * clock and inputs through 1 kOhm
 VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0)
 RCLK clk_src clk 1k
-VRD rd_src 0 pwl(0.000n {0*read*vdd} 5.500n {0*read*vdd} 5.550n {1*read*vdd})
+VRD rd_unit 0 pwl(0.000n {0*vdd} 5.500n {0*vdd} 5.550n {1*vdd})
+ERD rd_src 0 rd_unit 0 1
 RRD rd_src rd 1k
 VWR wr_src 0 pwl(0.000n {0*vdd})
 RWR wr_src wr 1k
@@ -32,7 +33,8 @@ VMAG2 mag2_src 0 pwl(0.000n {0*vdd})
 RMAG2 mag2_src mag2 1k
 VMAG3 mag3_src 0 pwl(0.000n {0*vdd})
 RMAG3 mag3_src mag3 1k
-VBYP byp_src 0 pwl(0.000n {1*byp*vdd})
+VBYP byp_unit 0 pwl(0.000n {1*vdd})
+EBYP byp_src 0 byp_unit 0 1
 RBYP byp_src byp 1k
 VRS0 rs0_src 0 pwl(0.000n {0*vdd})
 RRS0 rs0_src rs0 1k
@@ -82,29 +84,34 @@ CLD dout 0 5f
 .options klu
 
 * split through 1 fF on each bitline, stepped through 1 kOhm
-VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {amplitude/2} 10.500n {amplitude/2} 10.520n 0)
+VSPLU spl_unit 0 pwl(0 0 7.500n 0 7.520n 0.5 10.500n 0.5 10.520n 0)
+ESPL spl_src 0 spl_unit 0 0
 RSPL spl_src spl 1k
 CSPL xcol.bl spl 1f
-VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.520n 0)
+ESPLB splb_src 0 spl_unit 0 0
 RSPLB splb_src splb 1k
 CSPLB xcol.blb splb 1f
 
-.param inj=0 amplitude=0 onset=0 byp=0 read=1
+.param inj=0
 .tran 100p 11.6n
 .save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)
 
 .control
 * offset_mv is the split BL - BLB at which DOUT flips, so DOUT reads 1 above it
 * results of each run live in its own plot, so the searches keep their state in const
+* Every change between runs is made by alter rather than alterparam, because the reset
+* that alterparam needs reloads the whole deck and cost half of each sample's time.
 let half = vdd_c/2
 let off_level = 0.7*vdd_c
 let tail_level = 0.3*vdd_c
 let misses = 0
 * search with BYP=0, its first read with no split also placing the split
-alterparam byp=0
-alterparam read=1
-alterparam amplitude=0
-reset
+alter @ebyp[gain] = 0
+alter @erd[gain] = 1
+let split_gain = 0
+let split_gain_b = -split_gain
+alter @espl[gain] = $&split_gain
+alter @esplb[gain] = $&split_gain_b
 run
 meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
 meas tran tail_on when v(xcol.sae)=tail_level rise=1 from=7.300n
@@ -114,16 +121,20 @@ meas tran out find v(dout) at=11.500n
 set level = $&out
 setplot const
 let onset = $precharge - 7.500e-9 + 0.0e-9
-alterparam onset=$&onset
+let split_on = onset + 7.500e-9
+let split_up = onset + 7.520e-9
+alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 10.500n 0.5 10.520n 0 ]
 let split_end = onset + 7.520e-9
 if $tail < split_end
   let misses = misses + 1
   echo "error: the split ends at $&split_end s, after the first tail step at $tail s"
 end
 * calibrate the split in an idle cycle
-alterparam read=0
-alterparam amplitude=1.0
-reset
+alter @erd[gain] = 0
+let split_gain = 1.0
+let split_gain_b = -split_gain
+alter @espl[gain] = $&split_gain
+alter @esplb[gain] = $&split_gain_b
 run
 let difference = v(xcol.bl)-v(xcol.blb)
 let applied = v(spl)-v(splb)
@@ -140,7 +151,7 @@ if $stepped < $released
 end
 let gain = $split/1.0
 echo "calibration: $&gain volt of split per volt of step"
-alterparam read=1
+alter @erd[gain] = 1
 let low = -0.08/gain
 let high = 0.08/gain
 if $level > half
@@ -151,8 +162,10 @@ end
 let count = 1
 while count < 9
   let middle = (low + high)/2
-  alterparam amplitude=$&middle
-  reset
+  let split_gain = middle
+  let split_gain_b = -split_gain
+  alter @espl[gain] = $&split_gain
+  alter @esplb[gain] = $&split_gain_b
   run
   meas tran out find v(dout) at=11.500n
   set level = $&out
@@ -175,10 +188,12 @@ else
   end
 end
 * search with BYP=1, its first read with no split also placing the split
-alterparam byp=1
-alterparam read=1
-alterparam amplitude=0
-reset
+alter @ebyp[gain] = 1
+alter @erd[gain] = 1
+let split_gain = 0
+let split_gain_b = -split_gain
+alter @espl[gain] = $&split_gain
+alter @esplb[gain] = $&split_gain_b
 run
 meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
 meas tran tail_on when v(xcol.sae)=tail_level rise=1 from=7.300n
@@ -188,7 +203,9 @@ meas tran out find v(dout) at=11.500n
 set level = $&out
 setplot const
 let onset = $precharge - 7.500e-9 + 0.0e-9
-alterparam onset=$&onset
+let split_on = onset + 7.500e-9
+let split_up = onset + 7.520e-9
+alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 10.500n 0.5 10.520n 0 ]
 let split_end = onset + 7.520e-9
 if $tail < split_end
   let misses = misses + 1
@@ -204,8 +221,10 @@ end
 let count = 1
 while count < 7
   let middle = (low + high)/2
-  alterparam amplitude=$&middle
-  reset
+  let split_gain = middle
+  let split_gain_b = -split_gain
+  alter @espl[gain] = $&split_gain
+  alter @esplb[gain] = $&split_gain_b
   run
   meas tran out find v(dout) at=11.500n
   set level = $&out
