@@ -13,6 +13,7 @@ Each figure is the CPU time of one sample at tt, with two samples running at onc
 2. Attempt 1 with nine reads over 80 mV either side with cancellation (0.31 mV, where one sample at sf had lain beyond the old 40 mV span) and seven reads over 102.4 mV bypassed (1.6 mV, for a figure with no limit): 44 to 53 s, flip points within one step of the earlier ones.
 3. One access instead of two before the read: 38 s, but both samples moved by about 0.9 mV, because the cancel after power-up is not the one after an access. Not kept.
 4. Solver settings (trtol 10, reltol 2e-3, vntol 1e-5, Gear integration) on one read: at most 15% less time, and reltol 2e-3 moved a flip point. Not kept.
+5. No reset between runs. The reset that alterparam needs reloads the whole deck, and a copy of one sample's deck cut to 1 ns runs (so that almost only the set-up is timed) took 20.0 s with its 17 resets and 7.0 s without them. The inputs that change between runs (RD, BYP and the split) are now unit sources scaled by E sources, and alter sets their gains and the split's onset. Two samples at tt (`signoff sim signoff/glasense.toml offset --corner tt --samples 2`, on commit 4413a7e) gave the same flip points to the last digit and took 49.5 s of CPU time together, against 65.2 s before.
 
 ## Status
-Attempts 1 and 2 are kept. Three CI runs of the same netlists then took 141 core-minutes (commit 9452272), 76.2 (commit 6ce5c3e) and 89.5 (commit 14f98b9) on this machine, so the ceiling is not assured. The README gives the runs. Restarting each read from a saved state just before the split, or a search that uses the regenerated split rather than DOUT alone, would cut it further.
+Attempts 1, 2 and 5 are kept. Three CI runs of the same netlists then took 141 core-minutes (commit 9452272), 76.2 (commit 6ce5c3e) and 89.5 (commit 14f98b9) on this machine, so the ceiling is not assured. The README gives the runs. Restarting each read from a saved state just before the split, or a search that uses the regenerated split rather than DOUT alone, would cut it further.
