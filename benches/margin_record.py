@@ -116,7 +116,7 @@ def main(argv=None):
 
     # write and print the record
     lines = ["# Margin-mode record", "",
-             f"Schematic netlists, commit {commit or 'unknown'}, {args.samples} fixed-seed mismatch samples a corner "
+             f"Extracted core in the column, commit {commit or 'unknown'}, {args.samples} fixed-seed mismatch samples a corner "
              "for the offset (TM high, split from the injector at code +15), one nominal run for the delay "
              "(codes +15, -15, +15 and -15, the last two judged).", "",
              "| Corner | offset sigma (mV) | bypassed sigma (mV) | sense delay (ns) | split at LAT (mV) "

@@ -130,14 +130,14 @@ The model gives the part of the offset that the cancellation itself leaves, from
 | read noise, estimate (mV rms) | 1.09 | 0.84 | 1.19 | 0.95 | 1.29 | model |
 | CL/(CL + C_GL), the lower of the two reads | 0.72 | 0.77 | 0.71 | 0.68 | 0.75 | model, from the amplifier's small-signal run |
 
-In margin mode (TM high) the injector's banks load the bitlines and the split comes from the injector at code +15, with INJ as the search variable. `make margin-record` on commit 98b383d (30 samples a corner, outside CI) gave these figures:
+In margin mode (TM high) the injector's banks load the bitlines and the split comes from the injector at code +15, with INJ as the search variable. `make margin-record` on commit 98b383d (30 samples a corner, outside CI, on the extracted core) gave these figures. The fs corner comes from a second run of `make margin-record CORNERS=fs` on the same commit, because the first run was stopped during fs.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| offset sigma, cancellation on (mV) | 7.29 | 9.74 | 4.93 | 16.72 (28 of 30) | MRFS_ON |
-| offset sigma, cancellation bypassed (mV) | 34.96 | 8.14 | 22.88 | 23.79 | MRFS_BYP |
-| sense delay, codes +15 and -15 (ns) | 1.32 | 1.64 | 1.19 | 1.37 | MRFS_DELAY |
-| gain at LAT | 18.2 | 13.7 | 12.1 | 11.9 | MRFS_GAIN |
+| offset sigma, cancellation on (mV) | 7.29 | 9.74 | 4.93 | 16.72 (28 of 30) | 5.49 |
+| offset sigma, cancellation bypassed (mV) | 34.96 | 8.14 | 22.88 | 23.79 | 22.88 |
+| sense delay, codes +15 and -15 (ns) | 1.32 | 1.64 | 1.19 | 1.37 | 1.42 |
+| gain at LAT | 18.2 | 13.7 | 12.1 | 11.9 | 20.5 |
 
 Two sf samples gave no figure, because their flip point lay beyond the search's 40 mV span. The bypassed figure at ss is smaller than the one with cancellation on because the injector's split at ss is far from its design value (88% error), so the calibration scales that corner's figures unreliably.
 
@@ -188,7 +188,7 @@ The model computes the sense delay as the control block's delay from release to 
 | sense delay (ns) | 1.35 | 1.46 | 1.13 | 1.32 | 1.37 | model |
 | worst error of the two reads (%) | 7.5 | 13.5 | 4.8 | 7.3 | 3.8 | model against extracted |
 
-`make model-record` on commit 7a57a4f ran the model over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C at each process corner (45 points, outside CI, recorded in the Model record section of the records, below). The model stayed within 13.5% of the extracted core at every point. The extracted core's sense delay reached 2.15 ns at ss, 105 C and 1.62 V, a crossing that no corner row covers.
+`make model-record` ran the model over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C at each process corner (45 points, outside CI). Its table is the Model record, written by the script itself. The model stayed within 13.5% of the extracted core at every point. The extracted core's sense delay reached 2.15 ns at ss, 105 C and 1.62 V, a crossing that no corner row covers, and the model's residual offset stayed between 1.15 and 1.67 mV.
 
 ## Area
 
@@ -198,7 +198,3 @@ The model computes the sense delay as the control block's delay from release to 
 | margin search, routed on sky130hd | 2203 um2 of cells in a 6752 um2 die |
 
 The cells, row drivers, write driver and control block are schematics and have no layout.
-
-## Model record
-
-MODEL_RECORD
