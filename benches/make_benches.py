@@ -264,14 +264,19 @@ def core_delay_bench():
     return "\n".join([lines[0].replace("sense delay", "sense delay of the drawn core")] + others + lines[1:])
 
 
-def delay_margin_bench():
-    """Margin reads at codes +15, -15, +15 and -15, no row selected."""
+def margin_reads():
+    """An idle access, then margin reads at codes +15, -15, +15 and -15, no row selected."""
     codes = [0, 15, -15, 15, -15]
-    cycles = len(codes)
-    program = program_of(cycles, TM=1)
+    program = program_of(len(codes), TM=1)
     for cycle, code in enumerate(codes):
         set_code(program, cycle, code)
         program["RD"][cycle] = 1 if cycle else 0
+    return codes, len(codes), program
+
+
+def delay_margin_bench():
+    """Margin reads at codes +15, -15, +15 and -15, no row selected."""
+    _, cycles, program = margin_reads()
     lines = header("glasense sense delay, margin mode", cycles, program)
     start = rise(cycles - 2) - 0.5
     # run on into the last low phase, so a late DOUT edge is still recorded
@@ -462,12 +467,7 @@ def delayed(text, after, pause):
 
 def long_low_bench():
     """Margin reads at +15 and -15 either side of a 10 us clock low phase, no row selected."""
-    codes = [0, 15, -15, 15, -15]
-    cycles = len(codes)
-    program = program_of(cycles, TM=1)
-    for cycle, code in enumerate(codes):
-        set_code(program, cycle, code)
-        program["RD"][cycle] = 1 if cycle else 0
+    codes, cycles, program = margin_reads()
     lines = header("glasense long clock low", cycles, program)
     # A 100 ps step limit, as in the column testbench, keeps the pause to 100,000 steps.
     lines += [f".param inj={INJ_MV / 1000}", f".tran 100p {PERIOD * cycles + 1.0:.3f}n",

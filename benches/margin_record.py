@@ -13,19 +13,32 @@ DELAY_FIGURES = ["sense_delay_ns", "split_at_lat_mv", "gain_at_lat", "residual_m
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def simulate(config, bench, corner, samples, folder, cores, dry_run):
+def simulate(config, bench, corner, samples, folder, cores, dry_run, extra=(), tag="margin-record"):
     """Run one bench at one corner through signoff sim, or only print the command."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder), "-j", str(cores)]
     if samples:
         command += ["--samples", str(samples)]
-    print("margin-record: " + " ".join(command), flush=True)
+    command += list(extra)
+    print(f"{tag}: " + " ".join(command), flush=True)
     if dry_run:
         return
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout, end="", flush=True)
     if done.returncode:
         print(done.stderr, end="", file=sys.stderr)
-        print(f"margin-record: signoff sim of {bench} at {corner} ended with {done.returncode}", file=sys.stderr)
+        print(f"{tag}: signoff sim of {bench} at {corner} ended with {done.returncode}", file=sys.stderr)
+
+
+def write_record(path, lines, problems, tag="margin-record"):
+    """Write and print a record, with the runs that gave no figure, and return the exit status."""
+    if problems:
+        lines = lines + ["", "Runs that gave no figure:", ""] + [f"- {problem}" for problem in problems]
+    text = "\n".join(lines) + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text, end="")
+    print(f"{tag}: wrote {path}")
+    return 1 if problems else 0
 
 
 def read_log(path, names):
@@ -122,14 +135,7 @@ def main(argv=None):
              "| Corner | offset sigma (mV) | bypassed sigma (mV) | sense delay (ns) | split at LAT (mV) "
              "| gain at LAT | residual at release (mV) |",
              "|---|---|---|---|---|---|---|"] + rows
-    if problems:
-        lines += ["", "Runs that gave no figure:", ""] + [f"- {problem}" for problem in problems]
-    text = "\n".join(lines) + "\n"
-    args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(text)
-    print(text, end="")
-    print(f"margin-record: wrote {args.output}")
-    return 1 if problems else 0
+    return write_record(args.output, lines, problems)
 
 
 if __name__ == "__main__":

@@ -6,25 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from margin_record import simulate, write_record
+
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = ["1.62", "1.8", "1.98"]
 TEMPERATURES = ["-40", "27", "105"]
 FIGURES = ["residual_offset_mv", "noise_estimate_mv", "sense_delay_ns", "model_sense_delay_ns", "delay_error_pct"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def simulate(config, corner, folder, cores, dry_run):
-    """Run the model at one process corner over every supply and temperature."""
-    command = ["signoff", "sim", config, "model", "--corner", corner, "--out", str(folder), "-j", str(cores),
-               "--at", "vdd=" + ",".join(SUPPLIES), "--at", "temp=" + ",".join(TEMPERATURES)]
-    print("model-record: " + " ".join(command), flush=True)
-    if dry_run:
-        return
-    done = subprocess.run(command, capture_output=True, text=True)
-    print(done.stdout, end="", flush=True)
-    if done.returncode:
-        print(done.stderr, end="", file=sys.stderr)
-        print(f"model-record: signoff sim of the model at {corner} ended with {done.returncode}", file=sys.stderr)
 
 
 def read_run(path):
@@ -60,7 +48,8 @@ def main(argv=None):
 
     # simulate each process corner
     for corner in args.corners:
-        simulate(args.config, corner, base / corner, args.cores, args.dry_run)
+        simulate(args.config, "model", corner, 0, base / corner, args.cores, args.dry_run, tag="model-record",
+                 extra=["--at", "vdd=" + ",".join(SUPPLIES), "--at", "temp=" + ",".join(TEMPERATURES)])
     if args.dry_run:
         print(f"model-record: would write {args.output}")
         return 0
@@ -86,14 +75,7 @@ def main(argv=None):
              "| Process | Temperature (C) | Supply (V) | residual offset (mV) | noise estimate (mV rms) "
              "| sense delay, extracted (ns) | sense delay, model (ns) | model error (%) |",
              "|---|---|---|---|---|---|---|---|"] + rows
-    if problems:
-        lines += ["", "Runs that gave no figure:", ""] + [f"- {problem}" for problem in problems]
-    text = "\n".join(lines) + "\n"
-    args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(text)
-    print(text, end="")
-    print(f"model-record: wrote {args.output}")
-    return 1 if problems else 0
+    return write_record(args.output, lines, problems, tag="model-record")
 
 
 if __name__ == "__main__":
