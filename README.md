@@ -20,54 +20,61 @@ If you are integrating the column, read the glasense datasheet first. It gives t
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 6ce5c3e on 2026-12-25 (an earlier run on commit 9452272 gave the same figures to the last digit), which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run; only the text of the gain row has been brought up to the current pair sizes, which keep the same area. Every row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 0351a64 on 2026-12-25, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | column writes and reads a checkerboard and its inverse at 200 MHz, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | column writes and reads a checkerboard and its inverse at 200 MHz, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 1.321 | pJ | tt | 1.321 | 1.321 | missed on the schematic |
-| offset sigma with cancellation on, untrimmed | at most 4 | 19.272 | mV | sf, sigma of 30 samples | 3.0444 | 19.272 | missed on the schematic |
-| offset sigma with cancellation on, stretch | at most 2.5 | 19.272 | mV | sf, sigma of 30 samples | 3.0444 | 19.272 | missed on the schematic (stretch) |
+| offset sigma with cancellation on, untrimmed | at most 4 | 19.272 | mV | sf, sigma of 30 samples | 3.049 | 19.272 | missed on the schematic |
+| offset sigma with cancellation on, stretch | at most 2.5 | 19.272 | mV | sf, sigma of 30 samples | 3.049 | 19.272 | missed on the schematic (stretch) |
 | offset sigma with cancellation bypassed, reported | no limit | 16.037 | mV | tt, sigma of 30 samples | 13.116 | 28.741 | measured on the schematic (stretch) |
 | feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 1.6809 | ns | ss | 1.1898 | 1.6809 | missed on the schematic |
 | sense delay, stretch | at most 0.8 | 1.6809 | ns | ss | 1.1898 | 1.6809 | missed on the schematic (stretch) |
 | phase margin of the offset-cancellation loop (each pair device diode-connected through its offset switch) at the operating point of the end of cancel | at least 45 | 92.882 | deg | ss | 92.882 | 111.97 | met on the schematic |
 | worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 87.856 | % | ss | 16.483 | 87.856 | missed on the schematic |
-| model sense delay against the extracted core | at most 15 |  | % |  |  |  | not measured |
-| self-checking bench of the margin search against its model | at most 0 |  | errors |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| violations after the stock OpenROAD flow routes the margin search | at most 0 |  | violations |  |  |  | not measured |
-| worst setup or hold slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| model sense delay against the extracted core | at most 15 | 13.469 | % | ss | 3.766 | 13.469 | met on the schematic |
+| self-checking bench of the margin search against its model | at most 0 | 0 | errors | tt | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| violations after the stock OpenROAD flow routes the margin search | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup or hold slack at the slow corner with 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | 0.08 | met |
+| worst setup or hold slack at the fast corner with 5% derate | at least 0 | 0.087 | ns | tt | 0.087 | 0.087 | met |
 | highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.03459 | V | ff | 0.010094 | 0.03459 | met on the schematic |
 | lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.55867 | V | ff | -0.55867 | -0.25235 | missed on the schematic |
 | gain of the first stage at LAT, which keeps the output latch's offset (input and cross pairs of 2.52/0.2, 9.6 mV sigma together) under 1 mV referred to the inputs | at least 10 | 12.944 | V/V | sf | 12.944 | 27.449 | met on the schematic |
+| flip code that the margin search finds on the column through d_cosim, INJ at 91.5 mV and no mismatch | at least -1, at most 1 | 1 | codes | tt | 0 | 1 | met on the schematic |
 | bitline split left at release after a read of the opposite data | at most 0.5 | 2.6113 | mV | fs | 0.8674 | 2.6113 | missed on the schematic |
 
-The last four rows are the project's own. The selected wordline must be released after the access, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
+The last five rows are the project's own. The selected wordline must be released after the access, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10, the margin search must find a flip code within one code of zero on the column with no mismatch, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
 
 The same run gave these figures at each corner:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| offset sigma, cancellation on (mV) | 3.15 | 9.30 | 3.04 | 19.27 | 3.16 |
+| offset sigma, cancellation on (mV) | 3.15 | 9.30 | 3.05 | 19.27 | 3.16 |
 | offset sigma, cancellation bypassed (mV) | 16.04 | 18.91 | 13.38 | 28.74 | 13.12 |
 | sense delay (ns) | 1.33 | 1.68 | 1.19 | 1.42 | 1.42 |
 | sense delay of the core alone, core.toml (ns) | 1.33 | 1.68 | 1.19 | 1.42 | 1.42 |
+| sense delay, model (ns) | 1.35 | 1.46 | 1.13 | 1.32 | 1.37 |
+| model error against the extracted core (%) | 7.5 | 13.5 | 4.8 | 7.3 | 3.8 |
+| residual offset, model (mV) | 1.38 | 1.15 | 1.43 | 1.54 | 1.25 |
+| read noise, model estimate from .noise (mV rms) | 1.09 | 0.84 | 1.19 | 0.95 | 1.29 |
 | gain at LAT | 26.1 | 18.9 | 17.8 | 12.9 | 27.4 |
 | residual at release (mV) | 2.55 | 0.87 | 1.93 | 1.65 | 2.61 |
 | injection worst error (%) | 16.7 | 87.9 | 26.7 | 31.5 | 16.5 |
 | lowest gate node (V) | -0.46 | -0.26 | -0.56 | -0.25 | -0.54 |
 | cancel loop phase margin (deg) | 105.9 | 92.9 | 112.0 | 99.8 | 109.6 |
+| read energy (pJ; the limit applies at tt) | 1.32 | 1.01 | 1.85 | 1.02 | 1.89 |
+| margin search flip code on the column (codes) | +1 | 0 | 0 | 0 | 0 |
 
-signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. A run of the column testbench at tt (signoff sim column --corner tt on the working tree that became commit 252113b, whose read energy, 1.320 pJ, is within 0.1% of the CI figure) split the read energy into control 0.75 pJ, output latch 0.26 pJ, precharge and amplifier 0.23 pJ and wordline 0.08 pJ.
+signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. The three planted faults of glasense.toml (the write driver, the LAT timer and the search's code step) were each caught by their rows. A run of the column testbench at tt (signoff sim column --corner tt on the working tree that became commit 252113b, whose read energy, 1.320 pJ, is within 0.1% of the CI figure) split the read energy into control 0.75 pJ, output latch 0.26 pJ, precharge and amplifier 0.23 pJ and wordline 0.08 pJ.
 
-The crossings of the specification's ranges are in the crossings record (Crossings of the specification's ranges), and the margin-mode record has not been run on this core.
+The glasense datasheet gives every figure with its source, the margin-mode record and the long clock low. The crossings of the specification's ranges are in the crossings record (Crossings of the specification's ranges), and the model over supply and temperature is in the Model record.
 
 ### Run time
 
-The CI run of commit 6ce5c3e took 660 s of wall time on 8 cores and 75.1 minutes of user CPU time (1.1 minutes of system time), just inside the 80 core-minute ceiling for the whole sign-off run. The glasense.toml testbenches took 563 s of it. The runs of commit 9452272 and of commit 14f98b9 (which changes only tests and documents), with the same netlists and the same figures, took 1195 s and 139.3 user minutes, and 774 s and 88.3 user minutes, on the same machine, so the ceiling holds only when the machine is otherwise idle and is not assured. The offset rows dominate: the 150 extracted offset samples (one ngspice run each, with its calibration and two flip-point searches of 9 and 7 reads) took 26 to 34 s each with eight running at once in the faster run, against about 25 s with the schematic core before (note on the cost of the offset rows). One column run takes about 90 s, one injection run 40 s and one delay run 20 s.
+The CI run of commit 0351a64 took 612 s of wall time on 8 cores and 64.6 minutes of user CPU time (1.4 minutes of system time), inside the 80 core-minute ceiling for the whole sign-off run. The glasense.toml testbenches took 524 s of it. The offset rows dominate: the 150 extracted offset samples (one ngspice run each, with its calibration and two flip-point searches of 9 and 7 reads) took 15.5 to 35.6 s each with eight running at once, 49.8 minutes together. One column run took about 50 s, one search co-simulation 37 s, one injection run 16 s, one model run 13 s and one delay run 10 s. Earlier runs of the same offset testbench before it stopped reloading the deck for every read took 76 to 141 core-minutes in all, following the machine's load (note on the cost of the offset rows), so a loaded machine can still push a run past the ceiling.
 
 ## Blocks
 

@@ -6,7 +6,7 @@ This datasheet gives what you need to integrate the column. It states which figu
 
 ## Figures and their sources
 
-Unless a table says otherwise, the figures come from one run of `bash .ci/run` on commit CIRUN, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. Each figure says where it comes from:
+Unless a table says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone of commit 0351a64, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. The plots were drawn from that run's results by doc/plots.py, except the layout, which `make layout` draws. Each figure says where it comes from:
 
 | Source | Meaning |
 |---|---|
@@ -97,7 +97,7 @@ The longest clock low phase simulated is 10 us. The long_low testbench (`signoff
 | checkerboard write and read errors at 200 MHz (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | sense delay, 30 mV split (ns) | at most 1.5 | 1.33 | **1.68** | 1.19 | 1.42 | 1.42 | extracted |
 | read energy (pJ) | at most 0.4 at tt | **1.32** | 1.01 | 1.85 | 1.02 | 1.89 | extracted |
-| offset sigma, cancellation on, 30 samples (mV) | at most 4 | 3.15 | **9.30** | 3.04 | **19.27** | 3.16 | extracted |
+| offset sigma, cancellation on, 30 samples (mV) | at most 4 | 3.15 | **9.30** | 3.05 | **19.27** | 3.16 | extracted |
 | offset sigma, cancellation bypassed, 30 samples (mV) | reported | 16.04 | 18.91 | 13.38 | 28.74 | 13.12 | extracted |
 | worst injection error of a nonzero code (%) | at most 15 | **16.7** | **87.9** | **26.7** | **31.5** | **16.5** | extracted |
 | gain of the first stage at LAT | at least 10 | 26.1 | 18.9 | 17.8 | 12.9 | 27.4 | extracted |
@@ -120,7 +120,7 @@ At the normal load (TM low) the split is applied through two 1 fF testbench capa
 
 ![offset with cancellation on and bypassed](offset.png)
 
-With cancellation on the offset sigma is 3.0 to 3.2 mV at tt, ff and fs, within the 4 mV limit, and 9.3 mV at ss and 19.3 mV at sf, where it misses. At the slow-NMOS corners the diode cancel does not settle within the low phase, so each read leaves part of itself stored and part of the threshold is not stored (notes on offset with cancellation at ss and on memory at release).
+With cancellation on the offset sigma is 3.05 to 3.16 mV at tt, ff and fs, within the 4 mV limit, and 9.3 mV at ss and 19.3 mV at sf, where it misses. At the slow-NMOS corners the diode cancel does not settle within the low phase, so each read leaves part of itself stored and part of the threshold is not stored (notes on offset with cancellation at ss and on memory at release).
 
 The model gives the part of the offset that the cancellation itself leaves, from the threshold mismatch that CL/(CL + C_GL) does not store and the charge that the offset switches leave at release, and a noise estimate. The noise is an estimate from .noise at the first tail step, integrated over the regeneration, with kT/C of each gate node, because ngspice has no periodic noise analysis and its devices are silent in transient. It is not a simulated figure.
 

@@ -16,4 +16,4 @@ Each figure is the CPU time of one sample at tt, with two samples running at onc
 5. No reset between runs. The reset that alterparam needs reloads the whole deck, and a copy of one sample's deck cut to 1 ns runs (so that almost only the set-up is timed) took 20.0 s with its 17 resets and 7.0 s without them. The inputs that change between runs (RD, BYP and the split) are now unit sources scaled by E sources, and alter sets their gains and the split's onset. Two samples at tt (`signoff sim signoff/glasense.toml offset --corner tt --samples 2`, on commit 4413a7e) gave the same flip points to the last digit and took 49.5 s of CPU time together, against 65.2 s before.
 
 ## Status
-Attempts 1, 2 and 5 are kept. Three CI runs of the same netlists then took 141 core-minutes (commit 9452272), 76.2 (commit 6ce5c3e) and 89.5 (commit 14f98b9) on this machine, so the ceiling is not assured. The README gives the runs. Restarting each read from a saved state just before the split, or a search that uses the regenerated split rather than DOUT alone, would cut it further.
+Attempts 1, 2 and 5 are kept. Three CI runs with attempts 1 and 2 took 141 core-minutes (commit 9452272), 76.2 (commit 6ce5c3e) and 89.5 (commit 14f98b9) on this machine. With attempt 5 as well, and the model, the margin search's co-simulation, its flow and a third planted fault added, the CI run of commit 0351a64 took 64.6 user minutes and 1.4 system minutes, the offset samples 15.5 to 35.6 s each (49.8 minutes together). The ceiling held in that run, but a loaded machine can still push a run past it. The README gives the runs. Restarting each read from a saved state just before the split, or a search that uses the regenerated split rather than DOUT alone, would cut it further.
