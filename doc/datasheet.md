@@ -84,7 +84,7 @@ An access is one clock cycle. Every step inside it is ordered by gate delays fro
 | tail | SAE | the tail turns on and the pair regenerates |
 | latch | the LAT timer | LAT rises, the output latch captures the split, and SAE, the wordline, the cross switches and the footer turn off |
 
-RD, WR, RS, D, TM, SIGN, MAG and BYP may change only while CLK is low, from 0.3 ns after the fall until 1.0 ns before the rise. The column testbenches change them 0.5 ns after the fall, and the margin search co-simulation lets TM, RD, SIGN and MAG settle 1.011 to 1.047 ns before the rise at every corner (search testbench, see the margin test below). No testbench changes an input less than 0.5 ns after the fall, so the 0.3 ns hold is a design figure (two control gates at ss) that has not been simulated.
+RD, WR, RS, D, TM, SIGN, MAG and BYP may change only while CLK is low, from 0.3 ns after the fall until 1.0 ns before the rise. The column testbenches change them 0.5 ns after the fall, and the margin search co-simulation lets TM, RD, SIGN and MAG settle 1.012 to 1.047 ns before the rise at every corner (search testbench, see the margin test below). No testbench changes an input less than 0.5 ns after the fall, so the 0.3 ns hold is a design figure (two control gates at ss) that has not been simulated.
 
 DOUT is valid from LAT of a read until LAT of the next read, and holds through idle and write accesses. The sense delay below is measured from release (OC falling through VDD/2) to 90% of the DOUT swing.
 
@@ -164,15 +164,17 @@ The margin search (rtl/margin_search.sv, described in the Margin search guide) m
 
 The offset is the split (BL - BLB) that the column needs to read 1. A binary search takes 7 reads where a linear sweep takes up to 31, which keeps the tester time and the transistor-level co-simulation short. Under read noise it lands within the noise band of the flip code rather than at its first crossing.
 
+The figures in the next table come from the CI run of commit 0351a64, whose logic, flow and search testbenches ran the search as committed in 81e3515.
+
 | Figure | Value | Source |
 |---|---|---|
-| self-checking testbench failures, 200 random columns and the directed cases | 0 | logic (`make logic`, commit 81e3515) |
-| outputs unknown after reset, Icarus | 0 | logic (`make logic`, commit 81e3515) |
-| route violations, stock OpenROAD flow on sky130hd | 0 | logic (flow script on commit 81e3515) |
-| worst slack, slow corner (ss, -40 C, 1.60 V) with 5% derate | 0.080 ns | logic (flow script on commit 81e3515) |
-| worst slack, fast corner (ff, 100 C, 1.95 V) with 5% derate | 0.087 ns | logic (flow script on commit 81e3515) |
-| cells and their area | 226 cells, 2203 um2 (6752 um2 die) | logic (flow script on commit 81e3515) |
-| flip code on the column, no mismatch (tt, ss, ff, sf, fs) | +1, 0, 0, 0, 0 | extracted, with the logic (search testbench on commit 81e3515) |
+| self-checking testbench failures, 200 random columns and the directed cases | 0 | logic, CI run |
+| outputs unknown after reset, Icarus | 0 | logic, CI run |
+| route violations, stock OpenROAD flow on sky130hd | 0 | logic, CI run |
+| worst slack, slow corner (ss, -40 C, 1.60 V) with 5% derate | 0.080 ns | logic, CI run |
+| worst slack, fast corner (ff, 100 C, 1.95 V) with 5% derate | 0.087 ns | logic, CI run |
+| cells and their area | 226 cells, 2203 um2 (6752 um2 die) | logic, CI run |
+| flip code on the column, no mismatch (tt, ss, ff, sf, fs) | +1, 0, 0, 0, 0 | extracted, with the logic, CI run |
 
 `make flip-record` (commit 81e3515) ran the search on 10,000 behavioural columns with the model's figures at tt (offset sigma 1.38 mV, read noise 1.09 mV rms). 82 of them ended more than one code from their true flip code, all through read noise.
 
