@@ -54,7 +54,7 @@ def read_log(path, names):
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 errors.append(f"{path}: unreadable figure '{line}'")
-        elif line.startswith(("error:", "measure: error:")):
+        elif line.startswith(("error:", "measure: error:", "model: error:")):
             errors.append(f"{path.parent.name}: {line}")
     return values, errors
 

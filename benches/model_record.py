@@ -1,34 +1,21 @@
 #!/usr/bin/env python3
 """Model record over supply and temperature."""
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from margin_record import simulate, write_record
+from margin_record import read_log, simulate, write_record
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = ["1.62", "1.8", "1.98"]
 TEMPERATURES = ["-40", "27", "105"]
 FIGURES = ["residual_offset_mv", "noise_estimate_mv", "sense_delay_ns", "model_sense_delay_ns", "delay_error_pct"]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def read_run(path):
     """Figures of one model run, or the reason there are none."""
-    if not path.is_file():
-        return {}, [f"{path} is missing"]
-    values, problems = {}, []
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                problems.append(f"{path}: unreadable figure '{line.strip()}'")
-        elif line.startswith("model: error:"):
-            problems.append(f"{path.parent.name}: {line}")
+    values, problems = read_log(path, FIGURES)
     problems += [f"{path.parent.name}: no {name}" for name in FIGURES if name not in values and not problems]
     return values, problems
 

@@ -112,7 +112,7 @@ Figures in bold miss their limit. The read energy limit applies at tt, and the e
 
 ![sense delay and read energy by corner](delay_energy.png)
 
-The read energy at tt splits into 0.75 pJ of control, 0.26 pJ of output latch, 0.23 pJ of precharge and amplifier and 0.08 pJ of wordline. It misses the 0.4 pJ limit by more than three times, mostly because a cell read pulls a bitline far down before LAT and the drains are preset every cycle (note on control read energy).
+A run of the column testbench at tt (`signoff sim signoff/glasense.toml column --corner tt` on the working tree that became commit 252113b, 1.320 pJ in all) split the read energy into 0.75 pJ of control, 0.26 pJ of output latch, 0.23 pJ of precharge and amplifier and 0.08 pJ of wordline. It misses the 0.4 pJ limit by more than three times, mostly because a cell read pulls a bitline far down before LAT and the drains are preset every cycle (note on control read energy).
 
 ## Offset
 
