@@ -16,11 +16,11 @@ VVDDD vddd 0 pwl(0 0 0.5n {vdd})
 VVDDI vddi 0 pwl(0 0 0.5n {vdd})
 
 * clock and inputs through 1 kOhm
-VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0 12.500n 0 12.550n {vdd} 15.000n {vdd} 15.050n 0 17.500n 0 17.550n {vdd} 20.000n {vdd} 20.050n 0 22.500n 0 22.550n {vdd} 25.000n {vdd} 25.050n 0)
+VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0 12.500n 0 12.550n {vdd} 15.000n {vdd} 15.050n 0 17.500n 0 17.550n {vdd} 20.000n {vdd} 20.050n 0 22.500n 0 22.550n {vdd} 25.000n {vdd} 25.050n 0 27.500n 0 27.550n {vdd} 30.000n {vdd} 30.050n 0 32.500n 0 32.550n {vdd} 35.000n {vdd} 35.050n 0)
 RCLK clk_src clk 1k
-VRD rd_src 0 pwl(0.000n {0*read*vdd} 5.500n {0*read*vdd} 5.550n {1*read*vdd})
+VRD rd_src 0 pwl(0.000n {0*read*vdd} 5.500n {0*read*vdd} 5.550n {1*read*vdd} 25.500n {1*read*vdd} 25.550n {0*read*vdd} 30.500n {0*read*vdd} 30.550n {1*read*vdd})
 RRD rd_src rd 1k
-VWR wr_src 0 pwl(0.000n {0*vdd})
+VWR wr_src 0 pwl(0.000n {0*vdd} 25.500n {0*vdd} 25.550n {1*vdd} 30.500n {1*vdd} 30.550n {0*vdd})
 RWR wr_src wr 1k
 VD d_src 0 pwl(0.000n {0*vdd})
 RD d_src d 1k
@@ -36,7 +36,8 @@ VMAG2 mag2_src 0 pwl(0.000n {0*vdd})
 RMAG2 mag2_src mag2 1k
 VMAG3 mag3_src 0 pwl(0.000n {0*vdd})
 RMAG3 mag3_src mag3 1k
-VBYP byp_src 0 pwl(0.000n {0*vdd})
+VBYP byp_set 0 pwl(0.000n {0*vdd})
+VBYPU byp_src byp_set pwl(0 {vdd} 5.500n {vdd} 5.550n 0)
 RBYP byp_src byp 1k
 VRS0 rs0_src 0 pwl(0.000n {0*vdd})
 RRS0 rs0_src rs0 1k
@@ -86,36 +87,34 @@ CLD dout 0 5f
 .options klu
 
 * split through 1 fF on each bitline, stepped through 1 kOhm
-VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {amplitude/2} 10.500n {amplitude/2} 10.520n 0 {12.500n+onset} 0 {12.520n+onset} {-amplitude/2} 15.500n {-amplitude/2} 15.520n 0 {17.500n+onset} 0 {17.520n+onset} {amplitude/2} 20.500n {amplitude/2} 20.520n 0 {22.500n+onset} 0 {22.520n+onset} {-amplitude/2} 25.500n {-amplitude/2} 25.520n 0)
+VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.510n+onset} {amplitude/2} 10.500n {amplitude/2} 10.510n 0 {12.500n+onset} 0 {12.510n+onset} {-amplitude/2} 15.500n {-amplitude/2} 15.510n 0 {17.500n+onset} 0 {17.510n+onset} {amplitude/2} 20.500n {amplitude/2} 20.510n 0 {22.500n+onset} 0 {22.510n+onset} {-amplitude/2} 25.500n {-amplitude/2} 25.510n 0 {32.500n+onset} 0 {32.510n+onset} {amplitude/2} 35.500n {amplitude/2} 35.510n 0)
 RSPL spl_src spl 1k
 CSPL xcol.bl spl 1f
-VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.520n 0 {12.500n+onset} 0 {12.520n+onset} {amplitude/2} 15.500n {amplitude/2} 15.520n 0 {17.500n+onset} 0 {17.520n+onset} {-amplitude/2} 20.500n {-amplitude/2} 20.520n 0 {22.500n+onset} 0 {22.520n+onset} {amplitude/2} 25.500n {amplitude/2} 25.520n 0)
+VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.510n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.510n 0 {12.500n+onset} 0 {12.510n+onset} {amplitude/2} 15.500n {amplitude/2} 15.510n 0 {17.500n+onset} 0 {17.510n+onset} {-amplitude/2} 20.500n {-amplitude/2} 20.510n 0 {22.500n+onset} 0 {22.510n+onset} {amplitude/2} 25.500n {amplitude/2} 25.510n 0 {32.500n+onset} 0 {32.510n+onset} {-amplitude/2} 35.500n {-amplitude/2} 35.510n 0)
 RSPLB splb_src splb 1k
 CSPLB xcol.blb splb 1f
 
 .param inj=0 amplitude=0 onset=0 read=1
-.tran 20p 27.0n 17.000n
-.save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)
+.tran 20p 37.0n 17.000n
+.save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb) v(xcol.pre_b) v(xcol.sae) v(xcol.xe_b) v(spl) v(splb)
 
 .control
 let half = vdd_c/2
 let off_level = 0.7*vdd_c
-let tail_level = 0.3*vdd_c
 let misses = 0
 * time the split from a read with none
 reset
 tran 20p 9.0n
 meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
-meas tran tail_on when v(xcol.sae)=tail_level rise=1 from=7.300n
 set precharge = $&precharge_off
-set tail = $&tail_on
 setplot const
 let onset = $precharge - 7.500e-9 + 0.0e-9
 alterparam onset=$&onset
-let split_end = onset + 7.520e-9
-if $tail < split_end
+let split_end = onset + 7.510e-9
+let split_limit = $precharge + 0.0140e-9
+if split_end > split_limit
   let misses = misses + 1
-  echo "error: the split ends at $&split_end s, after the first tail step at $tail s"
+  echo "error: the split ends at $&split_end s, later than $&split_limit s"
 end
 * calibrate the split in an idle cycle
 alterparam read=0
@@ -137,7 +136,7 @@ if $stepped < $released
 end
 let gain = $split/1.0
 echo "calibration: $&gain volt of split per volt of step"
-* read 30 mV of either sign, each after a read of the other
+* read 30 mV of either sign, each after a read of the other, and once after a write
 if misses > 0
   echo "error: the split is outside its window, so delay.raw is not written"
 else
@@ -150,7 +149,9 @@ else
   let lat = v(xcol.lat)
   let bl = v(xcol.bl)
   let blb = v(xcol.blb)
-  write delay.raw oc dout lat bl blb
+  let xe_b = v(xcol.xe_b)
+  let sae = v(xcol.sae)
+  write delay.raw oc dout lat bl blb xe_b sae
 end
 .endc
 .end

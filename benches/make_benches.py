@@ -7,6 +7,8 @@ from pathlib import Path
 PERIOD = 5.0
 EDGE = 0.05
 SETUP = 2.0
+# cycles after power-up with BYP held high
+POWER_UP_CYCLES = 1
 ROWS = 16
 INPUTS = ["RD", "WR", "D", "TM", "SIGN", "MAG0", "MAG1", "MAG2", "MAG3", "BYP"] + [f"RS{row}" for row in range(ROWS)]
 SUPPLIES = ["VDDA", "VDDO", "VDDW", "VDDC", "VDDM", "VDDD", "VDDI"]
@@ -16,15 +18,16 @@ INJ_MV = 91.5
 SAMPLE = 1.0
 SPLIT_MV = 30
 CAL_VOLTS = 1.0
-# No fixed bench time lies between the precharge turning off and the first tail step at
-# every corner, so a read with no split measures both edges in the same run. The bench split
-# then starts SPLIT_DELAY after PRE_B passes OFF_LEVEL, and must end before SAE passes
-# TAIL_LEVEL. It is taken off SPLIT_RETURN after the fall, once the precharge is back on.
+# The bench split lands as the precharge turns off, which is also when the first tail step
+# starts, so a read with no split measures PRE_B in the same run. The split then starts
+# SPLIT_DELAY after PRE_B passes OFF_LEVEL and must be complete within a tenth of the fastest
+# regeneration time constant, TAU_NS, after that, before the pair's split has grown. It is
+# taken off SPLIT_RETURN after the fall, once the precharge is back on.
 SPLIT_DELAY = 0.0
-SPLIT_EDGE = 0.02
+SPLIT_EDGE = 0.01
 SPLIT_RETURN = 0.5
+TAU_NS = 0.14
 OFF_LEVEL = 0.7
-TAIL_LEVEL = 0.3
 CHECK_AFTER = 0.1
 # clock low phase of the long_low testbench, ns
 LONG_LOW_NS = 10000.0
@@ -76,7 +79,12 @@ def header(title, cycles, program, scales=None, bridged=()):
     lines.append(f"VCLK clk_src 0 pwl({clock(cycles)})")
     lines.append("RCLK clk_src clk 1k")
     for name in INPUTS:
-        if name not in bridged:
+        if name == "BYP":
+            # hold the bypass through the first access, so both gates start the first cancel from VDD
+            held = rise(POWER_UP_CYCLES) - SETUP
+            lines.append(f"VBYP byp_set 0 pwl({pwl(program[name], scales.get(name, 'vdd'))})")
+            lines.append(f"VBYPU byp_src byp_set pwl(0 {{vdd}} {held:.3f}n {{vdd}} {held + EDGE:.3f}n 0)")
+        elif name not in bridged:
             lines.append(f"V{name} {name.lower()}_src 0 pwl({pwl(program[name], scales.get(name, 'vdd'))})")
         lines.append(f"R{name} {name.lower()}_src {name.lower()} 1k")
     lines.append("VINJ inj_src 0 {inj}")
@@ -123,25 +131,24 @@ def split_source(signs):
 
 
 def split_levels():
-    return ["let half = vdd_c/2", f"let off_level = {OFF_LEVEL}*vdd_c", f"let tail_level = {TAIL_LEVEL}*vdd_c",
-            "let misses = 0"]
+    return ["let half = vdd_c/2", f"let off_level = {OFF_LEVEL}*vdd_c", "let misses = 0"]
 
 
 def time_split(cycle):
-    """Lines that measure PRE_B and SAE in the read of `cycle`."""
+    """Lines that measure PRE_B in the read of `cycle`."""
     start = rise(cycle) - 0.2
     return [f"meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from={start:.3f}n",
-            f"meas tran tail_on when v(xcol.sae)=tail_level rise=1 from={start:.3f}n",
-            "set precharge = $&precharge_off", "set tail = $&tail_on"]
+            "set precharge = $&precharge_off"]
 
 
 def place_split(cycle):
-    """Lines, in the const plot, that set onset and count a split that ends after the tail starts."""
+    """Lines, in the const plot, that set onset and count a split that ends too late after PRE_B."""
     return [f"let onset = $precharge - {rise(cycle):.3f}e-9 + {SPLIT_DELAY}e-9", "alterparam onset=$&onset",
             f"let split_end = onset + {rise(cycle) + SPLIT_EDGE:.3f}e-9",
-            "if $tail < split_end",
+            f"let split_limit = $precharge + {TAU_NS / 10:.4f}e-9",
+            "if split_end > split_limit",
             "  let misses = misses + 1",
-            "  echo \"error: the split ends at $&split_end s, after the first tail step at $tail s\"",
+            "  echo \"error: the split ends at $&split_end s, later than $&split_limit s\"",
             "end"]
 
 
@@ -192,6 +199,7 @@ def column_bench():
     for group in groups:
         lines.append(f"let q_{group} = 0")
     lines.append("let wordline_low_max = 0")
+    lines.append("let bitline_min_v = vdd_c")
     for cycle in reads:
         kind, row, data = operations[cycle]
         # check DOUT just after the next read's rise, ahead of its LAT
@@ -211,6 +219,11 @@ def column_bench():
         lines.append("if wlhigh > wordline_low_max")
         lines.append("  let wordline_low_max = wlhigh")
         lines.append("end")
+        for node in ("bl", "blb"):
+            lines.append(f"meas tran low min v(xcol.{node}) from={rise(cycle):.3f}n to={fall(cycle):.3f}n")
+            lines.append("if low < bitline_min_v")
+            lines.append("  let bitline_min_v = low")
+            lines.append("end")
     count = len(reads)
     lines.append("let read_energy_pj = 0")
     for group in groups:
@@ -221,38 +234,45 @@ def column_bench():
               "let gate_min_v = glmin", "if grmin < glmin", "  let gate_min_v = grmin", "end",
               "echo \"errors = $&errors\"", "echo \"read_energy_pj = $&read_energy_pj\"",
               "echo \"gate_min_v = $&gate_min_v\"", "echo \"wordline_low_max_v = $&wordline_low_max\"",
+              "echo \"bitline_min_v = $&bitline_min_v\"",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def delay_bench():
-    """Normal reads of +30, -30, +30 and -30 mV on the bench capacitors, no row selected."""
-    signs = [0, 1, -1, 1, -1]
+def delay_bench(after_write=True):
+    """Normal reads of +30, -30, +30 and -30 mV on the bench capacitors, no row selected, then a write of 0
+    and a read of +30 mV right after it."""
+    signs = [0, 1, -1, 1, -1] + ([0, 1] if after_write else [])
     cycles = len(signs)
     program = program_of(cycles)
     program["RD"] = [1 if sign else 0 for sign in signs]
+    if after_write:
+        program["WR"][5] = 1
     lines = header("glasense sense delay", cycles, program, {"RD": "read*vdd"})
     lines += split_source(signs)
     first = 1
     short = rise(first) + SAMPLE + 0.5
-    start = rise(cycles - 2) - 0.5
+    start = rise(3) - 0.5
     # run on into the last low phase, so a late DOUT edge is still recorded
     lines += [".param inj=0 amplitude=0 onset=0 read=1", f".tran 20p {PERIOD * cycles + 2.0:.1f}n {start:.3f}n",
-              ".save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)",
+              ".save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb) v(xcol.pre_b) v(xcol.sae) v(xcol.xe_b) "
+              "v(spl) v(splb)",
               "", ".control"] + split_levels()
     lines += ["* time the split from a read with none", "reset", f"tran 20p {short:.1f}n"]
     lines += time_split(first) + ["setplot const"] + place_split(first)
     lines += ["* calibrate the split in an idle cycle", "alterparam read=0", f"alterparam amplitude={CAL_VOLTS}",
               "reset", f"tran 20p {short:.1f}n"]
     lines += calibrate_split(first)
-    lines += [f"* read {SPLIT_MV} mV of either sign, each after a read of the other",
+    lines += [f"* read {SPLIT_MV} mV of either sign, each after a read of the other" +
+              (", and once after a write" if after_write else ""),
               "if misses > 0",
               "  echo \"error: the split is outside its window, so delay.raw is not written\"",
               "else",
               f"  let amplitude = {SPLIT_MV}e-3/gain", "  alterparam amplitude=$&amplitude", "  alterparam read=1",
               "  reset", "  run",
               "  let oc = v(xcol.oc)", "  let lat = v(xcol.lat)", "  let bl = v(xcol.bl)", "  let blb = v(xcol.blb)",
-              "  write delay.raw oc dout lat bl blb",
+              "  let xe_b = v(xcol.xe_b)", "  let sae = v(xcol.sae)",
+              "  write delay.raw oc dout lat bl blb xe_b sae",
               "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -337,9 +357,10 @@ def scaled_inputs(lines, names):
     out = []
     for line in lines:
         for name in names:
-            if line.startswith(f"V{name} {name.lower()}_src 0 "):
-                line = line.replace(f"V{name} {name.lower()}_src 0 ", f"V{name} {name.lower()}_unit 0 ", 1)
-                out += [line, f"E{name} {name.lower()}_src 0 {name.lower()}_unit 0 1"]
+            source = line.split()[:3]
+            if len(source) == 3 and source[0] == f"V{name}" and source[2] == "0":
+                line = line.replace(f"V{name} {source[1]} 0 ", f"V{name} {name.lower()}_unit 0 ", 1)
+                out += [line, f"E{name} {source[1]} 0 {name.lower()}_unit 0 1"]
                 break
         else:
             out.append(line)
@@ -384,7 +405,8 @@ def altered(lines, cycle):
 def offset_bench():
     """Flip-point searches at the normal load with cancellation on and bypassed, scaled by an idle-cycle calibration."""
     cycles = 2
-    program = program_of(cycles, BYP=1)
+    program = program_of(cycles)
+    program["BYP"][1] = 1
     program["RD"][1] = 1
     lines = scaled_inputs(header("glasense offset", cycles, program), ["RD", "BYP"])
     lines += scaled_split(1)
@@ -420,9 +442,10 @@ def offset_margin_bench():
     """Flip-point searches in margin mode with cancellation on and bypassed, scaled by an idle-cycle calibration."""
     code = 15
     cycles = 2
-    program = program_of(cycles, TM=1, BYP=1)
+    program = program_of(cycles, TM=1)
     for cycle in range(cycles):
         set_code(program, cycle, code)
+    program["BYP"][1] = 1
     program["RD"][1] = 1
     lines = header("glasense offset, margin mode", cycles, program, {"RD": "read*vdd", "BYP": "byp*vdd"})
     # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase
@@ -488,9 +511,9 @@ def long_low_bench():
 
 def model_sense_bench():
     """The delay testbench with the tail enable and both gate nodes written as well, for the model."""
-    text = delay_bench().replace("glasense sense delay", "glasense sense delay for the model", 1)
+    text = delay_bench(after_write=False).replace("glasense sense delay", "glasense sense delay for the model", 1)
     text = text.replace(" v(spl) v(splb)\n", " v(spl) v(splb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)\n", 1)
-    return text.replace("  write delay.raw oc dout lat bl blb\n",
+    return text.replace("  let xe_b = v(xcol.xe_b)\n  let sae = v(xcol.sae)\n  write delay.raw oc dout lat bl blb xe_b sae\n",
                         "  let sae = v(xcol.sae)\n  let gl = v(xcol.xcore.xsa_gl)\n  let gr = v(xcol.xcore.xsa_gr)\n"
                         "  write sense.raw oc dout lat bl blb sae gl gr\n", 1).replace(
                         "so delay.raw is not written", "so sense.raw is not written", 1)

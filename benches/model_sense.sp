@@ -32,7 +32,8 @@ VMAG2 mag2_src 0 pwl(0.000n {0*vdd})
 RMAG2 mag2_src mag2 1k
 VMAG3 mag3_src 0 pwl(0.000n {0*vdd})
 RMAG3 mag3_src mag3 1k
-VBYP byp_src 0 pwl(0.000n {0*vdd})
+VBYP byp_set 0 pwl(0.000n {0*vdd})
+VBYPU byp_src byp_set pwl(0 {vdd} 5.500n {vdd} 5.550n 0)
 RBYP byp_src byp 1k
 VRS0 rs0_src 0 pwl(0.000n {0*vdd})
 RRS0 rs0_src rs0 1k
@@ -82,36 +83,34 @@ CLD dout 0 5f
 .options klu
 
 * split through 1 fF on each bitline, stepped through 1 kOhm
-VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {amplitude/2} 10.500n {amplitude/2} 10.520n 0 {12.500n+onset} 0 {12.520n+onset} {-amplitude/2} 15.500n {-amplitude/2} 15.520n 0 {17.500n+onset} 0 {17.520n+onset} {amplitude/2} 20.500n {amplitude/2} 20.520n 0 {22.500n+onset} 0 {22.520n+onset} {-amplitude/2} 25.500n {-amplitude/2} 25.520n 0)
+VSPL spl_src 0 pwl(0 0 {7.500n+onset} 0 {7.510n+onset} {amplitude/2} 10.500n {amplitude/2} 10.510n 0 {12.500n+onset} 0 {12.510n+onset} {-amplitude/2} 15.500n {-amplitude/2} 15.510n 0 {17.500n+onset} 0 {17.510n+onset} {amplitude/2} 20.500n {amplitude/2} 20.510n 0 {22.500n+onset} 0 {22.510n+onset} {-amplitude/2} 25.500n {-amplitude/2} 25.510n 0)
 RSPL spl_src spl 1k
 CSPL xcol.bl spl 1f
-VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.520n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.520n 0 {12.500n+onset} 0 {12.520n+onset} {amplitude/2} 15.500n {amplitude/2} 15.520n 0 {17.500n+onset} 0 {17.520n+onset} {-amplitude/2} 20.500n {-amplitude/2} 20.520n 0 {22.500n+onset} 0 {22.520n+onset} {amplitude/2} 25.500n {amplitude/2} 25.520n 0)
+VSPLB splb_src 0 pwl(0 0 {7.500n+onset} 0 {7.510n+onset} {-amplitude/2} 10.500n {-amplitude/2} 10.510n 0 {12.500n+onset} 0 {12.510n+onset} {amplitude/2} 15.500n {amplitude/2} 15.510n 0 {17.500n+onset} 0 {17.510n+onset} {-amplitude/2} 20.500n {-amplitude/2} 20.510n 0 {22.500n+onset} 0 {22.510n+onset} {amplitude/2} 25.500n {amplitude/2} 25.510n 0)
 RSPLB splb_src splb 1k
 CSPLB xcol.blb splb 1f
 
 .param inj=0 amplitude=0 onset=0 read=1
 .tran 20p 27.0n 17.000n
-.save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)
+.save v(dout) v(xcol.oc) v(xcol.lat) v(xcol.bl) v(xcol.blb) v(xcol.pre_b) v(xcol.sae) v(xcol.xe_b) v(spl) v(splb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)
 
 .control
 let half = vdd_c/2
 let off_level = 0.7*vdd_c
-let tail_level = 0.3*vdd_c
 let misses = 0
 * time the split from a read with none
 reset
 tran 20p 9.0n
 meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
-meas tran tail_on when v(xcol.sae)=tail_level rise=1 from=7.300n
 set precharge = $&precharge_off
-set tail = $&tail_on
 setplot const
 let onset = $precharge - 7.500e-9 + 0.0e-9
 alterparam onset=$&onset
-let split_end = onset + 7.520e-9
-if $tail < split_end
+let split_end = onset + 7.510e-9
+let split_limit = $precharge + 0.0140e-9
+if split_end > split_limit
   let misses = misses + 1
-  echo "error: the split ends at $&split_end s, after the first tail step at $tail s"
+  echo "error: the split ends at $&split_end s, later than $&split_limit s"
 end
 * calibrate the split in an idle cycle
 alterparam read=0

@@ -33,8 +33,9 @@ VMAG2 mag2_src 0 pwl(0.000n {0*vdd})
 RMAG2 mag2_src mag2 1k
 VMAG3 mag3_src 0 pwl(0.000n {0*vdd})
 RMAG3 mag3_src mag3 1k
-VBYP byp_unit 0 pwl(0.000n {1*vdd})
-EBYP byp_src 0 byp_unit 0 1
+VBYP byp_unit 0 pwl(0.000n {0*vdd} 5.500n {0*vdd} 5.550n {1*vdd})
+EBYP byp_set 0 byp_unit 0 1
+VBYPU byp_src byp_set pwl(0 {vdd} 5.500n {vdd} 5.550n 0)
 RBYP byp_src byp 1k
 VRS0 rs0_src 0 pwl(0.000n {0*vdd})
 RRS0 rs0_src rs0 1k
@@ -84,7 +85,7 @@ CLD dout 0 5f
 .options klu
 
 * split through 1 fF on each bitline, stepped through 1 kOhm
-VSPLU spl_unit 0 pwl(0 0 7.500n 0 7.520n 0.5 10.500n 0.5 10.520n 0)
+VSPLU spl_unit 0 pwl(0 0 7.500n 0 7.510n 0.5 10.500n 0.5 10.510n 0)
 ESPL spl_src 0 spl_unit 0 0
 RSPL spl_src spl 1k
 CSPL xcol.bl spl 1f
@@ -103,7 +104,6 @@ CSPLB xcol.blb splb 1f
 * that alterparam needs reloads the whole deck and cost half of each sample's time.
 let half = vdd_c/2
 let off_level = 0.7*vdd_c
-let tail_level = 0.3*vdd_c
 let misses = 0
 * search with BYP=0, its first read with no split also placing the split
 alter @ebyp[gain] = 0
@@ -114,20 +114,19 @@ alter @espl[gain] = $&split_gain
 alter @esplb[gain] = $&split_gain_b
 run
 meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
-meas tran tail_on when v(xcol.sae)=tail_level rise=1 from=7.300n
 set precharge = $&precharge_off
-set tail = $&tail_on
 meas tran out find v(dout) at=11.500n
 set level = $&out
 setplot const
 let onset = $precharge - 7.500e-9 + 0.0e-9
 let split_on = onset + 7.500e-9
-let split_up = onset + 7.520e-9
-alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 10.500n 0.5 10.520n 0 ]
-let split_end = onset + 7.520e-9
-if $tail < split_end
+let split_up = onset + 7.510e-9
+alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 10.500n 0.5 10.510n 0 ]
+let split_end = onset + 7.510e-9
+let split_limit = $precharge + 0.0140e-9
+if split_end > split_limit
   let misses = misses + 1
-  echo "error: the split ends at $&split_end s, after the first tail step at $tail s"
+  echo "error: the split ends at $&split_end s, later than $&split_limit s"
 end
 * calibrate the split in an idle cycle
 alter @erd[gain] = 0
@@ -196,20 +195,19 @@ alter @espl[gain] = $&split_gain
 alter @esplb[gain] = $&split_gain_b
 run
 meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
-meas tran tail_on when v(xcol.sae)=tail_level rise=1 from=7.300n
 set precharge = $&precharge_off
-set tail = $&tail_on
 meas tran out find v(dout) at=11.500n
 set level = $&out
 setplot const
 let onset = $precharge - 7.500e-9 + 0.0e-9
 let split_on = onset + 7.500e-9
-let split_up = onset + 7.520e-9
-alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 10.500n 0.5 10.520n 0 ]
-let split_end = onset + 7.520e-9
-if $tail < split_end
+let split_up = onset + 7.510e-9
+alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 10.500n 0.5 10.510n 0 ]
+let split_end = onset + 7.510e-9
+let split_limit = $precharge + 0.0140e-9
+if split_end > split_limit
   let misses = misses + 1
-  echo "error: the split ends at $&split_end s, after the first tail step at $tail s"
+  echo "error: the split ends at $&split_end s, later than $&split_limit s"
 end
 let low = -0.1024/gain
 let high = 0.1024/gain

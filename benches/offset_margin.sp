@@ -32,7 +32,8 @@ VMAG2 mag2_src 0 pwl(0.000n {1*vdd})
 RMAG2 mag2_src mag2 1k
 VMAG3 mag3_src 0 pwl(0.000n {1*vdd})
 RMAG3 mag3_src mag3 1k
-VBYP byp_src 0 pwl(0.000n {1*byp*vdd})
+VBYP byp_set 0 pwl(0.000n {0*byp*vdd} 5.500n {0*byp*vdd} 5.550n {1*byp*vdd})
+VBYPU byp_src byp_set pwl(0 {vdd} 5.500n {vdd} 5.550n 0)
 RBYP byp_src byp 1k
 VRS0 rs0_src 0 pwl(0.000n {0*vdd})
 RRS0 rs0_src rs0 1k

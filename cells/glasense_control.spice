@@ -5,6 +5,7 @@
 * decode the cycle, static through the access
 XRDI RD read_n VDD VSS glasense_inv
 XWRI WR write_n VDD VSS glasense_inv
+XBPI BYP byp_n VDD VSS glasense_inv
 XSEL read_n write_n row_sel VDD VSS glasense_nand2
 XINS TM write_n inject_sel_n VDD VSS glasense_nand2
 
@@ -18,48 +19,63 @@ XCDP cancel_mid CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XCDL cancel_ramp VSS cancel_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets the cancel delay, 0.6 ns from the fall at tt
 XCDN cancel_ramp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the ramp at the rise
 XCRI cancel_ramp cancel_n VDD VSS glasense_inv
+XCRB cancel_n cancel VDD VSS glasense_inv
 
 * preset the drains until the cancel
 XPSG clk_n cancel_n PS_B VDD VSS glasense_nand2
+
+* close the cross switches from release, and hold them from the fall to the cancel
+* OC is the last input to fall at the rise, because it is made from clk_n, so XE closes only
+* after the offset switches have opened.
+XXEG OC WR CLK clk_n cancel XE VDD VSS glasense_aoi221 wn=0.84 wp=2.52
+XXEI XE XE_B VDD VSS glasense_inv wn=0.84 wp=1.68
+
+* close the offset switches and turn the footer on once the cross switches have opened
+XOCA clk_n cancel byp_n XE_B oc_n VDD VSS glasense_nand4
+XOCG oc_n OC VDD VSS glasense_inv wn=0.84 wp=1.68
+XOCI OC OC_B VDD VSS glasense_inv wn=0.84 wp=1.68
 
 * hold the footer on from the cancel to LAT of a read
 * The footer stays off in idle and write accesses, so the pair cannot regenerate slowly on a
 * calibration or injection split while XE is closed. It turns off at LAT, so S and the losing
 * drain stop falling once the output latch has the data.
-XTWR RD LAT read_done_n VDD VSS glasense_nand2b
-XTWG clk_n cancel_n CLK read_done_n TW VDD VSS glasense_aoi22
+XLTI LAT lat_n VDD VSS glasense_inv
+XTWR CLK RD lat_n read_live_n VDD VSS glasense_nand3
+XTWG oc_n read_live_n TW VDD VSS glasense_nand2 wn=0.84 wp=0.84
 
-* close the offset switches during the cancel
-XOCG CLK BYP cancel_n OC VDD VSS glasense_nor3 wn=0.42 wp=2.52
-XOCI OC OC_B VDD VSS glasense_inv
-
-* release the precharge one gate after the offset switches open
+* release the precharge one gate after the cross switches close, or at the rise of a write
 * Low-threshold PMOS in the release path turn on with less input swing at 1.62 V and -40 C.
-XPRG clk_n OC PRE_B VDD VSS glasense_nor2l
+XPRG XE_B write_n clk_n PRE_B VDD VSS glasense_aoi21l
 
-* close the loop from release to LAT of a read
-XXWN WR LAT write_lat_n VDD VSS glasense_nor2
-XXWI write_lat_n write_lat VDD VSS glasense_inv
-XXEG clk_n OC write_lat xe_read VDD VSS glasense_nor3 wn=0.42 wp=1.26
+* first tail step in reads, one gate after the cross switches close, until LAT
+* CLK sits in the enable as well, so that SAE stays low when LAT drops at the fall while
+* the cross switches are still closed. In margin mode the replica plate line holds it off
+* until the injector's largest bit has settled.
+XSAG CLK RD replica_ok sae_go_n VDD VSS glasense_nand3
+XSAD XE_B LAT sae_go_n SAE VDD VSS glasense_nor3l
 
-* close the cross switches during the drain preset as well
-* The bitline precharge then restores the drains with the bitlines, so both drains are equal
-* when OC closes and the gate nodes start the cancel from equal charges.
-XXEP PS_B xe_read XE VDD VSS glasense_nand2b
-XXEI XE XE_B VDD VSS glasense_inv
-
-* first tail step in reads, until LAT
-* CLK sits in the enable as well, so that SAE and WLE stay low when LAT drops at the fall
-* before the precharge has turned on.
-XSAG PRE_B CLK RD sae_n VDD VSS glasense_nand3
-XSAD LAT sae_n SAE VDD VSS glasense_nor2l
+* replica of the injector's bit 3 plate, stepped by INJE in every margin access
+XRPN INJE replica_gate_n VDD VSS glasense_inv
+XRPD replica_gate_n replica_gate VDD VSS glasense_inv wn=0.42 wp=3.36
+XRPL1 replica_line replica_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the bit 3 plate switch
+XRPL2 replica_dummy replica_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate load of the bit 3 ground switch
+XRPP replica_line replica_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the line between steps
+XRPC1 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ eight units, as bit 3
+XRPC2 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
+XRPC3 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
+XRPC4 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
+XRPC5 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
+XRPC6 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
+XRPC7 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
+XRPC8 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
+XRPK TM replica_line replica_ok VDD VSS glasense_nand2
 
 * time LAT from the first tail step
 * The long NMOS sits above the switch with its gate at VDD, so it passes about the same
 * current at every corner, as the bounded tail does, and its channel never shares charge with
 * the timed node. The delay therefore tracks the regeneration rather than the gate delays.
 XLTP lat_timer CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the timer at the fall
-XLTL lat_timer VDD lat_timer_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets SAE to LAT
+XLTL lat_timer VDD lat_timer_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets SAE to LAT, a gain of 10 or more at ff
 XLTS lat_timer_s SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 
 * fire and hold LAT
@@ -72,9 +88,20 @@ XLAN LAT lat_timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XLKN lat_timer LAT lat_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
 XLKP lat_keep CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, frees the timer at the fall
 
-* raise the selected wordline after the precharge, until LAT
+* raise the selected wordline after the precharge
 XWLG CLK PRE_B row_sel wle_n VDD VSS glasense_nand3
-XWLD wle_n LAT WLE VDDW VSS glasense_nor2 wn=0.84 wp=2.52
+XWLD wle_n LAT wordline_stop WLE VDDW VSS glasense_nor3 wn=0.84 wp=3.78
+
+* end a read's wordline pulse from its own rise
+* A cell pulls its bitline faster than LAT can stop it, so the wordline of a read is cut
+* two gates after WLE rises. The stop node is dynamic, restored while the clock is low and
+* held by its keeper until then; LAT is the backstop.
+XWSP wordline_stop_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the stop node at the fall
+XWSA wordline_stop_n WLE wordline_stop_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, trips the stop one gate after WLE
+XWSR wordline_stop_s RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, reads only
+XWSI wordline_stop_n wordline_stop VDD VSS glasense_inv wn=0.84 wp=0.84
+XWSK wordline_stop_n wordline_stop wordline_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XWSF wordline_keep CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, frees the keeper at the fall
 
 * step the injector in margin mode
 XIJG PRE_B inject_sel_n inject_n VDD VSS glasense_nand2b wn=1.26 wp=1.26
@@ -84,9 +111,14 @@ XIJD inject_n INJE VDD VSS glasense_inv wn=1.26 wp=3.78
 XWEG PRE_B WR we_n VDD VSS glasense_nand2
 XWED we_n WE VDD VSS glasense_inv
 
-* close the bypass switches for BYP, and in writes from the rise to the precharge
+* close the bypass switches for BYP, and from the rise of a write until the offset switches close
+* The gates of a write then start the next cancel from VDD, which a diode can pull down to its
+* settle point but never lift to it. The bypass opens only once OC is high, because the written
+* bitline is still rising at the start of the cancel at fs.
 XBYG WR CLK bye_n VDD VSS glasense_nand2
-XBYH bye_n BYP BYE VDD VSS glasense_nand2b
+XBYS bye_n bypass_write_n bypass_write VDD VSS glasense_nand2
+XBYR OC_B bypass_write bypass_write_n VDD VSS glasense_nand2
+XBYH bypass_write_n BYP BYE VDD VSS glasense_nand2b
 XBYI BYE BYE_B VDD VSS glasense_inv
 
 .ends glasense_control
@@ -120,24 +152,7 @@ XBN B_N B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XG A B_N Y VDD VSS glasense_nand2 wn={wn} wp={wp}
 .ends glasense_nand2b
 
-* AND-OR-invert, Y = !(A & B | C & D)
-.subckt glasense_aoi22 A B C D Y VDD VSS
-XPA S A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPB S B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPC Y C S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPD Y D S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNA Y A M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB M1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNC Y C M2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XND M2 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends glasense_aoi22
 
-.subckt glasense_nor2l A B Y VDD VSS
-XPA S A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPB Y B S VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends glasense_nor2l
 
 .subckt glasense_nor2 A B Y VDD VSS wn=0.42 wp=0.84
 XPA S A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -154,3 +169,48 @@ XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends glasense_nor3
+
+.subckt glasense_nand4 A B C D Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD Y D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA Y A S1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB S1 B S2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNC S2 C S3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND S3 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends glasense_nand4
+
+* AND-OR-invert, Y = !(A | B & C | D & E), A's PMOS next to the output
+.subckt glasense_aoi221 A B C D E Y VDD VSS wn=0.42 wp=1.26
+XPA Y A S1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB S1 B S2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPC S1 C S2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPD S2 D VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPE S2 E VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB Y B M1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNC M1 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XND Y D M2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNE M2 E VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends glasense_aoi221
+
+* AND-OR-invert with low-threshold pull-ups, Y = !(A & B | C)
+.subckt glasense_aoi21l A B C Y VDD VSS
+XPA S A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPB S B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPC Y C S VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends glasense_aoi21l
+
+* NOR with low-threshold pull-ups, A's PMOS next to the output
+.subckt glasense_nor3l A B C Y VDD VSS wn=0.84
+XPC S2 C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB S1 B S2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPA Y A S1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends glasense_nor3l

@@ -42,8 +42,9 @@ XPSR DR PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 XMF S S FT VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low threshold, holds S near 0.45 V so the diodes keep headroom at 1.62 V and -40 C
 XMTW FT TW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
 
-* The tail is one long device switched by SAE. A low-threshold device keeps its current up
-* at 1.62 V and -40 C, where the regeneration would otherwise be slowest.
-XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.6 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ gain at LAT of 10 or more at every corner with the timer
+* The tail is a switch above a longer device, both on SAE, which bound the pair's current so it
+* decides with the bitlines' common mode near VDD and little drop across the cross switches.
+XMT S SAE TS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x switch, sets most of the bound at ss with little area
+XMTL TS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.5 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ long, keeps the bound within about 2x over the corners
 
 .ends glasense_senseamp

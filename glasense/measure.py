@@ -53,8 +53,8 @@ def check_waveforms(time, waves, vdd, expect, applied_mv):
         raise MeasureError(f"vdd must be a positive number, got {vdd}")
     if not (math.isfinite(applied_mv) and applied_mv > 0):
         raise MeasureError(f"the applied split must be a positive number of mV, got {applied_mv}")
-    if not expect or any(value not in (0, 1) for value in expect):
-        raise MeasureError(f"expected values must be a non-empty list of 0 and 1, got {expect}")
+    if not expect or any(value not in (0, 1, None) for value in expect) or all(value is None for value in expect):
+        raise MeasureError(f"expected values must be a list of 0, 1 and None (no read) with a read in it, got {expect}")
 
     # validate the data
     if time.ndim != 1 or time.size < 2:
@@ -75,14 +75,14 @@ def measure_reads(time, release, output, latch, bl, blb, vdd, expect, applied_mv
              (("release", release), ("output", output), ("latch", latch), ("bl", bl), ("blb", blb))}
     expect = list(expect)
     check_waveforms(time, waves, vdd, expect, applied_mv)
-    expect = [int(value) for value in expect]
+    expect = [None if value is None else int(value) for value in expect]
 
     # find release edges
     releases = crossings(time, waves["release"], vdd / 2, rising=False)
     if releases.size == 0:
         raise MeasureError(f"release vector never falls through {vdd / 2:.3g} V")
     if releases.size < len(expect):
-        raise MeasureError(f"{releases.size} release edges for {len(expect)} expected reads")
+        raise MeasureError(f"{releases.size} release edges for {len(expect)} expected accesses")
 
     # find output and latch edges
     high, low = 0.9 * vdd, 0.1 * vdd
@@ -92,6 +92,8 @@ def measure_reads(time, release, output, latch, bl, blb, vdd, expect, applied_mv
 
     results = []
     for index, value in enumerate(expect, start=1):
+        if value is None:
+            continue
         start = float(releases[index - 1])
         stop = float(releases[index]) if index < releases.size else math.inf
 
@@ -129,6 +131,34 @@ def measure_reads(time, release, output, latch, bl, blb, vdd, expect, applied_mv
         results.append(ReadResult(index, value, start, (right_time - start) * 1e9, split_mv,
                                   abs(split_mv) / applied_mv, abs(float(residual)) * 1e3))
     return results
+
+
+def access_order(time, release, first, second, vdd, expect):
+    """Return, for each read, the time from `first` falling to `second` rising through VDD/2, in ns."""
+    time = np.asarray(time, dtype=float)
+    waves = {name: np.asarray(wave, dtype=float) for name, wave in
+             (("release", release), ("first", first), ("second", second))}
+    expect = list(expect)
+    check_waveforms(time, waves, vdd, expect, 1.0)
+    releases = crossings(time, waves["release"], vdd / 2, rising=False)
+    if releases.size < len(expect):
+        raise MeasureError(f"{releases.size} release edges for {len(expect)} expected accesses")
+    falls = crossings(time, waves["first"], vdd / 2, rising=False)
+    rises = crossings(time, waves["second"], vdd / 2, rising=True)
+    orders = []
+    for index, value in enumerate(expect, start=1):
+        if value is None:
+            continue
+        start = float(releases[index - 1])
+        stop = float(releases[index]) if index < releases.size else math.inf
+        fall = first_within(falls, start, stop)
+        rise = first_within(rises, start, stop)
+        if fall is None or rise is None:
+            raise MeasureError(f"read {index}: no {'falling' if fall is None else 'rising'} edge of the "
+                               f"{'first' if fall is None else 'second'} order vector after the release at "
+                               f"{start * 1e9:.4f} ns")
+        orders.append((rise - fall) * 1e9)
+    return orders
 
 
 def worst_figures(results):
@@ -232,9 +262,9 @@ def load_waveforms(path, names=None):
 
 def parse_expect(text):
     values = [item.strip() for item in text.split(",")]
-    if not values or any(item not in ("0", "1") for item in values):
-        raise MeasureError(f"--expect takes a comma-separated list of 0 and 1, got {text!r}")
-    return [int(item) for item in values]
+    if not values or any(item not in ("0", "1", "x") for item in values) or all(item == "x" for item in values):
+        raise MeasureError(f"--expect takes a comma-separated list of 0, 1 and x (an access with no read), got {text!r}")
+    return [None if item == "x" else int(item) for item in values]
 
 
 class Parser(argparse.ArgumentParser):
@@ -250,10 +280,12 @@ def build_parser():
                                 "at release, from an ngspice raw file.")
     parser.add_argument("rawfile", help="ngspice raw file of the delay testbench")
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
-    parser.add_argument("--expect", required=True, help="expected DOUT of each read, e.g. 1,0")
+    parser.add_argument("--expect", required=True, help="expected DOUT of each access, x for one with no read, e.g. 1,0,x,1")
     parser.add_argument("--applied-mv", type=float, required=True, help="split applied at each read, mV")
     for role, name in DEFAULT_NAMES.items():
         parser.add_argument(f"--{role}", default=name, help=f"vector name (default {name})")
+    parser.add_argument("--order", nargs=2, metavar=("FALLING", "RISING"),
+                        help="also report access_order_ns, the least time from FALLING falling to RISING rising")
     return parser
 
 
@@ -265,22 +297,29 @@ def main(argv=None):
         args = build_parser().parse_args(argv)
         expect = parse_expect(args.expect)
         names = {role: getattr(args, role) for role in DEFAULT_NAMES}
+        if args.order:
+            names.update(order_first=args.order[0], order_second=args.order[1])
         time, waves = load_waveforms(args.rawfile, names)
         results = measure_reads(time, waves["release"], waves["output"], waves["latch"],
                                 waves["bl"], waves["blb"], args.vdd, expect, args.applied_mv)
+        orders = (access_order(time, waves["release"], waves["order_first"], waves["order_second"], args.vdd, expect)
+                  if args.order else [])
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 2
 
     # report each read, then the figures
-    for result in results:
+    for number, result in enumerate(results):
+        order = f", order {orders[number]:.4f} ns" if orders else ""
         print(f"read {result.index}: expect {result.expect}, delay {result.delay_ns:.4f} ns, "
-              f"split {result.split_mv:+.3f} mV, gain {result.gain:.3f}, residual {result.residual_mv:.4f} mV")
+              f"split {result.split_mv:+.3f} mV, gain {result.gain:.3f}, residual {result.residual_mv:.4f} mV{order}")
     delay, split, gain, residual = worst_figures(results)
     print(f"sense_delay_ns = {delay:.5f}")
     print(f"split_at_lat_mv = {split:.4f}")
     print(f"gain_at_lat = {gain:.4f}")
     print(f"residual_mv = {residual:.4f}")
+    if orders:
+        print(f"access_order_ns = {min(orders):.5f}")
     return 0
 
 

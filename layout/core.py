@@ -614,10 +614,10 @@ AMP_SIZES = {
     "XXENL": (1.68, 0.15), "XXEPL": (1.68, 0.15), "XXENR": (1.68, 0.15), "XXEPR": (1.68, 0.15),
     "XBYNL": (0.42, 0.15), "XBYPL": (0.42, 0.15), "XBYNR": (0.42, 0.15), "XBYPR": (0.42, 0.15),
     "XPSL": (1.26, 0.15), "XPSR": (1.26, 0.15),
-    "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (2.52, 0.6),
+    "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (0.84, 0.15), "XMTL": (2.52, 0.5),
     "XCL1": 3.7,
 }
-LOW_THRESHOLD = {"XMF", "XMT", "XSP1", "XRP1"}
+LOW_THRESHOLD = {"XMF", "XSP1", "XRP1"}
 
 
 def sized(table, name, left, gate, right, supply, pad="auto"):
@@ -642,7 +642,8 @@ def amp_rows():
     pair_centre = [pair_strips(w, l, ["DL", "S", "DR", "DR", "S", "DL"], ["GL", "GR", "GR", "GL"])]
 
     # Footer and tail, on the centre line of the latch's NMOS row
-    tail = [mos("XMT", "VSS", "SAE", "S", "VSS"), mos("XMF", "S", "S", "FT", "VSS"), mos("XMTW", "FT", "TW", "VSS", "VSS")]
+    tail = [mos("XMTL", "VSS", "SAE", "TS", "VSS"), mos("XMT", "TS", "SAE", "S", "VSS"), mos("XMF", "S", "S", "FT", "VSS"),
+            mos("XMTW", "FT", "TW", "VSS", "VSS")]
 
     # PMOS row: precharge, preset and the PMOS halves of the switches
     p_half = [
@@ -996,7 +997,7 @@ def build():
     rows = [
         Row("switches", "n", "VSS", *switch_row), Row("decode low", "n", "VSS", *low_n),
         Row("decode pmos low", "p", "VDDI", *low_p), Row("latch pmos", "p", "VDDO", latch_p),
-        Row("latch nmos", "n", "VSS", latch_n, tail[:1] + [foot] + tail[1:]), Row("decode high", "n", "VSS", *high_n),
+        Row("latch nmos", "n", "VSS", latch_n, tail[:2] + [foot] + tail[2:]), Row("decode high", "n", "VSS", *high_n),
         Row("decode pmos high", "p", "VDDI", *high_p), Row("pair", "n", "VSS", *pair_row),
         Row("amplifier pmos", "p", "VDDA", *amp_p),
     ]

@@ -296,7 +296,8 @@ def test_missing_vector(tmp_path, capsys):
 
 def test_bad_arguments(tmp_path, capsys):
     path = make_raw.write_case(tmp_path, "known")
-    assert_error(capsys, path, "--vdd", 1.8, "--expect", "1,x", "--applied-mv", 30, match="--expect")
+    assert_error(capsys, path, "--vdd", 1.8, "--expect", "1,2", "--applied-mv", 30, match="--expect")
+    assert_error(capsys, path, "--vdd", 1.8, "--expect", "x,x", "--applied-mv", 30, match="--expect")
     assert_error(capsys, path, "--vdd", -1, "--expect", "1,0", "--applied-mv", 30, match="vdd")
     assert_error(capsys, path, "--expect", "1,0", "--applied-mv", 30, match="--vdd")
     assert_error(capsys, path, "--vdd", 1.8, "--expect", "1,0", match="--applied-mv")
@@ -339,3 +340,51 @@ def test_generator_command_line(tmp_path):
     done = subprocess.run(command, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert sorted(path.stem for path in tmp_path.glob("*.raw")) == sorted(make_raw.CASES)
+
+
+# accesses with no read
+
+def test_skipped_access_is_not_measured():
+    reads = [make_raw.Read(1), make_raw.Read(0, delay=0.9e-9), make_raw.Read(1, delay=0.6e-9)]
+    time, vectors = make_raw.delay_waveforms(reads)
+    results = measure_arrays(time, vectors, [1, None, 1])
+    assert [result.index for result in results] == [1, 3]
+    assert results[1].delay_ns == pytest.approx(0.6, abs=1e-3)
+    assert measure.parse_expect("1,x,1") == [1, None, 1]
+
+
+# order of the access
+
+def order_waves(first_falls, second_rises, vdd=1.8):
+    time = np.arange(0.0, 10e-9, 5e-12)
+    release = np.where((time % 5e-9) < 1e-9, vdd, 0.0)
+    first = np.full_like(time, vdd)
+    second = np.zeros_like(time)
+    for period, (fall, rise) in enumerate(zip(first_falls, second_rises)):
+        base = period * 5e-9
+        first = np.where((time >= base + fall) & (time < base + 4e-9), 0.0, first)
+        second = np.where((time >= base + rise) & (time < base + 4e-9), vdd, second)
+    return time, release, first, second
+
+
+@pytest.mark.parametrize("falls, rises, least", [
+    ((1.20e-9, 1.20e-9), (1.35e-9, 1.25e-9), 0.05),
+    ((1.20e-9, 1.20e-9), (1.25e-9, 1.35e-9), 0.05),
+    ((1.20e-9, 1.30e-9), (1.10e-9, 1.40e-9), -0.10),
+])
+def test_access_order_takes_the_least(falls, rises, least):
+    time, release, first, second = order_waves(falls, rises)
+    orders = measure.access_order(time, release, first, second, 1.8, [1, 0])
+    assert min(orders) == pytest.approx(least, abs=0.01)
+
+
+def test_access_order_skips_accesses_with_no_read():
+    time, release, first, second = order_waves((1.2e-9, 1.2e-9), (1.1e-9, 1.4e-9))
+    assert measure.access_order(time, release, first, second, 1.8, [None, 0]) == [pytest.approx(0.2, abs=0.01)]
+
+
+def test_access_order_needs_both_edges():
+    time, release, first, second = order_waves((1.2e-9, 1.2e-9), (1.3e-9, 1.3e-9))
+    second[time > 5e-9] = 0.0
+    with pytest.raises(measure.MeasureError, match="read 2: no rising edge"):
+        measure.access_order(time, release, first, second, 1.8, [1, 0])
