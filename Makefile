@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIG := signoff/glasense.toml
 
 .PHONY: all venv column test netlists benches cosim tables layout signoff sim margin-record model-record crossings \
-	logic flow flip-record clean
+	logic flow flip-record offset-attribution clean
 
 all: netlists benches
 
@@ -66,6 +66,12 @@ margin-record: venv layout
 model-record: venv layout
 	$(PYTHON) benches/model_record.py --config $(CONFIG) --corners $(CORNERS) --cores $(CORES) \
 		--output build/model-record.md $(if $(DRY_RUN),--dry-run)
+
+# offset sigma of each device group alone on the schematic core, outside CI
+ATTRIBUTION_CORNERS ?= tt,ss,sf
+offset-attribution: venv
+	$(PYTHON) benches/offset_attribution.py --corners $(ATTRIBUTION_CORNERS) --samples 8 --seed 1 --cores $(CORES) \
+		--output doc/offset-attribution.md
 
 # shortest testbench of each block at the crossings of the ranges, outside CI
 CROSSINGS := signoff/crossings/glasense.toml

@@ -412,8 +412,9 @@ def offset_bench():
     lines += scaled_split(1)
     # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase
     check = fall(1) + 1.5
-    # A step limit of 100 ps gives the same flip points as 50 ps in four fifths of the time.
-    lines += [".param inj=0", f".tran 100p {check + 0.1:.1f}n",
+    # A step limit of 25 ps moves no flip point by more than 0.2 mV against 12.5 ps, where 100 ps
+    # moved one at ss by 3.6 mV and 50 ps one by 0.29 mV (note on the offset testbench's time step).
+    lines += [".param inj=0", f".tran 25p {check + 0.1:.1f}n",
               ".save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)",
               "", ".control",
               "* offset_mv is the split BL - BLB at which DOUT flips, so DOUT reads 1 above it",
@@ -514,8 +515,8 @@ def model_sense_bench():
     text = delay_bench(after_write=False).replace("glasense sense delay", "glasense sense delay for the model", 1)
     text = text.replace(" v(spl) v(splb)\n", " v(spl) v(splb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)\n", 1)
     return text.replace("  let xe_b = v(xcol.xe_b)\n  let sae = v(xcol.sae)\n  write delay.raw oc dout lat bl blb xe_b sae\n",
-                        "  let sae = v(xcol.sae)\n  let gl = v(xcol.xcore.xsa_gl)\n  let gr = v(xcol.xcore.xsa_gr)\n"
-                        "  write sense.raw oc dout lat bl blb sae gl gr\n", 1).replace(
+                        "  let sae = v(xcol.sae)\n  let pre_b = v(xcol.pre_b)\n  let gl = v(xcol.xcore.xsa_gl)\n"
+                        "  let gr = v(xcol.xcore.xsa_gr)\n  write sense.raw oc dout lat bl blb sae pre_b gl gr\n", 1).replace(
                         "so delay.raw is not written", "so sense.raw is not written", 1)
 
 

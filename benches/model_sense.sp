@@ -146,9 +146,10 @@ else
   let bl = v(xcol.bl)
   let blb = v(xcol.blb)
   let sae = v(xcol.sae)
+  let pre_b = v(xcol.pre_b)
   let gl = v(xcol.xcore.xsa_gl)
   let gr = v(xcol.xcore.xsa_gr)
-  write sense.raw oc dout lat bl blb sae gl gr
+  write sense.raw oc dout lat bl blb sae pre_b gl gr
 end
 .endc
 .end

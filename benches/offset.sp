@@ -94,7 +94,7 @@ RSPLB splb_src splb 1k
 CSPLB xcol.blb splb 1f
 
 .param inj=0
-.tran 100p 11.6n
+.tran 25p 11.6n
 .save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)
 
 .control

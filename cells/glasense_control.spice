@@ -35,12 +35,12 @@ XOCA clk_n cancel byp_n XE_B oc_n VDD VSS glasense_nand4
 XOCG oc_n OC VDD VSS glasense_inv wn=0.84 wp=1.68
 XOCI OC OC_B VDD VSS glasense_inv wn=0.84 wp=1.68
 
-* hold the footer on from the cancel to LAT of a read
-* The footer stays off in idle and write accesses, so the pair cannot regenerate slowly on a
+* hold the footer on from the cancel to LAT of a read with cancellation
+* The footer stays off in idle and write accesses and in bypassed reads, so the pair cannot regenerate slowly on a
 * calibration or injection split while XE is closed. It turns off at LAT, so S and the losing
 * drain stop falling once the output latch has the data.
 XLTI LAT lat_n VDD VSS glasense_inv
-XTWR CLK RD lat_n read_live_n VDD VSS glasense_nand3
+XTWR CLK RD lat_n byp_n read_live_n VDD VSS glasense_nand4
 XTWG oc_n read_live_n TW VDD VSS glasense_nand2 wn=0.84 wp=0.84
 
 * release the precharge one gate after the cross switches close, or at the rise of a write
@@ -49,26 +49,11 @@ XPRG XE_B write_n clk_n PRE_B VDD VSS glasense_aoi21l
 
 * first tail step in reads, one gate after the cross switches close, until LAT
 * CLK sits in the enable as well, so that SAE stays low when LAT drops at the fall while
-* the cross switches are still closed. In margin mode the replica plate line holds it off
-* until the injector's largest bit has settled.
-XSAG CLK RD replica_ok sae_go_n VDD VSS glasense_nand3
+* the cross switches are still closed. In margin mode SAE also waits for INJE, so the
+* injector's step is not taken after the pair has started to decide.
+XSAI TM inject_n inject_ready VDD VSS glasense_nand2
+XSAG CLK RD inject_ready sae_go_n VDD VSS glasense_nand3
 XSAD XE_B LAT sae_go_n SAE VDD VSS glasense_nor3l
-
-* replica of the injector's bit 3 plate, stepped by INJE in every margin access
-XRPN INJE replica_gate_n VDD VSS glasense_inv
-XRPD replica_gate_n replica_gate VDD VSS glasense_inv wn=0.42 wp=3.36
-XRPL1 replica_line replica_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the bit 3 plate switch
-XRPL2 replica_dummy replica_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate load of the bit 3 ground switch
-XRPP replica_line replica_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the line between steps
-XRPC1 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ eight units, as bit 3
-XRPC2 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
-XRPC3 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
-XRPC4 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
-XRPC5 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
-XRPC6 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
-XRPC7 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
-XRPC8 replica_line VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ unit
-XRPK TM replica_line replica_ok VDD VSS glasense_nand2
 
 * time LAT from the first tail step
 * The long NMOS sits above the switch with its gate at VDD, so it passes about the same
@@ -111,12 +96,13 @@ XIJD inject_n INJE VDD VSS glasense_inv wn=1.26 wp=3.78
 XWEG PRE_B WR we_n VDD VSS glasense_nand2
 XWED we_n WE VDD VSS glasense_inv
 
-* close the bypass switches for BYP, and from the rise of a write until the offset switches close
-* The gates of a write then start the next cancel from VDD, which a diode can pull down to its
-* settle point but never lift to it. The bypass opens only once OC is high, because the written
-* bitline is still rising at the start of the cancel at fs.
+* close the bypass switches for BYP, and from the rise of a write or while BYP is high until the
+* offset switches close
+* The gates then start the next cancel from VDD, which a diode can pull down to its settle point
+* but never lift to it. The bypass opens only once OC is high, because the written bitline is
+* still rising at the start of the cancel at fs.
 XBYG WR CLK bye_n VDD VSS glasense_nand2
-XBYS bye_n bypass_write_n bypass_write VDD VSS glasense_nand2
+XBYS bye_n byp_n bypass_write_n bypass_write VDD VSS glasense_nand3
 XBYR OC_B bypass_write bypass_write_n VDD VSS glasense_nand2
 XBYH bypass_write_n BYP BYE VDD VSS glasense_nand2b
 XBYI BYE BYE_B VDD VSS glasense_inv

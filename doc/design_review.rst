@@ -380,3 +380,134 @@ The margin search fixed how the search connects to the column and times its read
      - flow_slack_fast and flow_slack_slow (run); no transistor run changes an input less than 0.5 ns after the fall (datasheet, Timing)
 
 A finding that came from the transistor-level run rather than from the readings is in the note on the margin search biased by the previous read: with one idle access between reads the search reported -5 at four corners, and it now waits eight.
+
+Findings on the drawn core at the slow corners
+----------------------------------------------
+
+These findings came from reading the drawn core's waveforms at the corners where it missed, with a mismatch attribution by device group and a current-biased cancel tried in a copy. They changed the plan's phases and budgets. The last column names what covers each case in the current design; figures are from the CI run that the README names, or from the note cited.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - SAE came from PRE_B in parallel with XE. At ss the tail drew 218 uA while XE was still at 0.47 V, the pair pulled its isolated drains into triode, and XE's NMOS halves then decided the read. The cross switches gave 25.9 of 28.3 mV sigma at ss in both modes.
+     - fatal
+     - Every edge of the access is made from the edge before it: XE one gate after OC, and PRE_B and SAE one gate after XE_B (note on the read sequence).
+     - access_order at every corner (0.07 to 0.11 ns), with the planted fault control_sae_from_release.patch, which makes SAE from OC and gives -0.05 to -0.17 ns; offset_sigma (missed at tt, ss and sf, note on offset after a single cancel)
+   * - 25
+     - PRE_B rose one gate after release and XE three gates after, so the precharge turned off before the loop closed.
+     - serious
+     - PRE_B rises one gate after XE_B falls.
+     - access_order; residual_at_release (missed at tt, ss and sf, note on memory at release)
+   * - 26
+     - A current-biased cancel settled the diodes but left the ss offset at 28.3 mV, with SAE still racing XE.
+     - checked, rejected then
+     - The cancel stays self-discharged and the offset is attributed to device groups instead.
+     - ``make offset-attribution`` (the offset attribution record). With the race removed the self-discharged cancel stores almost nothing at ss, so the rejection is reopened in the note on offset after a single cancel.
+   * - 27
+     - A 100 ps step limit moved one ss flip point by 3 to 5 mV.
+     - serious
+     - The offset testbench's step is shown to move no flip point by more than 0.2 mV.
+     - note on the offset testbench's time step: 100 ps moved an ss flip point by 3.6 mV, and the step limit is now 50 ps
+   * - 28
+     - Blocks of 30 samples of one design differ by up to 50%, and the pair's threshold difference is near 7 mV sigma.
+     - serious
+     - Design to a 2.2 mV budget with the pair at 1.4 mV.
+     - offset_sigma; the attribution record gives the pair's share at tt, ss and sf
+   * - 29
+     - At ss the injector's plates of bits 2 and 3 settled after the read's split was taken.
+     - serious
+     - SAE waits in margin mode for a replica of bit 3's plate line, switched by INJE on every margin access.
+     - Built first and removed: the replica held SAE to 1.8 ns after the rise at ss and the margin read missed the clock fall. SAE now waits for INJE in margin mode (search_flip_code 0 / 0 / -1 / 0 / 0). The replica, the bank disconnect and inject_accuracy (pending) belong to the injection work.
+   * - 30
+     - Read energy was 1.32 pJ, with 42 fF of wiring on the read control nets and a cell read taking the losing bitline to VSS.
+     - serious
+     - A compact core, each net toggling once, a wordline pulse and the losing bitline kept above VDD/2.
+     - the wordline pulse is built; energy_read is pending with the energy work; the column testbench prints bitline_min_v (0.23 to 0.53 V, note on the gate floor in column reads)
+   * - 31
+     - With PRE_B from XE_B and SAE from PRE_B, SAE came five gate levels after release, and a falling DOUT three stages after LAT.
+     - fatal
+     - PRE_B and SAE in one gate level after XE_B, three levels after release.
+     - sense_delay and core_sense_delay (release to SAE 0.38 ns at ss; the delay misses at ss and fs, note on sense delay with the causal read sequence)
+   * - 32
+     - A cell pulls its bitline at about 5 V/ns, faster than LAT can stop it.
+     - serious
+     - The read wordline is a pulse timed from its own rise, with LAT as a backstop.
+     - gate_floor (met at every corner, the lowest gate node within 0.5 mV of VSS); bitline_min_v printed by the column testbench
+   * - 33
+     - The core's own gates on the read control nets came to about 52 fF, so a control budget of 45 fF could not hold.
+     - serious
+     - An energy table rebuilt a net at a time, PMOS-only cross switches, a tail switch above a long device with its gate at VDD.
+     - energy_read, pending with the energy work
+   * - 34
+     - With the bypass opened at the precharge, a written 0 left its gate near 1.3 V, below the settle point, and reads after a write stayed uncancelled.
+     - serious
+     - The bypass stays closed after a write until the next cancel closes OC, and the testbenches hold BYP high through the first access.
+     - the delay testbench reads 30 mV right after a write at every corner (right data, 1.24 to 1.67 ns)
+   * - 35
+     - A margin read on the 75 fF node cannot reach a gain of ten before the clock falls at ss.
+     - serious
+     - The banks are disconnected before SAE once the replica plate line has settled.
+     - not built here; the disconnect belongs to the injection work (inject_accuracy pending)
+
+Reading of the causal read sequence
+-----------------------------------
+
+Where the control block departs from the plan's Phases table, the change was read by a reviewer given only the specification, the plan and the page of the note on the read sequence, who worked every cycle type by hand and ran no simulation. The note has since been updated with the fixes of R7 and R8 and with the change of margin mode described under finding 29. Figures marked as estimates are the reviewer's. The last column says what was done and what covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 36
+
+   * - #
+     - Case
+     - Severity
+     - Done and covered by
+   * - R1
+     - The delay is 1.80 ns at ss and 1.55 ns at fs, and LAT fires at a gain of 26 at ss, about one time constant later than ten needs.
+     - serious
+     - sense_delay and core_sense_delay, pending with five recorded attempts (note on sense delay with the causal read sequence)
+   * - R2
+     - A replica that trips at half its swing fires while bit 3's plate has made about half its step (estimate).
+     - serious
+     - The replica was removed (finding 29 above); SAE waits for INJE in margin mode, so the step lands about a gate after SAE. inject_accuracy (pending) still reads the split 1 ns after the rise; a settled replica and reading the split at the margin read's SAE belong to the injection work.
+   * - R3
+     - The page has no bank disconnect before SAE, so a margin read regenerates on about 75 fF.
+     - serious
+     - A departure, now listed in the note on the read sequence; the disconnect belongs to the injection work (inject_accuracy and the margin record).
+   * - R4
+     - The long tail device's gate on SAE adds about 12 fF to SAE (estimate, 0.038 pJ).
+     - serious
+     - energy_read, pending with the energy work, which moves that gate to VDD
+   * - R5
+     - A three-gate wordline pulse removes about 42 fC and takes the losing node near 0.7 V at tt (estimate).
+     - serious
+     - bitline_min_v from the column testbench: 0.40 V at tt, 0.28 V at ss, 0.48 V at ff, 0.23 V at sf and 0.53 V at fs. gate_floor is met.
+   * - R6
+     - A 2.52/0.5 device with its gate at the rail does not bound the current near the plan's 40 uA (estimate 200 uA).
+     - serious
+     - Measured in the delay testbench from SAE to LAT: 119 uA at ss to 149 uA at ff on average, about three times the plan's figure but within 1.25x over the corners. At 40 uA the gain at LAT fell to 3 to 5 with the timer that meets 1.5 ns at ff (note on offset after a single cancel).
+   * - R7
+     - BYP falling after a bypassed read opens the bypass before the bitline is restored, leaving a gate below its settle point.
+     - serious
+     - Fixed: BYP also sets the bypass latch, so the bypass opens only once OC closes.
+   * - R8
+     - In a bypassed read TW rises from the clock one gate before XE_B falls, so the footer can pull the isolated drains down.
+     - minor
+     - Fixed: the footer stays off in bypassed reads.
+   * - R9
+     - At the end of a write, PRE_B and WLE fall in the same gate level, so the precharge can turn on while the wordline is still high.
+     - minor
+     - Not changed; column_rw writes and reads back the checkerboard at every corner with no error.
+   * - R10
+     - access_order passes at exactly zero.
+     - minor
+     - The row holds the plan's limit of 0 ns; the measured 0.07 to 0.11 ns are positive.
+
+The reviewer's undecided items were checked against the netlist: LAT and the wordline stop node are restored while CLK is low and held by keepers that the fall frees, WE and INJE are made from PRE_B as before, and the cancel ramp trips before the rise at every corner in the delay testbench.

@@ -13,6 +13,7 @@ import numpy as np
 from glasense import measure, model
 
 SPLIT_MV = 30
+OFF_LEVEL = 0.7
 EXPECT = [1, 0]
 FREQUENCY = 20e6
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -92,28 +93,34 @@ def read_columns(path, columns):
 
 
 def time_reads(path, vdd):
-    """Release, tail, LAT and 90% DOUT of each read, with the split and node levels at the tail."""
-    names = {"tail": "sae", "gl": "gl", "gr": "gr"}
+    """Release, start of regeneration, LAT and 90% DOUT of each read, with the split and node levels at the start.
+
+    The regeneration starts once the tail is on and the precharge is off, the later of SAE rising
+    through VDD/2 and PRE_B through 70% of VDD, because SAE and PRE_B are made in one gate level.
+    The bench split lands at that instant, so the split it starts from is the applied one.
+    """
+    names = {"tail": "sae", "precharge": "pre_b", "gl": "gl", "gr": "gr"}
     time, waves = measure.load_waveforms(path, names)
     results = measure.measure_reads(time, waves["release"], waves["output"], waves["latch"],
                                     waves["bl"], waves["blb"], vdd, EXPECT, SPLIT_MV)
     tails = measure.crossings(time, waves["tail"], vdd / 2, rising=True)
+    precharges = measure.crossings(time, waves["precharge"], OFF_LEVEL * vdd, rising=True)
     latches = measure.crossings(time, waves["latch"], vdd / 2, rising=True)
     reads = []
     for result in results:
         release = result.release_s
         tail = measure.first_within(tails, release, release + 5e-9)
+        precharge = measure.first_within(precharges, release, release + 5e-9)
         latch = measure.first_within(latches, release, release + 5e-9)
-        if tail is None or latch is None or not tail < latch:
-            raise BenchError(f"read {result.index}: no tail edge before LAT after the release at {release * 1e9:.3f} ns")
-        level = {key: float(np.interp(tail, time, waves[key])) for key in ("bl", "blb", "gl", "gr")}
-        split_tail = abs(level["bl"] - level["blb"])
-        if split_tail <= 0:
-            raise BenchError(f"read {result.index}: no split at the tail edge")
+        if tail is None or precharge is None or latch is None:
+            raise BenchError(f"read {result.index}: no tail, precharge or LAT edge after the release at {release * 1e9:.3f} ns")
+        start = max(tail, precharge)
+        if not start < latch:
+            raise BenchError(f"read {result.index}: LAT rises before the tail is on and the precharge off")
+        level = {key: float(np.interp(start, time, waves[key])) for key in ("bl", "blb", "gl", "gr")}
         output = release + result.delay_ns * 1e-9
-        reads.append({"index": result.index, "delay": result.delay_ns * 1e-9, "release_to_tail": tail - release,
-                      "tail_to_lat": latch - tail, "lat_to_output": output - latch,
-                      "gain": abs(result.split_mv) * 1e-3 / split_tail, **level})
+        reads.append({"index": result.index, "delay": result.delay_ns * 1e-9, "release_to_tail": start - release,
+                      "tail_to_lat": latch - start, "lat_to_output": output - latch, "gain": result.gain, **level})
     return reads
 
 

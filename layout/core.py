@@ -608,7 +608,7 @@ class Channel:
 # (w, l) in um as in cells/glasense_senseamp.spice and cells/glasense_precharge.spice, one
 # finger for the pair, and the side of a CL or CR unit
 AMP_SIZES = {
-    "XMPL": (1.68, 0.15), "XMPR": (1.68, 0.15), "XMPE": (0.84, 0.15),
+    "XMPL": (1.68, 0.15), "XMPR": (1.68, 0.15), "XMPE": (1.68, 0.15),
     "XM1A": (2.0, 0.25),
     "XOCNL": (0.42, 0.15), "XOCPL": (1.26, 0.15), "XOCNR": (0.42, 0.15), "XOCPR": (1.26, 0.15),
     "XXENL": (1.68, 0.15), "XXEPL": (1.68, 0.15), "XXENR": (1.68, 0.15), "XXEPR": (1.68, 0.15),

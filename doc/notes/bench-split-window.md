@@ -19,6 +19,9 @@ The testbenches time the step from the run itself. A read with no split measures
 
 Times are from the clock rise. With BYP high PRE_B rose 30 to 40 ps earlier than with cancellation on (tt, two samples), so each offset search places its own step.
 
+## Change for the causal sequence
+With SAE made in the same gate level as PRE_B, SAE now rises 0.06 to 0.07 ns before PRE_B passes 70% of VDD, so no step can land between the two. The step now starts when PRE_B passes 70% of VDD, with a 10 ps edge through 1 kOhm and 1 fF, and the deck counts it out of its window if it ends more than a tenth of TAU_NS (0.14 ns) after that, that is before the pair's split has grown. In the delay testbench on the working tree of commit 76729b4 the split grew from 30 mV to 737 mV at ss and to 332 mV at ff between SAE and LAT (0.81 and 0.60 ns), a regeneration time constant of about 0.25 ns at both corners, so the 14 ps window is under a tenth of it. The check that the step starts after release is kept.
+
 ## Status
 Fixed in the testbenches. Note that the calibration reads the split 1 ns after the rise of an idle cycle, as the injection testbench does, while a read sees the split when the tail starts. In the delay testbench at tt the split between the bitlines was 28.8 mV when SAE rose, against the 30 mV that the calibration sets, so the delay and gain figures are taken with a split about 4% smaller than their nominal one.
 

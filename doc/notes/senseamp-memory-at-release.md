@@ -25,5 +25,16 @@ Each figure is from the core delay testbench on the extracted core, run at the f
 
 A ramp of l = 1.8 without attempt 3's change failed the second read at ss and sf. Attempts 5 to 9 show the trade. Once the preset window is long enough for the drains to be equal when OC closes, the memory goes (residual 0.1 to 0.4 mV where the cancel finishes), and both reads of a pair regenerate alike. But the drains' 30 fF, preset to VDD, leave the gate nodes high, and in the time left the cancel ends with the gates near threshold only where it converges; there the pair starts its regeneration from a low overdrive, and the gain at LAT falls to 5 to 10. At sf and ss the long-channel ramp also takes the cancel time away. Attempt 4 shows that a longer preset removes most of the memory at tt, but the long-channel ramp grows so much at ss that the cancel left after it is too short. Attempt 3 is kept, with the faster output latch of the note on the core delay at ss, because it meets the delay at four corners and the gain at LAT at all five.
 
+## With the causal sequence
+Once the read sequence was made edge from edge and the tail bounded (note on the read sequence), the delay testbench gave a residual of 1.69 / 1.76 / 0.47 / 3.01 / 0.63 mV. The gate nodes no longer crash, but after a read the two gates start the cancel at different levels and are still discharging at release, at different rates, so each couples a different current through CL into its bitline while the precharge holds it. Attempts on that design, each in the same harness on the working tree of commit 76729b4:
+
+| Attempt | Change | Residual (mV) | Gain at LAT at ff |
+|---|---|---|---|
+| 10 | equalizer at 1.68 um | 0.62 / 0.91 / 0.19 / 1.86 / 0.22 | 11.2 |
+| 11 | equalizer at 3.36 um | 0.19 / 0.46 / 0.08 / 1.06 / 0.08 | 9.8 |
+| 12 | 10 with the precharge PMOS at 3.36 um | 0.20 / read error / 0.09 / 0.74 / 0.21 | 10.1 (5.9 at tt) |
+
+A larger equalizer or precharge is still partly on when the tail starts, which is now in the same gate level as PRE_B, so it also shorts the first part of the split. At 3.36 um the equalizer takes the gain at LAT at ff below 10, and the larger precharge took it to 5.9 at tt and lost a read at ss. Attempt 10 is kept.
+
 ## Status
-Not met. The residual row stays open at 1 to 2.3 mV. A preset window that tracks the drains' restore rather than a long-channel ramp, or a restore of the drains in the dead time after LAT, is the next step; both change the phases of the plan and need their own review first.
+Not met at tt, ss and sf (met at ff and fs). The residual comes from gates that have not converged at release, so it goes with the cancel at the slow corners (note on offset after a single cancel).
