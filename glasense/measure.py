@@ -68,6 +68,18 @@ def check_waveforms(time, waves, vdd, expect, applied_mv):
         raise MeasureError("time axis is not finite and increasing")
 
 
+def read_windows(time, release, vdd, expect):
+    """Yield (index, expected value, release, next release) of each access that is a read."""
+    releases = crossings(time, release, vdd / 2, rising=False)
+    if releases.size == 0:
+        raise MeasureError(f"release vector never falls through {vdd / 2:.3g} V")
+    if releases.size < len(expect):
+        raise MeasureError(f"{releases.size} release edges for {len(expect)} expected accesses")
+    for index, value in enumerate(expect, start=1):
+        if value is not None:
+            yield index, value, float(releases[index - 1]), float(releases[index]) if index < releases.size else math.inf
+
+
 def measure_reads(time, release, output, latch, bl, blb, vdd, expect, applied_mv):
     """Return one ReadResult per expected value, or raise MeasureError."""
     time = np.asarray(time, dtype=float)
@@ -77,13 +89,6 @@ def measure_reads(time, release, output, latch, bl, blb, vdd, expect, applied_mv
     check_waveforms(time, waves, vdd, expect, applied_mv)
     expect = [None if value is None else int(value) for value in expect]
 
-    # find release edges
-    releases = crossings(time, waves["release"], vdd / 2, rising=False)
-    if releases.size == 0:
-        raise MeasureError(f"release vector never falls through {vdd / 2:.3g} V")
-    if releases.size < len(expect):
-        raise MeasureError(f"{releases.size} release edges for {len(expect)} expected accesses")
-
     # find output and latch edges
     high, low = 0.9 * vdd, 0.1 * vdd
     output_rises = crossings(time, waves["output"], high, rising=True)
@@ -91,11 +96,7 @@ def measure_reads(time, release, output, latch, bl, blb, vdd, expect, applied_mv
     latch_rises = crossings(time, waves["latch"], vdd / 2, rising=True)
 
     results = []
-    for index, value in enumerate(expect, start=1):
-        if value is None:
-            continue
-        start = float(releases[index - 1])
-        stop = float(releases[index]) if index < releases.size else math.inf
+    for index, value, start, stop in read_windows(time, waves["release"], vdd, expect):
 
         # time the output edge
         if value:
@@ -140,17 +141,10 @@ def access_order(time, release, first, second, vdd, expect):
              (("release", release), ("first", first), ("second", second))}
     expect = list(expect)
     check_waveforms(time, waves, vdd, expect, 1.0)
-    releases = crossings(time, waves["release"], vdd / 2, rising=False)
-    if releases.size < len(expect):
-        raise MeasureError(f"{releases.size} release edges for {len(expect)} expected accesses")
     falls = crossings(time, waves["first"], vdd / 2, rising=False)
     rises = crossings(time, waves["second"], vdd / 2, rising=True)
     orders = []
-    for index, value in enumerate(expect, start=1):
-        if value is None:
-            continue
-        start = float(releases[index - 1])
-        stop = float(releases[index]) if index < releases.size else math.inf
+    for index, _, start, stop in read_windows(time, waves["release"], vdd, expect):
         fall = first_within(falls, start, stop)
         rise = first_within(rises, start, stop)
         if fall is None or rise is None:

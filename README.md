@@ -109,7 +109,7 @@ The transistors stand in rows, each with its tap strip and supply rail along the
 | injector array | the 30 MIM units in eight columns, L R R L R L L R, one bank to a column |
 | injector NMOS | bottom-plate switches under the columns that hold their bits, and each bank's rail switches |
 | injector decoders | NMOS and PMOS rows for bits 0 and 1 with the sign inverters, then for bits 2 and 3 with the mode switches |
-| latch NMOS | footer (low threshold, under lvtn) and tail, set-reset stacks mirrored about the CVSL inputs on the centre line |
+| latch NMOS | footer (low threshold, under lvtn) and the tail's switch and long device, set-reset stacks mirrored about the CVSL inputs on the centre line |
 | latch PMOS | loads and resets on the centre line, set-reset pull-ups |
 | pair | M1 and M2 as ABBA fingers (an A-B and a B-A strip) with a shorted dummy at each end, NMOS switches mirrored about them |
 | amplifier PMOS | precharge and equalizer, drain preset, PMOS switches |
@@ -152,19 +152,19 @@ RD, WR, RS, D, TM, SIGN, MAG and BYP must change only while CLK is low, from 0.3
 
 ## Operation
 
-While CLK is low the bitlines are precharged and equalized. For the first few tenths of a nanosecond PS_B is low: the drain preset PMOS pull DL and DR up, and the cross switches are closed, so the precharge lifts the drains with the bitlines. Then PS_B rises, the cross switches open, the offset switches close and TW turns the footer on, so each device of the pair is diode-connected with its source one footer VGS above VSS. Each gate node discharges toward one threshold above the source, so the threshold of each device is stored on its series capacitor.
+While CLK is low the bitlines are precharged and equalized. The cross switches stay closed from the access before, or close at the fall of a write, and PS_B holds the drain preset on, so the precharge lifts the drains with the bitlines. When the cancel ramp trips, the cross switches open, and then the offset switches close and TW turns the footer on, so each device of the pair is diode-connected with its source one footer VGS above VSS. Each gate node discharges toward one threshold above the source, so the threshold of each device is stored on its series capacitor. After a write, and while BYP is high, the bypass switches stay closed until the offset switches close, so both gates start the cancel from VDD.
 
-When CLK rises the offset switches open, the cross switches close, the precharge turns off and the selected wordline rises. SAE then turns on the tail, one long low-threshold device. LAT comes from a timer started by SAE, whose long NMOS passes about the same current at every corner as the tail does, so the gain at LAT tracks the regeneration. At LAT the output latch captures the split, and SAE, the wordline, the cross switches and the footer turn off. Every phase is ordered by gate delays from one clock edge, and the end of the access is taken from the falling edge.
+When CLK rises the offset switches open two gates later, and every later edge is made from the one before it: the cross switches close one gate after OC falls, and PRE_B and SAE rise together one gate after XE_B falls. The tail is a 0.84/0.15 switch above a 2.52/0.5 device, both on SAE, which bound the pair's current. The selected wordline rises after PRE_B, and in a read a dynamic stop node ends it three gates after it rises. LAT comes from a timer started by SAE, whose long NMOS passes about the same current at every corner as the tail does. At LAT the output latch captures the split, and SAE and the footer turn off. The end of the access is taken from the falling edge. The delay testbench prints the order of the access as the time from XE_B falling to SAE rising, which the row access_order holds at zero or more.
 
-In margin mode (TM high) both injector banks are connected to the bitlines. The tester sets INJ and the code while CLK is low. One gate after the precharge turns off, the gate lines of the selected magnitude bits step in both banks, and the bottom plates of those bits move from VSS to their bank's rail, which is INJ in the bank chosen by SIGN and VSS in the other. With BYP high the offset switches never close and the bypass switches tie each gate to its bitline, so the pair becomes a plain latch. The bypass switches also close during writes, so a bitline driven to VSS does not pull its gate node below VSS.
+In margin mode (TM high) both injector banks are connected to the bitlines. The tester sets INJ and the code while CLK is low. INJE rises two gates after PRE_B, and SAE waits for it. The gate lines of the selected magnitude bits then step in both banks, and the bottom plates of those bits move from VSS to their bank's rail, which is INJ in the bank chosen by SIGN and VSS in the other. With BYP high the offset switches never close and the bypass switches tie each gate to its bitline, so the pair becomes a plain latch. The bypass switches also close during writes, so a bitline driven to VSS does not pull its gate node below VSS.
 
 ## Testbenches
 
 | Testbench | Deck | What it does |
 |---|---|---|
-| column | benches/column.sp | from power-up, writes a checkerboard into the 16 rows, reads each row with an idle cycle after it, then does the same with the inverse. A last pass reads the 16 rows in consecutive cycles, so reads of opposite data run back to back at 200 MHz. DOUT is checked just before the next read's LAT. Prints errors over both passes, read_energy_pj and each supply group's energy averaged over the 48 reads, gate_min_v and wordline_low_max_v |
-| offset | benches/offset.sp | one run a mismatch sample, at the normal load. An idle cycle calibrates the split per volt of bench step, then two binary searches find the step at which DOUT flips, with cancellation on (9 reads over 80 mV either side, 0.31 mV resolution) and bypassed (7 reads over 102.4 mV either side, 1.6 mV). Prints offset_mv and bypass_offset_mv, the split BL - BLB at which DOUT flips, or an error where a search ends at the edge of its span or the step leaves its window |
-| delay | benches/delay.sp | normal-load reads of +30, -30, +30 and -30 mV with no row selected, the split set by an idle-cycle calibration in the same run. glasense/measure.py reads the last two reads from the raw file and prints sense_delay_ns (release to 90% DOUT swing), split_at_lat_mv, gain_at_lat (split at LAT over 30 mV) and residual_mv (split at release), each the worse of the two |
+| column | benches/column.sp | from power-up, writes a checkerboard into the 16 rows, reads each row with an idle cycle after it, then does the same with the inverse. A last pass reads the 16 rows in consecutive cycles, so reads of opposite data run back to back at 200 MHz. DOUT is checked just before the next read's LAT. Prints errors over both passes, read_energy_pj and each supply group's energy averaged over the 48 reads, gate_min_v, wordline_low_max_v and bitline_min_v, the lowest bitline in a read access |
+| offset | benches/offset.sp | one run a mismatch sample, at the normal load. An idle cycle calibrates the split per volt of bench step, then two binary searches find the step at which DOUT flips, with cancellation on (9 reads over 80 mV either side, 0.31 mV resolution) and bypassed (7 reads over 102.4 mV either side, 1.6 mV), at a 25 ps step limit (note on the offset testbench's time step). BYP is held high through the first access. Prints offset_mv and bypass_offset_mv, the split BL - BLB at which DOUT flips, or an error where a search ends at the edge of its span or the step leaves its window |
+| delay | benches/delay.sp | normal-load reads of +30, -30, +30 and -30 mV with no row selected, then a write of 0 and a read of +30 mV right after it, the split set by an idle-cycle calibration in the same run. glasense/measure.py reads the last three reads from the raw file and prints sense_delay_ns (release to 90% DOUT swing), split_at_lat_mv, gain_at_lat (split at LAT over 30 mV), residual_mv (split at release) and access_order_ns (XE_B falling to SAE rising, each through VDD/2), each the worst of the three |
 | inject | benches/inject.sp | the 30 nonzero codes in idle cycles with TM high, each split read 1 ns after the rise. Prints worst_error_pct against code times 2 mV |
 | cancel | benches/cancel.sp | a write and the cancel after it, then each diode loop broken at a copy of its offset switch with a Tian probe and biased at its current at the end of cancel. Prints phase_margin_deg, unity_gain_mhz and loop_dc_gain_db of the worse loop, phase_margin_10x_deg, and phase_margin_held_deg with the drain held at VDD. It includes the schematic precharge and amplifier, because the loop is broken at a copy of the offset switch, which the flat extracted core does not have, so this row alone reads the schematic amplifier |
 | core_delay | benches/core_delay.sp | in signoff/core.toml: the delay testbench's reads on the extracted core with the schematic control, bitcells, row drivers and write driver around it. Prints the same figures as the delay testbench |
@@ -176,7 +176,9 @@ In margin mode (TM high) both injector banks are connected to the bitlines. The 
 | flow | flow/run.py | a command testbench: the stock OpenROAD flow on sky130hd with slow and fast corners, then the routed block timed with a 5% derate. Prints route_violations, slack_slow_ns and slack_fast_ns |
 | long_low | benches/long_low.sp | margin reads either side of a 10 us clock low phase, read by no row |
 
-At the normal load TM is low and the split is applied through two 1 fF bench capacitors, one on BL and one on BLB, stepped in opposite directions through 1 kOhm with a 50 ps edge. The step must land after the precharge turns off and before the first tail step, a window that no fixed time fits at every corner. A read with no split in the same run (in the offset testbench, the first read of each search) therefore measures the edges, and the step starts 20 ps after PRE_B passes 90% of VDD. The deck prints an error in place of its figures if the step ends after SAE passes 20% of VDD or starts before release (OC falling through VDD/2). The calibration cycle is an idle cycle, in which XE is closed and the tails and LAT stay low, and the split is read 1 ns after the rise as in the injection testbench.
+At the normal load TM is low and the split is applied through two 1 fF bench capacitors, one on BL and one on BLB, stepped in opposite directions through 1 kOhm with a 10 ps edge. SAE rises in the same gate level as PRE_B, so the step lands as the precharge turns off: a read with no split in the same run (in the offset testbench, the first read of each search) measures PRE_B, and the step starts when PRE_B passes 70% of VDD. The deck prints an error in place of its figures if the step ends more than 14 ps after that, a tenth of the fastest regeneration time constant, or starts before release (OC falling through VDD/2). The calibration cycle is an idle cycle, in which XE is closed and the tails and LAT stay low, and the split is read 1 ns after the rise as in the injection testbench.
+
+`make offset-attribution` runs the offset testbench on eight fixed-seed samples of the schematic core at tt, ss and sf with the mismatch of one device group at a time (every other kit device given mult=1e6 in a copy of the netlists) and writes the offset attribution record, doc/offset-attribution.md. It takes about 45 minutes on 8 cores.
 
 The two margin-mode testbenches and long_low are read by no row, so `signoff run` skips them and they add nothing to CI. `make margin-record` runs them at every corner (offset_margin on 30 samples, delay_margin once) and prints the offset sigma, sense delay, split and gain at LAT and the residual of each corner, which it also writes to build/margin-record.md. At about 30 s of CPU time a sample it uses about 75 core-minutes, two simulations at a time unless CORES is set. CORNERS and SAMPLES (at least 2) narrow it, and DRY_RUN=1 prints the runs without starting them.
 
