@@ -409,7 +409,7 @@ These findings came from reading the drawn core's waveforms at the corners where
      - A current-biased cancel settled the diodes but left the ss offset at 28.3 mV, with SAE still racing XE.
      - checked, rejected then
      - The cancel stays self-discharged and the offset is attributed to device groups instead.
-     - ``make offset-attribution`` (the offset attribution record). With the race removed the self-discharged cancel stores almost nothing at ss, so the rejection is reopened in the note on offset after a single cancel.
+     - ``make offset-attribution`` (the offset attribution record, commit 1c78b80): at ss the pair alone gives 5.8 mV with cancellation against 8.3 mV bypassed, and the cross switches 1.6 mV. With the race removed the self-discharged cancel stores little at ss, so the rejection is reopened in the note on offset after a single cancel.
    * - 27
      - A 100 ps step limit moved one ss flip point by 3 to 5 mV.
      - serious

@@ -72,17 +72,18 @@ Drive every supply pin at the same voltage. They are separate only so that the t
 
 ## Timing
 
-An access is one clock cycle. Every step inside it is ordered by gate delays from one clock edge:
+An access is one clock cycle. Every step inside it is made from the net of the step before it, so no corner can reorder them:
 
 | Step | Starts on | Action |
 |---|---|---|
-| end | CLK falls | LAT, SAE, TW, XE, WLE, WE and INJE fall |
-| precharge | the fall plus two gates | PRE_B and PS_B fall, the drains are preset with the cross switches closed |
-| cancel | a delay after the fall | PS_B rises, the cross switches open, the offset switches close and TW turns the footer on, so each pair device stores its threshold |
-| release | CLK rises | the offset switches open |
-| sense | one gate later | the cross switches close, PRE_B rises, then the selected wordline (read or write), WE (write) and INJE (margin mode) rise |
-| tail | SAE | the tail turns on and the pair regenerates |
-| latch | the LAT timer | LAT rises, the output latch captures the split, and SAE, the wordline, the cross switches and the footer turn off |
+| end | CLK falls | LAT, SAE, TW, WLE, WE and INJE fall, and the cross switches stay closed after a read or close after a write |
+| precharge | the fall plus two gates | PRE_B and PS_B fall, and the precharge lifts the drains through the cross switches |
+| cancel | the cancel ramp's trip after the fall | PS_B rises and the cross switches open, then the offset switches close and TW turns the footer on, so each pair device stores its threshold; after a write, or while BYP is high, the bypass opens once the offset switches have closed |
+| release | CLK rises, two gates later | the offset switches open (OC falls) |
+| close loop | OC low | the cross switches close (XE rises, then XE_B falls) |
+| sense and tail | XE_B low | PRE_B and SAE rise in the same gate level, then the selected wordline (read or write), WE (write) and INJE (margin mode) rise; in margin mode SAE also waits for INJE |
+| wordline end | three gates after the wordline's rise (read) | the read wordline falls |
+| latch | the LAT timer, started by SAE | LAT rises, the output latch captures the split, and SAE and the footer turn off |
 
 RD, WR, RS, D, TM, SIGN, MAG and BYP may change only while CLK is low, from 0.3 ns after the fall until 1.0 ns before the rise. The column testbenches change them 0.5 ns after the fall, and the margin search co-simulation lets TM, RD, SIGN and MAG settle 1.012 to 1.047 ns before the rise at every corner (search testbench, see the margin test below). No testbench changes an input less than 0.5 ns after the fall, so the 0.3 ns hold is a design figure (two control gates at ss) that has not been simulated.
 
