@@ -20,61 +20,64 @@ If you are integrating the column, read the glasense datasheet first. It gives t
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 0351a64 on 2026-12-25, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 49d6381 on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. signoff/core.toml ended in SIGNOFF OPEN. signoff/glasense.toml ended in SIGNOFF FAIL in that run, because the patch of its access-order fault no longer applied to the control block; the patch was regenerated in the next commit, and the run that checks it is named under Run time. Every row missed is listed in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | column writes and reads a checkerboard and its inverse at 200 MHz, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | column writes and reads a checkerboard and its inverse at 200 MHz, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 1.321 | pJ | tt | 1.321 | 1.321 | missed on the schematic |
-| offset sigma with cancellation on, untrimmed | at most 4 | 19.272 | mV | sf, sigma of 30 samples | 3.049 | 19.272 | missed on the schematic |
-| offset sigma with cancellation on, stretch | at most 2.5 | 19.272 | mV | sf, sigma of 30 samples | 3.049 | 19.272 | missed on the schematic (stretch) |
-| offset sigma with cancellation bypassed, reported | no limit | 16.037 | mV | tt, sigma of 30 samples | 13.116 | 28.741 | measured on the schematic (stretch) |
-| feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 1.6809 | ns | ss | 1.1898 | 1.6809 | missed on the schematic |
-| sense delay, stretch | at most 0.8 | 1.6809 | ns | ss | 1.1898 | 1.6809 | missed on the schematic (stretch) |
-| phase margin of the offset-cancellation loop (each pair device diode-connected through its offset switch) at the operating point of the end of cancel | at least 45 | 92.882 | deg | ss | 92.882 | 111.97 | met on the schematic |
-| worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 87.856 | % | ss | 16.483 | 87.856 | missed on the schematic |
-| model sense delay against the extracted core | at most 15 | 13.469 | % | ss | 3.766 | 13.469 | met on the schematic |
+| energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 1.4797 | pJ | tt | 1.4797 | 1.4797 | missed on the schematic |
+| offset sigma with cancellation on, untrimmed | at most 4 | 7.6915 | mV | ss, sigma of 30 samples | 1.9588 | 7.6915 | missed on the schematic |
+| offset sigma with cancellation on, stretch | at most 2.5 | 7.6915 | mV | ss, sigma of 30 samples | 1.9588 | 7.6915 | missed on the schematic (stretch) |
+| offset sigma with cancellation bypassed, reported | no limit | 8.5234 | mV | tt, sigma of 30 samples | 8.2419 | 8.7636 | measured on the schematic (stretch) |
+| feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 1.8006 | ns | ss | 1.3093 | 1.8006 | missed on the schematic |
+| sense delay, stretch | at most 0.8 | 1.8006 | ns | ss | 1.3093 | 1.8006 | missed on the schematic (stretch) |
+| phase margin of the offset-cancellation loop (each pair device diode-connected through its offset switch) at the operating point of the end of cancel | at least 45 | 92.744 | deg | ss | 92.744 | 111.66 | met on the schematic |
+| worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 116.12 | % | tt | 27.579 | 116.12 | missed on the schematic |
+| model sense delay against the extracted core | at most 15 | 14.754 | % | fs | 4.309 | 14.754 | met on the schematic |
 | self-checking bench of the margin search against its model | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations after the stock OpenROAD flow routes the margin search | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow corner with 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | 0.08 | met |
 | worst setup or hold slack at the fast corner with 5% derate | at least 0 | 0.087 | ns | tt | 0.087 | 0.087 | met |
-| highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.03459 | V | ff | 0.010094 | 0.03459 | met on the schematic |
-| lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.55867 | V | ff | -0.55867 | -0.25235 | missed on the schematic |
-| gain of the first stage at LAT, which keeps the output latch's offset (input and cross pairs of 2.52/0.2, 9.6 mV sigma together) under 1 mV referred to the inputs | at least 10 | 12.944 | V/V | sf | 12.944 | 27.449 | met on the schematic |
-| flip code that the margin search finds on the column through d_cosim, INJ at 91.5 mV and no mismatch | at least -1, at most 1 | 1 | codes | tt | 0 | 1 | met on the schematic |
-| bitline split left at release after a read of the opposite data | at most 0.5 | 2.6113 | mV | fs | 0.8674 | 2.6113 | missed on the schematic |
+| highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.033401 | V | ff | 0.018162 | 0.033401 | met on the schematic |
+| lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.00053532 | V | ff | -0.00053532 | 1.6662e-31 | met on the schematic |
+| gain of the first stage at LAT, which keeps the output latch's offset (input and cross pairs of 2.52/0.2, 9.6 mV sigma together) under 1 mV referred to the inputs | at least 10 | 11.089 | V/V | ff | 11.089 | 24.95 | met on the schematic |
+| flip code that the margin search finds on the column through d_cosim, INJ at 91.5 mV and no mismatch | at least -1, at most 1 | -1 | codes | ff | -1 | 0 | met on the schematic |
+| time from XE_B falling to SAE rising, each through half of VDD, least over the reads | at least 0 | 0.07202 | ns | ff | 0.07202 | 0.11085 | met on the schematic |
+| bitline split left at release after a read of the opposite data | at most 0.5 | 1.8967 | mV | sf | 0.1934 | 1.8967 | missed on the schematic |
 
-The last five rows are the project's own. The selected wordline must be released after the access, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10, the margin search must find a flip code within one code of zero on the column with no mismatch, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
+The last six rows are the project's own. The selected wordline must be released after the access, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10, the margin search must find a flip code within one code of zero on the column with no mismatch, SAE must not rise before XE_B has fallen in any read of the delay testbench, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
 
 The same run gave these figures at each corner:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| offset sigma, cancellation on (mV) | 3.15 | 9.30 | 3.05 | 19.27 | 3.16 |
-| offset sigma, cancellation bypassed (mV) | 16.04 | 18.91 | 13.38 | 28.74 | 13.12 |
-| sense delay (ns) | 1.33 | 1.68 | 1.19 | 1.42 | 1.42 |
-| sense delay of the core alone, core.toml (ns) | 1.33 | 1.68 | 1.19 | 1.42 | 1.42 |
-| sense delay, model (ns) | 1.35 | 1.46 | 1.13 | 1.32 | 1.37 |
-| model error against the extracted core (%) | 7.5 | 13.5 | 4.8 | 7.3 | 3.8 |
-| residual offset, model (mV) | 1.38 | 1.15 | 1.43 | 1.54 | 1.25 |
-| read noise, model estimate from .noise (mV rms) | 1.09 | 0.84 | 1.19 | 0.95 | 1.29 |
-| gain at LAT | 26.1 | 18.9 | 17.8 | 12.9 | 27.4 |
-| residual at release (mV) | 2.55 | 0.87 | 1.93 | 1.65 | 2.61 |
-| injection worst error (%) | 16.7 | 87.9 | 26.7 | 31.5 | 16.5 |
-| lowest gate node (V) | -0.46 | -0.26 | -0.56 | -0.25 | -0.54 |
-| cancel loop phase margin (deg) | 105.9 | 92.9 | 112.0 | 99.8 | 109.6 |
-| read energy (pJ; the limit applies at tt) | 1.32 | 1.01 | 1.85 | 1.02 | 1.89 |
-| margin search flip code on the column (codes) | +1 | 0 | 0 | 0 | 0 |
+| offset sigma, cancellation on (mV) | 3.31 | 7.69 | 1.96 | 5.45 | 2.63 |
+| offset sigma, cancellation bypassed (mV) | 8.52 | 8.24 | 8.76 | 8.31 | 8.52 |
+| sense delay (ns) | 1.45 | 1.80 | 1.31 | 1.49 | 1.55 |
+| sense delay of the core alone, core.toml (ns) | 1.45 | 1.80 | 1.31 | 1.49 | 1.55 |
+| sense delay, model (ns) | 1.34 | 1.85 | 1.13 | 1.67 | 1.34 |
+| model error against the extracted core (%) | 8.0 | 4.3 | 14.2 | 12.2 | 14.8 |
+| residual offset, model (mV) | 1.28 | 1.29 | 1.38 | 1.42 | 1.22 |
+| read noise, model estimate from .noise (mV rms) | 0.90 | 0.93 | 1.11 | 0.91 | 1.10 |
+| gain at LAT | 15.6 | 25.0 | 11.1 | 24.0 | 13.8 |
+| access order, XE_B to SAE (ns) | 0.084 | 0.111 | 0.072 | 0.108 | 0.073 |
+| residual at release (mV) | 0.62 | 0.91 | 0.19 | 1.90 | 0.22 |
+| injection worst error (%) | 116.1 | 113.3 | 27.6 | 109.7 | 52.6 |
+| lowest gate node (V) | -0.0003 | -0.0002 | -0.0005 | -0.0004 | 0.0000 |
+| lowest bitline in a column read (V) | 0.32 | 0.29 | 0.38 | 0.23 | 0.45 |
+| cancel loop phase margin (deg) | 105.7 | 92.7 | 111.7 | 99.5 | 109.4 |
+| read energy (pJ; the limit applies at tt) | 1.48 | 1.10 | 2.03 | 1.06 | 2.09 |
+| margin search flip code on the column (codes) | 0 | 0 | -1 | 0 | 0 |
 
-signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. The three planted faults of glasense.toml (the write driver, the LAT timer and the search's code step) were each caught by their rows. A run of the column testbench at tt (signoff sim column --corner tt on the working tree that became commit 252113b, whose read energy, 1.320 pJ, is within 0.1% of the CI figure) split the read energy into control 0.75 pJ, output latch 0.26 pJ, precharge and amplifier 0.23 pJ and wordline 0.08 pJ.
+signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. The three other planted faults of glasense.toml (the write driver, the LAT timer and the search's code step) were each caught by their rows. The column testbench of the same run at tt split the read energy of 1.48 pJ into control 0.91 pJ, output latch 0.29 pJ, precharge and amplifier 0.19 pJ and wordline 0.09 pJ.
 
 The glasense datasheet gives every figure with its source, the margin-mode record and the long clock low. The crossings of the specification's ranges are in the crossings record (Crossings of the specification's ranges), and the model over supply and temperature is in the Model record.
 
 ### Run time
 
-The CI run of commit 0351a64 took 612 s of wall time on 8 cores and 64.6 minutes of user CPU time (1.4 minutes of system time), inside the 80 core-minute ceiling for the whole sign-off run. The glasense.toml testbenches took 524 s of it. The offset rows dominate: the 150 extracted offset samples (one ngspice run each, with its calibration and two flip-point searches of 9 and 7 reads) took 15.5 to 35.6 s each with eight running at once, 49.8 minutes together. One column run took about 50 s, one search co-simulation 37 s, one injection run 16 s, one model run 13 s and one delay run 10 s. Earlier runs of the same offset testbench before it stopped reloading the deck for every read took 76 to 141 core-minutes in all, following the machine's load (note on the cost of the offset rows), so a loaded machine can still push a run past the ceiling.
+The CI run of commit 49d6381 took 897 s of wall time on 8 cores; its CPU time was not recorded. The offset rows dominate: 150 extracted offset samples, each one ngspice run with its calibration and two flip-point searches of 9 and 7 reads, at the testbench's 25 ps step limit, which costs about 1.6 times the 100 ps step of earlier runs (note on the time step of the offset testbench). Earlier runs at the 100 ps step took 64.6 core-minutes in all, so this run is likely above the 80 core-minute ceiling.
 
 ## Blocks
 
@@ -118,15 +121,15 @@ CL and CR lie over the last two rows as a cross-quad, CL at the lower left and u
 
 Every device size sits in a table above its block's function (AMP_SIZES, LATCH_SIZES, INJECTOR_SIZES), so when a size changes in cells/ you change the same entry there and run `make layout`. A device added or removed must also be added to or removed from its row.
 
-The figures below come from `signoff run signoff/core.toml`, `signoff extract signoff/core.toml glasense_core` and the wiring checker layout/parasitics.py on the layout of commit 9452272. The wiring checker's targets are development targets of this layout, not rows; it misses four of them (the bitline wiring, the gate nodes' mutual coupling by 0.01 fF and the gate nodes' coupling to VSS by 0.11 fF).
+The figures below come from the CI run of commit 49d6381 (`signoff run signoff/core.toml`), and from `signoff extract signoff/core.toml glasense_core` and the wiring checker layout/parasitics.py run afterwards in that run's clone. The wiring checker's targets are development targets of this layout, not rows; it misses four of them (the bitline wiring, the gate nodes' mutual coupling by 0.01 fF and the gate nodes' coupling to VSS by 0.11 fF).
 
 | Figure | Value |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no error |
-| LVS, Magic extraction against netgen | 159 devices match uniquely, the dummies dropped |
-| Area (glasense_core.area_um2) | 2418.6 um2, 29.8 by 81.1 um |
-| Wiring on BL and BLB, without CL and CR | 16.7 and 16.7 fF (23.2 fF with the bitline's coupling to its own gate node) |
-| Wiring on GL and GR, without CL and CR | 7.6 and 7.3 fF |
+| LVS, Magic extraction against netgen | 160 devices match uniquely, the dummies dropped |
+| Area (glasense_core.area_um2) | 2431.2 um2, 29.8 by 81.6 um |
+| Wiring on BL and BLB, without CL and CR | 16.8 and 16.9 fF (23.4 and 23.5 fF with the bitline's coupling to its own gate node) |
+| Wiring on GL and GR, without CL and CR | 7.7 and 7.4 fF |
 | Coupling between GL and GR | 0.51 fF |
 | Capacitance on each drain, DL and DR | 11.6 and 11.5 fF of wiring and coupling, about 30 fF with the devices |
 
@@ -191,6 +194,6 @@ Two commands do the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make column` | Creates the Python environment and draws the core, then writes and reads a checkerboard and its inverse at 200 MHz at the typical corner on the extracted core, printing the error count and each row's figure; DOUT of every read is in the run log. It fails only if a bit reads wrong, since rows such as the read energy are still missed at tt |
-| `make test` | Runs the tests of the measurement, the model, the margin-mode record, the flow script's report reading and the generated netlists |
+| `make test` | Runs the tests of the measurement, the model, the margin-mode record, the flow script's report reading, the generated netlists and the planted faults' patches (each applies exactly to the current sources and says it is a test bug) |
 
 `make sim BENCH=delay CORNER=ss` runs one testbench at one corner, `make margin-record` records margin mode at every corner, `make model-record` runs the model over supply and temperature, `make logic`, `make flow` and `make flip-record` run the margin search's testbenches, flow and flip-code record, `make cosim` builds the search for the co-simulation, and `make signoff` runs the whole sign-off. `bash .ci/run` is what CI runs.

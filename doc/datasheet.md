@@ -6,7 +6,7 @@ This datasheet gives what you need to integrate the column. It states which figu
 
 ## Figures and their sources
 
-Unless a table says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone of commit 0351a64, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. The plots were drawn from that run's results by doc/plots.py, except the layout, which `make layout` draws. Each figure says where it comes from:
+Unless a table says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone of commit 49d6381, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. The plots were drawn from that run's results by doc/plots.py, except the layout, which `make layout` draws. Each figure says where it comes from:
 
 | Source | Meaning |
 |---|---|
@@ -96,24 +96,26 @@ The longest clock low phase simulated is 10 us. The long_low testbench (`signoff
 | Figure | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | checkerboard write and read errors at 200 MHz (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| sense delay, 30 mV split (ns) | at most 1.5 | 1.33 | **1.68** | 1.19 | 1.42 | 1.42 | extracted |
-| read energy (pJ) | at most 0.4 at tt | **1.32** | 1.01 | 1.85 | 1.02 | 1.89 | extracted |
-| offset sigma, cancellation on, 30 samples (mV) | at most 4 | 3.15 | **9.30** | 3.05 | **19.27** | 3.16 | extracted |
-| offset sigma, cancellation bypassed, 30 samples (mV) | reported | 16.04 | 18.91 | 13.38 | 28.74 | 13.12 | extracted |
-| worst injection error of a nonzero code (%) | at most 15 | **16.7** | **87.9** | **26.7** | **31.5** | **16.5** | extracted |
-| gain of the first stage at LAT | at least 10 | 26.1 | 18.9 | 17.8 | 12.9 | 27.4 | extracted |
-| bitline split left at release after a read of the opposite data (mV) | at most 0.5 | **2.55** | **0.87** | **1.93** | **1.65** | **2.61** | extracted |
-| lowest amplifier gate node over the checkerboard (V) | at least -0.3 | **-0.46** | -0.26 | **-0.56** | -0.25 | **-0.54** | extracted |
-| selected wordline after the access (V) | at most 0.1 | 0.029 | 0.010 | 0.035 | 0.013 | 0.028 | extracted |
-| cancel loop phase margin (deg) | at least 45 | 105.9 | 92.9 | 112.0 | 99.8 | 109.6 | schematic |
-| model sense delay against the extracted core (%) | at most 15 | 7.5 | 13.5 | 4.8 | 7.3 | 3.8 | model |
-| flip code of the margin search, no mismatch (codes) | -1 to +1 | +1 | 0 | 0 | 0 | 0 | extracted, with the logic |
+| sense delay, 30 mV split (ns) | at most 1.5 | 1.45 | **1.80** | 1.31 | 1.49 | **1.55** | extracted |
+| read energy (pJ) | at most 0.4 at tt | **1.48** | 1.10 | 2.03 | 1.06 | 2.09 | extracted |
+| offset sigma, cancellation on, 30 samples (mV) | at most 4 | 3.31 | **7.69** | 1.96 | **5.45** | 2.63 | extracted |
+| offset sigma, cancellation bypassed, 30 samples (mV) | reported | 8.52 | 8.24 | 8.76 | 8.31 | 8.52 | extracted |
+| worst injection error of a nonzero code (%) | at most 15 | **116.1** | **113.3** | **27.6** | **109.7** | **52.6** | extracted |
+| gain of the first stage at LAT | at least 10 | 15.6 | 25.0 | 11.1 | 24.0 | 13.8 | extracted |
+| time from XE_B falling to SAE rising, least over the reads (ns) | at least 0 | 0.084 | 0.111 | 0.072 | 0.108 | 0.073 | extracted |
+| bitline split left at release after a read of the opposite data (mV) | at most 0.5 | **0.62** | **0.91** | 0.19 | **1.90** | 0.22 | extracted |
+| lowest amplifier gate node over the checkerboard (V) | at least -0.3 | -0.0003 | -0.0002 | -0.0005 | -0.0004 | 0.0000 | extracted |
+| lowest bitline in a read of the checkerboard (V) | reported | 0.32 | 0.29 | 0.38 | 0.23 | 0.45 | extracted |
+| selected wordline after the access (V) | at most 0.1 | 0.027 | 0.021 | 0.033 | 0.018 | 0.026 | extracted |
+| cancel loop phase margin (deg) | at least 45 | 105.7 | 92.7 | 111.7 | 99.5 | 109.4 | schematic |
+| model sense delay against the extracted core (%) | at most 15 | 8.0 | 4.3 | 14.2 | 12.2 | 14.8 | model |
+| flip code of the margin search, no mismatch (codes) | -1 to +1 | 0 | 0 | -1 | 0 | 0 | extracted, with the logic |
 
-Figures in bold miss their limit. The read energy limit applies at tt, and the energy at the other corners is reported. The gate-node, wordline and gain rows and the flip-code row are the project's own.
+Figures in bold miss their limit. The read energy limit applies at tt, and the energy at the other corners is reported. The gate-node, wordline, gain, access-order, residual and flip-code rows are the project's own. The lowest bitline has no row: the architecture asks the losing bitline of a cell read to stop above VDD/2, and it does not yet (signoff/pending, bitline_swing).
 
 ![sense delay and read energy by corner](delay_energy.png)
 
-A run of the column testbench at tt (`signoff sim signoff/glasense.toml column --corner tt` on the working tree that became commit 252113b, 1.320 pJ in all) split the read energy into 0.75 pJ of control, 0.26 pJ of output latch, 0.23 pJ of precharge and amplifier and 0.08 pJ of wordline. It misses the 0.4 pJ limit by more than three times, mostly because a cell read pulls a bitline far down before LAT and the drains are preset every cycle (note on control read energy).
+The column testbench of the same CI run split the read energy at tt (1.48 pJ in all) into 0.91 pJ of control, 0.29 pJ of output latch, 0.19 pJ of precharge and amplifier and 0.09 pJ of wordline. It misses the 0.4 pJ limit by more than three times, mostly because a cell read pulls a bitline far down before LAT and the drains are preset every cycle (note on control read energy).
 
 ## Offset
 
@@ -121,15 +123,15 @@ At the normal load (TM low) the split is applied through two 1 fF testbench capa
 
 ![offset with cancellation on and bypassed](offset.png)
 
-With cancellation on the offset sigma is 3.05 to 3.16 mV at tt, ff and fs, within the 4 mV limit, and 9.3 mV at ss and 19.3 mV at sf, where it misses. At the slow-NMOS corners the diode cancel does not settle within the low phase, so each read leaves part of itself stored and part of the threshold is not stored (notes on offset with cancellation at ss and on memory at release).
+With cancellation on the offset sigma is 2.0 to 3.3 mV at tt, ff and fs, within the 4 mV limit, and 7.7 mV at ss and 5.5 mV at sf, where it misses. Bypassed it is 8.2 to 8.8 mV at every corner. At ss, -40 C and 1.62 V the footer's VGS and the pair's VGS add up to within about 60 mV of VDD, so the gate nodes barely move during the cancel and it stores little of the pair's threshold difference: the offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) gives the pair alone 5.8 mV with cancellation against 8.3 mV bypassed at ss, and every group other than the pair and the cross switches under 0.5 mV (notes on offset after a single cancel and on memory at release).
 
 The model gives the part of the offset that the cancellation itself leaves, from the threshold mismatch that CL/(CL + C_GL) does not store and the charge that the offset switches leave at release, and a noise estimate. The noise is an estimate from .noise at the first tail step, integrated over the regeneration, with kT/C of each gate node, because ngspice has no periodic noise analysis and its devices are silent in transient. It is not a simulated figure.
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| residual offset after cancellation, sigma (mV) | 1.38 | 1.15 | 1.43 | 1.54 | 1.25 | model |
-| read noise, estimate (mV rms) | 1.09 | 0.84 | 1.19 | 0.95 | 1.29 | model |
-| CL/(CL + C_GL), the lower of the two reads | 0.72 | 0.77 | 0.71 | 0.68 | 0.75 | model, from the amplifier's small-signal run |
+| residual offset after cancellation, sigma (mV) | 1.28 | 1.29 | 1.38 | 1.42 | 1.22 | model |
+| read noise, estimate (mV rms) | 0.90 | 0.93 | 1.11 | 0.91 | 1.10 | model |
+| CL/(CL + C_GL), the lower of the two reads | 0.74 | 0.74 | 0.72 | 0.71 | 0.75 | model, from the amplifier's small-signal run |
 
 In margin mode (TM high) the injector's banks load the bitlines and the split comes from the injector at code +15, with INJ as the search variable. `make margin-record` on commit 98b383d (30 samples a corner, outside CI, on the extracted core) gave these figures. The fs corner comes from a second run of `make margin-record CORNERS=fs` on the same commit, because the first run was stopped during fs.
 
@@ -146,7 +148,7 @@ Two sf samples gave no figure, because their flip point lay beyond the search's 
 
 ![split against the injection code](injection.png)
 
-Each code should land at code times 2 mV at the amplifier's bitlines. The split is measured in idle accesses with TM high. The worst code misses the 15% limit at every corner: by 1.7 points at tt and fs, and by 73 points at ss, where the bank's gate lines and plates settle after the split is sampled (note on the injector's gate lines).
+Each code should land at code times 2 mV at the amplifier's bitlines. The split is measured in idle accesses with TM high, 1 ns after the rise of CLK. The worst code misses the 15% limit at every corner, by 13 points at ff and by 38 to 101 points elsewhere. With the causal read sequence INJE rises from PRE_B, after the cross switches have closed: in the injection testbench at tt (`signoff sim signoff/glasense.toml inject --corner tt` on commit 49d6381, with INJE, PRE_B, XE and the bitlines saved) INJE passed 0.6 V 0.7 ns after the rise and reached 1.76 V only 0.95 ns after it, so the plates are still stepping when the split is read, and code +15 reads 4.2 mV. The other corners were not read. Reading the split at the time SAE rises in a margin read, with the plates settled before it, belongs to the injection work that follows (signoff/pending, inject_accuracy and margin_read_timing).
 
 ## Margin test
 
@@ -165,7 +167,7 @@ The margin search (rtl/margin_search.sv, described in the Margin search guide) m
 
 The offset is the split (BL - BLB) that the column needs to read 1. A binary search takes 7 reads where a linear sweep takes up to 31, which keeps the tester time and the transistor-level co-simulation short. Under read noise it lands within the noise band of the flip code rather than at its first crossing.
 
-The figures in the next table come from the CI run of commit 0351a64, whose logic, flow and search testbenches ran the search as committed in 81e3515.
+The figures in the next table come from the CI run of commit 49d6381, whose logic, flow and search testbenches ran the search as committed in 81e3515.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -175,7 +177,7 @@ The figures in the next table come from the CI run of commit 0351a64, whose logi
 | worst slack, slow corner (ss, -40 C, 1.60 V) with 5% derate | 0.080 ns | logic, CI run |
 | worst slack, fast corner (ff, 100 C, 1.95 V) with 5% derate | 0.087 ns | logic, CI run |
 | cells and their area | 226 cells, 2203 um2 (6752 um2 die) | logic, CI run |
-| flip code on the column, no mismatch (tt, ss, ff, sf, fs) | +1, 0, 0, 0, 0 | extracted, with the logic, CI run |
+| flip code on the column, no mismatch (tt, ss, ff, sf, fs) | 0, 0, -1, 0, 0 | extracted, with the logic, CI run |
 
 `make flip-record` (commit 81e3515) ran the search on 10,000 behavioural columns with the model's figures at tt (offset sigma 1.38 mV, read noise 1.09 mV rms). 82 of them ended more than one code from their true flip code, all through read noise.
 
@@ -187,9 +189,9 @@ The model computes the sense delay as the control block's delay from release to 
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| sense delay (ns) | 1.33 | 1.68 | 1.19 | 1.42 | 1.42 | extracted |
-| sense delay (ns) | 1.35 | 1.46 | 1.13 | 1.32 | 1.37 | model |
-| worst error of the two reads (%) | 7.5 | 13.5 | 4.8 | 7.3 | 3.8 | model against extracted |
+| sense delay (ns) | 1.45 | 1.80 | 1.31 | 1.49 | 1.55 | extracted |
+| sense delay (ns) | 1.34 | 1.85 | 1.13 | 1.67 | 1.34 | model |
+| worst error of the two reads (%) | 8.0 | 4.3 | 14.2 | 12.2 | 14.8 | model against extracted |
 
 `make model-record` ran the model over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C at each process corner (45 points, outside CI). Its table is the Model record, written by the script itself. The model stayed within 13.5% of the extracted core at every point. The extracted core's sense delay reached 2.15 ns at ss, 105 C and 1.62 V, a crossing that no corner row covers, and the model's residual offset stayed between 1.15 and 1.67 mV.
 
@@ -197,7 +199,7 @@ The model computes the sense delay as the control block's delay from release to 
 
 | Block | Area |
 |---|---|
-| drawn core (precharge, amplifier, output latch, injector) | 2418.6 um2, 29.8 by 81.1 um (core.toml, extracted) |
+| drawn core (precharge, amplifier, output latch, injector) | 2431.2 um2, 29.8 by 81.6 um (core.toml, extracted) |
 | margin search, routed on sky130hd | 2203 um2 of cells in a 6752 um2 die |
 
 The cells, row drivers, write driver and control block are schematics and have no layout.
