@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below came with a failing case worked by hand, and each was fixed in the architecture before design started. A second set of cases was raised later against the same plan; those are in the second table. The last column names the testbench, row or run that shows the case in the current design. Figures of the sign-off rows come from the CI run of commit 76a9f94 on 2026-12-25 (README, Results), and those of the second table from the runs described in the notes it names.
+The plan was reviewed before any circuit was drawn. Each finding below came with a failing case worked by hand, and each was fixed in the architecture before design started. A second set of cases was raised later against the same plan; those are in the second table. The last column names the testbench, row or run that shows the case in the current design. Figures of the sign-off rows in the first two tables come from the CI run of commit 76a9f94 on 2026-12-25, and those of the second table from the runs described in the notes it names. Each table describes the design as it stood at its runs; where a later section changes a block, the later section holds, and the README's Results give the current figures.
 
 Findings on the first plan
 --------------------------
@@ -143,7 +143,7 @@ These findings came from reading the first column's waveforms and from a review 
    * - 14
      - The precharge left 18 to 21 mV of the previous split at release at ss.
      - fixed
-     - The bitline swing now stops at LAT a few hundred millivolts below VDD. The residual at release is under 0.05 mV at every corner.
+     - The bitline swing then stopped at LAT a few hundred millivolts below VDD, and the residual at release was under 0.05 mV at every corner on the schematic core. On the drawn core with the causal sequence it is 0.19 to 1.90 mV (CI run of commit 49d6381), and the row is pending (note on memory at release).
      - residual_at_release, a row of the project's own
    * - 15
      - The column testbench never read back to back.
@@ -384,7 +384,7 @@ A finding that came from the transistor-level run rather than from the readings 
 Findings on the drawn core at the slow corners
 ----------------------------------------------
 
-These findings came from reading the drawn core's waveforms at the corners where it missed, with a mismatch attribution by device group and a current-biased cancel tried in a copy. They changed the plan's phases and budgets. The last column names what covers each case in the current design; figures are from the CI run that the README names, or from the note cited.
+These findings came from reading the drawn core's waveforms at the corners where it missed, with a mismatch attribution by device group and a current-biased cancel tried in a copy. They changed the plan's phases and budgets. The last column names the row, testbench or run that shows each case in the current design, or says that it is not built; figures are from the CI run of commit 49d6381 (README, Results), or from the note cited.
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +394,7 @@ These findings came from reading the drawn core's waveforms at the corners where
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Row, testbench or run
    * - 24
      - SAE came from PRE_B in parallel with XE. At ss the tail drew 218 uA while XE was still at 0.47 V, the pair pulled its isolated drains into triode, and XE's NMOS halves then decided the read. The cross switches gave 25.9 of 28.3 mV sigma at ss in both modes.
      - fatal
@@ -459,7 +459,7 @@ These findings came from reading the drawn core's waveforms at the corners where
 Reading of the causal read sequence
 -----------------------------------
 
-Where the control block departs from the plan's Phases table, the change was read by a reviewer given only the specification, the plan and the page of the note on the read sequence, who worked every cycle type by hand and ran no simulation. The note has since been updated with the fixes of R7 and R8 and with the change of margin mode described under finding 29. Figures marked as estimates are the reviewer's. The last column says what was done and what covers each case.
+Where the control block departs from the plan's Phases table, the change was read by a reviewer given only the specification, the plan and the page of the note on the read sequence, who worked every cycle type by hand and ran no simulation. The note has since been updated with the fixes of R7 and R8 and with the change of margin mode described under finding 29. Figures marked as estimates are the reviewer's. The last column says what was done and which row, testbench or run shows it.
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +468,7 @@ Where the control block departs from the plan's Phases table, the change was rea
    * - #
      - Case
      - Severity
-     - Done and covered by
+     - What was done, and what shows it
    * - R1
      - The delay is 1.80 ns at ss and 1.55 ns at fs, and LAT fires at a gain of 26 at ss, about one time constant later than ten needs.
      - serious
@@ -488,7 +488,7 @@ Where the control block departs from the plan's Phases table, the change was rea
    * - R5
      - A three-gate wordline pulse removes about 42 fC and takes the losing node near 0.7 V at tt (estimate).
      - serious
-     - bitline_min_v from the column testbench: 0.40 V at tt, 0.28 V at ss, 0.48 V at ff, 0.23 V at sf and 0.53 V at fs. gate_floor is met.
+     - bitline_min_v from the column testbench (CI run of commit 49d6381): 0.32 V at tt, 0.29 V at ss, 0.38 V at ff, 0.23 V at sf and 0.45 V at fs, below VDD/2 (pending, bitline_swing). gate_floor is met.
    * - R6
      - A 2.52/0.5 device with its gate at the rail does not bound the current near the plan's 40 uA (estimate 200 uA).
      - serious
