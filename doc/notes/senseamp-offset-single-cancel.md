@@ -27,7 +27,7 @@ Sigma of the offset with cancellation and bypassed over samples 1 to 8 at ss (sf
 Attempt 3 is kept, with the equalizer at 1.68 um and the LAT timer at 2.6 um for a gain of 10 or more at ff. Every change that gives the diodes more headroom lowers S, and with it the overdrive that SAE adds, so the gain at LAT at ff falls below 10 with the timer that meets 1.5 ns at ff. The budget's pair term (1.4 mV) assumes a cancel that converges, and at ss it does not.
 
 ## Attribution
-The offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) puts the whole at 0.9 mV at tt, 4.8 mV at ss and 2.2 mV at sf with cancellation on. At ss the pair alone gives 5.8 mV against 8.3 mV bypassed, so the cancel removes only about a third of the pair's offset there, and the cross switches give 1.6 mV in both modes. Every other group is under 0.5 mV. The extracted core is worse than the schematic because its gate and drain wiring adds to the capacitance that each diode must discharge.
+The offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) puts the whole at 0.9 mV at tt, 4.8 mV at ss and 2.2 mV at sf with cancellation on. At ss the pair alone gives 5.8 mV against 8.3 mV bypassed, so the cancel removes only about a third of the pair's offset there, and the cross switches give 1.6 mV in both modes. Every other group is under 0.5 mV. The extracted core gives more than the schematic. Its gate and drain wiring adds to the capacitance that each diode must discharge, which is the likely cause, but no run has separated it.
 
 ## Status
-Not met at tt, ss and sf. A cancel that stores each device's VGS at the current of the decision, by feeding each diode from a current source while the bounded tail is on, would converge from either side and would also store the pair's current-factor and body-effect mismatch. The plan rejected a current-biased cancel (its finding 26) on runs in which SAE still raced XE, so that change needs a reading of its own before it is built.
+The figures above were taken at the offset testbench's old 100 ps step. At its 25 ps step (note on the time step of the offset testbench) the CI run of commit 49d6381, with attempt 3 kept, gave 3.3 mV at tt, 7.7 mV at ss, 2.0 mV at ff, 5.5 mV at sf and 2.6 mV at fs with cancellation on, and 8.2 to 8.8 mV bypassed, on 30 samples of the extracted core. Not met at ss and sf, and above the 2.2 mV budget at tt and fs. A cancel that stores each device's VGS at the current of the decision, by feeding each diode from a current source while the bounded tail is on, would converge from either side and would also store the pair's current-factor and body-effect mismatch. The plan rejected a current-biased cancel (its finding 26) on runs in which SAE still raced XE, so that change needs a reading of its own before it is built.
