@@ -37,4 +37,4 @@ Once the read sequence was made edge from edge and the tail bounded (note on the
 A larger equalizer or precharge is still partly on when the tail starts, which is now in the same gate level as PRE_B, so it also shorts the first part of the split. At 3.36 um the equalizer takes the gain at LAT at ff below 10, and the larger precharge took it to 5.9 at tt and lost a read at ss. Attempt 10 is kept.
 
 ## Status
-Not met at tt, ss and sf (met at ff and fs). The residual comes from gates that have not converged at release, so it goes with the cancel at the slow corners (note on offset after a single cancel).
+Not met at tt, ss and sf (met at ff and fs). The CI run of commit 49d6381, with attempt 10 kept, gave 0.62, 0.91, 0.19, 1.90 and 0.22 mV at tt, ss, ff, sf and fs. The residual comes from gates that have not converged at release, so it goes with the cancel at the slow corners (note on offset after a single cancel).
