@@ -20,7 +20,7 @@ If you are integrating the column, read the glasense datasheet first. It gives t
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 49d6381 on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. signoff/core.toml ended in SIGNOFF OPEN. signoff/glasense.toml ended in SIGNOFF FAIL in that run, because the patch of its access-order fault no longer applied to the control block; the patch was regenerated in the next commit, and the run that checks it is named under Run time. Every row missed is listed in signoff/pending with its reason.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 8d598dd on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason. The CI run of commit 49d6381, whose circuits and testbenches are the same, gave every figure of the table to the last digit, and the datasheet and signoff/pending name that run; its glasense.toml ended in SIGNOFF FAIL because the patch of the access-order fault no longer applied (note on a planted fault whose patch no longer applied).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,13 +71,13 @@ The same run gave these figures at each corner:
 | read energy (pJ; the limit applies at tt) | 1.48 | 1.10 | 2.03 | 1.06 | 2.09 |
 | margin search flip code on the column (codes) | 0 | 0 | -1 | 0 | 0 |
 
-signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. The three other planted faults of glasense.toml (the write driver, the LAT timer and the search's code step) were each caught by their rows. The column testbench of the same run at tt split the read energy of 1.48 pJ into control 0.91 pJ, output latch 0.29 pJ, precharge and amplifier 0.19 pJ and wordline 0.09 pJ.
+signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. The four planted faults of glasense.toml (the write driver, the LAT timer, SAE made from the release edge and the search's code step) were each caught by their rows. The column testbench of the same run at tt split the read energy of 1.48 pJ into control 0.91 pJ, output latch 0.29 pJ, precharge and amplifier 0.19 pJ and wordline 0.09 pJ.
 
 The glasense datasheet gives every figure with its source, the margin-mode record and the long clock low. The crossings of the specification's ranges are in the crossings record (Crossings of the specification's ranges), and the model over supply and temperature is in the Model record.
 
 ### Run time
 
-The CI run of commit 49d6381 took 897 s of wall time on 8 cores; its CPU time was not recorded. The offset rows dominate: 150 extracted offset samples, each one ngspice run with its calibration and two flip-point searches of 9 and 7 reads, at the testbench's 25 ps step limit, which costs about 1.6 times the 100 ps step of earlier runs (note on the time step of the offset testbench). Earlier runs at the 100 ps step took 64.6 core-minutes in all, so this run is likely above the 80 core-minute ceiling.
+The CI run of commit 8d598dd took 970 s of wall time on 8 cores, 113.3 minutes of user CPU time and 1.6 minutes of system time, above the plan's 80 core-minute ceiling (signoff/pending, ci_time). The glasense.toml testbenches took 874 s of it. The offset rows dominate: 150 extracted offset samples, each one ngspice run with its calibration and two flip-point searches of 9 and 7 reads, took 31 to 53 s each with eight running at once, about 95 minutes together, at the testbench's 25 ps step limit, which the note on the time step of the offset testbench requires and which costs about 1.6 times the 100 ps step of earlier runs. The CI run of commit 0351a64, at the 100 ps step, took 64.6 user minutes. On 2 cores this run's CPU time would take about an hour.
 
 ## Blocks
 

@@ -17,3 +17,5 @@ Each figure is the CPU time of one sample at tt, with two samples running at onc
 
 ## Status
 Attempts 1, 2 and 5 are kept. Three CI runs with attempts 1 and 2 took 141 core-minutes (commit 9452272), 76.2 (commit 6ce5c3e) and 89.5 (commit 14f98b9) on this machine. With attempt 5 as well, and the model, the margin search's co-simulation, its flow and a third planted fault added, the CI run of commit 0351a64 took 64.6 user minutes and 1.4 system minutes, the offset samples 15.5 to 35.6 s each (49.8 minutes together). The ceiling held in that run, but a loaded machine can still push a run past it. The README gives the runs. Restarting each read from a saved state just before the split, or a search that uses the regenerated split rather than DOUT alone, would cut it further.
+
+With the offset testbench's step limit at 25 ps (note on the time step of the offset testbench), the CI run of commit 8d598dd took 113.3 user and 1.6 system minutes, 970 s on 8 cores, and the offset samples took 31 to 53 s each with eight at once, about 95 minutes together. The ceiling is missed (signoff/pending, ci_time). A finer step only around each decision, or a search that restarts each read from a saved state, are the next steps.
