@@ -27,13 +27,13 @@ XPSG clk_n cancel_n PS_B VDD VSS glasense_nand2
 * close the cross switches from release, and hold them from the fall to the cancel
 * OC is the last input to fall at the rise, because it is made from clk_n, so XE closes only
 * after the offset switches have opened.
-XXEG OC WR CLK clk_n cancel XE VDD VSS glasense_aoi221 wn=0.84 wp=2.52
-XXEI XE XE_B VDD VSS glasense_inv wn=0.84 wp=1.68
+XXEG OC WR CLK clk_n cancel XE VDD VSS glasense_aoi221 wn=0.84 wp=2.52 $ 3x pull-up for its three-high PMOS path, drives the cross switches' NMOS gates
+XXEI XE XE_B VDD VSS glasense_inv wn=0.84 wp=1.68 $ 2x, drives the cross switches' PMOS gates and the PRE_B, SAE and OC gates
 
 * close the offset switches and turn the footer on once the cross switches have opened
 XOCA clk_n cancel byp_n XE_B oc_n VDD VSS glasense_nand4
-XOCG oc_n OC VDD VSS glasense_inv wn=0.84 wp=1.68
-XOCI OC OC_B VDD VSS glasense_inv wn=0.84 wp=1.68
+XOCG oc_n OC VDD VSS glasense_inv wn=0.84 wp=1.68 $ 2x, drives the offset switches' NMOS gates, XE's gate and OC_B, first of the levels to the tail
+XOCI OC OC_B VDD VSS glasense_inv wn=0.84 wp=1.68 $ 2x, drives the offset switches' PMOS gates and the bypass reset
 
 * hold the footer on from the cancel to LAT of a read with cancellation
 * The footer stays off in idle and write accesses and in bypassed reads, so the pair cannot regenerate slowly on a
@@ -41,7 +41,7 @@ XOCI OC OC_B VDD VSS glasense_inv wn=0.84 wp=1.68
 * drain stop falling once the output latch has the data.
 XLTI LAT lat_n VDD VSS glasense_inv
 XTWR CLK RD lat_n byp_n read_live_n VDD VSS glasense_nand4
-XTWG oc_n read_live_n TW VDD VSS glasense_nand2 wn=0.84 wp=0.84
+XTWG oc_n read_live_n TW VDD VSS glasense_nand2 wn=0.84 wp=0.84 $ 2x pull-down, equal edges on the footer switch
 
 * release the precharge one gate after the cross switches close, or at the rise of a write
 * Low-threshold PMOS in the release path turn on with less input swing at 1.62 V and -40 C.
@@ -75,12 +75,12 @@ XLKP lat_keep CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * raise the selected wordline after the precharge
 XWLG CLK PRE_B row_sel wle_n VDD VSS glasense_nand3
-XWLD wle_n LAT wordline_stop WLE VDDW VSS glasense_nor3 wn=0.84 wp=3.78
+XWLD wle_n LAT wordline_stop WLE VDDW VSS glasense_nor3 wn=0.84 wp=3.78 $ 3x PMOS for three in series, drives WLE to the sixteen row drivers
 
 * end a read's wordline pulse from its own rise
-* A cell pulls its bitline faster than LAT can stop it, so the wordline of a read is cut
-* two gates after WLE rises. The stop node is dynamic, restored while the clock is low and
-* held by its keeper until then; LAT is the backstop.
+* A cell pulls its bitline faster than LAT can stop it, so the wordline of a read falls
+* three gates after WLE rises: the stop's pull-down, its inverter and WLE's NOR. The stop
+* node is dynamic, restored while the clock is low and held by its keeper; LAT is the backstop.
 XWSP wordline_stop_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the stop node at the fall
 XWSA wordline_stop_n WLE wordline_stop_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, trips the stop one gate after WLE
 XWSR wordline_stop_s RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, reads only
@@ -137,8 +137,6 @@ XBP B_N B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XBN B_N B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG A B_N Y VDD VSS glasense_nand2 wn={wn} wp={wp}
 .ends glasense_nand2b
-
-
 
 .subckt glasense_nor2 A B Y VDD VSS wn=0.42 wp=0.84
 XPA S A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}

@@ -13,6 +13,7 @@ import numpy as np
 from glasense import measure, model
 
 SPLIT_MV = 30
+# PRE_B level at which the precharge is off, as OFF_LEVEL in benches/make_benches.py
 OFF_LEVEL = 0.7
 EXPECT = [1, 0]
 FREQUENCY = 20e6
