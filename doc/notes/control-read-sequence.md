@@ -41,4 +41,4 @@ From `signoff sim signoff/glasense.toml delay --corner tt,ss,ff,sf,fs` on the wo
 
 With the equalizer at 1.68 um (note on memory at release) the delay is 1.45 / 1.80 / 1.31 / 1.49 / 1.55 ns and the gain at LAT 15.5 / 25.0 / 11.1 / 23.7 / 13.7. The margin search finds flip codes of 0 / 0 / -1 / 0 / 0 with SAE waiting for INJE, and found -2 at ff with SAE not waiting.
 
-The planted slip (SAE from OC, in parallel with XE) gave access_order_ns of -0.05 to -0.17 ns at tt, ss and ff, and a sense delay of 1.52 ns at ss, 0.28 ns faster than the causal sequence.
+The planted slip (SAE from OC, in parallel with XE) gave access_order_ns of -0.05 to -0.17 ns at tt, ss and ff, and a sense delay of 1.52 ns at ss, 0.28 ns faster than the causal sequence. The tail currents, the replica line's figures and the planted slip's figures above come from the delay testbench run by `signoff sim` on the working tree that became commit 1c78b80; those runs were not kept. The planted slip, regenerated on the sources of commit 49d6381, gave -0.088 ns at tt (note on a planted fault whose patch no longer applied), and the CI runs of commits 8d598dd and 3099d68 caught it.
