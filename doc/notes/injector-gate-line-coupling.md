@@ -15,3 +15,6 @@ The decoders of bits 0 and 1 of one bank sit on the other half of the core, over
 
 ## Status
 Not met. The offset of about -0.4 mV comes from the idle access itself: the cross switches close after release and share the drains, which end the cancel unequal (see the note on memory at release), with the bitlines, and the floating pair moves them until the split is read. The error is largest at the small positive codes. At ss the plates of bit 2 and bit 3 also settle later than the read at 1 ns after the rise.
+
+## With the causal read sequence
+The injection testbench's worst error rose to 116% at tt, 113% at ss, 28% at ff, 110% at sf and 53% at fs (CI run of commit 49d6381). Cause, read at tt only (`signoff sim signoff/glasense.toml inject --corner tt` on commit 49d6381, with INJE, PRE_B, XE and the bitlines saved): INJE is made from PRE_B, which now rises one gate after XE_B falls, so INJE passed 0.6 V 0.7 ns after the rise and reached 1.76 V only 0.95 ns after it. The testbench reads the split 1 ns after the rise, while the plates are still stepping, and code +15 read 4.2 mV. Not fixed here: reading the split when SAE rises in a margin read, with every plate settled before SAE, is the next change (signoff/pending, inject_accuracy and margin_read_timing).
