@@ -29,6 +29,8 @@ SPLIT_RETURN = 0.5
 TAU_NS = 0.14
 OFF_LEVEL = 0.7
 CHECK_AFTER = 0.1
+# data of the column testbench's write-and-read pass, with equal data next to each other
+PATTERN = [1, 1, 0, 0, 1, 0, 0, 1]
 # clock low phase of the long_low testbench, ns
 LONG_LOW_NS = 10000.0
 # The margin search leaves reset SEARCH_RESET_CYCLES cycles after power-up. Its outputs leave d_cosim
@@ -152,8 +154,9 @@ def place_split(cycle):
             "end"]
 
 
-def calibrate_split(cycle):
-    """Lines that read the split per volt in an idle cycle and check that the step starts after release."""
+def calibrate_split(cycle, reversed_split=None):
+    """Lines that read the split per volt in an idle cycle and check that the step starts after release,
+    against the split of a step of the other sign where one is given."""
     start = rise(cycle) - 0.2
     return ["let difference = v(xcol.bl)-v(xcol.blb)", "let applied = v(spl)-v(splb)",
             f"meas tran cal find difference at={rise(cycle) + SAMPLE:.3f}n",
@@ -165,19 +168,39 @@ def calibrate_split(cycle):
             "  let misses = misses + 1",
             "  echo \"error: the split starts at $stepped s, before release at $released s\"",
             "end",
-            f"let gain = $split/{CAL_VOLTS}",
+            f"let gain = $split/{CAL_VOLTS}" if reversed_split is None else
+            f"let gain = (($split) - ({reversed_split}))/{2 * CAL_VOLTS}",
             "echo \"calibration: $&gain volt of split per volt of step\""]
 
 
 def column_bench():
-    """Checkerboard and its inverse, each read with an idle cycle after it, then every row read back to back."""
-    operations = [("idle", None, None)] * 2
+    """Checkerboard and its inverse, each read with an idle cycle after it, then every row read back to back,
+    then equal data read in a row and reads straight after writes."""
+    idle = ("idle", None, None)
+    operations = [idle] * 2
     for inverse in (0, 1):
         operations += [("write", row, (row + inverse) % 2) for row in range(ROWS)]
         for row in range(ROWS):
-            operations += [("read", row, (row + inverse) % 2), ("idle", None, None)]
+            operations += [("read", row, (row + inverse) % 2), idle]
     operations += [("read", row, (row + 1) % 2) for row in range(ROWS)]
-    operations += [("idle", None, None)] * 2
+    energy_reads = [cycle for cycle, operation in enumerate(operations) if operation[0] == "read"]
+
+    # even rows, then odd rows, so equal data follow each other
+    order = list(range(0, ROWS, 2)) + list(range(1, ROWS, 2))
+    first = len(operations)
+    operations += [("read", row, (row + 1) % 2) for row in order]
+    for row in order:
+        operations += [("read", row, (row + 1) % 2), idle]
+    sections = {"errors_same_data": range(first, len(operations))}
+
+    # each row read in the cycle after its write, then every row again back to back
+    first = len(operations)
+    for row in range(ROWS):
+        operations += [("write", row, PATTERN[row % len(PATTERN)]), ("read", row, PATTERN[row % len(PATTERN)])]
+    operations += [("read", row, PATTERN[row % len(PATTERN)]) for row in range(ROWS)]
+    sections["errors_after_write"] = range(first, len(operations))
+    operations += [idle] * 2
+
     cycles = len(operations)
     program = program_of(cycles)
     for cycle, (kind, row, data) in enumerate(operations):
@@ -194,7 +217,9 @@ def column_bench():
               ".save " + " ".join(f"v(xcol.wl{row})" for row in range(ROWS)),
               ".save " + " ".join(f"i(v{supply})" for supply in SUPPLIES),
               "", ".control", "run", "let errors = 0", "let half = vdd_c/2"]
-    reads = [cycle for cycle, op in enumerate(operations) if op[0] == "read"]
+    for section in sections:
+        lines.append(f"let {section} = 0")
+    reads = [cycle for cycle, operation in enumerate(operations) if operation[0] == "read"]
     groups = {"precharge_amp": ["VDDA"], "output": ["VDDO"], "wordline": ["VDDW"], "control": ["VDDC"]}
     for group in groups:
         lines.append(f"let q_{group} = 0")
@@ -202,19 +227,24 @@ def column_bench():
     lines.append("let bitline_min_v = vdd_c")
     for cycle in reads:
         kind, row, data = operations[cycle]
-        # check DOUT just after the next read's rise, ahead of its LAT
+        # DOUT holds through idle and write cycles, so check it just after the rise of the next read or of
+        # the cycle after the next, ahead of any LAT
         following = 1 if operations[cycle + 1][0] == "read" else 2
         check = rise(cycle + following) + CHECK_AFTER
         lines.append(f"meas tran dv find v(dout) at={check:.3f}n")
         condition = "dv < half" if data else "dv > half"
         lines.append(f"if {condition}")
         lines.append("  let errors = errors + 1")
+        for section, span in sections.items():
+            if cycle in span:
+                lines.append(f"  let {section} = {section} + 1")
         lines.append(f"  echo \"read error: row {row} expected {data} at {check:.3f} ns\"")
         lines.append("end")
-        for group, supplies in groups.items():
-            for supply in supplies:
-                lines.append(f"meas tran q integ i(v{supply.lower()}) from={rise(cycle):.3f}n to={rise(cycle + 1):.3f}n")
-                lines.append(f"let q_{group} = q_{group} + q")
+        if cycle in energy_reads:
+            for group, supplies in groups.items():
+                for supply in supplies:
+                    lines.append(f"meas tran q integ i(v{supply.lower()}) from={rise(cycle):.3f}n to={rise(cycle + 1):.3f}n")
+                    lines.append(f"let q_{group} = q_{group} + q")
         lines.append(f"meas tran wlhigh max v(xcol.wl{row}) from={fall(cycle) + 0.3:.3f}n to={rise(cycle + 1):.3f}n")
         lines.append("if wlhigh > wordline_low_max")
         lines.append("  let wordline_low_max = wlhigh")
@@ -224,7 +254,7 @@ def column_bench():
             lines.append("if low < bitline_min_v")
             lines.append("  let bitline_min_v = low")
             lines.append("end")
-    count = len(reads)
+    count = len(energy_reads)
     lines.append("let read_energy_pj = 0")
     for group in groups:
         lines.append(f"let {group}_energy_pj = -q_{group}*vdd_c/{count}*1e12")
@@ -232,7 +262,9 @@ def column_bench():
         lines.append(f"echo \"{group}_energy_pj = $&{group}_energy_pj\"")
     lines += ["meas tran glmin min v(xcol.xcore.xsa_gl)", "meas tran grmin min v(xcol.xcore.xsa_gr)",
               "let gate_min_v = glmin", "if grmin < glmin", "  let gate_min_v = grmin", "end",
-              "echo \"errors = $&errors\"", "echo \"read_energy_pj = $&read_energy_pj\"",
+              "echo \"errors = $&errors\""]
+    lines += [f"echo \"{section} = $&{section}\"" for section in sections]
+    lines += ["echo \"read_energy_pj = $&read_energy_pj\"",
               "echo \"gate_min_v = $&gate_min_v\"", "echo \"wordline_low_max_v = $&wordline_low_max\"",
               "echo \"bitline_min_v = $&bitline_min_v\"",
               ".endc", ".end"]
@@ -333,7 +365,8 @@ def inject_bench():
 
 
 def search(mode, span, check, reads):
-    """Binary search of some reads for the flip point of DOUT, the first read already made and in $level."""
+    """Binary search of some reads for the flip point of DOUT, the first read already made and in $level,
+    the check of its cell read in wrong_read."""
     # a flip point outside the span leaves the search at its edge, which is no result
     edge = (span - 2 * span / 2 ** reads) * 1000
     return [f"let low = -{span}/gain", f"let high = {span}/gain",
@@ -343,13 +376,17 @@ def search(mode, span, check, reads):
             f"  meas tran out find v(dout) at={check:.3f}n", "  set level = $&out", "  setplot const",
             "  if $level > half",
             "    let high = middle", "  else", "    let low = middle", "  end", "  let count = count + 1", "end",
-            f"let {mode} = (low + high)/2*gain*1000",
+            f"let {mode} = (low + high)/2*gain*1000", f"let {mode}_given = 0",
             "if misses > 0",
             f"  echo \"error: the split is outside its window, so {mode} is not given\"",
             "else",
-            f"  if abs({mode}) > {edge:.3f}",
-            f"    echo \"error: the {mode} search ended at the edge of its span, +-{span * 1000:.1f} mV\"",
-            "  else", f"    echo \"{mode} = $&{mode}\"", "  end", "end"]
+            "  if wrong_read > 0",
+            f"    echo \"error: row 0 did not read back the data written, so {mode} is not given "
+            f"(its search ended at $&{mode} mV)\"",
+            "  else",
+            f"    if abs({mode}) > {edge:.3f}",
+            f"      echo \"error: the {mode} search ended at the edge of its span, +-{span * 1000:.1f} mV\"",
+            "    else", f"      echo \"{mode} = $&{mode}\"", f"      let {mode}_given = 1", "    end", "  end", "end"]
 
 
 def scaled_inputs(lines, names):
@@ -389,6 +426,8 @@ def altered(lines, cycle):
             out.append(f"{indent}alter @erd[gain] = {text.split('=', 1)[1]}")
         elif text.startswith("alterparam byp="):
             out.append(f"{indent}alter @ebyp[gain] = {text.split('=', 1)[1]}")
+        elif text.startswith("alterparam data="):
+            out.append(f"{indent}alter @ed[gain] = {text.split('=', 1)[1]}")
         elif text.startswith("alterparam amplitude="):
             value = text.split("=", 1)[1]
             out += [f"{indent}let split_gain = {value.replace('$&', '')}", f"{indent}let split_gain_b = -split_gain",
@@ -402,16 +441,37 @@ def altered(lines, cycle):
     return out
 
 
+def first_read(data, check):
+    """Lines that keep DOUT of a search's first read and check the cell read of cycle 1 before it."""
+    condition = "$cell < half" if data else "$cell > half"
+    return [f"meas tran out find v(dout) at={check:.3f}n", f"meas tran cell find v(dout) at={fall(1) + 1.5:.3f}n",
+            "set level = $&out", "set cell = $&cell", "setplot const", "let wrong_read = 0",
+            f"if {condition}", "  let wrong_read = 1",
+            f"  echo \"error: row 0 read DOUT $cell V after a write of {data}\"", "end"]
+
+
 def offset_bench():
-    """Flip-point searches at the normal load with cancellation on and bypassed, scaled by an idle-cycle calibration."""
-    cycles = 2
+    """Flip-point searches at the normal load after a write and a read of 1 or 0, with cancellation on and
+    bypassed, scaled by an idle-cycle calibration."""
+    cycles = 3
+    measured = 2
     program = program_of(cycles)
-    program["BYP"][1] = 1
-    program["RD"][1] = 1
-    lines = scaled_inputs(header("glasense offset", cycles, program), ["RD", "BYP"])
-    lines += scaled_split(1)
+    program["WR"][0] = 1
+    program["D"][0] = 1
+    program["RS0"][0] = program["RS0"][1] = 1
+    program["RD"][measured] = 1
+    program["BYP"][1] = program["BYP"][measured] = 1
+    lines = scaled_inputs(header("glasense offset", cycles, program), ["RD", "BYP", "D"])
+
+    # Put the cell read's RD in series with the measured cycle's, so that alter can make the measured
+    # cycle idle and leave the cell read in place. Both edges fall at the same time, so RD stays high.
+    index = lines.index("ERD rd_src 0 rd_unit 0 1")
+    lines[index:index + 1] = ["ERD rd_src rd_cell rd_unit 0 1", f"VRDCELL rd_cell 0 pwl({pwl([0, 1, 0])})"]
+    lines += scaled_split(measured)
+
     # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase
-    check = fall(1) + 1.5
+    check = fall(measured) + 1.5
+    short = rise(measured) + SAMPLE + 0.5
     # A step limit of 25 ps moves no flip point by more than 0.2 mV against 12.5 ps, where 100 ps
     # moved one at ss by 3.6 mV and 50 ps one by 0.29 mV (note on the offset testbench's time step).
     lines += [".param inj=0", f".tran 25p {check + 0.1:.1f}n",
@@ -422,20 +482,46 @@ def offset_bench():
               "* Every change between runs is made by alter rather than alterparam, because the reset",
               "* that alterparam needs reloads the whole deck and cost half of each sample's time."]
     control = split_levels()
-    # Nine reads resolve 0.31 mV over +-80 mV with cancellation. The bypassed figure has no
-    # limit, so seven reads resolve 1.6 mV over +-102.4 mV, which keeps an extracted sample short.
-    for mode, bypass, span, reads in (("offset_mv", 0, 0.080, 9), ("bypass_offset_mv", 1, 0.1024, 7)):
-        control += [f"* search with BYP={bypass}, its first read with no split also placing the split",
-                    f"alterparam byp={bypass}", "alterparam read=1", "alterparam amplitude=0", "reset", "run"]
-        control += time_split(1)
-        control += [f"meas tran out find v(dout) at={check:.3f}n", "set level = $&out", "setplot const"]
-        control += place_split(1)
-        if not bypass:
-            control += ["* calibrate the split in an idle cycle", "alterparam read=0",
-                        f"alterparam amplitude={CAL_VOLTS}", "reset", "run"]
-            control += calibrate_split(1) + ["alterparam read=1"]
-        control += search(mode, span, check, reads)
-    lines += altered(control, 1) + [".endc", ".end"]
+
+    # Nine reads resolve 0.31 mV over +-80 mV with cancellation.
+    control += ["* search with BYP=0 after a read of 1, its first read with no split also placing the split",
+                "alterparam byp=0", "alterparam data=1", "alterparam read=1", "alterparam amplitude=0", "reset", "run"]
+    control += time_split(measured) + first_read(1, check) + place_split(measured)
+    # Step the calibration either way and take half the difference, because after the cell read the
+    # pair moves the bitlines of an idle cycle by a few mV by itself, which a single step would count.
+    control += ["* calibrate the split in an idle cycle, run only as far as its sample",
+                "alterparam read=0", f"alterparam amplitude=-{CAL_VOLTS}", "reset", f"tran 25p {short:.1f}n",
+                "let difference = v(xcol.bl)-v(xcol.blb)",
+                f"meas tran cal find difference at={rise(measured) + SAMPLE:.3f}n", "set reversed = $&cal",
+                f"alterparam amplitude={CAL_VOLTS}", "reset", f"tran 25p {short:.1f}n"]
+    control += calibrate_split(measured, "$reversed") + ["alterparam read=1"]
+    control += search("offset_after_one_mv", 0.080, check, 9)
+
+    control += ["* search with BYP=0 after a read of 0, its first read with no split",
+                "alterparam data=0", "alterparam amplitude=0", "reset", "run"]
+    control += first_read(0, check)
+    control += search("offset_after_zero_mv", 0.080, check, 9)
+
+    control += ["* offset_mv is the one of the two flip points further from zero",
+                "let history_mv = offset_after_one_mv - offset_after_zero_mv",
+                "let offset_mv = offset_after_one_mv",
+                "if abs(offset_after_zero_mv) > abs(offset_after_one_mv)",
+                "  let offset_mv = offset_after_zero_mv",
+                "end",
+                "if offset_after_one_mv_given + offset_after_zero_mv_given < 2",
+                "  echo \"error: the search after a read of 1 or of 0 gave no flip point, so offset_mv is not given\"",
+                "else",
+                "  echo \"history_mv = $&history_mv\"",
+                "  echo \"offset_mv = $&offset_mv\"",
+                "end"]
+
+    # The bypassed figure has no limit, so seven reads resolve 1.6 mV over +-102.4 mV, which keeps
+    # an extracted sample short. PRE_B rises earlier with BYP high, so the split is placed again.
+    control += ["* search with BYP=1 after a read of 1, its first read with no split also placing the split",
+                "alterparam byp=1", "alterparam data=1", "alterparam amplitude=0", "reset", "run"]
+    control += time_split(measured) + first_read(1, check) + place_split(measured)
+    control += search("bypass_offset_mv", 0.1024, check, 7)
+    lines += altered(control, measured) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -12,14 +12,16 @@ VVDDD vddd 0 pwl(0 0 0.5n {vdd})
 VVDDI vddi 0 pwl(0 0 0.5n {vdd})
 
 * clock and inputs through 1 kOhm
-VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0)
+VCLK clk_src 0 pwl(0 0 2.500n 0 2.550n {vdd} 5.000n {vdd} 5.050n 0 7.500n 0 7.550n {vdd} 10.000n {vdd} 10.050n 0 12.500n 0 12.550n {vdd} 15.000n {vdd} 15.050n 0)
 RCLK clk_src clk 1k
-VRD rd_unit 0 pwl(0.000n {0*vdd} 5.500n {0*vdd} 5.550n {1*vdd})
-ERD rd_src 0 rd_unit 0 1
+VRD rd_unit 0 pwl(0.000n {0*vdd} 10.500n {0*vdd} 10.550n {1*vdd})
+ERD rd_src rd_cell rd_unit 0 1
+VRDCELL rd_cell 0 pwl(0.000n {0*vdd} 5.500n {0*vdd} 5.550n {1*vdd} 10.500n {1*vdd} 10.550n {0*vdd})
 RRD rd_src rd 1k
-VWR wr_src 0 pwl(0.000n {0*vdd})
+VWR wr_src 0 pwl(0.000n {1*vdd} 5.500n {1*vdd} 5.550n {0*vdd})
 RWR wr_src wr 1k
-VD d_src 0 pwl(0.000n {0*vdd})
+VD d_unit 0 pwl(0.000n {1*vdd} 5.500n {1*vdd} 5.550n {0*vdd})
+ED d_src 0 d_unit 0 1
 RD d_src d 1k
 VTM tm_src 0 pwl(0.000n {0*vdd})
 RTM tm_src tm 1k
@@ -37,7 +39,7 @@ VBYP byp_unit 0 pwl(0.000n {0*vdd} 5.500n {0*vdd} 5.550n {1*vdd})
 EBYP byp_set 0 byp_unit 0 1
 VBYPU byp_src byp_set pwl(0 {vdd} 5.500n {vdd} 5.550n 0)
 RBYP byp_src byp 1k
-VRS0 rs0_src 0 pwl(0.000n {0*vdd})
+VRS0 rs0_src 0 pwl(0.000n {1*vdd} 10.500n {1*vdd} 10.550n {0*vdd})
 RRS0 rs0_src rs0 1k
 VRS1 rs1_src 0 pwl(0.000n {0*vdd})
 RRS1 rs1_src rs1 1k
@@ -85,7 +87,7 @@ CLD dout 0 5f
 .options klu
 
 * split through 1 fF on each bitline, stepped through 1 kOhm
-VSPLU spl_unit 0 pwl(0 0 7.500n 0 7.510n 0.5 10.500n 0.5 10.510n 0)
+VSPLU spl_unit 0 pwl(0 0 12.500n 0 12.510n 0.5 15.500n 0.5 15.510n 0)
 ESPL spl_src 0 spl_unit 0 0
 RSPL spl_src spl 1k
 CSPL xcol.bl spl 1f
@@ -94,7 +96,7 @@ RSPLB splb_src splb 1k
 CSPLB xcol.blb splb 1f
 
 .param inj=0
-.tran 25p 11.6n
+.tran 25p 16.6n
 .save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)
 
 .control
@@ -105,41 +107,57 @@ CSPLB xcol.blb splb 1f
 let half = vdd_c/2
 let off_level = 0.7*vdd_c
 let misses = 0
-* search with BYP=0, its first read with no split also placing the split
+* search with BYP=0 after a read of 1, its first read with no split also placing the split
 alter @ebyp[gain] = 0
+alter @ed[gain] = 1
 alter @erd[gain] = 1
 let split_gain = 0
 let split_gain_b = -split_gain
 alter @espl[gain] = $&split_gain
 alter @esplb[gain] = $&split_gain_b
 run
-meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
+meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=12.300n
 set precharge = $&precharge_off
-meas tran out find v(dout) at=11.500n
+meas tran out find v(dout) at=16.500n
+meas tran cell find v(dout) at=11.500n
 set level = $&out
+set cell = $&cell
 setplot const
-let onset = $precharge - 7.500e-9 + 0.0e-9
-let split_on = onset + 7.500e-9
-let split_up = onset + 7.510e-9
-alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 10.500n 0.5 10.510n 0 ]
-let split_end = onset + 7.510e-9
+let wrong_read = 0
+if $cell < half
+  let wrong_read = 1
+  echo "error: row 0 read DOUT $cell V after a write of 1"
+end
+let onset = $precharge - 12.500e-9 + 0.0e-9
+let split_on = onset + 12.500e-9
+let split_up = onset + 12.510e-9
+alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 15.500n 0.5 15.510n 0 ]
+let split_end = onset + 12.510e-9
 let split_limit = $precharge + 0.0140e-9
 if split_end > split_limit
   let misses = misses + 1
   echo "error: the split ends at $&split_end s, later than $&split_limit s"
 end
-* calibrate the split in an idle cycle
+* calibrate the split in an idle cycle, run only as far as its sample
 alter @erd[gain] = 0
+let split_gain = -1.0
+let split_gain_b = -split_gain
+alter @espl[gain] = $&split_gain
+alter @esplb[gain] = $&split_gain_b
+tran 25p 14.0n
+let difference = v(xcol.bl)-v(xcol.blb)
+meas tran cal find difference at=13.500n
+set reversed = $&cal
 let split_gain = 1.0
 let split_gain_b = -split_gain
 alter @espl[gain] = $&split_gain
 alter @esplb[gain] = $&split_gain_b
-run
+tran 25p 14.0n
 let difference = v(xcol.bl)-v(xcol.blb)
 let applied = v(spl)-v(splb)
-meas tran cal find difference at=8.500n
-meas tran release when v(xcol.oc)=half fall=1 from=7.300n
-meas tran step_start when applied=0.02 rise=1 from=7.300n
+meas tran cal find difference at=13.500n
+meas tran release when v(xcol.oc)=half fall=1 from=12.300n
+meas tran step_start when applied=0.02 rise=1 from=12.300n
 set split = $&cal
 set released = $&release
 set stepped = $&step_start
@@ -148,7 +166,7 @@ if $stepped < $released
   let misses = misses + 1
   echo "error: the split starts at $stepped s, before release at $released s"
 end
-let gain = $split/1.0
+let gain = (($split) - ($reversed))/2.0
 echo "calibration: $&gain volt of split per volt of step"
 alter @erd[gain] = 1
 let low = -0.08/gain
@@ -166,7 +184,7 @@ while count < 9
   alter @espl[gain] = $&split_gain
   alter @esplb[gain] = $&split_gain_b
   run
-  meas tran out find v(dout) at=11.500n
+  meas tran out find v(dout) at=16.500n
   set level = $&out
   setplot const
   if $level > half
@@ -176,34 +194,117 @@ while count < 9
   end
   let count = count + 1
 end
-let offset_mv = (low + high)/2*gain*1000
+let offset_after_one_mv = (low + high)/2*gain*1000
+let offset_after_one_mv_given = 0
 if misses > 0
-  echo "error: the split is outside its window, so offset_mv is not given"
+  echo "error: the split is outside its window, so offset_after_one_mv is not given"
 else
-  if abs(offset_mv) > 79.688
-    echo "error: the offset_mv search ended at the edge of its span, +-80.0 mV"
+  if wrong_read > 0
+    echo "error: row 0 did not read back the data written, so offset_after_one_mv is not given (its search ended at $&offset_after_one_mv mV)"
   else
-    echo "offset_mv = $&offset_mv"
+    if abs(offset_after_one_mv) > 79.688
+      echo "error: the offset_after_one_mv search ended at the edge of its span, +-80.0 mV"
+    else
+      echo "offset_after_one_mv = $&offset_after_one_mv"
+      let offset_after_one_mv_given = 1
+    end
   end
 end
-* search with BYP=1, its first read with no split also placing the split
-alter @ebyp[gain] = 1
-alter @erd[gain] = 1
+* search with BYP=0 after a read of 0, its first read with no split
+alter @ed[gain] = 0
 let split_gain = 0
 let split_gain_b = -split_gain
 alter @espl[gain] = $&split_gain
 alter @esplb[gain] = $&split_gain_b
 run
-meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=7.300n
-set precharge = $&precharge_off
-meas tran out find v(dout) at=11.500n
+meas tran out find v(dout) at=16.500n
+meas tran cell find v(dout) at=11.500n
 set level = $&out
+set cell = $&cell
 setplot const
-let onset = $precharge - 7.500e-9 + 0.0e-9
-let split_on = onset + 7.500e-9
-let split_up = onset + 7.510e-9
-alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 10.500n 0.5 10.510n 0 ]
-let split_end = onset + 7.510e-9
+let wrong_read = 0
+if $cell > half
+  let wrong_read = 1
+  echo "error: row 0 read DOUT $cell V after a write of 0"
+end
+let low = -0.08/gain
+let high = 0.08/gain
+if $level > half
+  let high = 0
+else
+  let low = 0
+end
+let count = 1
+while count < 9
+  let middle = (low + high)/2
+  let split_gain = middle
+  let split_gain_b = -split_gain
+  alter @espl[gain] = $&split_gain
+  alter @esplb[gain] = $&split_gain_b
+  run
+  meas tran out find v(dout) at=16.500n
+  set level = $&out
+  setplot const
+  if $level > half
+    let high = middle
+  else
+    let low = middle
+  end
+  let count = count + 1
+end
+let offset_after_zero_mv = (low + high)/2*gain*1000
+let offset_after_zero_mv_given = 0
+if misses > 0
+  echo "error: the split is outside its window, so offset_after_zero_mv is not given"
+else
+  if wrong_read > 0
+    echo "error: row 0 did not read back the data written, so offset_after_zero_mv is not given (its search ended at $&offset_after_zero_mv mV)"
+  else
+    if abs(offset_after_zero_mv) > 79.688
+      echo "error: the offset_after_zero_mv search ended at the edge of its span, +-80.0 mV"
+    else
+      echo "offset_after_zero_mv = $&offset_after_zero_mv"
+      let offset_after_zero_mv_given = 1
+    end
+  end
+end
+* offset_mv is the one of the two flip points further from zero
+let history_mv = offset_after_one_mv - offset_after_zero_mv
+let offset_mv = offset_after_one_mv
+if abs(offset_after_zero_mv) > abs(offset_after_one_mv)
+  let offset_mv = offset_after_zero_mv
+end
+if offset_after_one_mv_given + offset_after_zero_mv_given < 2
+  echo "error: the search after a read of 1 or of 0 gave no flip point, so offset_mv is not given"
+else
+  echo "history_mv = $&history_mv"
+  echo "offset_mv = $&offset_mv"
+end
+* search with BYP=1 after a read of 1, its first read with no split also placing the split
+alter @ebyp[gain] = 1
+alter @ed[gain] = 1
+let split_gain = 0
+let split_gain_b = -split_gain
+alter @espl[gain] = $&split_gain
+alter @esplb[gain] = $&split_gain_b
+run
+meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from=12.300n
+set precharge = $&precharge_off
+meas tran out find v(dout) at=16.500n
+meas tran cell find v(dout) at=11.500n
+set level = $&out
+set cell = $&cell
+setplot const
+let wrong_read = 0
+if $cell < half
+  let wrong_read = 1
+  echo "error: row 0 read DOUT $cell V after a write of 1"
+end
+let onset = $precharge - 12.500e-9 + 0.0e-9
+let split_on = onset + 12.500e-9
+let split_up = onset + 12.510e-9
+alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 15.500n 0.5 15.510n 0 ]
+let split_end = onset + 12.510e-9
 let split_limit = $precharge + 0.0140e-9
 if split_end > split_limit
   let misses = misses + 1
@@ -224,7 +325,7 @@ while count < 7
   alter @espl[gain] = $&split_gain
   alter @esplb[gain] = $&split_gain_b
   run
-  meas tran out find v(dout) at=11.500n
+  meas tran out find v(dout) at=16.500n
   set level = $&out
   setplot const
   if $level > half
@@ -235,13 +336,19 @@ while count < 7
   let count = count + 1
 end
 let bypass_offset_mv = (low + high)/2*gain*1000
+let bypass_offset_mv_given = 0
 if misses > 0
   echo "error: the split is outside its window, so bypass_offset_mv is not given"
 else
-  if abs(bypass_offset_mv) > 100.800
-    echo "error: the bypass_offset_mv search ended at the edge of its span, +-102.4 mV"
+  if wrong_read > 0
+    echo "error: row 0 did not read back the data written, so bypass_offset_mv is not given (its search ended at $&bypass_offset_mv mV)"
   else
-    echo "bypass_offset_mv = $&bypass_offset_mv"
+    if abs(bypass_offset_mv) > 100.800
+      echo "error: the bypass_offset_mv search ended at the edge of its span, +-102.4 mV"
+    else
+      echo "bypass_offset_mv = $&bypass_offset_mv"
+      let bypass_offset_mv_given = 1
+    end
   end
 end
 .endc

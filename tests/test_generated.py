@@ -25,4 +25,4 @@ def test_benches_are_current():
 
 def test_column_bench_checks_every_read():
     text = (ROOT / "benches" / "column.sp").read_text()
-    assert text.count("meas tran dv find v(dout)") == 48
+    assert text.count("meas tran dv find v(dout)") == 112
