@@ -10,14 +10,15 @@ XSEL read_n write_n row_sel VDD VSS glasense_nand2
 XINS TM write_n inject_sel_n VDD VSS glasense_nand2
 
 * invert the clock
-XCKI CLK clk_n VDD VSS glasense_inv
+XCKI CLK clk_n VDD VSS glasense_inv wn=0.84 wp=1.68 $ 2x for about 20 fF of gates, starts the precharge one fast gate after the fall
 
-* time the cancel from the fall
-* The long PMOS sits between the switch and the ramp, so its channel never dumps charge onto
-* the ramp, and the whole delay costs about one gate of energy.
-XCDP cancel_mid CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XCDL cancel_ramp VSS cancel_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets the cancel delay, 0.6 ns from the fall at tt
-XCDN cancel_ramp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the ramp at the rise
+* time the cancel from the precharge
+* The ramp starts when PRE_B falls, not at the clock fall, so the bitlines, drains and gates are
+* restored before the cancel at every corner. The long PMOS sits between the switch and the ramp,
+* so its channel never dumps charge onto the ramp, and the delay costs about one gate of energy.
+XCDP cancel_mid PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+XCDL cancel_ramp VSS cancel_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets the restore window, XE opens 0.6 ns after PRE_B falls at tt
+XCDN cancel_ramp PRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the ramp once the precharge is off
 XCRI cancel_ramp cancel_n VDD VSS glasense_inv
 XCRB cancel_n cancel VDD VSS glasense_inv
 
@@ -28,11 +29,11 @@ XPSG clk_n cancel_n PS_B VDD VSS glasense_nand2
 * OC is the last input to fall at the rise, because it is made from clk_n, so XE closes only
 * after the offset switches have opened.
 XXEG OC WR CLK clk_n cancel XE VDD VSS glasense_aoi221 wn=0.84 wp=2.52 $ 3x pull-up for its three-high PMOS path, drives the cross switches' NMOS gates
-XXEI XE XE_B VDD VSS glasense_inv wn=0.84 wp=1.68 $ 2x, drives the cross switches' PMOS gates and the PRE_B, SAE and OC gates
+XXEI XE XE_B VDD VSS glasense_inv wn=1.68 wp=2.52 $ 4x pull-down, drives the cross switches' PMOS gates and the PRE_B, SAE and OC gates, second of the levels to the tail
 
 * close the offset switches and turn the footer on once the cross switches have opened
 XOCA clk_n cancel byp_n XE_B oc_n VDD VSS glasense_nand4
-XOCG oc_n OC VDD VSS glasense_inv wn=0.84 wp=1.68 $ 2x, drives the offset switches' NMOS gates, XE's gate and OC_B, first of the levels to the tail
+XOCG oc_n OC VDD VSS glasense_inv wn=1.68 wp=1.68 $ 4x pull-down, drives the offset switches' NMOS gates, XE's gate and OC_B, first of the levels to the tail
 XOCI OC OC_B VDD VSS glasense_inv wn=0.84 wp=1.68 $ 2x, drives the offset switches' PMOS gates and the bypass reset
 
 * hold the footer on from the cancel to LAT of a read with cancellation
@@ -60,18 +61,21 @@ XSAD XE_B LAT sae_go_n SAE VDD VSS glasense_nor3l
 * current at every corner, as the bounded tail does, and its channel never shares charge with
 * the timed node. The delay therefore tracks the regeneration rather than the gate delays.
 XLTP lat_timer CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the timer at the fall
-XLTL lat_timer VDD lat_timer_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets SAE to LAT, a gain of 10 or more at ff
+XLTL lat_timer VDD lat_timer_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets SAE to LAT, a gain of 10 or more at tt, the slowest regeneration
 XLTS lat_timer_s SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 
 * fire and hold LAT
-* LAT pulls the timer down once it has tripped, which sharpens the edge and holds LAT after
-* SAE has opened the switch. The clock frees and restores the timer at the fall, so LAT drops
-* one gate after the fall, ahead of the precharge.
-* The timer node falls slowly, so LAT's inverter is skewed high with a low-threshold PMOS.
-XLAP LAT lat_timer VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.78 l=0.35 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ 9x at 0.35 um, LAT rises 0.1 ns after the timer at ss
-XLAN LAT lat_timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, LAT falls at the clock fall, off the critical path
-XLKN lat_timer LAT lat_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+* The timer node falls slowly, so it drives only a light inverter skewed high with a low-threshold
+* PMOS, and a NAND with CLK and a large inverter give LAT a sharp edge into the latch's foot and
+* its wiring. The inverter's output pulls the timer down once it has tripped, which holds LAT after
+* SAE has opened the switch. CLK drops LAT two gates after the fall, ahead of the precharge, and
+* frees and restores the timer.
+XLAP lat_early lat_timer VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.78 l=0.35 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ 9x at 0.35 um, its gate is most of the timed node
+XLAN lat_early lat_timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the trip high
+XLKN lat_timer lat_early lat_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
 XLKP lat_keep CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, frees the timer at the fall
+XLAG lat_early CLK lat_go_n VDD VSS glasense_nand2 wn=0.84 wp=1.68 $ 4x pull-up, drops LAT quickly at the fall
+XLAD lat_go_n LAT VDD VSS glasense_inv wn=3.36 wp=3.36 $ 8x, LAT rises in about 0.1 ns into the foot and 15 fF of wiring, and is below an NMOS threshold before PRE_B turns the precharge on
 
 * raise the selected wordline after the precharge
 XWLG CLK PRE_B row_sel wle_n VDD VSS glasense_nand3
@@ -79,10 +83,14 @@ XWLD wle_n LAT wordline_stop WLE VDDW VSS glasense_nor3 wn=0.84 wp=3.78 $ 3x PMO
 
 * end a read's wordline pulse from its own rise
 * A cell pulls its bitline faster than LAT can stop it, so the wordline of a read falls
-* three gates after WLE rises: the stop's pull-down, its inverter and WLE's NOR. The stop
-* node is dynamic, restored while the clock is low and held by its keeper; LAT is the backstop.
+* five gates after WLE rises: two delay inverters, the stop's pull-down, its inverter and WLE's
+* NOR. With three the wordline of a read peaked at 0.9 V at ss, and the cell's split was lost
+* under the pair's own pull. The stop node is dynamic, restored while the clock is low and held
+* by its keeper; LAT is the backstop.
+XWSD1 WLE wle_delay_n VDD VSS glasense_inv
+XWSD2 wle_delay_n wle_delay VDD VSS glasense_inv
 XWSP wordline_stop_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the stop node at the fall
-XWSA wordline_stop_n WLE wordline_stop_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, trips the stop one gate after WLE
+XWSA wordline_stop_n wle_delay wordline_stop_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, trips the stop one gate after the delayed WLE
 XWSR wordline_stop_s RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, reads only
 XWSI wordline_stop_n wordline_stop VDD VSS glasense_inv wn=0.84 wp=0.84
 XWSK wordline_stop_n wordline_stop wordline_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
@@ -96,16 +104,16 @@ XIJD inject_n INJE VDD VSS glasense_inv wn=1.26 wp=3.78
 XWEG PRE_B WR we_n VDD VSS glasense_nand2
 XWED we_n WE VDD VSS glasense_inv
 
-* close the bypass switches for BYP, and from the rise of a write or while BYP is high until the
-* offset switches close
-* The gates then start the next cancel from VDD, which a diode can pull down to its settle point
-* but never lift to it. The bypass opens only once OC is high, because the written bitline is
-* still rising at the start of the cancel at fs.
+* close the bypass switches for BYP, from the rise of a write, and in every access from the
+* precharge until the offset switches close
+* Each gate then follows its own bitline up to VDD while PS_B presets the drains, so every cancel
+* starts from the same state whatever the access before was. A diode can only pull its gate down,
+* so a gate left low by the last access would otherwise stay low and store that access.
 XBYG WR CLK bye_n VDD VSS glasense_nand2
-XBYS bye_n byp_n bypass_write_n bypass_write VDD VSS glasense_nand3
+XBYS bye_n byp_n PS_B bypass_write_n bypass_write VDD VSS glasense_nand4
 XBYR OC_B bypass_write bypass_write_n VDD VSS glasense_nand2
 XBYH bypass_write_n BYP BYE VDD VSS glasense_nand2b
-XBYI BYE BYE_B VDD VSS glasense_inv
+XBYI BYE BYE_B VDD VSS glasense_inv wn=0.84 wp=0.84 $ 2x, drives the bypass switches' 1.68 um PMOS gates
 
 .ends glasense_control
 

@@ -25,11 +25,11 @@ XRXR XQ LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * NAND set-reset latch, DOUT is the read value
 XSP1 DOUT QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.78 l=0.35 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ low threshold, turns on early in QB's fall at 1.62 V
 XSP2 DOUT DATA_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds only
-XSN1 SN1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x, at the foot so its gate load does not depend on the stored state
-XSN2 DOUT DATA_B SN1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x, DOUT falls one level after DATA_B
+XSN1 SN1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 6x, at the foot so its gate load does not depend on the stored state
+XSN2 DOUT DATA_B SN1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 6x, DOUT falls one level after DATA_B against XSP1, which a sagging QB leaves partly on
 XRP1 DATA_B Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.78 l=0.35 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ matches XSP1
 XRP2 DATA_B DOUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP2
-XRN1 RN1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches XSN1
-XRN2 DATA_B DOUT RN1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches XSN2
+XRN1 RN1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ matches XSN1
+XRN2 DATA_B DOUT RN1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ matches XSN2
 
 .ends glasense_outlatch

@@ -29,10 +29,11 @@ XXENR DR XE BL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XXEPR DR XE_B BL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XXEPL
 
 * bypass switches, gate to own bitline
-XBYNL GL BYE BL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only sets a dc level
-XBYPL GL BYE_B BL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* They close at every precharge, so each gate starts the cancel at its restored bitline.
+XBYNL GL BYE BL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries a written 0 to the gate
+XBYPL GL BYE_B BL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x, lifts the last quarter of a gate written to 0, which CL does not couple, before the cancel at ss
 XBYNR GR BYE BLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XBYNL
-XBYPR GR BYE_B BLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XBYPL
+XBYPR GR BYE_B BLB VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XBYPL
 
 * drain preset
 XPSL DL PS_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x, helps the precharge lift about 30 fF from VSS in the preset window

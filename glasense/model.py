@@ -119,9 +119,23 @@ def growth_rate(tau, loop_gain, loop_pole=0.0):
 
 def regeneration_time(tau, loop_gain, gain, loop_pole=0.0):
     """Time for the latch to grow a split by gain, t = tau ln(G)/(A - 1) with no pole in the loop."""
+    return time_to_gain(gain, growth_rate(tau, loop_gain, loop_pole))
+
+
+def path_rate(start, middle, end):
+    """Mean growth rate over the regeneration by Simpson's rule, from the rates at its start, middle and end.
+
+    The bitlines' common mode falls while the split grows, so A and tau move along the way, and
+    ln(G) is the integral of the rate over the regeneration time.
+    """
+    return (positive("start rate", start) + 4 * positive("middle rate", middle) + positive("end rate", end)) / 6
+
+
+def time_to_gain(gain, rate):
+    """Time for a split growing at rate to grow by gain, ln(G)/rate."""
     if not (math.isfinite(gain) and gain > 1):
         raise ModelError(f"the regeneration gain must be above 1, got {gain!r}")
-    return math.log(gain) / growth_rate(tau, loop_gain, loop_pole)
+    return math.log(gain) / positive("rate", rate)
 
 
 def sense_delay(release_to_tail, regeneration, lat_to_output):

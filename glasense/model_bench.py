@@ -15,6 +15,8 @@ from glasense import measure, model
 SPLIT_MV = 30
 # PRE_B level at which the precharge is off, as OFF_LEVEL in benches/make_benches.py
 OFF_LEVEL = 0.7
+# SAE level at which the tail carries the current of the small-signal runs
+TAIL_ON = 0.9
 EXPECT = [1, 0]
 FREQUENCY = 20e6
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -94,17 +96,21 @@ def read_columns(path, columns):
 
 
 def time_reads(path, vdd):
-    """Release, start of regeneration, LAT and 90% DOUT of each read, with the split and node levels at the start.
+    """Release, start of regeneration, LAT and 90% DOUT of each read, with the node levels along the regeneration.
 
     The regeneration starts once the tail is on and the precharge is off, the later of SAE rising
-    through VDD/2 and PRE_B through 70% of VDD, because SAE and PRE_B are made in one gate level.
-    The bench split lands at that instant, so the split it starts from is the applied one.
+    through 90% of VDD and PRE_B through 70% of VDD. The small-signal runs hold SAE at VDD, and
+    SAE rises over 0.1 to 0.2 ns, so the tail's full current comes only near the top of its edge.
+    The bench split lands as PRE_B passes 70% of VDD, so the split it starts from is the applied
+    one or a little more. The
+    levels are also taken halfway to LAT and at LAT, each as the common mode of its pair of nodes
+    with the split of the start, so each small-signal run sees the path's bias but not its split.
     """
     names = {"tail": "sae", "precharge": "pre_b", "gl": "gl", "gr": "gr"}
     time, waves = measure.load_waveforms(path, names)
     results = measure.measure_reads(time, waves["release"], waves["output"], waves["latch"],
                                     waves["bl"], waves["blb"], vdd, EXPECT, SPLIT_MV)
-    tails = measure.crossings(time, waves["tail"], vdd / 2, rising=True)
+    tails = measure.crossings(time, waves["tail"], TAIL_ON * vdd, rising=True)
     precharges = measure.crossings(time, waves["precharge"], OFF_LEVEL * vdd, rising=True)
     latches = measure.crossings(time, waves["latch"], vdd / 2, rising=True)
     reads = []
@@ -119,10 +125,40 @@ def time_reads(path, vdd):
         if not start < latch:
             raise BenchError(f"read {result.index}: LAT rises before the tail is on and the precharge off")
         level = {key: float(np.interp(start, time, waves[key])) for key in ("bl", "blb", "gl", "gr")}
+        path = []
+        for instant in (start, (start + latch) / 2, latch):
+            point = {}
+            for high, low in (("bl", "blb"), ("gl", "gr")):
+                common = (np.interp(instant, time, waves[high]) + np.interp(instant, time, waves[low])) / 2
+                half = (level[high] - level[low]) / 2
+                point[high], point[low] = float(common + half), float(common - half)
+            path.append(point)
         output = release + result.delay_ns * 1e-9
         reads.append({"index": result.index, "delay": result.delay_ns * 1e-9, "release_to_tail": start - release,
-                      "tail_to_lat": latch - start, "lat_to_output": output - latch, "gain": result.gain, **level})
+                      "tail_to_lat": latch - start, "lat_to_output": output - latch, "gain": result.gain,
+                      "path": path, **level})
     return reads
+
+
+def fit_point(root, settings, folder, name, point):
+    """Small-signal run of the amplifier at one bias point, and its fitted half latch."""
+    params = " ".join(f"v{key}={point[key]:.6f}" for key in ("bl", "blb", "gl", "gr"))
+    simulate(name, compose(root / "benches/model_amplifier.sp", settings, root, params), folder)
+    loop = read_columns(folder / "loop.txt", 12)
+    load = read_columns(folder / "load.txt", 4)
+    spectrum = read_columns(folder / "noise.txt", 2)
+    for table in ("loop", "load", "noise"):
+        (folder / f"{table}.txt").rename(folder / f"{table}_{name}.txt")
+    frequency = loop[:, 0]
+    near = int(np.argmin(abs(frequency - FREQUENCY)))
+    omega = 2 * math.pi * frequency[near]
+    conductance = load[near, 1]
+    transconductance, pole, capacitance = model.fit_half_latch(frequency, loop[:, 1] + 1j * loop[:, 3], conductance)
+    tau, loop_gain = model.loop_parameters(conductance, transconductance, capacitance)
+    return dict(tau=tau, loop_gain=loop_gain, pole=pole, capacitance=capacitance, conductance=conductance,
+                transconductance=transconductance, ratio=loop[near, 5], cl=UNITS_PER_SIDE * loop[near, 7] / omega,
+                switch_n=loop[near, 9] / omega, switch_p=loop[near, 11] / omega, spectrum=spectrum,
+                rate=model.growth_rate(tau, loop_gain, pole))
 
 
 def run(root, settings):
@@ -133,37 +169,25 @@ def run(root, settings):
     simulate("sense", compose(root / "benches/model_sense.sp", settings, root), folder)
     reads = time_reads(folder / "sense.raw", vdd)
 
-    # bias the amplifier at each read's first tail step and fit half the latch
+    # bias the amplifier at the start, middle and end of each read's regeneration and fit half the latch
     worst = 0.0
     for read in reads:
-        params = " ".join(f"v{key}={read[key]:.6f}" for key in ("bl", "blb", "gl", "gr"))
-        name = f"amplifier_{read['index']}"
-        simulate(name, compose(root / "benches/model_amplifier.sp", settings, root, params), folder)
-        loop = read_columns(folder / "loop.txt", 12)
-        load = read_columns(folder / "load.txt", 4)
-        spectrum = read_columns(folder / "noise.txt", 2)
-        for table in ("loop", "load", "noise"):
-            (folder / f"{table}.txt").rename(folder / f"{table}_{read['index']}.txt")
-        frequency = loop[:, 0]
-        near = int(np.argmin(abs(frequency - FREQUENCY)))
-        omega = 2 * math.pi * frequency[near]
-        conductance = load[near, 1]
-        transconductance, pole, capacitance = model.fit_half_latch(frequency, loop[:, 1] + 1j * loop[:, 3],
-                                                                   conductance)
-        tau, loop_gain = model.loop_parameters(conductance, transconductance, capacitance)
-        read.update(tau=tau, loop_gain=loop_gain, pole=pole, capacitance=capacitance, conductance=conductance,
-                    transconductance=transconductance, ratio=loop[near, 5],
-                    cl=UNITS_PER_SIDE * loop[near, 7] / omega,
-                    switch_n=loop[near, 9] / omega, switch_p=loop[near, 11] / omega, spectrum=spectrum)
+        fits = [fit_point(root, settings, folder, f"amplifier_{read['index']}_{place}", point)
+                for place, point in zip(("start", "middle", "end"), read["path"])]
+        read.update(fits[0])
+        read["rates"] = [fit["rate"] for fit in fits]
+        capacitance, conductance, transconductance, pole = (read[key] for key in
+                                                             ("capacitance", "conductance", "transconductance", "pole"))
 
         # regeneration and delay
-        regeneration = model.regeneration_time(tau, loop_gain, read["gain"], pole)
+        regeneration = model.time_to_gain(read["gain"], model.path_rate(*read["rates"]))
         delay = model.sense_delay(read["release_to_tail"], regeneration, read["lat_to_output"])
         read["model_delay"] = delay
         worst = max(worst, model.delay_error_pct(delay, read["delay"]))
         print(f"read {read['index']}: bitlines {read['bl']:.4f} and {read['blb']:.4f} V, gates {read['gl']:.4f} and "
               f"{read['gr']:.4f} V at the tail, C {capacitance * 1e15:.2f} fF a side, G {conductance * 1e6:.2f} uS, "
-              f"gm k {transconductance * 1e6:.2f} uS, loop pole {pole * 1e12:.1f} ps")
+              f"gm k {transconductance * 1e6:.2f} uS, loop pole {pole * 1e12:.1f} ps; growth rate "
+              f"{' '.join(f'{rate * 1e-9:.2f}' for rate in read['rates'])} per ns at the start, middle and end")
         print(f"read {read['index']}: release to tail {read['release_to_tail'] * 1e9:.4f} ns, "
               f"gain {read['gain']:.2f}, regeneration {regeneration * 1e9:.4f} ns model against "
               f"{read['tail_to_lat'] * 1e9:.4f} ns tail to LAT, LAT to DOUT {read['lat_to_output'] * 1e9:.4f} ns, "

@@ -29,6 +29,29 @@ def test_regeneration_catches_a_factor_of_two_in_tau():
     assert base == pytest.approx(2e-9 * math.log(20) / 20, rel=1e-12)
 
 
+def test_path_rate_weights_the_middle_by_simpson():
+    # rates 1, 4 and 1 per ns: (1 + 16 + 1)/6 = 3
+    assert model.path_rate(1e9, 4e9, 1e9) == pytest.approx(3e9, rel=1e-12)
+
+
+def test_time_to_gain_from_a_path_catches_a_factor_of_two():
+    # gain e^3 at a steady 3 per ns takes 1 ns, and halving every rate doubles it
+    assert model.time_to_gain(math.e ** 3, model.path_rate(3e9, 3e9, 3e9)) == pytest.approx(1e-9, rel=1e-12)
+    assert model.time_to_gain(math.e ** 3, model.path_rate(1.5e9, 1.5e9, 1.5e9)) == pytest.approx(2e-9, rel=1e-12)
+
+
+def test_path_rate_depends_on_the_order_of_its_points():
+    # the middle counts four times, so moving the slow point to the middle slows the path
+    assert model.path_rate(1e9, 4e9, 4e9) == pytest.approx(3.5e9, rel=1e-12)
+    assert model.path_rate(4e9, 1e9, 4e9) == pytest.approx(2e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("rates", [(0, 1e9, 1e9), (1e9, -1e9, 1e9), (1e9, 1e9, math.nan)])
+def test_path_rate_refuses_a_latch_that_stops_growing(rates):
+    with pytest.raises(model.ModelError):
+        model.path_rate(*rates)
+
+
 @pytest.mark.parametrize("tau, loop_gain, gain, pole", [
     (1e-9, 1.0, 10, 0), (1e-9, 0.5, 10, 0), (1e-9, 5, 1.0, 0), (0, 5, 10, 0), (-1e-9, 5, 10, 0),
     (1e-9, math.nan, 10, 0), (1e-9, 5, 10, -1e-12), (1e-9, 5, math.inf, 0)])

@@ -4,7 +4,7 @@
 In the first drawn core SAE was made from PRE_B, in parallel with the cross switches. At ss the tail drew current while XE was still at 0.47 V, the pair pulled its isolated drains into triode, and the threshold difference of XE's NMOS halves set the decision.
 
 ## Change
-Every edge of an access is now made from the net of the edge before it. The control block's phase nets are these gates (CLK high is the access, `clk_n` its complement, `cancel` is high from the cancel ramp's trip until the rise):
+Every edge of an access is now made from the net of the edge before it. The control block's phase nets are these gates (CLK high is the access, `clk_n` its complement, `cancel` is high from the cancel ramp's trip until the precharge turns off):
 
 | Net | Made by | Edge it follows |
 |---|---|---|
@@ -16,8 +16,9 @@ Every edge of an access is now made from the net of the edge before it. The cont
 | TW | NAND2(oc_n, NAND4(CLK, RD, LAT_n, BYP_n)) | rises with OC in the cancel, stays on in a read with cancellation until LAT, off at release otherwise |
 | WLE | NOR3(wle_n, LAT, stop) with wle_n = NAND3(CLK, PRE_B, RD or WR) | rises after PRE_B; in a read a dynamic stop node trips two gates after WLE rises and ends it |
 | inject_ready | NAND2(TM, inject_n) | in margin mode SAE waits for INJE, which is made from PRE_B |
-| BYE | BYP, or a set-reset latch set by WR and CLK or by BYP, and reset by OC high | closed from the rise of a write, or while BYP is high, until the offset switches close in the next cancel |
-| LAT | timer started by SAE (long NMOS 0.42/2.6 with its gate at VDD) | |
+| BYE | BYP, or a set-reset latch set by WR and CLK, by BYP or by PS_B low, and reset by OC high | closed from the rise of a write, while BYP is high, and in every access from the precharge until the offset switches close in the next cancel (note on reads that depended on the access before) |
+| cancel | a ramp started by PRE_B falling (long PMOS 0.42/0.9) | trips about 0.6 ns after PRE_B falls at tt, once the bitlines, drains and gates are restored |
+| LAT | timer started by SAE (long NMOS 0.42/2.65 with its gate at VDD), a light inverter, then NAND2(that inverter, CLK) and an inverter | falls two gates after the clock, ahead of the precharge |
 
 The tail is now a 0.84/0.15 switch above a 2.52/0.5 device, both on SAE, which bounds the pair's current. The delay testbench prints `access_order_ns`, the least time from XE_B falling through VDD/2 to SAE rising through VDD/2 over its reads, and the own row access_order holds it at 0 or more. It also reads 30 mV right after a write.
 
