@@ -469,7 +469,8 @@ def offset_bench():
     lines[index:index + 1] = ["ERD rd_src rd_cell rd_unit 0 1", f"VRDCELL rd_cell 0 pwl({pwl([0, 1, 0])})"]
     lines += scaled_split(measured)
 
-    # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase
+    # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase.
+    # Near the flip point at ss the latch is still resolving 0.3 ns after the fall.
     check = fall(measured) + 1.5
     short = rise(measured) + SAMPLE + 0.5
     # A step limit of 25 ps moves no flip point by more than 0.2 mV against 12.5 ps, where 100 ps
@@ -497,10 +498,27 @@ def offset_bench():
     control += calibrate_split(measured, "$reversed") + ["alterparam read=1"]
     control += search("offset_after_one_mv", 0.080, check, 9)
 
-    control += ["* search with BYP=0 after a read of 0, its first read with no split",
-                "alterparam data=0", "alterparam amplitude=0", "reset", "run"]
-    control += first_read(0, check)
-    control += search("offset_after_zero_mv", 0.080, check, 9)
+    # Read after a read of 0 one step either side of the interval found after a read of 1. Where
+    # DOUT flips between them, the two flip points agree within 1.5 steps (0.47 mV) and the nine
+    # reads of a second search are saved, which keeps the testbench's cost near two reads a sample.
+    control += ["* try the interval found after a read of 1, widened by a step, with a read of 0 before the measured read",
+                "let interval_low = 2*low - high", "let interval_high = 2*high - low",
+                "alterparam data=0", "alterparam amplitude=$&interval_low", "reset", "run"]
+    control += first_read(0, check) + ["set below = $level", "let wrong_below = wrong_read",
+                                       "alterparam amplitude=$&interval_high", "reset", "run"]
+    control += first_read(0, check) + ["set above = $level", "let wrong_read = wrong_read + wrong_below"]
+    control += ["if $below < half and $above > half and wrong_read < 0.5",
+                "  let offset_after_zero_mv = offset_after_one_mv",
+                "  let offset_after_zero_mv_given = offset_after_one_mv_given",
+                "  echo \"after a read of 0 DOUT flips within a step of the interval found after a read of 1\"",
+                "  if offset_after_zero_mv_given > 0",
+                "    echo \"offset_after_zero_mv = $&offset_after_zero_mv\"",
+                "  end",
+                "else",
+                "  * search with BYP=0 after a read of 0, its first read with no split",
+                "  alterparam amplitude=0", "  reset", "  run"]
+    control += ["  " + line for line in first_read(0, check) + search("offset_after_zero_mv", 0.080, check, 9)]
+    control += ["end"]
 
     control += ["* offset_mv is the one of the two flip points further from zero",
                 "let history_mv = offset_after_one_mv - offset_after_zero_mv",
@@ -515,12 +533,12 @@ def offset_bench():
                 "  echo \"offset_mv = $&offset_mv\"",
                 "end"]
 
-    # The bypassed figure has no limit, so seven reads resolve 1.6 mV over +-102.4 mV, which keeps
+    # The bypassed figure has no limit, so six reads resolve 3.2 mV over +-102.4 mV, which keeps
     # an extracted sample short. PRE_B rises earlier with BYP high, so the split is placed again.
     control += ["* search with BYP=1 after a read of 1, its first read with no split also placing the split",
                 "alterparam byp=1", "alterparam data=1", "alterparam amplitude=0", "reset", "run"]
     control += time_split(measured) + first_read(1, check) + place_split(measured)
-    control += search("bypass_offset_mv", 0.1024, check, 7)
+    control += search("bypass_offset_mv", 0.1024, check, 6)
     lines += altered(control, measured) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -210,9 +210,11 @@ else
     end
   end
 end
-* search with BYP=0 after a read of 0, its first read with no split
+* try the interval found after a read of 1, widened by a step, with a read of 0 before the measured read
+let interval_low = 2*low - high
+let interval_high = 2*high - low
 alter @ed[gain] = 0
-let split_gain = 0
+let split_gain = interval_low
 let split_gain_b = -split_gain
 alter @espl[gain] = $&split_gain
 alter @esplb[gain] = $&split_gain_b
@@ -227,44 +229,88 @@ if $cell > half
   let wrong_read = 1
   echo "error: row 0 read DOUT $cell V after a write of 0"
 end
-let low = -0.08/gain
-let high = 0.08/gain
-if $level > half
-  let high = 0
-else
-  let low = 0
+set below = $level
+let wrong_below = wrong_read
+let split_gain = interval_high
+let split_gain_b = -split_gain
+alter @espl[gain] = $&split_gain
+alter @esplb[gain] = $&split_gain_b
+run
+meas tran out find v(dout) at=16.500n
+meas tran cell find v(dout) at=11.500n
+set level = $&out
+set cell = $&cell
+setplot const
+let wrong_read = 0
+if $cell > half
+  let wrong_read = 1
+  echo "error: row 0 read DOUT $cell V after a write of 0"
 end
-let count = 1
-while count < 9
-  let middle = (low + high)/2
-  let split_gain = middle
+set above = $level
+let wrong_read = wrong_read + wrong_below
+if $below < half and $above > half and wrong_read < 0.5
+  let offset_after_zero_mv = offset_after_one_mv
+  let offset_after_zero_mv_given = offset_after_one_mv_given
+  echo "after a read of 0 DOUT flips within a step of the interval found after a read of 1"
+  if offset_after_zero_mv_given > 0
+    echo "offset_after_zero_mv = $&offset_after_zero_mv"
+  end
+else
+  * search with BYP=0 after a read of 0, its first read with no split
+  let split_gain = 0
   let split_gain_b = -split_gain
   alter @espl[gain] = $&split_gain
   alter @esplb[gain] = $&split_gain_b
   run
   meas tran out find v(dout) at=16.500n
+  meas tran cell find v(dout) at=11.500n
   set level = $&out
+  set cell = $&cell
   setplot const
-  if $level > half
-    let high = middle
-  else
-    let low = middle
+  let wrong_read = 0
+  if $cell > half
+    let wrong_read = 1
+    echo "error: row 0 read DOUT $cell V after a write of 0"
   end
-  let count = count + 1
-end
-let offset_after_zero_mv = (low + high)/2*gain*1000
-let offset_after_zero_mv_given = 0
-if misses > 0
-  echo "error: the split is outside its window, so offset_after_zero_mv is not given"
-else
-  if wrong_read > 0
-    echo "error: row 0 did not read back the data written, so offset_after_zero_mv is not given (its search ended at $&offset_after_zero_mv mV)"
+  let low = -0.08/gain
+  let high = 0.08/gain
+  if $level > half
+    let high = 0
   else
-    if abs(offset_after_zero_mv) > 79.688
-      echo "error: the offset_after_zero_mv search ended at the edge of its span, +-80.0 mV"
+    let low = 0
+  end
+  let count = 1
+  while count < 9
+    let middle = (low + high)/2
+    let split_gain = middle
+    let split_gain_b = -split_gain
+    alter @espl[gain] = $&split_gain
+    alter @esplb[gain] = $&split_gain_b
+    run
+    meas tran out find v(dout) at=16.500n
+    set level = $&out
+    setplot const
+    if $level > half
+      let high = middle
     else
-      echo "offset_after_zero_mv = $&offset_after_zero_mv"
-      let offset_after_zero_mv_given = 1
+      let low = middle
+    end
+    let count = count + 1
+  end
+  let offset_after_zero_mv = (low + high)/2*gain*1000
+  let offset_after_zero_mv_given = 0
+  if misses > 0
+    echo "error: the split is outside its window, so offset_after_zero_mv is not given"
+  else
+    if wrong_read > 0
+      echo "error: row 0 did not read back the data written, so offset_after_zero_mv is not given (its search ended at $&offset_after_zero_mv mV)"
+    else
+      if abs(offset_after_zero_mv) > 79.688
+        echo "error: the offset_after_zero_mv search ended at the edge of its span, +-80.0 mV"
+      else
+        echo "offset_after_zero_mv = $&offset_after_zero_mv"
+        let offset_after_zero_mv_given = 1
+      end
     end
   end
 end
@@ -318,7 +364,7 @@ else
   let low = 0
 end
 let count = 1
-while count < 7
+while count < 6
   let middle = (low + high)/2
   let split_gain = middle
   let split_gain_b = -split_gain
@@ -343,7 +389,7 @@ else
   if wrong_read > 0
     echo "error: row 0 did not read back the data written, so bypass_offset_mv is not given (its search ended at $&bypass_offset_mv mV)"
   else
-    if abs(bypass_offset_mv) > 100.800
+    if abs(bypass_offset_mv) > 99.200
       echo "error: the bypass_offset_mv search ended at the edge of its span, +-102.4 mV"
     else
       echo "bypass_offset_mv = $&bypass_offset_mv"

@@ -155,25 +155,25 @@ RD, WR, RS, D, TM, SIGN, MAG and BYP must change only while CLK is low, from 0.3
 
 ## Operation
 
-While CLK is low the bitlines are precharged and equalized. The cross switches stay closed from the access before, or close at the fall of a write, and PS_B holds the drain preset on, so the precharge lifts the drains with the bitlines. When the cancel ramp trips, the cross switches open, and then the offset switches close and TW turns the footer on, so each device of the pair is diode-connected with its source one footer VGS above VSS. Each gate node discharges toward one threshold above the source, so the threshold of each device is stored on its series capacitor. After a write, and while BYP is high, the bypass switches stay closed until the offset switches close, so both gates start the cancel from VDD.
+While CLK is low the bitlines are precharged and equalized. The cross switches stay closed from the access before, or close at the fall of a write, and PS_B holds the drain preset on, so the precharge lifts the drains with the bitlines. In every access the bypass switches close with PS_B and tie each gate node to its own bitline, so both gates and both drains are at VDD before the cancel whatever the access before was. A ramp started by PRE_B times the cancel: when it trips, the cross switches open, and then the offset switches close and TW turns the footer on, so each device of the pair is diode-connected with its source one footer VGS above VSS, and the bypass switches open. Each gate node discharges toward one threshold above the source, so the threshold of each device is stored on its series capacitor.
 
-When CLK rises the offset switches open two gates later, and every later edge is made from the one before it: the cross switches close one gate after OC falls, and PRE_B and SAE rise together one gate after XE_B falls. The tail is a 0.84/0.15 switch above a 2.52/0.5 device, both on SAE, which bound the pair's current. The selected wordline rises after PRE_B, and in a read a dynamic stop node ends it three gates after it rises. LAT comes from a timer started by SAE, whose long NMOS passes about the same current at every corner as the tail does. At LAT the output latch captures the split, and SAE and the footer turn off. The end of the access is taken from the falling edge. The delay testbench prints the order of the access as the time from XE_B falling to SAE rising, which the row access_order holds at zero or more.
+When CLK rises the offset switches open two gates later, and every later edge is made from the one before it: the cross switches close one gate after OC falls, and PRE_B and SAE rise together one gate after XE_B falls. The tail is a 0.84/0.15 switch above a 2.52/0.5 device, both on SAE, which bound the pair's current. The selected wordline rises after PRE_B, and in a read a dynamic stop node ends it five gates after it rises. LAT comes from a timer started by SAE, whose long NMOS passes about the same current at every corner as the tail does, through a light inverter and a NAND with CLK that give LAT a sharp edge and drop it two gates after the fall, ahead of the precharge. At LAT the output latch captures the split, and SAE and the footer turn off. The end of the access is taken from the falling edge. The delay testbench prints the order of the access as the time from XE_B falling to SAE rising, which the row access_order holds at zero or more.
 
-In margin mode (TM high) both injector banks are connected to the bitlines. The tester sets INJ and the code while CLK is low. INJE rises two gates after PRE_B, and SAE waits for it. The gate lines of the selected magnitude bits then step in both banks, and the bottom plates of those bits move from VSS to their bank's rail, which is INJ in the bank chosen by SIGN and VSS in the other. With BYP high the offset switches never close and the bypass switches tie each gate to its bitline, so the pair becomes a plain latch. The bypass switches also close during writes, so a bitline driven to VSS does not pull its gate node below VSS.
+In margin mode (TM high) both injector banks are connected to the bitlines. The tester sets INJ and the code while CLK is low. INJE rises two gates after PRE_B, and SAE waits for it. The gate lines of the selected magnitude bits then step in both banks, and the bottom plates of those bits move from VSS to their bank's rail, which is INJ in the bank chosen by SIGN and VSS in the other. With BYP high the offset switches never close and the bypass switches tie each gate to its bitline, so the pair becomes a plain latch. The bypass switches also close from the rise of a write, so a bitline driven to VSS does not pull its gate node below VSS.
 
 ## Testbenches
 
 | Testbench | Deck | What it does |
 |---|---|---|
 | column | benches/column.sp | from power-up, writes a checkerboard into the 16 rows, reads each row with an idle cycle after it, then does the same with the inverse. A pass then reads the 16 rows in consecutive cycles, so reads of opposite data run back to back at 200 MHz. Two passes read the even rows and then the odd rows, first in consecutive cycles and then with an idle cycle after each read, so reads of equal data follow each other. Last, each row is written (1, 1, 0, 0, 1, 0, 0, 1, repeated) and read in the next cycle, and the 16 rows are read again in consecutive cycles. DOUT is checked 0.1 ns after the rise of the next read, or of the second cycle on where an idle cycle or a write follows the read, ahead of any LAT. Prints errors over all passes, errors_same_data over the two passes of equal data and errors_after_write over the last two passes, read_energy_pj and each supply group's energy averaged over the 48 reads of the first three passes, gate_min_v, wordline_low_max_v and bitline_min_v, the lowest bitline in a read access |
-| offset | benches/offset.sp | one run a mismatch sample, at the normal load. Row 0 is written and read back, and the measured read follows in the next cycle with no row selected. An idle cycle in place of the measured read calibrates the split per volt of bench step. Binary searches then find the step at which DOUT flips, with cancellation on after a write and read of 1 and after a write and read of 0 (9 reads over 80 mV either side, 0.31 mV resolution), and with BYP high in every cycle after a write and read of 1 (7 reads over 102.4 mV either side, 1.6 mV), at a 25 ps step limit (note on the offset testbench's time step). BYP is held high through the first access. Prints offset_after_one_mv and offset_after_zero_mv, history_mv (the first less the second), offset_mv (whichever of the two lies further from zero, with its sign) and bypass_offset_mv, each a split BL - BLB at which DOUT flips. A search that ends at the edge of its span, a step outside its window or a cell read that does not return the data written gives an error in place of the figure, and offset_mv needs both searches with cancellation |
+| offset | benches/offset.sp | one run a mismatch sample, at the normal load. Row 0 is written and read back, and the measured read follows in the next cycle with no row selected. An idle cycle in place of the measured read calibrates the split per volt of bench step. Binary searches then find the step at which DOUT flips, with cancellation on after a write and read of 1 (9 reads over 80 mV either side, 0.31 mV resolution), and with BYP high in every cycle after a write and read of 1 (6 reads over 102.4 mV either side, 3.2 mV), at a 25 ps step limit (note on the offset testbench's time step). After a write and read of 0 the measured read is first tried one step either side of the interval found after a read of 1. Where DOUT flips between the two, the flip points agree within 0.47 mV and the first is given for both. Otherwise a second search of 9 reads finds it. BYP is held high through the first access. Prints offset_after_one_mv and offset_after_zero_mv, history_mv (the first less the second), offset_mv (whichever of the two lies further from zero, with its sign) and bypass_offset_mv, each a split BL - BLB at which DOUT flips. A search that ends at the edge of its span, a step outside its window or a cell read that does not return the data written gives an error in place of the figure, and offset_mv needs both searches with cancellation |
 | delay | benches/delay.sp | normal-load reads of +30, -30, +30 and -30 mV with no row selected, then a write of 0 and a read of +30 mV right after it, the split set by an idle-cycle calibration in the same run. glasense/measure.py reads the last three reads from the raw file and prints sense_delay_ns (release to 90% DOUT swing), split_at_lat_mv, gain_at_lat (split at LAT over 30 mV), residual_mv (split at release) and access_order_ns (XE_B falling to SAE rising, each through VDD/2), each the worst of the three |
 | inject | benches/inject.sp | the 30 nonzero codes in idle cycles with TM high, each split read 1 ns after the rise. Prints worst_error_pct against code times 2 mV |
 | cancel | benches/cancel.sp | a write and the cancel after it, then each diode loop broken at a copy of its offset switch with a Tian probe and biased at its current at the end of cancel. Prints phase_margin_deg, unity_gain_mhz and loop_dc_gain_db of the worse loop, phase_margin_10x_deg, and phase_margin_held_deg with the drain held at VDD. It includes the schematic precharge and amplifier, because the loop is broken at a copy of the offset switch, which the flat extracted core does not have, so this row alone reads the schematic amplifier |
 | core_delay | benches/core_delay.sp | in signoff/core.toml: the delay testbench's reads on the extracted core with the schematic control, bitcells, row drivers and write driver around it. Prints the same figures as the delay testbench |
 | offset_margin | benches/offset_margin.sp | the offset searches in margin mode, with the split from the injector at code +15 and the INJ level as the search variable |
 | delay_margin | benches/delay_margin.sp | margin-mode reads at codes +15, -15, +15 and -15, measured as in the delay testbench |
-| model | glasense/model_bench.py | a command testbench. It runs its own copy of the delay testbench on the extracted core (benches/model_sense.sp), times release to tail and LAT to DOUT and the gain of each read, then runs the amplifier of each read at its tail-step operating point (benches/model_amplifier.sp, hand-written) for the admittance of half the latch, CL and the offset switches' capacitance and a .noise spectrum. Prints delay_error_pct against the extracted core, residual_offset_mv and noise_estimate_mv, which is an estimate |
+| model | glasense/model_bench.py | a command testbench. It runs its own copy of the delay testbench on the extracted core (benches/model_sense.sp), times release to tail and LAT to DOUT and the gain of each read, then runs the amplifier of each read at the operating points of the start, middle and end of its regeneration (benches/model_amplifier.sp, hand-written) for the admittance of half the latch, and at the start for CL, the offset switches' capacitance and a .noise spectrum. Prints delay_error_pct against the extracted core, residual_offset_mv and noise_estimate_mv, which is an estimate |
 | search | benches/search.sp | the margin search, compiled by Icarus from rtl/margin_search.sv and the wrapper benches/search_cosim.sv (`make cosim`), drives the column through d_cosim from reset to done, with INJ at 91.5 mV and no mismatch. Prints flip_code and every read |
 | logic | rtl/tb/run.py | a command testbench: the self-checking Icarus testbench of the search around a behavioural column, and the reset test. Prints failures and unknown_outputs |
 | flow | flow/run.py | a command testbench: the stock OpenROAD flow on sky130hd with slow and fast corners, then the routed block timed with a 5% derate. Prints route_violations, slack_slow_ns and slack_fast_ns |
