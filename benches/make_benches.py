@@ -31,6 +31,10 @@ OFF_LEVEL = 0.7
 CHECK_AFTER = 0.1
 # data of the column testbench's write-and-read pass, with equal data next to each other
 PATTERN = [1, 1, 0, 0, 1, 0, 0, 1]
+# reads of the offset testbench's searches with cancellation (0.31 mV over +-80 mV) and bypassed
+# (3.2 mV over +-102.4 mV)
+SEARCH_READS = 9
+BYPASS_READS = 6
 # clock low phase of the long_low testbench, ns
 LONG_LOW_NS = 10000.0
 # The margin search leaves reset SEARCH_RESET_CYCLES cycles after power-up. Its outputs leave d_cosim
@@ -154,9 +158,8 @@ def place_split(cycle):
             "end"]
 
 
-def calibrate_split(cycle, reversed_split=None):
-    """Lines that read the split per volt in an idle cycle and check that the step starts after release,
-    against the split of a step of the other sign where one is given."""
+def calibrate_split(cycle):
+    """Lines that read the split per volt in an idle cycle and check that the step starts after release."""
     start = rise(cycle) - 0.2
     return ["let difference = v(xcol.bl)-v(xcol.blb)", "let applied = v(spl)-v(splb)",
             f"meas tran cal find difference at={rise(cycle) + SAMPLE:.3f}n",
@@ -168,8 +171,7 @@ def calibrate_split(cycle, reversed_split=None):
             "  let misses = misses + 1",
             "  echo \"error: the split starts at $stepped s, before release at $released s\"",
             "end",
-            f"let gain = $split/{CAL_VOLTS}" if reversed_split is None else
-            f"let gain = (($split) - ({reversed_split}))/{2 * CAL_VOLTS}",
+            f"let gain = $split/{CAL_VOLTS}",
             "echo \"calibration: $&gain volt of split per volt of step\""]
 
 
@@ -364,183 +366,248 @@ def inject_bench():
     return "\n".join(lines) + "\n"
 
 
-def search(mode, span, check, reads):
-    """Binary search of some reads for the flip point of DOUT, the first read already made and in $level,
-    the check of its cell read in wrong_read."""
-    # a flip point outside the span leaves the search at its edge, which is no result
-    edge = (span - 2 * span / 2 ** reads) * 1000
-    return [f"let low = -{span}/gain", f"let high = {span}/gain",
-            "if $level > half", "  let high = 0", "else", "  let low = 0", "end",
-            "let count = 1",
-            f"while count < {reads}", "  let middle = (low + high)/2", "  alterparam amplitude=$&middle", "  reset", "  run",
-            f"  meas tran out find v(dout) at={check:.3f}n", "  set level = $&out", "  setplot const",
-            "  if $level > half",
-            "    let high = middle", "  else", "    let low = middle", "  end", "  let count = count + 1", "end",
-            f"let {mode} = (low + high)/2*gain*1000", f"let {mode}_given = 0",
-            "if misses > 0",
-            f"  echo \"error: the split is outside its window, so {mode} is not given\"",
-            "else",
-            "  if wrong_read > 0",
-            f"    echo \"error: row 0 did not read back the data written, so {mode} is not given "
-            f"(its search ended at $&{mode} mV)\"",
-            "  else",
-            f"    if abs({mode}) > {edge:.3f}",
-            f"      echo \"error: the {mode} search ended at the edge of its span, +-{span * 1000:.1f} mV\"",
-            "    else", f"      echo \"{mode} = $&{mode}\"", f"      let {mode}_given = 1", "    end", "  end", "end"]
-
-
-def scaled_inputs(lines, names):
-    """Each named input as a unit source scaled by an E source, whose gain alter can set."""
-    out = []
-    for line in lines:
-        for name in names:
-            source = line.split()[:3]
-            if len(source) == 3 and source[0] == f"V{name}" and source[2] == "0":
-                line = line.replace(f"V{name} {source[1]} 0 ", f"V{name} {name.lower()}_unit 0 ", 1)
-                out += [line, f"E{name} {source[1]} 0 {name.lower()}_unit 0 1"]
-                break
-        else:
-            out.append(line)
-    return out
-
-
-def scaled_split(cycle):
-    """Bench split on BL and BLB, a unit step whose onset and scale alter sets, through 1 kOhm."""
-    on, off = rise(cycle), fall(cycle) + SPLIT_RETURN
-    return ["* split through 1 fF on each bitline, stepped through 1 kOhm",
-            f"VSPLU spl_unit 0 pwl(0 0 {on:.3f}n 0 {on + SPLIT_EDGE:.3f}n 0.5 {off:.3f}n 0.5 {off + SPLIT_EDGE:.3f}n 0)",
-            "ESPL spl_src 0 spl_unit 0 0", "RSPL spl_src spl 1k", "CSPL xcol.bl spl 1f",
-            "ESPLB splb_src 0 spl_unit 0 0", "RSPLB splb_src splb 1k", "CSPLB xcol.blb splb 1f", ""]
-
-
-def altered(lines, cycle):
-    """Control lines with every parameter change made by alter, so no run needs a reset."""
-    on, off = rise(cycle), fall(cycle) + SPLIT_RETURN
-    out = []
-    for line in lines:
-        indent = line[:len(line) - len(line.lstrip())]
-        text = line.strip()
-        if text == "reset":
-            continue
-        if text.startswith("alterparam read="):
-            out.append(f"{indent}alter @erd[gain] = {text.split('=', 1)[1]}")
-        elif text.startswith("alterparam byp="):
-            out.append(f"{indent}alter @ebyp[gain] = {text.split('=', 1)[1]}")
-        elif text.startswith("alterparam data="):
-            out.append(f"{indent}alter @ed[gain] = {text.split('=', 1)[1]}")
-        elif text.startswith("alterparam amplitude="):
-            value = text.split("=", 1)[1]
-            out += [f"{indent}let split_gain = {value.replace('$&', '')}", f"{indent}let split_gain_b = -split_gain",
-                    f"{indent}alter @espl[gain] = $&split_gain", f"{indent}alter @esplb[gain] = $&split_gain_b"]
-        elif text == "alterparam onset=$&onset":
-            out += [f"{indent}let split_on = onset + {on:.3f}e-9", f"{indent}let split_up = onset + {on + SPLIT_EDGE:.3f}e-9",
-                    f"{indent}alter @vsplu[pwl] = [ 0 0 $&split_on 0 $&split_up 0.5 {off:.3f}n 0.5 "
-                    f"{off + SPLIT_EDGE:.3f}n 0 ]"]
-        else:
-            out.append(line)
-    return out
-
-
-def first_read(data, check):
-    """Lines that keep DOUT of a search's first read and check the cell read of cycle 1 before it."""
-    condition = "$cell < half" if data else "$cell > half"
-    return [f"meas tran out find v(dout) at={check:.3f}n", f"meas tran cell find v(dout) at={fall(1) + 1.5:.3f}n",
-            "set level = $&out", "set cell = $&cell", "setplot const", "let wrong_read = 0",
-            f"if {condition}", "  let wrong_read = 1",
-            f"  echo \"error: row 0 read DOUT $cell V after a write of {data}\"", "end"]
+def offset_schedule():
+    """Accesses of the offset testbench: (kind, data, BYP) a cycle, and the cycles of each search."""
+    schedule = [("write", 1, 0), ("cell", 1, 0), ("measured", 1, 0)]
+    plan = {"placement": 2}
+    for sign in ("plus", "minus"):
+        schedule += [("calibration", 1, 0)]
+        plan[f"calibration_{sign}"] = len(schedule) - 1
+    plan["after_one"] = [2]
+    for _ in range(SEARCH_READS - 1):
+        schedule += [("cell", 1, 0), ("measured", 1, 0)]
+        plan["after_one"].append(len(schedule) - 1)
+    schedule += [("cell", 1, 1), ("measured", 1, 1)]
+    plan["bypass"] = [len(schedule) - 1]
+    for _ in range(BYPASS_READS - 1):
+        schedule += [("cell", 1, 1), ("measured", 1, 1)]
+        plan["bypass"].append(len(schedule) - 1)
+    schedule += [("write", 0, 0), ("cell", 0, 0), ("measured", 0, 0), ("cell", 0, 0), ("measured", 0, 0)]
+    plan["interval"] = [len(schedule) - 3, len(schedule) - 1]
+    plan["after_zero"] = []
+    for _ in range(SEARCH_READS):
+        schedule += [("cell", 0, 0), ("measured", 0, 0)]
+        plan["after_zero"].append(len(schedule) - 1)
+    schedule += [("cell", 0, 0)]
+    return schedule, plan
 
 
 def offset_bench():
-    """Flip-point searches at the normal load after a write and a read of 1 or 0, with cancellation on and
-    bypassed, scaled by an idle-cycle calibration."""
-    cycles = 3
-    measured = 2
+    """Flip-point searches at the normal load, each read following a read of a written cell, with cancellation
+    on after a 1 and after a 0 and bypassed, scaled by an idle-cycle calibration, in one transient."""
+    schedule, plan = offset_schedule()
+    cycles = len(schedule)
     program = program_of(cycles)
-    program["WR"][0] = 1
-    program["D"][0] = 1
-    program["RS0"][0] = program["RS0"][1] = 1
-    program["RD"][measured] = 1
-    program["BYP"][1] = program["BYP"][measured] = 1
-    lines = scaled_inputs(header("glasense offset", cycles, program), ["RD", "BYP", "D"])
+    for cycle, (kind, data, bypass) in enumerate(schedule):
+        program["BYP"][cycle] = bypass
+        program["D"][cycle] = data
+        program["WR"][cycle] = 1 if kind == "write" else 0
+        program["RD"][cycle] = 1 if kind in ("cell", "measured") else 0
+        program["RS0"][cycle] = 1 if kind in ("write", "cell") else 0
+    lines = header("glasense offset", cycles, program)
+    stepped = [cycle for cycle, (kind, _, _) in enumerate(schedule) if kind in ("measured", "calibration")]
+    lines += ["* split through 1 fF on each bitline, a unit step in each measured and calibration cycle,",
+              "* its onset and each cycle's gain set by alter while the run is stopped",
+              f"VSPLU spl_unit 0 pwl({split_points(stepped, {})})",
+              "ESPL spl_src 0 spl_unit 0 0", "RSPL spl_src spl 1k", "CSPL xcol.bl spl 1f",
+              "ESPLB splb_src 0 spl_unit 0 0", "RSPLB splb_src splb 1k", "CSPLB xcol.blb splb 1f", ""]
 
-    # Put the cell read's RD in series with the measured cycle's, so that alter can make the measured
-    # cycle idle and leave the cell read in place. Both edges fall at the same time, so RD stays high.
-    index = lines.index("ERD rd_src 0 rd_unit 0 1")
-    lines[index:index + 1] = ["ERD rd_src rd_cell rd_unit 0 1", f"VRDCELL rd_cell 0 pwl({pwl([0, 1, 0])})"]
-    lines += scaled_split(measured)
-
-    # DOUT is held by the set-reset latch after the clock falls, so read it in the next low phase.
-    # Near the flip point at ss the latch is still resolving 0.3 ns after the fall.
-    check = fall(measured) + 1.5
-    short = rise(measured) + SAMPLE + 0.5
     # A step limit of 25 ps moves no flip point by more than 0.2 mV against 12.5 ps, where 100 ps
     # moved one at ss by 3.6 mV and 50 ps one by 0.29 mV (note on the offset testbench's time step).
-    lines += [".param inj=0", f".tran 25p {check + 0.1:.1f}n",
-              ".save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(xcol.sae) v(spl) v(splb)",
+    end = rise(cycles) + CHECK_AFTER + 0.1
+    lines += [".param inj=0", f".tran 25p {end:.3f}n",
+              ".save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.oc) v(xcol.pre_b) v(spl) v(splb)",
               "", ".control",
               "* offset_mv is the split BL - BLB at which DOUT flips, so DOUT reads 1 above it",
-              "* results of each run live in its own plot, so the searches keep their state in const",
-              "* Every change between runs is made by alter rather than alterparam, because the reset",
-              "* that alterparam needs reloads the whole deck and cost half of each sample's time."]
-    control = split_levels()
+              "* One transient serves every search: it stops after each measured read, whose DOUT sets the",
+              "* next read's split, so no run repeats the write and the cell read before a measured read."]
+    lines += split_levels() + ["let cal_volts = " + str(CAL_VOLTS), "let started = 0"]
 
-    # Nine reads resolve 0.31 mV over +-80 mV with cancellation.
-    control += ["* search with BYP=0 after a read of 1, its first read with no split also placing the split",
-                "alterparam byp=0", "alterparam data=1", "alterparam read=1", "alterparam amplitude=0", "reset", "run"]
-    control += time_split(measured) + first_read(1, check) + place_split(measured)
-    # Step the calibration either way and take half the difference, because after the cell read the
-    # pair moves the bitlines of an idle cycle by a few mV by itself, which a single step would count.
-    control += ["* calibrate the split in an idle cycle, run only as far as its sample",
-                "alterparam read=0", f"alterparam amplitude=-{CAL_VOLTS}", "reset", f"tran 25p {short:.1f}n",
-                "let difference = v(xcol.bl)-v(xcol.blb)",
-                f"meas tran cal find difference at={rise(measured) + SAMPLE:.3f}n", "set reversed = $&cal",
-                f"alterparam amplitude={CAL_VOLTS}", "reset", f"tran 25p {short:.1f}n"]
-    control += calibrate_split(measured, "$reversed") + ["alterparam read=1"]
-    control += search("offset_after_one_mv", 0.080, check, 9)
+    # place the split at PRE_B of the first measured read, which has none
+    placement = plan["placement"]
+    lines += ["* place the split from the first measured read, which has none"]
+    lines += stop_at(check_time(placement))
+    lines += [f"meas tran precharge_off when v(xcol.pre_b)=off_level rise=1 from={rise(placement) - 0.2:.3f}n",
+              f"let onset = precharge_off - {rise(placement):.3f}e-9",
+              f"meas tran out_{placement} find v(dout) at={check_time(placement):.3f}n", f"let first_level = out_{placement}"]
+    lines += alter_split(stepped, "onset", [])
+    lines += set_gain("cal_volts")
 
-    # Read after a read of 0 one step either side of the interval found after a read of 1. Where
-    # DOUT flips between them, the two flip points agree within 1.5 steps (0.47 mV) and the nine
-    # reads of a second search are saved, which keeps the testbench's cost near two reads a sample.
-    control += ["* try the interval found after a read of 1, widened by a step, with a read of 0 before the measured read",
-                "let interval_low = 2*low - high", "let interval_high = 2*high - low",
-                "alterparam data=0", "alterparam amplitude=$&interval_low", "reset", "run"]
-    control += first_read(0, check) + ["set below = $level", "let wrong_below = wrong_read",
-                                       "alterparam amplitude=$&interval_high", "reset", "run"]
-    control += first_read(0, check) + ["set above = $level", "let wrong_read = wrong_read + wrong_below"]
-    control += ["if $below < half and $above > half and wrong_read < 0.5",
-                "  let offset_after_zero_mv = offset_after_one_mv",
-                "  let offset_after_zero_mv_given = offset_after_one_mv_given",
-                "  echo \"after a read of 0 DOUT flips within a step of the interval found after a read of 1\"",
-                "  if offset_after_zero_mv_given > 0",
-                "    echo \"offset_after_zero_mv = $&offset_after_zero_mv\"",
-                "  end",
-                "else",
-                "  * search with BYP=0 after a read of 0, its first read with no split",
-                "  alterparam amplitude=0", "  reset", "  run"]
-    control += ["  " + line for line in first_read(0, check) + search("offset_after_zero_mv", 0.080, check, 9)]
-    control += ["end"]
+    # calibrate with a step of each sign in idle cycles
+    plus, minus = plan["calibration_plus"], plan["calibration_minus"]
+    lines += ["* calibrate the split in two idle cycles, a step of each sign, and take half the difference,",
+              "* because after a read the pair moves the bitlines of an idle cycle by itself"]
+    lines += stop_at(check_time(plus)) + set_gain("-cal_volts")
+    lines += stop_at(check_time(minus))
+    lines += ["let difference = v(xcol.bl)-v(xcol.blb)",
+              f"meas tran cal_plus find difference at={rise(plus) + SAMPLE:.3f}n",
+              f"meas tran cal_minus find difference at={rise(minus) + SAMPLE:.3f}n",
+              "let gain = (cal_plus - cal_minus)/(2*cal_volts)",
+              "echo \"calibration: $&gain volt of split per volt of step\""]
 
-    control += ["* offset_mv is the one of the two flip points further from zero",
-                "let history_mv = offset_after_one_mv - offset_after_zero_mv",
-                "let offset_mv = offset_after_one_mv",
-                "if abs(offset_after_zero_mv) > abs(offset_after_one_mv)",
-                "  let offset_mv = offset_after_zero_mv",
-                "end",
-                "if offset_after_one_mv_given + offset_after_zero_mv_given < 2",
-                "  echo \"error: the search after a read of 1 or of 0 gave no flip point, so offset_mv is not given\"",
-                "else",
-                "  echo \"history_mv = $&history_mv\"",
-                "  echo \"offset_mv = $&offset_mv\"",
-                "end"]
+    # search after a read of 1
+    lines += ["* search after a read of 1, its first read the placement read"]
+    lines += search_reads("offset_after_one_mv", plan["after_one"], 0.080, "first_level")
 
-    # The bypassed figure has no limit, so six reads resolve 3.2 mV over +-102.4 mV, which keeps
-    # an extracted sample short. PRE_B rises earlier with BYP high, so the split is placed again.
-    control += ["* search with BYP=1 after a read of 1, its first read with no split also placing the split",
-                "alterparam byp=1", "alterparam data=1", "alterparam amplitude=0", "reset", "run"]
-    control += time_split(measured) + first_read(1, check) + place_split(measured)
-    control += search("bypass_offset_mv", 0.1024, check, 6)
-    lines += altered(control, measured) + [".endc", ".end"]
+    # search with BYP high, its first read with no split placing the split again
+    bypass = plan["bypass"]
+    lines += ["* search with BYP high, each read after a read of 1; PRE_B rises earlier with BYP high,",
+              "* so its first read, with no split, places the split again"] + set_gain("0")
+    lines += stop_at(check_time(bypass[0]))
+    lines += [f"meas tran precharge_bypass when v(xcol.pre_b)=off_level rise=1 from={rise(bypass[0]) - 0.2:.3f}n",
+              f"let onset_bypass = precharge_bypass - {rise(bypass[0]):.3f}e-9",
+              f"meas tran out_{bypass[0]} find v(dout) at={check_time(bypass[0]):.3f}n", f"let bypass_level = out_{bypass[0]}"]
+    lines += alter_split(stepped, "onset", bypass)
+    lines += search_reads("bypass_offset_mv", bypass, 0.1024, "bypass_level")
+
+    # after a read of 0, try the interval found after a read of 1, widened by a step
+    low_read, high_read = plan["interval"]
+    lines += ["* after a write and read of 0, read one step either side of the interval found after a read",
+              "* of 1; where DOUT flips between them the two flip points agree within 1.5 steps (0.47 mV)",
+              "let interval_low = 2*one_low - one_high", "let interval_high = 2*one_high - one_low"]
+    lines += set_gain("interval_low") + stop_at(check_time(low_read))
+    lines += [f"meas tran below find v(dout) at={check_time(low_read):.3f}n"]
+    lines += set_gain("interval_high") + stop_at(check_time(high_read))
+    lines += [f"meas tran above find v(dout) at={check_time(high_read):.3f}n"]
+    lines += check_cells(schedule, plan["interval"][-1])
+    lines += ["if below < half and above > half and wrong_cells < 0.5",
+              "  let offset_after_zero_mv = offset_after_one_mv",
+              "  let offset_after_zero_mv_given = offset_after_one_mv_given",
+              "  echo \"after a read of 0 DOUT flips within a step of the interval found after a read of 1\"",
+              "else",
+              "  * search after a read of 0, its first read with no split"]
+    lines += ["  " + line for line in set_gain("0") + stop_at(check_time(plan["after_zero"][0]))]
+    zero = plan["after_zero"][0]
+    lines += ["  " + line for line in [f"meas tran out_{zero} find v(dout) at={check_time(zero):.3f}n",
+                                       f"let zero_level = out_{zero}"]]
+    lines += ["  " + line for line in search_reads("offset_after_zero_mv", plan["after_zero"], 0.080, "zero_level")]
+    lines += ["  " + line for line in check_cells(schedule, cycles - 1)]
+    lines += ["end"]
+
+    # check every split's window against its own read's PRE_B and release
+    last = plan["after_zero"][-1]
+    lines += ["* check each step against the PRE_B and release of its own cycle"]
+    for cycle in stepped:
+        check = window_check(cycle, bypass, schedule[cycle][0] == "calibration")
+        lines += [f"if time[length(time)-1] > {rise(cycle) + 1.5:.3f}e-9"] + ["  " + line for line in check] + ["end"]
+
+    # report
+    lines += ["* offset_mv is the one of the two flip points further from zero",
+              "if misses > 0 or wrong_cells > 0",
+              "  echo \"error: a split left its window or a cell read returned the wrong data, so no offset is given\"",
+              "else",
+              "  if offset_after_one_mv_given > 0", "    echo \"offset_after_one_mv = $&offset_after_one_mv\"", "  end",
+              "  if offset_after_zero_mv_given > 0", "    echo \"offset_after_zero_mv = $&offset_after_zero_mv\"", "  end",
+              "  if offset_after_one_mv_given + offset_after_zero_mv_given < 2",
+              "    echo \"error: the search after a read of 1 or of 0 gave no flip point, so offset_mv is not given\"",
+              "  else",
+              "    let history_mv = offset_after_one_mv - offset_after_zero_mv",
+              "    let offset_mv = offset_after_one_mv",
+              "    if abs(offset_after_zero_mv) > abs(offset_after_one_mv)",
+              "      let offset_mv = offset_after_zero_mv",
+              "    end",
+              "    echo \"history_mv = $&history_mv\"",
+              "    echo \"offset_mv = $&offset_mv\"",
+              "  end",
+              "  if bypass_offset_mv_given > 0", "    echo \"bypass_offset_mv = $&bypass_offset_mv\"", "  end",
+              "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def check_time(cycle):
+    """Time at which DOUT of a read is checked: just after the next rise, ahead of the next LAT, ns."""
+    return rise(cycle + 1) + CHECK_AFTER
+
+
+def split_points(stepped, onsets):
+    """PWL text of the unit split step in each listed cycle, at its onset (s) or at the rise."""
+    points = ["0 0"]
+    for cycle in stepped:
+        on = rise(cycle) * 1e-9 + onsets.get(cycle, 0.0)
+        off = (fall(cycle) + SPLIT_RETURN) * 1e-9
+        points.append(f"{on:.6e} 0 {on + SPLIT_EDGE * 1e-9:.6e} 0.5 {off:.6e} 0.5 {off + SPLIT_EDGE * 1e-9:.6e} 0")
+    return " ".join(points)
+
+
+def alter_split(stepped, name, bypass):
+    """Control lines that rewrite the split's PWL with each step at PRE_B of its own mode."""
+    points = ["0", "0"]
+    lines = []
+    for number, cycle in enumerate(stepped):
+        onset = f"{name}_bypass" if cycle in bypass else name
+        lines.append(f"let step_on_{number} = {rise(cycle):.3f}e-9 + {onset}")
+        points += [f"$&step_on_{number}", "0", f"$&step_up_{number}", "0.5",
+                   f"{fall(cycle) + SPLIT_RETURN:.3f}e-9", "0.5", f"{fall(cycle) + SPLIT_RETURN + SPLIT_EDGE:.3f}e-9", "0"]
+        lines.append(f"let step_up_{number} = step_on_{number} + {SPLIT_EDGE}e-9")
+    if not bypass:
+        lines.append(f"let {name}_bypass = {name}")
+    return lines + [f"alter @vsplu[pwl] = [ {' '.join(points)} ]"]
+
+
+def set_gain(value):
+    """Control lines that set the split of the next stepped cycle, BL up and BLB down."""
+    return [f"let split_gain = {value}", "let split_gain_b = -split_gain",
+            "alter @espl[gain] = $&split_gain", "alter @esplb[gain] = $&split_gain_b"]
+
+
+def stop_at(time_ns):
+    """Control lines that run on to time_ns, starting the transient on the first call."""
+    return ["delete all", f"stop when time > {time_ns:.3f}e-9", "if started > 0", "  resume", "else",
+            "  let started = 1", "  run", "end"]
+
+
+def search_reads(mode, cycles, span, first):
+    """Binary search over the listed measured cycles, the first already read into the vector first."""
+    # a flip point outside the span leaves the search at its edge, which is no result
+    reads = len(cycles)
+    edge = (span - 2 * span / 2 ** reads) * 1000
+    lines = [f"let low = -{span}/gain", f"let high = {span}/gain",
+             f"if {first} > half", "  let high = 0", "else", "  let low = 0", "end"]
+    for cycle in cycles[1:]:
+        lines += ["let middle = (low + high)/2"] + set_gain("middle") + stop_at(check_time(cycle))
+        lines += [f"meas tran out_{cycle} find v(dout) at={check_time(cycle):.3f}n",
+                  f"if out_{cycle} > half", "  let high = middle", "else", "  let low = middle", "end"]
+    prefix = {"offset_after_one_mv": "one_", "bypass_offset_mv": "bypass_", "offset_after_zero_mv": "zero_"}[mode]
+    return lines + [f"let {prefix}low = low", f"let {prefix}high = high",
+                    f"let {mode} = (low + high)/2*gain*1000", f"let {mode}_given = 0",
+                    f"if abs({mode}) > {edge:.3f}",
+                    f"  echo \"error: the {mode} search ended at the edge of its span, +-{span * 1000:.1f} mV\"",
+                    "else", f"  let {mode}_given = 1", "end"]
+
+
+def check_cells(schedule, through):
+    """Control lines that count the cell reads up to a cycle that did not return the data written."""
+    lines = ["let wrong_cells = 0"]
+    for cycle, (kind, data, _) in enumerate(schedule[:through + 1]):
+        if kind != "cell":
+            continue
+        lines += [f"meas tran cell_{cycle} find v(dout) at={check_time(cycle):.3f}n",
+                  f"if cell_{cycle} {'<' if data else '>'} half", "  let wrong_cells = wrong_cells + 1",
+                  f"  echo \"error: row 0 read DOUT $&cell_{cycle} V in cycle {cycle} after a write of {data}\"", "end"]
+    return lines
+
+
+def window_check(cycle, bypass, idle):
+    """Control lines that count a step of one cycle that starts before release or, in a read, ends too late
+    after PRE_B. With BYP high OC never rises, so there is no release edge, and a calibration cycle is
+    idle, so its split is read 1 ns after the rise and PRE_B does not bound it."""
+    start = rise(cycle) - 0.2
+    onset = "onset_bypass" if cycle in bypass else "onset"
+    lines = [f"let split_end = {rise(cycle):.3f}e-9 + {onset} + {SPLIT_EDGE}e-9",
+             f"let split_start = {rise(cycle):.3f}e-9 + {onset}"]
+    if idle:
+        lines.append(f"let precharge_{cycle} = split_end")
+    else:
+        lines.append(f"meas tran precharge_{cycle} when v(xcol.pre_b)=off_level rise=1 from={start:.3f}n")
+    if cycle in bypass:
+        lines.append(f"let release_{cycle} = split_start")
+    else:
+        lines.append(f"meas tran release_{cycle} when v(xcol.oc)=half fall=1 from={start:.3f}n")
+    return lines + [
+            f"if split_end > precharge_{cycle} + {TAU_NS / 10:.4f}e-9 or split_start < release_{cycle}",
+            "  let misses = misses + 1",
+            f"  echo \"error: the split of cycle {cycle} leaves its window\"",
+            "end"]
 
 
 def offset_margin_bench():

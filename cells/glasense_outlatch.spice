@@ -2,8 +2,8 @@
 .subckt glasense_outlatch BL BLB LAT DOUT VDD VSS
 
 * CVSL inputs and foot
-XNIL XQB BL F VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 4x area, 6.8 mV sigma of difference, short for speed at ss
-XNIR XQ BLB F VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ matches XNIL
+XNIL XQB BL F VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ low threshold, decides within the access at ss with both bitlines near 1 V; 4x area, short for speed
+XNIR XQ BLB F VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ matches XNIL
 XNF F LAT VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.58 ps=7.58 $ foot, 8x, takes 0.1 ns off the latch at ss
 
 * The bitlines sit near 1.2 V when LAT fires, so both inputs conduct. An NMOS cross pair

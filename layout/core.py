@@ -617,7 +617,7 @@ AMP_SIZES = {
     "XMF": (0.5, 0.5), "XMTW": (0.42, 0.15), "XMT": (0.84, 0.15), "XMTL": (2.52, 0.5),
     "XCL1": 3.7,
 }
-LOW_THRESHOLD = {"XMF", "XSP1", "XRP1"}
+LOW_THRESHOLD = {"XMF", "XSP1", "XRP1", "XNIL", "XNIR"}
 
 
 def sized(table, name, left, gate, right, supply, pad="auto"):

@@ -166,7 +166,7 @@ In margin mode (TM high) both injector banks are connected to the bitlines. The 
 | Testbench | Deck | What it does |
 |---|---|---|
 | column | benches/column.sp | from power-up, writes a checkerboard into the 16 rows, reads each row with an idle cycle after it, then does the same with the inverse. A pass then reads the 16 rows in consecutive cycles, so reads of opposite data run back to back at 200 MHz. Two passes read the even rows and then the odd rows, first in consecutive cycles and then with an idle cycle after each read, so reads of equal data follow each other. Last, each row is written (1, 1, 0, 0, 1, 0, 0, 1, repeated) and read in the next cycle, and the 16 rows are read again in consecutive cycles. DOUT is checked 0.1 ns after the rise of the next read, or of the second cycle on where an idle cycle or a write follows the read, ahead of any LAT. Prints errors over all passes, errors_same_data over the two passes of equal data and errors_after_write over the last two passes, read_energy_pj and each supply group's energy averaged over the 48 reads of the first three passes, gate_min_v, wordline_low_max_v and bitline_min_v, the lowest bitline in a read access |
-| offset | benches/offset.sp | one run a mismatch sample, at the normal load. Row 0 is written and read back, and the measured read follows in the next cycle with no row selected. An idle cycle in place of the measured read calibrates the split per volt of bench step. Binary searches then find the step at which DOUT flips, with cancellation on after a write and read of 1 (9 reads over 80 mV either side, 0.31 mV resolution), and with BYP high in every cycle after a write and read of 1 (6 reads over 102.4 mV either side, 3.2 mV), at a 25 ps step limit (note on the offset testbench's time step). After a write and read of 0 the measured read is first tried one step either side of the interval found after a read of 1. Where DOUT flips between the two, the flip points agree within 0.47 mV and the first is given for both. Otherwise a second search of 9 reads finds it. BYP is held high through the first access. Prints offset_after_one_mv and offset_after_zero_mv, history_mv (the first less the second), offset_mv (whichever of the two lies further from zero, with its sign) and bypass_offset_mv, each a split BL - BLB at which DOUT flips. A search that ends at the edge of its span, a step outside its window or a cell read that does not return the data written gives an error in place of the figure, and offset_mv needs both searches with cancellation |
+| offset | benches/offset.sp | one transient a mismatch sample, at the normal load. Row 0 is written with 1 and every measured read, with no row selected, follows a read of row 0 in the cycle before. The run stops after each measured read, and its DOUT sets the split of the next. The first measured read has no split and places the step at PRE_B, and two idle cycles calibrate the split per volt of bench step, with a step of each sign. A binary search of 9 reads over 80 mV either side (0.31 mV) then finds the split at which DOUT flips with cancellation on after a read of 1, and one of 6 reads over 102.4 mV either side (3.2 mV) with BYP high. Row 0 is then written with 0, and two measured reads try the interval of the first search widened by a step: where DOUT flips between them the flip points after a read of 1 and of 0 agree within 0.47 mV, and otherwise a second search of 9 reads finds the second. Step limit 25 ps (note on the offset testbench's time step). Prints offset_after_one_mv and offset_after_zero_mv, history_mv (the first less the second), offset_mv (whichever of the two lies further from zero, with its sign) and bypass_offset_mv, each a split BL - BLB at which DOUT flips. A search that ends at the edge of its span, a step outside its window or a cell read that does not return the data written gives an error in place of the figures |
 | delay | benches/delay.sp | normal-load reads of +30, -30, +30 and -30 mV with no row selected, then a write of 0 and a read of +30 mV right after it, the split set by an idle-cycle calibration in the same run. glasense/measure.py reads the last three reads from the raw file and prints sense_delay_ns (release to 90% DOUT swing), split_at_lat_mv, gain_at_lat (split at LAT over 30 mV), residual_mv (split at release) and access_order_ns (XE_B falling to SAE rising, each through VDD/2), each the worst of the three |
 | inject | benches/inject.sp | the 30 nonzero codes in idle cycles with TM high, each split read 1 ns after the rise. Prints worst_error_pct against code times 2 mV |
 | cancel | benches/cancel.sp | a write and the cancel after it, then each diode loop broken at a copy of its offset switch with a Tian probe and biased at its current at the end of cancel. Prints phase_margin_deg, unity_gain_mhz and loop_dc_gain_db of the worse loop, phase_margin_10x_deg, and phase_margin_held_deg with the drain held at VDD. It includes the schematic precharge and amplifier, because the loop is broken at a copy of the offset switch, which the flat extracted core does not have, so this row alone reads the schematic amplifier |
@@ -179,7 +179,7 @@ In margin mode (TM high) both injector banks are connected to the bitlines. The 
 | flow | flow/run.py | a command testbench: the stock OpenROAD flow on sky130hd with slow and fast corners, then the routed block timed with a 5% derate. Prints route_violations, slack_slow_ns and slack_fast_ns |
 | long_low | benches/long_low.sp | margin reads either side of a 10 us clock low phase, read by no row |
 
-At the normal load TM is low and the split is applied through two 1 fF bench capacitors, one on BL and one on BLB, stepped in opposite directions through 1 kOhm with a 10 ps edge. SAE rises in the same gate level as PRE_B, so the step lands as the precharge turns off: a read with no split in the same run (in the offset testbench, the first read after a read of 1 with cancellation on and again with BYP high) measures PRE_B, and the step starts when PRE_B passes 70% of VDD. The deck prints an error in place of its figures if the step ends more than 14 ps after that, a tenth of the fastest regeneration time constant, or starts before release (OC falling through VDD/2). The calibration cycle is an idle cycle, in which XE is closed and the tails and LAT stay low, and the split is read 1 ns after the rise as in the injection testbench. After a read the pair moves the bitlines of an idle cycle by a few mV by itself, so the offset testbench steps its calibration either way and takes half the difference.
+At the normal load TM is low and the split is applied through two 1 fF bench capacitors, one on BL and one on BLB, stepped in opposite directions through 1 kOhm with a 10 ps edge. SAE rises in the same gate level as PRE_B, so the step lands as the precharge turns off: a read with no split in the same run (in the offset testbench, the first measured read with cancellation on and again with BYP high) measures PRE_B, and the step starts when PRE_B passes 70% of VDD. The deck prints an error in place of its figures if the step ends more than 14 ps after that, a tenth of the fastest regeneration time constant, or starts before release (OC falling through VDD/2). The calibration cycle is an idle cycle, in which XE is closed and the tails and LAT stay low, and the split is read 1 ns after the rise as in the injection testbench. After a read the pair can move the bitlines of an idle cycle by itself, so the offset testbench steps its calibration either way and takes half the difference.
 
 `make offset-attribution` runs the offset testbench on eight fixed-seed samples of the schematic core at tt, ss and sf with the mismatch of one device group at a time (every other kit device given mult=1e6 in a copy of the netlists) and writes the offset attribution record, doc/offset-attribution.md. It takes about 45 minutes on 8 cores.
 

@@ -48,5 +48,36 @@ With the lean gone, the delay testbench's reads no longer get the 14 to 17 mV th
 
 Attempt 10 is kept. Its faster LAT fall also answers the reading of this change (finding C4 of the design review): LAT must be below an NMOS threshold before PRE_B has fallen a PMOS threshold at the clock fall, or a rising bitline can pull the output latch over. In development runs of attempt 8 LAT came 64 to 90 ps after PRE_B, and 360 ps after it at tt in the circuit before this change. With attempt 10 it comes 9 ps (ff) to 25 ps (ss) before.
 
+## Cell reads at ss
+With attempt 10 the column testbench as it stood before reads of equal data were added (48 reads of alternating data) gave 24 wrong reads at ss, and the circuit of attempt 5 one. The read wordline's pulse, three gates from WLE's rise to its fall, let the row's wordline reach only 0.9 V at ss, so the cell moved its bitline by a few tens of millivolts while the tail, on since SAE, pulled both bitlines toward 1.1 V. The lean of the access before had made up the difference in the earlier column testbench, whose reads alternate. Two inverters now delay WLE into the stop node, so the pulse is five gates wide. Column testbench at ss in copies of the working tree:
+
+| Attempt | Change | Errors at ss (all passes) | Lowest bitline at ss (V) |
+|---|---|---|---|
+| 11 | two delay inverters before the stop | 0, and 0 at tt, ff, sf and fs | 0.43 |
+| 12 | four delay inverters | 23: the bitlines fell to 0.4 and 0.9 V, and the output latch, whose inputs sit on them, had not decided when LAT fell at the clock fall | 0.35 |
+
+Attempt 11 is kept. The longer pulse takes the losing bitline lower at tt (0.24 V against 0.32 V before), which costs read energy (signoff/pending, bitline_swing and energy_read).
+
+## First read after a long clock low
+The clock held low for 1 us after two reads, then reads of +30, -30 mV (a copy of the delay testbench with the pause inserted and no row selected, development runs at the five corners on the tree of commit 165891e and of commit 4618cbd). Both gate nodes ended the pause at their diode level, 0.89 V at tt, 1.10 V at ss, 0.85 to 0.88 V at ff, 0.94 V at sf and 0.96 to 0.99 V at fs, in both circuits.
+
+| Read | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| first after the pause, before (ns) | 1.42 | 1.72 | 1.27 | 1.46 | 1.47 |
+| second after the pause, before (ns) | 1.49 | 1.84 | 1.38 | 1.53 | 1.60 |
+| first after the pause, after (ns) | 1.42 | 1.76 | 1.27 | 1.52 | 1.46 |
+| second after the pause, after (ns) | 1.42 | 1.86 | 1.26 | 1.54 | 1.46 |
+| gain at LAT of the first read, after | 2.2 | 4.9 | 2.5 | 3.0 | 3.1 |
+
+The first read after the pause regenerates from gates at their diode level with little overdrive, so its gain at LAT is 2.2 to 4.9. It read the right value at every corner, but with so little gain the output latch's own offset (9.6 mV sigma for its input and cross pairs) is referred to the bitlines divided by only 2 to 5. Before the change the second read was also slow, because the pause had left the gates unequal for the next cancel.
+
+## Output latch at ss near the flip point
+On two mismatch samples at ss the offset testbench's flip point still moved with the access before: -9.8 mV after a read of 1 and -1.4 mV after a read of 0 (sample 1), -9.5 and -5.5 mV (sample 2), while at tt it moved by 0.3 mV and 0 mV (`signoff sim signoff/glasense.toml offset --corner tt,ss --samples 2` on the tree of commit 4618cbd). In sample 1, with -6 mV applied, the gate difference at release differed by 0.03 mV between the two histories and the split at LAT was -19.5 and -18.2 mV, so the first stage decided alike. At ss the bitlines sit near 1 V at LAT, the output latch's NMOS inputs barely conduct, and 0.5 ns after LAT Q and QB were still within 5 mV of each other, so the set-reset latch kept the value of the read before. With mismatch the same weakness lost whole cell reads: in both samples a read of a cell holding 0 left DOUT at 1.
+
+The output latch's input pair is now low-threshold (nfet_01v8_lvt, same 2.52/0.2). In the same runs on the new layout (whose mismatch draws differ) the flip points after a read of 1 and of 0 agreed within 0.94 mV at ss, every cell read was right, and the delay testbench gave 1.38 / 1.77 / 1.23 / 1.50 / 1.43 ns, so the delay at sf is met again. The column testbench gave no error at ss, ff and sf.
+
+## Cost of the offset testbench
+Repeating the write and the cell read before every read of a binary search, one ngspice run a read, took 100 to 200 s a sample with eight samples running at once, against 31 to 53 s for the first read after power-up, and would have put the CI run near an hour on 8 cores. The testbench now runs one transient a sample and stops after each measured read, whose DOUT sets the split of the next by alter, so each measured read costs one cell read and itself. The flip point after a read of 0 is first tried one step either side of the interval found after a read of 1, and searched in full only where DOUT does not flip between them. A sample then took 70 to 105 s with four running at once.
+
 ## Status
-Reads no longer depend on the access before at any corner. The sense delay is met at tt, ff and fs and missed at ss and sf (signoff/pending, sense_delay). The offset of every read is now the offset of one cancel from VDD, which at ss and sf stores little of the pair's threshold difference (note on offset after a single cancel).
+Reads no longer depend on the access before through the cancel at any corner. The column testbench reads equal data back to back and each row straight after its write with no error at any corner. The sense delay is met at tt, ff, sf and fs and missed at ss (signoff/pending, sense_delay). The offset of every read is now the offset of one cancel from VDD, which at ss and sf stores little of the pair's threshold difference (note on offset after a single cancel), and their figures are in signoff/pending.
