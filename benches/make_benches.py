@@ -388,7 +388,8 @@ def offset_schedule():
     for _ in range(SEARCH_READS):
         schedule += [("cell", 0, 0), ("measured", 0, 0)]
         plan["after_zero"].append(len(schedule) - 1)
-    schedule += [("cell", 0, 0)]
+    # an idle access, so that the last read's DOUT can be checked at the next rise
+    schedule += [("idle", 0, 0)]
     return schedule, plan
 
 
@@ -481,7 +482,7 @@ def offset_bench():
     lines += ["  " + line for line in [f"meas tran out_{zero} find v(dout) at={check_time(zero):.3f}n",
                                        f"let zero_level = out_{zero}"]]
     lines += ["  " + line for line in search_reads("offset_after_zero_mv", plan["after_zero"], 0.080, "zero_level")]
-    lines += ["  " + line for line in check_cells(schedule, cycles - 1)]
+    lines += ["  " + line for line in check_cells(schedule, plan["after_zero"][-1])]
     lines += ["end"]
 
     # check every split's window against its own read's PRE_B and release

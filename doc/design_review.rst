@@ -455,6 +455,11 @@ These findings came from reading the drawn core's waveforms at the corners where
      - serious
      - The banks are disconnected before SAE once the replica plate line has settled.
      - not built here; the disconnect belongs to the injection work (inject_accuracy pending)
+   * - 37
+     - Reads depended on the access before, because the cancel kept the levels that the last access left.
+     - fatal
+     - Gates tied to their bitlines at every precharge, cancel ramp from PRE_B.
+     - column_rw, offset history_mv
 
 Reading of the causal read sequence
 -----------------------------------
@@ -511,3 +516,45 @@ Where the control block departs from the plan's Phases table, the change was rea
      - The row holds the plan's limit of 0 ns; the measured 0.07 to 0.11 ns are positive.
 
 The reviewer's undecided items were checked against the netlist: LAT and the wordline stop node are restored while CLK is low and held by keepers that the fall frees, WE and INJE are made from PRE_B as before, and the cancel ramp trips before the rise at every corner in the delay testbench.
+
+Reading of the cancel that starts from the same state
+-----------------------------------------------------
+
+The change of the note on reads that depended on the access before (bypass switches closed at every precharge until OC closes, the cancel ramp started by PRE_B, a sharper LAT and a stronger set-reset stage) was read by a reviewer given only the specification, the plan and a page describing the change with its development figures, who worked the cases by hand and ran no simulation. Figures marked as estimates are the reviewer's. The last column says what was done and which row, testbench or run shows it; figures named as CI come from the CI run of commit 4618cbd (README, Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 36
+
+   * - #
+     - Case
+     - Severity
+     - What was done, and what shows it
+   * - C1
+     - Every read is now the first read after a cancel from VDD, which at ss stores little of the pair's threshold difference, so the offset at ss stays above 4 mV.
+     - fatal
+     - Not changed by this reading. offset_sigma at ss and sf stays pending ({OFFSET_SS_SF}, CI), with the note on offset after a single cancel.
+   * - C2
+     - The sense delay misses 1.5 ns at ss and sf, and sf was met before only with the lean of the read before.
+     - serious
+     - Five attempts on the delay are in the note on reads that depended on the access before. sense_delay ({DELAY}, CI) stays pending at ss and sf.
+   * - C3
+     - The bypass switching in every access and the larger LAT and control inverters add more energy than the budget's margin (estimate 45 fJ).
+     - serious
+     - energy_read ({ENERGY}, CI), pending with the energy work.
+   * - C4
+     - LAT falls through a NAND and an inverter while PRE_B falls through clk_n and one gate, in parallel from CLK, so a rising bitline could pull the output latch over before LAT is low.
+     - serious
+     - Fixed: the LAT inverter's NMOS is 3.36 um and its NAND's PMOS 1.68 um. In development runs LAT is below 0.45 V 9 ps (ff) to 25 ps (ss) before PRE_B falls below VDD - 0.45 V, against 64 to 90 ps after it without the fix and 360 ps after it at tt before the change. The column testbench checks DOUT before every next LAT at every corner (column_rw, CI).
+   * - C5
+     - The larger bypass PMOS adds to the gate node, so the pair's stored share falls and its term exceeds 1.4 mV (estimate 1.75 mV).
+     - minor
+     - The model's gate ratio, the lower of its two reads, is {RATIO} (CI). The offset attribution record was not rerun.
+   * - C6
+     - After a long clock low at 105 C the diodes' current falls to the leakage of the larger bypass and of XE, whose mismatch could then set the stored offset (estimate 14 mV sigma).
+     - serious
+     - Not run with mismatch. With no mismatch, after a clock low of 1 us both gates stood at their diode level and every read after it was right at every corner (note on reads that depended on the access before), and the long_low testbench's margin reads either side of 10 us {LONGLOW}.
+   * - C7
+     - Some development figures were taken before the last changes, and none covers margin mode or shows that reads of equal data pass.
+     - minor
+     - The CI run of commit 4618cbd gives every figure of the changed circuit: column_rw with reads of equal data back to back and straight after writes (0 errors at every corner), inject_accuracy and search_flip_code in margin mode.

@@ -112,7 +112,7 @@ The transistors stand in rows, each with its tap strip and supply rail along the
 | injector array | the 30 MIM units in eight columns, L R R L R L L R, one bank to a column |
 | injector NMOS | bottom-plate switches under the columns that hold their bits, and each bank's rail switches |
 | injector decoders | NMOS and PMOS rows for bits 0 and 1 with the sign inverters, then for bits 2 and 3 with the mode switches |
-| latch NMOS | footer (low threshold, under lvtn) and the tail's switch and long device, set-reset stacks mirrored about the CVSL inputs on the centre line |
+| latch NMOS | footer (low threshold, under lvtn) and the tail's switch and long device, set-reset stacks mirrored about the CVSL inputs (low threshold, under lvtn) on the centre line |
 | latch PMOS | loads and resets on the centre line, set-reset pull-ups |
 | pair | M1 and M2 as ABBA fingers (an A-B and a B-A strip) with a shorted dummy at each end, NMOS switches mirrored about them |
 | amplifier PMOS | precharge and equalizer, drain preset, PMOS switches |
@@ -121,15 +121,15 @@ CL and CR lie over the last two rows as a cross-quad, CL at the lower left and u
 
 Every device size sits in a table above its block's function (AMP_SIZES, LATCH_SIZES, INJECTOR_SIZES), so when a size changes in cells/ you change the same entry there and run `make layout`. A device added or removed must also be added to or removed from its row.
 
-The figures below come from the CI run of commit 49d6381 (`signoff run signoff/core.toml`), and from `signoff extract signoff/core.toml glasense_core` and the wiring checker layout/parasitics.py run afterwards in that run's clone. The wiring checker's targets are development targets of this layout, not rows; it misses four of them (the bitline wiring, the gate nodes' mutual coupling by 0.01 fF and the gate nodes' coupling to VSS by 0.11 fF).
+The figures below come from the CI run of commit dff0a21 (`signoff run signoff/core.toml`), and from `signoff extract signoff/core.toml glasense_core` and the wiring checker layout/parasitics.py run on the layout of that commit. The wiring checker's targets are development targets of this layout, not rows; it misses three of them (the wiring of BL and of BLB, and the gate nodes' mutual coupling by 0.01 fF).
 
 | Figure | Value |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no error |
 | LVS, Magic extraction against netgen | 160 devices match uniquely, the dummies dropped |
 | Area (glasense_core.area_um2) | 2431.2 um2, 29.8 by 81.6 um |
-| Wiring on BL and BLB, without CL and CR | 16.8 and 16.9 fF (23.4 and 23.5 fF with the bitline's coupling to its own gate node) |
-| Wiring on GL and GR, without CL and CR | 7.7 and 7.4 fF |
+| Wiring on BL and BLB, without CL and CR | 16.8 and 16.8 fF (23.3 and 23.3 fF with the bitline's coupling to its own gate node) |
+| Wiring on GL and GR, without CL and CR | 7.6 and 7.3 fF |
 | Coupling between GL and GR | 0.51 fF |
 | Capacitance on each drain, DL and DR | 11.6 and 11.5 fF of wiring and coupling, about 30 fF with the devices |
 

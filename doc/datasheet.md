@@ -77,13 +77,15 @@ An access is one clock cycle. Every step inside it is made from the net of the s
 | Step | Starts on | Action |
 |---|---|---|
 | end | CLK falls | LAT, SAE, TW, WLE, WE and INJE fall, and the cross switches stay closed after a read or close after a write |
-| precharge | the fall plus two gates | PRE_B and PS_B fall, and the precharge lifts the drains through the cross switches |
-| cancel | the cancel ramp's trip after the fall | PS_B rises and the cross switches open, then the offset switches close and TW turns the footer on, so each pair device stores its threshold; after a write, or while BYP is high, the bypass opens once the offset switches have closed |
+| precharge | the fall plus two gates | PRE_B and PS_B fall, the precharge lifts the drains through the cross switches, and the bypass switches tie each gate node to its own bitline |
+| cancel | the trip of a ramp started by PRE_B | PS_B rises and the cross switches open, then the offset switches close and TW turns the footer on, so each pair device stores its threshold, and the bypass switches open once the offset switches have closed (with BYP high they stay closed) |
 | release | CLK rises, two gates later | the offset switches open (OC falls) |
 | close loop | OC low | the cross switches close (XE rises, then XE_B falls) |
 | sense and tail | XE_B low | PRE_B and SAE rise in the same gate level, then the selected wordline (read or write), WE (write) and INJE (margin mode) rise; in margin mode SAE also waits for INJE |
-| wordline end | three gates after the wordline's rise (read) | the read wordline falls |
-| latch | the LAT timer, started by SAE | LAT rises, the output latch captures the split, and SAE and the footer turn off |
+| wordline end | five gates after the wordline's rise (read) | the read wordline falls |
+| latch | the LAT timer, started by SAE | LAT rises, the output latch captures the split, and SAE and the footer turn off; LAT falls two gates after the clock fall, before the precharge turns on |
+
+Because both gate nodes and both drains are restored to VDD before every cancel, a read does not depend on the access before it. The column testbench reads equal data back to back and each row in the cycle after its write at every corner.
 
 RD, WR, RS, D, TM, SIGN, MAG and BYP may change only while CLK is low, from 0.3 ns after the fall until 1.0 ns before the rise. The column testbenches change them 0.5 ns after the fall, and the margin search co-simulation lets TM, RD, SIGN and MAG settle 1.012 to 1.047 ns before the rise at every corner (search testbench, see the margin test below). No testbench changes an input less than 0.5 ns after the fall, so the 0.3 ns hold is a design figure (two control gates at ss) that has not been simulated.
 
@@ -119,7 +121,7 @@ The column testbench of the same CI run split the read energy at tt (1.48 pJ in 
 
 ## Offset
 
-At the normal load (TM low) the split is applied through two 1 fF testbench capacitors and calibrated in the same run, and a binary search finds the split at which DOUT flips. Each of the 30 fixed-seed mismatch samples at each corner is one such run.
+At the normal load (TM low) the split is applied through two 1 fF testbench capacitors and calibrated in the same run, and a binary search finds the split at which DOUT flips. A cell is written, and every measured read follows a read of that cell in the cycle before. The flip point is found after reads of 1 and again after reads of 0, and the offset of a sample is the one of the two further from zero, with its sign. Their difference is printed as history_mv. The bypassed search has BYP high, each read again following a read of 1. Each of the 30 fixed-seed mismatch samples at each corner is one such run.
 
 ![offset with cancellation on and bypassed](offset.png)
 
@@ -183,7 +185,7 @@ The figures in the next table come from the CI run of commit 49d6381, whose logi
 
 ## Sense delay and the model
 
-The model computes the sense delay as the control block's delay from release to the tail, plus the regeneration t = tau ln(G)/(A - 1), plus the delay from LAT to DOUT. Both control delays and the gain G at LAT come from the model's own run of the extracted core at the corner. Tau and A come from the admittance of half the latch, simulated at each read's operating point at the tail step and fitted with the pole that the cross switches add to the loop (note on the model's regeneration rate).
+The model computes the sense delay as the control block's delay from release to the tail, plus the regeneration t = tau ln(G)/(A - 1), plus the delay from LAT to DOUT. Both control delays and the gain G at LAT come from the model's own run of the extracted core at the corner. Tau and A come from the admittance of half the latch, simulated at each read's operating points at the start of the regeneration (SAE at 90% of VDD), halfway to LAT and at LAT, and fitted with the pole that the cross switches add to the loop. The growth rate (A - 1)/tau, less the pole's share, is averaged over the three points by Simpson's rule, because the bitlines' common mode falls while the split grows (note on the model's regeneration rate).
 
 ![model sense delay against the extracted core](model_delay.png)
 
