@@ -520,7 +520,7 @@ The reviewer's undecided items were checked against the netlist: LAT and the wor
 Reading of the cancel that starts from the same state
 -----------------------------------------------------
 
-The change of the note on reads that depended on the access before (bypass switches closed at every precharge until OC closes, the cancel ramp started by PRE_B, a sharper LAT and a stronger set-reset stage) was read by a reviewer given only the specification, the plan and a page describing the change with its development figures, who worked the cases by hand and ran no simulation. Figures marked as estimates are the reviewer's. The last column says what was done and which row, testbench or run shows it; figures named as CI come from the CI run of commit 4618cbd (README, Results).
+The change of the note on reads that depended on the access before (bypass switches closed at every precharge until OC closes, the cancel ramp started by PRE_B, a sharper LAT and a stronger set-reset stage) was read by a reviewer given only the specification, the plan and a page describing the change with its development figures, who worked the cases by hand and ran no simulation. Figures marked as estimates are the reviewer's. The last column says what was done and which row, testbench or run shows it; figures named as CI come from the CI run that the README's Results name. The output latch's low-threshold inputs and the offset testbench's single transient came after this reading and were not read.
 
 .. list-table::
    :header-rows: 1
@@ -533,15 +533,15 @@ The change of the note on reads that depended on the access before (bypass switc
    * - C1
      - Every read is now the first read after a cancel from VDD, which at ss stores little of the pair's threshold difference, so the offset at ss stays above 4 mV.
      - fatal
-     - Not changed by this reading. offset_sigma at ss and sf stays pending ({OFFSET_SS_SF}, CI), with the note on offset after a single cancel.
+     - Not changed by this reading. offset_sigma at ss and sf stays pending (5.36 mV at ss and 3.71 mV at sf on 22 samples each, the other 8 at each giving no figure because a cell read returned the wrong data, CI), with the note on offset after a single cancel.
    * - C2
      - The sense delay misses 1.5 ns at ss and sf, and sf was met before only with the lean of the read before.
      - serious
-     - Five attempts on the delay are in the note on reads that depended on the access before. sense_delay ({DELAY}, CI) stays pending at ss and sf.
+     - The attempts on the delay are in the note on reads that depended on the access before. After the output latch's inputs were made low-threshold, sense_delay is met at tt, ff, sf and fs (1.38, 1.23, 1.50 and 1.43 ns, CI) and stays pending at ss (1.77 ns, CI).
    * - C3
      - The bypass switching in every access and the larger LAT and control inverters add more energy than the budget's margin (estimate 45 fJ).
      - serious
-     - energy_read ({ENERGY}, CI), pending with the energy work.
+     - energy_read (1.87 pJ at tt against 1.48 pJ before the change, CI), pending with the energy work.
    * - C4
      - LAT falls through a NAND and an inverter while PRE_B falls through clk_n and one gate, in parallel from CLK, so a rising bitline could pull the output latch over before LAT is low.
      - serious
@@ -549,12 +549,12 @@ The change of the note on reads that depended on the access before (bypass switc
    * - C5
      - The larger bypass PMOS adds to the gate node, so the pair's stored share falls and its term exceeds 1.4 mV (estimate 1.75 mV).
      - minor
-     - The model's gate ratio, the lower of its two reads, is {RATIO} (CI). The offset attribution record was not rerun.
+     - The model's gate ratio, the lower of its two reads, is 0.68 at sf to 0.75 at fs (CI). The offset attribution record was not rerun.
    * - C6
      - After a long clock low at 105 C the diodes' current falls to the leakage of the larger bypass and of XE, whose mismatch could then set the stored offset (estimate 14 mV sigma).
      - serious
-     - Not run with mismatch. With no mismatch, after a clock low of 1 us both gates stood at their diode level and every read after it was right at every corner (note on reads that depended on the access before), and the long_low testbench's margin reads either side of 10 us {LONGLOW}.
+     - Not run with mismatch. With no mismatch, after a clock low of 1 us both gates stood at their diode level and every read after it was right at every corner (note on reads that depended on the access before), and the long_low testbench's margin reads either side of 10 us latched the right value at every corner (commit 3490ba8, outside CI).
    * - C7
      - Some development figures were taken before the last changes, and none covers margin mode or shows that reads of equal data pass.
      - minor
-     - The CI run of commit 4618cbd gives every figure of the changed circuit: column_rw with reads of equal data back to back and straight after writes (0 errors at every corner), inject_accuracy and search_flip_code in margin mode.
+     - The CI run gives every figure of the changed circuit: column_rw with reads of equal data back to back and straight after writes (0 errors at every corner), inject_accuracy and search_flip_code in margin mode.

@@ -42,10 +42,15 @@ def figure(path, name):
 
 
 def offsets(spec, corner, name):
+    """The figure of every sample that gave one, and the number of samples run."""
     runs = sorted((spec / "offset").glob(f"{corner}_sample_*"))
     if not runs:
         raise PlotError(f"{spec / 'offset'}: no samples at {corner}")
-    return [figure(run / "run.log", name) for run in runs]
+    values = [figures(run / "run.log").get(name) for run in runs]
+    given = [value for value in values if value is not None]
+    if not given:
+        raise PlotError(f"{spec / 'offset'}: no sample at {corner} gave {name}")
+    return given, len(runs)
 
 
 def offset_histograms(spec, output):
@@ -53,9 +58,11 @@ def offset_histograms(spec, output):
     fig, axes = plt.subplots(1, len(CORNERS), figsize=(12, 2.6), sharey=True)
     for axis, corner in zip(axes, CORNERS):
         bins = [edge * 5 for edge in range(-16, 17)]
-        axis.hist(offsets(spec, corner, "bypass_offset_mv"), bins=bins, color="0.75", label="bypassed")
-        axis.hist(offsets(spec, corner, "offset_mv"), bins=bins, color="tab:blue", alpha=0.8, label="cancellation on")
-        axis.set_title(corner)
+        bypassed, _ = offsets(spec, corner, "bypass_offset_mv")
+        cancelled, runs = offsets(spec, corner, "offset_mv")
+        axis.hist(bypassed, bins=bins, color="0.75", label="bypassed")
+        axis.hist(cancelled, bins=bins, color="tab:blue", alpha=0.8, label="cancellation on")
+        axis.set_title(corner if len(cancelled) == runs else f"{corner}, {len(cancelled)} of {runs} samples")
         axis.set_xlabel("offset (mV)")
     axes[0].set_ylabel("samples")
     axes[0].legend(fontsize=7, loc="upper left")

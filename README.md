@@ -20,32 +20,32 @@ If you are integrating the column, read the glasense datasheet first. It gives t
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 8d598dd on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason. The CI run of commit 49d6381, whose circuits and testbenches are the same, gave every figure of the table to the last digit, and the datasheet and signoff/pending name that run; its glasense.toml ended in SIGNOFF FAIL because the patch of the access-order fault no longer applied (note on a planted fault whose patch no longer applied).
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 3490ba8 on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason. The three offset rows show no figure because at ss and at sf 8 of the 30 samples gave none: in each, a read of the cell after the write of 0 returned 1 (signoff/pending, cell_read_mismatch). The per-corner table below gives the sigma of the other samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | column writes and reads a checkerboard and its inverse at 200 MHz, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | column writes and reads a checkerboard and its inverse at 200 MHz, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 1.4797 | pJ | tt | 1.4797 | 1.4797 | missed on the schematic |
-| offset sigma with cancellation on, untrimmed | at most 4 | 7.6915 | mV | ss, sigma of 30 samples | 1.9588 | 7.6915 | missed on the schematic |
-| offset sigma with cancellation on, stretch | at most 2.5 | 7.6915 | mV | ss, sigma of 30 samples | 1.9588 | 7.6915 | missed on the schematic (stretch) |
-| offset sigma with cancellation bypassed, reported | no limit | 8.5234 | mV | tt, sigma of 30 samples | 8.2419 | 8.7636 | measured on the schematic (stretch) |
-| feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 1.8006 | ns | ss | 1.3093 | 1.8006 | missed on the schematic |
-| sense delay, stretch | at most 0.8 | 1.8006 | ns | ss | 1.3093 | 1.8006 | missed on the schematic (stretch) |
-| phase margin of the offset-cancellation loop (each pair device diode-connected through its offset switch) at the operating point of the end of cancel | at least 45 | 92.744 | deg | ss | 92.744 | 111.66 | met on the schematic |
-| worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 116.12 | % | tt | 27.579 | 116.12 | missed on the schematic |
-| model sense delay against the extracted core | at most 15 | 14.754 | % | fs | 4.309 | 14.754 | met on the schematic |
+| energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 1.8701 | pJ | tt | 1.8701 | 1.8701 | missed on the schematic |
+| offset sigma with cancellation on, untrimmed | at most 4 |  | mV |  |  |  | not measured |
+| offset sigma with cancellation on, stretch | at most 2.5 |  | mV |  |  |  | not measured (stretch) |
+| offset sigma with cancellation bypassed, reported | no limit |  | mV |  |  |  | not measured (stretch) |
+| feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 1.7666 | ns | ss | 1.2294 | 1.7666 | missed on the schematic |
+| sense delay, stretch | at most 0.8 | 1.7666 | ns | ss | 1.2294 | 1.7666 | missed on the schematic (stretch) |
+| phase margin of the offset-cancellation loop (each pair device diode-connected through its offset switch) at the operating point of the end of cancel | at least 45 | 91.629 | deg | ss | 91.629 | 111.51 | met on the schematic |
+| worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 104.36 | % | ss | 23.875 | 104.36 | missed on the schematic |
+| model sense delay against the extracted core | at most 15 | 10.406 | % | ss | 0.457 | 10.406 | met on the schematic |
 | self-checking bench of the margin search against its model | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations after the stock OpenROAD flow routes the margin search | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow corner with 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | 0.08 | met |
 | worst setup or hold slack at the fast corner with 5% derate | at least 0 | 0.087 | ns | tt | 0.087 | 0.087 | met |
-| highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.033401 | V | ff | 0.018162 | 0.033401 | met on the schematic |
-| lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.00053532 | V | ff | -0.00053532 | 1.6662e-31 | met on the schematic |
-| gain of the first stage at LAT, which keeps the output latch's offset (input and cross pairs of 2.52/0.2, 9.6 mV sigma together) under 1 mV referred to the inputs | at least 10 | 11.089 | V/V | ff | 11.089 | 24.95 | met on the schematic |
+| highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.062099 | V | sf | 0.02449 | 0.062099 | met on the schematic |
+| lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.00037315 | V | sf | -0.00037315 | 2.0861e-131 | met on the schematic |
+| gain of the first stage at LAT, which keeps the output latch's offset (input and cross pairs of 2.52/0.2, 9.6 mV sigma together) under 1 mV referred to the inputs | at least 10 | 10.436 | V/V | tt | 10.436 | 14.718 | met on the schematic |
 | flip code that the margin search finds on the column through d_cosim, INJ at 91.5 mV and no mismatch | at least -1, at most 1 | -1 | codes | ff | -1 | 0 | met on the schematic |
-| time from XE_B falling to SAE rising, each through half of VDD, least over the reads | at least 0 | 0.07202 | ns | ff | 0.07202 | 0.11085 | met on the schematic |
-| bitline split left at release after a read of the opposite data | at most 0.5 | 1.8967 | mV | sf | 0.1934 | 1.8967 | missed on the schematic |
+| time from XE_B falling to SAE rising, each through half of VDD, least over the reads | at least 0 | 0.06823 | ns | ff | 0.06823 | 0.09882 | met on the schematic |
+| bitline split left at release after a read of the opposite data | at most 0.5 | 0.0654 | mV | fs | 0.0553 | 0.0654 | met on the schematic |
 
 The last six rows are the project's own. The selected wordline must be released after the access, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10, the margin search must find a flip code within one code of zero on the column with no mismatch, SAE must not rise before XE_B has fallen in any read of the delay testbench, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
 
@@ -53,31 +53,32 @@ The same run gave these figures at each corner:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| offset sigma, cancellation on (mV) | 3.31 | 7.69 | 1.96 | 5.45 | 2.63 |
-| offset sigma, cancellation bypassed (mV) | 8.52 | 8.24 | 8.76 | 8.31 | 8.52 |
-| sense delay (ns) | 1.45 | 1.80 | 1.31 | 1.49 | 1.55 |
-| sense delay of the core alone, core.toml (ns) | 1.45 | 1.80 | 1.31 | 1.49 | 1.55 |
-| sense delay, model (ns) | 1.34 | 1.85 | 1.13 | 1.67 | 1.34 |
-| model error against the extracted core (%) | 8.0 | 4.3 | 14.2 | 12.2 | 14.8 |
-| residual offset, model (mV) | 1.28 | 1.29 | 1.38 | 1.42 | 1.22 |
-| read noise, model estimate from .noise (mV rms) | 0.90 | 0.93 | 1.11 | 0.91 | 1.10 |
-| gain at LAT | 15.6 | 25.0 | 11.1 | 24.0 | 13.8 |
-| access order, XE_B to SAE (ns) | 0.084 | 0.111 | 0.072 | 0.108 | 0.073 |
-| residual at release (mV) | 0.62 | 0.91 | 0.19 | 1.90 | 0.22 |
-| injection worst error (%) | 116.1 | 113.3 | 27.6 | 109.7 | 52.6 |
-| lowest gate node (V) | -0.0003 | -0.0002 | -0.0005 | -0.0004 | 0.0000 |
-| lowest bitline in a column read (V) | 0.32 | 0.29 | 0.38 | 0.23 | 0.45 |
-| cancel loop phase margin (deg) | 105.7 | 92.7 | 111.7 | 99.5 | 109.4 |
-| read energy (pJ; the limit applies at tt) | 1.48 | 1.10 | 2.03 | 1.06 | 2.09 |
-| margin search flip code on the column (codes) | 0 | 0 | -1 | 0 | 0 |
+| offset sigma, cancellation on (mV) | 2.86 | 5.36, 22 samples | 1.41 | 3.71, 22 samples | 2.08 |
+| offset sigma, cancellation bypassed (mV) | 9.96 | 7.19, 22 samples | 9.43 | 7.93, 22 samples | 9.12 |
+| largest difference of the flip points after a read of 1 and after a read of 0 (mV) | within 0.47 | 0.94 | within 0.47 | within 0.47 | within 0.47 |
+| sense delay (ns) | 1.38 | 1.77 | 1.23 | 1.50 | 1.43 |
+| sense delay of the core alone, core.toml (ns) | 1.38 | 1.77 | 1.23 | 1.50 | 1.43 |
+| sense delay, model (ns) | 1.37 | 1.58 | 1.24 | 1.39 | 1.42 |
+| model error against the extracted core (%) | 0.5 | 10.4 | 1.5 | 6.3 | 0.6 |
+| residual offset, model (mV) | 1.34 | 1.39 | 1.44 | 1.57 | 1.25 |
+| read noise, model estimate from .noise (mV rms) | 0.91 | 1.44 | 1.08 | 1.39 | 1.04 |
+| gain at LAT | 10.4 | 12.7 | 12.0 | 14.3 | 14.7 |
+| access order, XE_B to SAE (ns) | 0.076 | 0.098 | 0.068 | 0.099 | 0.069 |
+| residual at release (mV) | 0.055 | 0.060 | 0.063 | 0.061 | 0.065 |
+| injection worst error (%) | 88.9 | 104.4 | 26.6 | 102.5 | 23.9 |
+| lowest gate node (V) | -0.0003 | 0.0000 | 0.0000 | -0.0004 | 0.0000 |
+| lowest bitline in a column read (V) | 0.24 | 0.40 | 0.24 | 0.35 | 0.28 |
+| cancel loop phase margin (deg) | 104.3 | 91.6 | 111.5 | 97.5 | 108.4 |
+| read energy (pJ; the limit applies at tt) | 1.87 | 1.39 | 2.53 | 1.39 | 2.55 |
+| margin search flip code on the column (codes) | 0 | 0 | -1 | 0 | -1 |
 
-signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. The four planted faults of glasense.toml (the write driver, the LAT timer, SAE made from the release edge and the search's code step) were each caught by their rows. The column testbench of the same run at tt split the read energy of 1.48 pJ into control 0.91 pJ, output latch 0.29 pJ, precharge and amplifier 0.19 pJ and wordline 0.09 pJ.
+signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. The four planted faults of glasense.toml (the write driver, the LAT timer, SAE made from the release edge and the search's code step) were each caught by their rows. The column testbench of the same run read every pass, including the reads of equal data back to back and the reads straight after writes, with no error at any corner, and at tt split the read energy of 1.87 pJ into control 1.20 pJ, precharge and amplifier 0.29 pJ, output latch 0.28 pJ and wordline 0.10 pJ.
 
-The glasense datasheet gives every figure with its source, the margin-mode record and the long clock low. The crossings of the specification's ranges are in the crossings record (Crossings of the specification's ranges), and the model over supply and temperature is in the Model record.
+The glasense datasheet gives every figure with its source, the margin-mode record and the long clock low. The crossings of the specification's ranges are in the crossings record (Crossings of the specification's ranges), and the model over supply and temperature is in the Model record; neither record has been rerun on the current circuits.
 
 ### Run time
 
-The CI run of commit 8d598dd took 970 s of wall time on 8 cores, 113.3 minutes of user CPU time and 1.6 minutes of system time, above the plan's 80 core-minute ceiling (signoff/pending, ci_time). The glasense.toml testbenches took 874 s of it. The offset rows dominate: 150 extracted offset samples, each one ngspice run with its calibration and two flip-point searches of 9 and 7 reads, took 31 to 53 s each with eight running at once, about 95 minutes together, at the testbench's 25 ps step limit, which the note on the time step of the offset testbench requires and which costs about 1.6 times the 100 ps step of earlier runs. The CI run of commit 0351a64, at the 100 ps step, took 64.6 user minutes. On 2 cores this run's CPU time would take about an hour.
+The CI run of commit 3490ba8 took 1660 s of wall time on 8 cores, 201.4 minutes of user CPU time and 1.4 minutes of system time, above the plan's 80 core-minute ceiling (signoff/pending, ci_time). The offset rows dominate: each of the 150 extracted offset samples is one ngspice transient of 38 accesses, or 57 where the flip point after a read of 0 needs its own search, at the testbench's 25 ps step limit, which the note on the time step of the offset testbench requires. On 2 cores this run's CPU time would take about 100 minutes.
 
 ## Blocks
 
@@ -121,7 +122,7 @@ CL and CR lie over the last two rows as a cross-quad, CL at the lower left and u
 
 Every device size sits in a table above its block's function (AMP_SIZES, LATCH_SIZES, INJECTOR_SIZES), so when a size changes in cells/ you change the same entry there and run `make layout`. A device added or removed must also be added to or removed from its row.
 
-The figures below come from the CI run of commit dff0a21 (`signoff run signoff/core.toml`), and from `signoff extract signoff/core.toml glasense_core` and the wiring checker layout/parasitics.py run on the layout of that commit. The wiring checker's targets are development targets of this layout, not rows; it misses three of them (the wiring of BL and of BLB, and the gate nodes' mutual coupling by 0.01 fF).
+The figures below come from the CI run of commit 3490ba8 (`signoff run signoff/core.toml`), and from `signoff extract signoff/core.toml glasense_core` and the wiring checker layout/parasitics.py run on the layout of that commit. The wiring checker's targets are development targets of this layout, not rows; it misses three of them (the wiring of BL and of BLB, and the gate nodes' mutual coupling by 0.01 fF).
 
 | Figure | Value |
 |---|---|
@@ -181,7 +182,7 @@ In margin mode (TM high) both injector banks are connected to the bitlines. The 
 
 At the normal load TM is low and the split is applied through two 1 fF bench capacitors, one on BL and one on BLB, stepped in opposite directions through 1 kOhm with a 10 ps edge. SAE rises in the same gate level as PRE_B, so the step lands as the precharge turns off: a read with no split in the same run (in the offset testbench, the first measured read with cancellation on and again with BYP high) measures PRE_B, and the step starts when PRE_B passes 70% of VDD. The deck prints an error in place of its figures if the step ends more than 14 ps after that, a tenth of the fastest regeneration time constant, or starts before release (OC falling through VDD/2). The calibration cycle is an idle cycle, in which XE is closed and the tails and LAT stay low, and the split is read 1 ns after the rise as in the injection testbench. After a read the pair can move the bitlines of an idle cycle by itself, so the offset testbench steps its calibration either way and takes half the difference.
 
-`make offset-attribution` runs the offset testbench on eight fixed-seed samples of the schematic core at tt, ss and sf with the mismatch of one device group at a time (every other kit device given mult=1e6 in a copy of the netlists) and writes the offset attribution record, doc/offset-attribution.md. It takes about 45 minutes on 8 cores.
+`make offset-attribution` runs the offset testbench on eight fixed-seed samples of the schematic core at tt, ss and sf with the mismatch of one device group at a time (every other kit device given mult=1e6 in a copy of the netlists) and writes the offset attribution record, doc/offset-attribution.md. It took about 45 minutes on 8 cores with the offset testbench of commit 1c78b80, and has not been run with the current one, whose samples cost about twice as much.
 
 The two margin-mode testbenches and long_low are read by no row, so `signoff run` skips them and they add nothing to CI. `make margin-record` runs them at every corner (offset_margin on 30 samples, delay_margin once) and prints the offset sigma, sense delay, split and gain at LAT and the residual of each corner, which it also writes to build/margin-record.md. At about 30 s of CPU time a sample it uses about 75 core-minutes, two simulations at a time unless CORES is set. CORNERS and SAMPLES (at least 2) narrow it, and DRY_RUN=1 prints the runs without starting them.
 

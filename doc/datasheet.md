@@ -6,7 +6,7 @@ This datasheet gives what you need to integrate the column. It states which figu
 
 ## Figures and their sources
 
-Unless a table says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone of commit 49d6381, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. The plots were drawn from that run's results by doc/plots.py, except the layout, which `make layout` draws. Each figure says where it comes from:
+Unless a table says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone of commit 3490ba8, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. The plots were drawn from that run's results by doc/plots.py, except the layout, which `make layout` draws. Each figure says where it comes from:
 
 | Source | Meaning |
 |---|---|
@@ -91,33 +91,33 @@ RD, WR, RS, D, TM, SIGN, MAG and BYP may change only while CLK is low, from 0.3 
 
 DOUT is valid from LAT of a read until LAT of the next read, and holds through idle and write accesses. The sense delay below is measured from release (OC falling through VDD/2) to 90% of the DOUT swing.
 
-The longest clock low phase simulated is 10 us. The long_low testbench (`signoff sim signoff/glasense.toml long_low --corner C` on commit 997dddd, outside CI) holds CLK low for 10 us between margin reads at codes +15 and -15, and every read before and after the pause latched the right value at all five corners. DOUT held through the pause. At the end of the pause both gate nodes had settled at the same level, 0.70 V at tt, 0.95 V at ss, 0.85 V at ff, 0.79 V at sf and 0.96 V at fs.
+The longest clock low phase simulated is 10 us. The long_low testbench (`signoff sim signoff/glasense.toml long_low --corner C` on commit 3490ba8, outside CI) holds CLK low for 10 us between margin reads at codes +15 and -15, and every read before and after the pause latched the right value at all five corners. DOUT held through the pause. At the end of the pause both gate nodes had settled at the same level, 0.70 V at tt, 0.95 V at ss, 0.88 V at ff, 0.79 V at sf and 0.98 V at fs. After such a pause the first read starts from gates at their diode level with little overdrive: in development runs with a 1 us pause and reads of 30 mV at the normal load (note on reads that depended on the access before, on the circuits of commit 4618cbd, whose output latch had regular-threshold inputs) the first read after the pause took 1.42, 1.76, 1.27, 1.52 and 1.46 ns at tt, ss, ff, sf and fs with a gain at LAT of only 2.2 to 4.9, so the output latch's own offset is divided by that little, and the second read after the pause took its normal time.
 
 ## Electrical characteristics
 
 | Figure | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
-| checkerboard write and read errors at 200 MHz (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| sense delay, 30 mV split (ns) | at most 1.5 | 1.45 | **1.80** | 1.31 | 1.49 | **1.55** | extracted |
-| read energy (pJ) | at most 0.4 at tt | **1.48** | 1.10 | 2.03 | 1.06 | 2.09 | extracted |
-| offset sigma, cancellation on, 30 samples (mV) | at most 4 | 3.31 | **7.69** | 1.96 | **5.45** | 2.63 | extracted |
-| offset sigma, cancellation bypassed, 30 samples (mV) | reported | 8.52 | 8.24 | 8.76 | 8.31 | 8.52 | extracted |
-| worst injection error of a nonzero code (%) | at most 15 | **116.1** | **113.3** | **27.6** | **109.7** | **52.6** | extracted |
-| gain of the first stage at LAT | at least 10 | 15.6 | 25.0 | 11.1 | 24.0 | 13.8 | extracted |
-| time from XE_B falling to SAE rising, least over the reads (ns) | at least 0 | 0.084 | 0.111 | 0.072 | 0.108 | 0.073 | extracted |
-| bitline split left at release after a read of the opposite data (mV) | at most 0.5 | **0.62** | **0.91** | 0.19 | **1.90** | 0.22 | extracted |
-| lowest amplifier gate node over the checkerboard (V) | at least -0.3 | -0.0003 | -0.0002 | -0.0005 | -0.0004 | 0.0000 | extracted |
-| lowest bitline in a read of the checkerboard (V) | reported | 0.32 | 0.29 | 0.38 | 0.23 | 0.45 | extracted |
-| selected wordline after the access (V) | at most 0.1 | 0.027 | 0.021 | 0.033 | 0.018 | 0.026 | extracted |
-| cancel loop phase margin (deg) | at least 45 | 105.7 | 92.7 | 111.7 | 99.5 | 109.4 | schematic |
-| model sense delay against the extracted core (%) | at most 15 | 8.0 | 4.3 | 14.2 | 12.2 | 14.8 | model |
-| flip code of the margin search, no mismatch (codes) | -1 to +1 | 0 | 0 | -1 | 0 | 0 | extracted, with the logic |
+| checkerboard write and read errors at 200 MHz, equal data back to back and reads straight after writes included (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| sense delay, 30 mV split (ns) | at most 1.5 | 1.38 | **1.77** | 1.23 | 1.50 | 1.43 | extracted |
+| read energy (pJ) | at most 0.4 at tt | **1.87** | 1.39 | 2.53 | 1.39 | 2.55 | extracted |
+| offset sigma, cancellation on, 30 samples (mV) | at most 4 | 2.86 | **5.36**, 22 samples | 1.41 | 3.71, 22 samples | 2.08 | extracted |
+| offset sigma, cancellation bypassed, 30 samples (mV) | reported | 9.96 | 7.19, 22 samples | 9.43 | 7.93, 22 samples | 9.12 | extracted |
+| worst injection error of a nonzero code (%) | at most 15 | **88.9** | **104.4** | **26.6** | **102.5** | **23.9** | extracted |
+| gain of the first stage at LAT | at least 10 | 10.4 | 12.7 | 12.0 | 14.3 | 14.7 | extracted |
+| time from XE_B falling to SAE rising, least over the reads (ns) | at least 0 | 0.076 | 0.098 | 0.068 | 0.099 | 0.069 | extracted |
+| bitline split left at release after a read of the opposite data (mV) | at most 0.5 | 0.055 | 0.060 | 0.063 | 0.061 | 0.065 | extracted |
+| lowest amplifier gate node over the checkerboard (V) | at least -0.3 | -0.0003 | 0.0000 | 0.0000 | -0.0004 | 0.0000 | extracted |
+| lowest bitline in a read of the checkerboard (V) | reported | 0.24 | 0.40 | 0.24 | 0.35 | 0.28 | extracted |
+| selected wordline after the access (V) | at most 0.1 | 0.025 | 0.061 | 0.031 | 0.062 | 0.024 | extracted |
+| cancel loop phase margin (deg) | at least 45 | 104.3 | 91.6 | 111.5 | 97.5 | 108.4 | schematic |
+| model sense delay against the extracted core (%) | at most 15 | 0.5 | 10.4 | 1.5 | 6.3 | 0.6 | model |
+| flip code of the margin search, no mismatch (codes) | -1 to +1 | 0 | 0 | -1 | 0 | -1 | extracted, with the logic |
 
 Figures in bold miss their limit. The read energy limit applies at tt, and the energy at the other corners is reported. The gate-node, wordline, gain, access-order, residual and flip-code rows are the project's own. The lowest bitline has no row: the architecture asks the losing bitline of a cell read to stop above VDD/2, and it does not yet (signoff/pending, bitline_swing).
 
 ![sense delay and read energy by corner](delay_energy.png)
 
-The column testbench of the same CI run split the read energy at tt (1.48 pJ in all) into 0.91 pJ of control, 0.29 pJ of output latch, 0.19 pJ of precharge and amplifier and 0.09 pJ of wordline. It misses the 0.4 pJ limit by more than three times, mostly because a cell read pulls a bitline far down before LAT and the drains are preset every cycle (note on control read energy).
+The column testbench of the same CI run split the read energy at tt (1.87 pJ in all) into 1.20 pJ of control, 0.29 pJ of precharge and amplifier, 0.28 pJ of output latch and 0.10 pJ of wordline. It misses the 0.4 pJ limit by more than four times, mostly because a cell read pulls a bitline far down before LAT, the drains are preset and the bypass switches close in every cycle, and the clock, OC, XE_B and LAT drivers are sized for speed (notes on control read energy and on reads that depended on the access before).
 
 ## Offset
 
@@ -125,15 +125,17 @@ At the normal load (TM low) the split is applied through two 1 fF testbench capa
 
 ![offset with cancellation on and bypassed](offset.png)
 
-With cancellation on the offset sigma is 2.0 to 3.3 mV at tt, ff and fs, within the 4 mV limit, and 7.7 mV at ss and 5.5 mV at sf, where it misses. Bypassed it is 8.2 to 8.8 mV at every corner. At ss, -40 C and 1.62 V the footer's VGS and the pair's VGS add up to within about 60 mV of VDD, so the gate nodes barely move during the cancel and it stores little of the pair's threshold difference: the offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) gives the pair alone 5.8 mV with cancellation against 8.3 mV bypassed at ss, and every group other than the pair and the cross switches under 0.5 mV (notes on offset after a single cancel and on memory at release).
+With cancellation on the offset sigma is 1.4 to 2.9 mV at tt, ff and fs, within the 4 mV limit. At ss and sf 8 of the 30 samples gave no figure, because the read of the cell after its write of 0 returned 1 (below), and the other 22 give 5.4 mV at ss, where the limit is missed, and 3.7 mV at sf. Bypassed it is 7.2 to 10.0 mV. The flip points after a read of 1 and after a read of 0 agree within 0.47 mV in every sample at tt, ff, sf and fs, and differ by at most 0.94 mV at ss.
+
+At ss and sf a cell read fails on a sample whose offset favours the other value. The tail starts in the same gate level as PRE_B and the read wordline two gates later, so the pair regenerates on its own offset for about 0.6 ns at ss before the cell's split develops, and at ss and sf the cell does not catch up. The column's checkerboard rows, which have no mismatch, are met at every corner, but with mismatch reads at ss and sf are not reliable (signoff/pending, cell_read_mismatch). At ss, -40 C and 1.62 V the footer's VGS and the pair's VGS add up to within about 60 mV of VDD, so the gate nodes barely move during the cancel and it stores little of the pair's threshold difference: the offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) gives the pair alone 5.8 mV with cancellation against 8.3 mV bypassed at ss, and every group other than the pair and the cross switches under 0.5 mV (notes on offset after a single cancel and on memory at release).
 
 The model gives the part of the offset that the cancellation itself leaves, from the threshold mismatch that CL/(CL + C_GL) does not store and the charge that the offset switches leave at release, and a noise estimate. The noise is an estimate from .noise at the first tail step, integrated over the regeneration, with kT/C of each gate node, because ngspice has no periodic noise analysis and its devices are silent in transient. It is not a simulated figure.
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| residual offset after cancellation, sigma (mV) | 1.28 | 1.29 | 1.38 | 1.42 | 1.22 | model |
-| read noise, estimate (mV rms) | 0.90 | 0.93 | 1.11 | 0.91 | 1.10 | model |
-| CL/(CL + C_GL), the lower of the two reads | 0.74 | 0.74 | 0.72 | 0.71 | 0.75 | model, from the amplifier's small-signal run |
+| residual offset after cancellation, sigma (mV) | 1.34 | 1.39 | 1.44 | 1.57 | 1.25 | model |
+| read noise, estimate (mV rms) | 0.91 | 1.44 | 1.08 | 1.39 | 1.04 | model |
+| CL/(CL + C_GL), the lower of the two reads | 0.73 | 0.71 | 0.71 | 0.68 | 0.75 | model, from the amplifier's small-signal run |
 
 In margin mode (TM high) the injector's banks load the bitlines and the split comes from the injector at code +15, with INJ as the search variable. `make margin-record` on commit 98b383d (30 samples a corner, outside CI, on the extracted core) gave these figures. The fs corner comes from a second run of `make margin-record CORNERS=fs` on the same commit, because the first run was stopped during fs.
 
@@ -150,7 +152,7 @@ Two sf samples gave no figure, because their flip point lay beyond the search's 
 
 ![split against the injection code](injection.png)
 
-Each code should land at code times 2 mV at the amplifier's bitlines. The split is measured in idle accesses with TM high, 1 ns after the rise of CLK. The worst code misses the 15% limit at every corner, by 13 points at ff and by 38 to 101 points elsewhere. With the causal read sequence INJE rises from PRE_B, after the cross switches have closed: in the injection testbench at tt (`signoff sim signoff/glasense.toml inject --corner tt` on commit 49d6381, with INJE, PRE_B, XE and the bitlines saved) INJE passed 0.6 V 0.7 ns after the rise and reached 1.76 V only 0.95 ns after it, so the plates are still stepping when the split is read, and code +15 reads 4.2 mV. The other corners were not read. Reading the split at the time SAE rises in a margin read, with the plates settled before it, belongs to the injection work that follows (signoff/pending, inject_accuracy and margin_read_timing).
+Each code should land at code times 2 mV at the amplifier's bitlines. The split is measured in idle accesses with TM high, 1 ns after the rise of CLK. The worst code misses the 15% limit at every corner, by 9 to 12 points at ff and fs and by 74 to 89 points at tt, ss and sf. With the causal read sequence INJE rises from PRE_B, after the cross switches have closed: in the injection testbench at tt (`signoff sim signoff/glasense.toml inject --corner tt` on commit 49d6381, with INJE, PRE_B, XE and the bitlines saved) INJE passed 0.6 V 0.7 ns after the rise and reached 1.76 V only 0.95 ns after it, so the plates are still stepping when the split is read, and code +15 reads 4.2 mV. The other corners were not read. Reading the split at the time SAE rises in a margin read, with the plates settled before it, belongs to the injection work that follows (signoff/pending, inject_accuracy and margin_read_timing).
 
 ## Margin test
 
@@ -169,7 +171,7 @@ The margin search (rtl/margin_search.sv, described in the Margin search guide) m
 
 The offset is the split (BL - BLB) that the column needs to read 1. A binary search takes 7 reads where a linear sweep takes up to 31, which keeps the tester time and the transistor-level co-simulation short. Under read noise it lands within the noise band of the flip code rather than at its first crossing.
 
-The figures in the next table come from the CI run of commit 49d6381, whose logic, flow and search testbenches ran the search as committed in 81e3515.
+The figures in the next table come from the CI run of commit 3490ba8, whose logic, flow and search testbenches ran the search as committed in 81e3515.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -179,7 +181,7 @@ The figures in the next table come from the CI run of commit 49d6381, whose logi
 | worst slack, slow corner (ss, -40 C, 1.60 V) with 5% derate | 0.080 ns | logic, CI run |
 | worst slack, fast corner (ff, 100 C, 1.95 V) with 5% derate | 0.087 ns | logic, CI run |
 | cells and their area | 226 cells, 2203 um2 (6752 um2 die) | logic, CI run |
-| flip code on the column, no mismatch (tt, ss, ff, sf, fs) | 0, 0, -1, 0, 0 | extracted, with the logic, CI run |
+| flip code on the column, no mismatch (tt, ss, ff, sf, fs) | 0, 0, -1, 0, -1 | extracted, with the logic, CI run |
 
 `make flip-record` (commit 81e3515) ran the search on 10,000 behavioural columns with the model's figures at tt (offset sigma 1.38 mV, read noise 1.09 mV rms). 82 of them ended more than one code from their true flip code, all through read noise.
 
@@ -191,11 +193,11 @@ The model computes the sense delay as the control block's delay from release to 
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| sense delay (ns) | 1.45 | 1.80 | 1.31 | 1.49 | 1.55 | extracted |
-| sense delay (ns) | 1.34 | 1.85 | 1.13 | 1.67 | 1.34 | model |
-| worst error of the two reads (%) | 8.0 | 4.3 | 14.2 | 12.2 | 14.8 | model against extracted |
+| sense delay, the model's own run (ns) | 1.37 | 1.77 | 1.23 | 1.48 | 1.43 | extracted |
+| sense delay (ns) | 1.37 | 1.58 | 1.24 | 1.39 | 1.42 | model |
+| worst error of the two reads (%) | 0.5 | 10.4 | 1.5 | 6.3 | 0.6 | model against extracted |
 
-`make model-record` ran the model over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C at each process corner (45 points, outside CI). Its table is the Model record, written by the script itself. The model stayed within 13.5% of the extracted core at every point. The extracted core's sense delay reached 2.15 ns at ss, 105 C and 1.62 V, a crossing that no corner row covers, and the model's residual offset stayed between 1.15 and 1.67 mV.
+`make model-record` ran the model over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C at each process corner (45 points, outside CI) on commit 7fa4f64, with the circuits of that commit and a model that took the loop at one bias point. Its table is the Model record, written by the script itself. That model stayed within 13.5% of the extracted core at every point. The record has not been rerun on the current circuits and model. The extracted core's sense delay reached 2.15 ns at ss, 105 C and 1.62 V, a crossing that no corner row covers, and the model's residual offset stayed between 1.15 and 1.67 mV.
 
 ## Area
 
