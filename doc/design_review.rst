@@ -218,7 +218,7 @@ These cases came from the first runs of the extracted core and from a review of 
    * - 26
      - The output latch's pair mismatch is nearer 10 mV sigma than 6.8 mV.
      - fixed in the row
-     - The gain_at_lat row's text gives 9.6 mV for the input and cross pairs together, so a gain of 10 keeps them under 1 mV referred. The pairs are now 2.52/0.2, the same area.
+     - The gain_at_lat row's text gives 9.6 mV for the input and cross pairs together, so a gain of 10 keeps them under 1 mV referred. The pairs are now 2.52/0.2, the same area. Since the input pair became low-threshold the two give 12.8 mV, 1.2 mV referred at a gain of 10.4 (signoff/pending, latch_offset_budget).
      - gain_at_lat
    * - 27
      - The split window of the delay and offset testbenches is tight at some corners.

@@ -42,12 +42,12 @@ The figures below were made by one run of `bash .ci/run` in a fresh clone of com
 | worst setup or hold slack at the fast corner with 5% derate | at least 0 | 0.087 | ns | tt | 0.087 | 0.087 | met |
 | highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.062099 | V | sf | 0.02449 | 0.062099 | met on the schematic |
 | lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.00037315 | V | sf | -0.00037315 | 2.0861e-131 | met on the schematic |
-| gain of the first stage at LAT, which keeps the output latch's offset (input and cross pairs of 2.52/0.2, 9.6 mV sigma together) under 1 mV referred to the inputs | at least 10 | 10.436 | V/V | tt | 10.436 | 14.718 | met on the schematic |
+| gain of the first stage at LAT, which divides the output latch's offset (low-threshold input pair and cross pair of 2.52/0.2, 12.8 mV sigma together) before it reaches the inputs | at least 10 | 10.436 | V/V | tt | 10.436 | 14.718 | met on the schematic |
 | flip code that the margin search finds on the column through d_cosim, INJ at 91.5 mV and no mismatch | at least -1, at most 1 | -1 | codes | ff | -1 | 0 | met on the schematic |
 | time from XE_B falling to SAE rising, each through half of VDD, least over the reads | at least 0 | 0.06823 | ns | ff | 0.06823 | 0.09882 | met on the schematic |
 | bitline split left at release after a read of the opposite data | at most 0.5 | 0.0654 | mV | fs | 0.0553 | 0.0654 | met on the schematic |
 
-The last six rows are the project's own. The selected wordline must be released after the access, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10, the margin search must find a flip code within one code of zero on the column with no mismatch, SAE must not rise before XE_B has fallen in any read of the delay testbench, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
+The last six rows are the project's own. The selected wordline must be released after the access, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10 (which now refers 1.2 mV of the output latch's offset to the inputs, signoff/pending, latch_offset_budget), the margin search must find a flip code within one code of zero on the column with no mismatch, SAE must not rise before XE_B has fallen in any read of the delay testbench, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
 
 The same run gave these figures at each corner:
 

@@ -69,12 +69,12 @@ The clock held low for 1 us after two reads, then reads of +30, -30 mV (a copy o
 | second after the pause, after (ns) | 1.42 | 1.86 | 1.26 | 1.54 | 1.46 |
 | gain at LAT of the first read, after | 2.2 | 4.9 | 2.5 | 3.0 | 3.1 |
 
-The first read after the pause regenerates from gates at their diode level with little overdrive, so its gain at LAT is 2.2 to 4.9. It read the right value at every corner, but with so little gain the output latch's own offset (9.6 mV sigma for its input and cross pairs) is referred to the bitlines divided by only 2 to 5. Before the change the second read was also slow, because the pause had left the gates unequal for the next cancel.
+The first read after the pause regenerates from gates at their diode level with little overdrive, so its gain at LAT is 2.2 to 4.9. It read the right value at every corner, but with so little gain the output latch's own offset (9.6 mV sigma for its input and cross pairs in that circuit, 12.8 mV since its input pair became low-threshold) is referred to the bitlines divided by only 2 to 5. Before the change the second read was also slow, because the pause had left the gates unequal for the next cancel.
 
 ## Output latch at ss near the flip point
 On two mismatch samples at ss the offset testbench's flip point still moved with the access before: -9.8 mV after a read of 1 and -1.4 mV after a read of 0 (sample 1), -9.5 and -5.5 mV (sample 2), while at tt it moved by 0.3 mV and 0 mV (`signoff sim signoff/glasense.toml offset --corner tt,ss --samples 2` on the tree of commit 4618cbd). In sample 1, with -6 mV applied, the gate difference at release differed by 0.03 mV between the two histories and the split at LAT was -19.5 and -18.2 mV, so the first stage decided alike. At ss the bitlines sit near 1 V at LAT, the output latch's NMOS inputs barely conduct, and 0.5 ns after LAT Q and QB were still within 5 mV of each other, so the set-reset latch kept the value of the read before. With mismatch the same weakness lost whole cell reads: in both samples a read of a cell holding 0 left DOUT at 1.
 
-The output latch's input pair is now low-threshold (nfet_01v8_lvt, same 2.52/0.2). In the same runs on the new layout (whose mismatch draws differ) the flip points after a read of 1 and of 0 agreed within 0.94 mV at ss, every cell read was right, and the delay testbench gave 1.38 / 1.77 / 1.23 / 1.50 / 1.43 ns, so the delay at sf is met again. The column testbench gave no error at ss, ff and sf.
+The output latch's input pair is now low-threshold (nfet_01v8_lvt, same 2.52/0.2). In the same runs on the new layout (whose mismatch draws differ) the flip points after a read of 1 and of 0 agreed within 0.94 mV at ss, every cell read was right, and the delay testbench gave 1.38 / 1.77 / 1.23 / 1.50 / 1.43 ns, so the delay at sf is met again. The column testbench gave no error at ss, ff and sf. The kit gives the low-threshold NMOS a threshold mismatch of 5.46 mV um against 3.36 mV um, so the input pair's difference is 10.9 mV sigma instead of 6.8 mV, and with the cross pair the output latch's offset is 12.8 mV sigma, which a gain of 10.4 at LAT refers to the inputs as 1.2 mV rather than under 1 mV (signoff/pending, latch_offset_budget).
 
 ## Cost of the offset testbench
 Repeating the write and the cell read before every read of a binary search, one ngspice run a read, took 100 to 200 s a sample with eight samples running at once, against 31 to 53 s for the first read after power-up, and would have put the CI run near an hour on 8 cores. The testbench now runs one transient a sample and stops after each measured read, whose DOUT sets the split of the next by alter, so each measured read costs one cell read and itself. The flip point after a read of 0 is first tried one step either side of the interval found after a read of 1, and searched in full only where DOUT does not flip between them. A sample then took 70 to 105 s with four running at once.
