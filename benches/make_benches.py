@@ -409,7 +409,7 @@ def offset_bench():
     stepped = [cycle for cycle, (kind, _, _) in enumerate(schedule) if kind in ("measured", "calibration")]
     lines += ["* split through 1 fF on each bitline, a unit step in each measured and calibration cycle,",
               "* its onset and each cycle's gain set by alter while the run is stopped",
-              f"VSPLU spl_unit 0 pwl({split_points(stepped, {})})",
+              f"VSPLU spl_unit 0 pwl({split_points(stepped)})",
               "ESPL spl_src 0 spl_unit 0 0", "RSPL spl_src spl 1k", "CSPL xcol.bl spl 1f",
               "ESPLB splb_src 0 spl_unit 0 0", "RSPLB splb_src splb 1k", "CSPLB xcol.blb splb 1f", ""]
 
@@ -437,7 +437,7 @@ def offset_bench():
     # calibrate with a step of each sign in idle cycles
     plus, minus = plan["calibration_plus"], plan["calibration_minus"]
     lines += ["* calibrate the split in two idle cycles, a step of each sign, and take half the difference,",
-              "* because after a read the pair moves the bitlines of an idle cycle by itself"]
+              "* because after a read the pair can move the bitlines of an idle cycle by itself"]
     lines += stop_at(check_time(plus)) + set_gain("-cal_volts")
     lines += stop_at(check_time(minus))
     lines += ["let difference = v(xcol.bl)-v(xcol.blb)",
@@ -486,7 +486,6 @@ def offset_bench():
     lines += ["end"]
 
     # check every split's window against its own read's PRE_B and release
-    last = plan["after_zero"][-1]
     lines += ["* check each step against the PRE_B and release of its own cycle"]
     for cycle in stepped:
         check = window_check(cycle, bypass, schedule[cycle][0] == "calibration")
@@ -520,11 +519,11 @@ def check_time(cycle):
     return rise(cycle + 1) + CHECK_AFTER
 
 
-def split_points(stepped, onsets):
-    """PWL text of the unit split step in each listed cycle, at its onset (s) or at the rise."""
+def split_points(stepped):
+    """PWL text of the unit split step in each listed cycle, at its rise until alter places it."""
     points = ["0 0"]
     for cycle in stepped:
-        on = rise(cycle) * 1e-9 + onsets.get(cycle, 0.0)
+        on = rise(cycle) * 1e-9
         off = (fall(cycle) + SPLIT_RETURN) * 1e-9
         points.append(f"{on:.6e} 0 {on + SPLIT_EDGE * 1e-9:.6e} 0.5 {off:.6e} 0.5 {off + SPLIT_EDGE * 1e-9:.6e} 0")
     return " ".join(points)

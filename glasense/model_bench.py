@@ -102,9 +102,9 @@ def time_reads(path, vdd):
     through 90% of VDD and PRE_B through 70% of VDD. The small-signal runs hold SAE at VDD, and
     SAE rises over 0.1 to 0.2 ns, so the tail's full current comes only near the top of its edge.
     The bench split lands as PRE_B passes 70% of VDD, so the split it starts from is the applied
-    one or a little more. The
-    levels are also taken halfway to LAT and at LAT, each as the common mode of its pair of nodes
-    with the split of the start, so each small-signal run sees the path's bias but not its split.
+    one or a little more. The levels are also taken halfway to LAT and at LAT, each as the common
+    mode of its pair of nodes with the split of the start, so each small-signal run sees the path's
+    bias but not its split.
     """
     names = {"tail": "sae", "precharge": "pre_b", "gl": "gl", "gr": "gr"}
     time, waves = measure.load_waveforms(path, names)
