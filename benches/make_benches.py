@@ -175,6 +175,33 @@ def calibrate_split(cycle):
             "echo \"calibration: $&gain volt of split per volt of step\""]
 
 
+def program_of_operations(operations):
+    """Input levels for a list of (kind, row, data) accesses: write, read or idle."""
+    program = program_of(len(operations))
+    for cycle, (kind, row, data) in enumerate(operations):
+        if kind == "write":
+            program["WR"][cycle] = 1
+            program["D"][cycle] = data
+            program[f"RS{row}"][cycle] = 1
+        elif kind == "read":
+            program["RD"][cycle] = 1
+            program[f"RS{row}"][cycle] = 1
+    return program
+
+
+def check_read(operations, cycle, sections):
+    """Lines that count a wrong DOUT after the read of `cycle` in errors and in each section that holds it."""
+    kind, row, data = operations[cycle]
+    # DOUT holds through idle and write cycles, so check it just after the rise of the next read or of
+    # the cycle after the next, ahead of any LAT
+    following = 1 if operations[cycle + 1][0] == "read" else 2
+    check = rise(cycle + following) + CHECK_AFTER
+    lines = [f"meas tran dv find v(dout) at={check:.3f}n", f"if {'dv < half' if data else 'dv > half'}",
+             "  let errors = errors + 1"]
+    lines += [f"  let {section} = {section} + 1" for section, span in sections.items() if cycle in span]
+    return lines + [f"  echo \"read error: row {row} expected {data} at {check:.3f} ns\"", "end"]
+
+
 def column_bench():
     """Checkerboard and its inverse, each read with an idle cycle after it, then every row read back to back,
     then equal data read in a row and reads straight after writes."""
@@ -204,16 +231,7 @@ def column_bench():
     operations += [idle] * 2
 
     cycles = len(operations)
-    program = program_of(cycles)
-    for cycle, (kind, row, data) in enumerate(operations):
-        if kind == "write":
-            program["WR"][cycle] = 1
-            program["D"][cycle] = data
-            program[f"RS{row}"][cycle] = 1
-        elif kind == "read":
-            program["RD"][cycle] = 1
-            program[f"RS{row}"][cycle] = 1
-    lines = header("glasense column write and read", cycles, program)
+    lines = header("glasense column write and read", cycles, program_of_operations(operations))
     lines += [".param inj=0", f".tran 100p {PERIOD * cycles:.1f}n",
               ".save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)",
               ".save " + " ".join(f"v(xcol.wl{row})" for row in range(ROWS)),
@@ -229,19 +247,7 @@ def column_bench():
     lines.append("let bitline_min_v = vdd_c")
     for cycle in reads:
         kind, row, data = operations[cycle]
-        # DOUT holds through idle and write cycles, so check it just after the rise of the next read or of
-        # the cycle after the next, ahead of any LAT
-        following = 1 if operations[cycle + 1][0] == "read" else 2
-        check = rise(cycle + following) + CHECK_AFTER
-        lines.append(f"meas tran dv find v(dout) at={check:.3f}n")
-        condition = "dv < half" if data else "dv > half"
-        lines.append(f"if {condition}")
-        lines.append("  let errors = errors + 1")
-        for section, span in sections.items():
-            if cycle in span:
-                lines.append(f"  let {section} = {section} + 1")
-        lines.append(f"  echo \"read error: row {row} expected {data} at {check:.3f} ns\"")
-        lines.append("end")
+        lines += check_read(operations, cycle, sections)
         if cycle in energy_reads:
             for group, supplies in groups.items():
                 for supply in supplies:
@@ -270,6 +276,34 @@ def column_bench():
               "echo \"gate_min_v = $&gate_min_v\"", "echo \"wordline_low_max_v = $&wordline_low_max\"",
               "echo \"bitline_min_v = $&bitline_min_v\"",
               ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def column_mismatch_bench():
+    """Rows 0 and 1 each written and read straight back, then read in consecutive cycles, with either data;
+    run on mismatch samples, where the pair's own offset races the cell."""
+    idle = ("idle", None, None)
+    operations = [idle] * 2
+    for first, second in ((0, 1), (1, 0)):
+        operations += [("write", 0, first), ("read", 0, first), ("write", 1, second), ("read", 1, second)]
+        operations += [("read", row, (first, second)[row]) for row in (0, 1, 0, 0, 1, 1)]
+    operations += [idle] * 2
+    cycles = len(operations)
+    lines = header("glasense column write and read on a mismatch sample", cycles, program_of_operations(operations))
+    lines += [".param inj=0", f".tran 100p {PERIOD * cycles:.1f}n",
+              ".save v(dout) v(xcol.bl) v(xcol.blb) v(xcol.lat)", "", ".control", "run", "let errors = 0",
+              "let half = vdd_c/2", "let least_split = vdd_c",
+              "let difference = v(xcol.bl)-v(xcol.blb)"]
+    for cycle, (kind, row, data) in enumerate(operations):
+        if kind != "read":
+            continue
+        lines += check_read(operations, cycle, {})
+        # the split at LAT, positive when it favours the data read
+        lines += [f"meas tran split find difference when v(xcol.lat)=half rise=1 from={rise(cycle):.3f}n",
+                  f"let split = {'' if data else '-'}split",
+                  "if split < least_split", "  let least_split = split", "end"]
+    lines += ["let least_split_at_lat_mv = least_split*1000", "echo \"errors = $&errors\"",
+              "echo \"least_split_at_lat_mv = $&least_split_at_lat_mv\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -789,7 +823,7 @@ def search_bench():
     return "\n".join(lines) + "\n"
 
 
-BENCHES = {"column": column_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench,
+BENCHES = {"column": column_bench, "column_mismatch": column_mismatch_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench,
            "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench, "core_delay": core_delay_bench,
            "model_sense": model_sense_bench, "long_low": long_low_bench, "search": search_bench}
 

@@ -20,7 +20,7 @@ If you are integrating the column, read the glasense datasheet first. It gives t
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 3490ba8 on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason. The CI run of commit 2379852, which changed only the description of the gain row and documents, gave every figure to the last digit, and the table carries that run's row descriptions. The three offset rows show no figure because at ss and at sf 8 of the 30 samples gave none: in each, a read of the cell after the write of 0 returned 1 (signoff/pending, cell_read_mismatch). The per-corner table below gives the sigma of the other samples.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 3490ba8 on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason. The CI run of commit 2379852, which changed only the description of the gain row and documents, gave every figure to the last digit, and the table carries that run's row descriptions. The three offset rows show no figure because at ss and at sf 8 of the 30 samples gave none: in each, a read of the cell after the write of 0 returned 1 (signoff/pending, column_rw_mismatch). The per-corner table below gives the sigma of the other samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -127,7 +127,7 @@ At the normal load (TM low) the split is applied through two 1 fF testbench capa
 
 With cancellation on the offset sigma is 1.4 to 2.9 mV at tt, ff and fs, within the 4 mV limit. At ss and sf 8 of the 30 samples gave no figure, because the read of the cell after its write of 0 returned 1 (below), and the other 22 give 5.4 mV at ss, where the limit is missed, and 3.7 mV at sf. Bypassed it is 7.2 to 10.0 mV. The flip points after a read of 1 and after a read of 0 agree within 0.47 mV in every sample at tt, ff, sf and fs, and differ by at most 0.94 mV at ss.
 
-At ss and sf a cell read fails on a sample whose offset favours the other value. The tail starts in the same gate level as PRE_B and the read wordline two gates later, so the pair regenerates on its own offset for about 0.6 ns at ss before the cell's split develops, and at ss and sf the cell does not catch up. The column's checkerboard rows, which have no mismatch, are met at every corner, but with mismatch reads at ss and sf are not reliable (signoff/pending, cell_read_mismatch). At ss, -40 C and 1.62 V the footer's VGS and the pair's VGS add up to within about 60 mV of VDD, so the gate nodes barely move during the cancel and it stores little of the pair's threshold difference: the offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) gives the pair alone 5.8 mV with cancellation against 8.3 mV bypassed at ss, and every group other than the pair and the cross switches under 0.5 mV (notes on offset after a single cancel and on memory at release).
+At ss and sf a cell read fails on a sample whose offset favours the other value. The tail starts in the same gate level as PRE_B and the read wordline two gates later, so the pair regenerates on its own offset for about 0.6 ns at ss before the cell's split develops, and at ss and sf the cell does not catch up. The column's checkerboard rows, which have no mismatch, are met at every corner, but with mismatch reads at ss and sf are not reliable (signoff/pending, column_rw_mismatch). At ss, -40 C and 1.62 V the footer's VGS and the pair's VGS add up to within about 60 mV of VDD, so the gate nodes barely move during the cancel and it stores little of the pair's threshold difference: the offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) gives the pair alone 5.8 mV with cancellation against 8.3 mV bypassed at ss, and every group other than the pair and the cross switches under 0.5 mV (notes on offset after a single cancel and on memory at release).
 
 The model gives the part of the offset that the cancellation itself leaves, from the threshold mismatch that CL/(CL + C_GL) does not store and the charge that the offset switches leave at release, and a noise estimate. The noise is an estimate from .noise at the first tail step, integrated over the regeneration, with kT/C of each gate node, because ngspice has no periodic noise analysis and its devices are silent in transient. It is not a simulated figure.
 
