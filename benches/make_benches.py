@@ -233,7 +233,7 @@ def column_bench():
     cycles = len(operations)
     lines = header("glasense column write and read", cycles, program_of_operations(operations))
     lines += [".param inj=0", f".tran 100p {PERIOD * cycles:.1f}n",
-              ".save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr)",
+              ".save v(dout) v(clk) v(xcol.bl) v(xcol.blb) v(xcol.xcore.xsa_gl) v(xcol.xcore.xsa_gr) v(xcol.pre_b)",
               ".save " + " ".join(f"v(xcol.wl{row})" for row in range(ROWS)),
               ".save " + " ".join(f"i(v{supply})" for supply in SUPPLIES),
               "", ".control", "run", "let errors = 0", "let half = vdd_c/2"]
@@ -245,6 +245,8 @@ def column_bench():
         lines.append(f"let q_{group} = 0")
     lines.append("let wordline_low_max = 0")
     lines.append("let bitline_min_v = vdd_c")
+    lines.append("let wordline_lead = 1")
+    lines.append("let wordline_overlap = 1")
     for cycle in reads:
         kind, row, data = operations[cycle]
         lines += check_read(operations, cycle, sections)
@@ -254,6 +256,16 @@ def column_bench():
                     lines.append(f"meas tran q integ i(v{supply.lower()}) from={rise(cycle):.3f}n to={rise(cycle + 1):.3f}n")
                     lines.append(f"let q_{group} = q_{group} + q")
         lines.append(f"meas tran wlhigh max v(xcol.wl{row}) from={fall(cycle) + 0.3:.3f}n to={rise(cycle + 1):.3f}n")
+        # the selected wordline is up before the precharge turns off, and falls after it
+        lines.append(f"meas tran wlup when v(xcol.wl{row})=half rise=1 from={rise(cycle):.3f}n")
+        lines.append(f"meas tran wldown when v(xcol.wl{row})=half fall=1 from={rise(cycle):.3f}n")
+        lines.append(f"meas tran preoff when v(xcol.pre_b)=half rise=1 from={rise(cycle):.3f}n")
+        lines.append("if preoff - wlup < wordline_lead")
+        lines.append("  let wordline_lead = preoff - wlup")
+        lines.append("end")
+        lines.append("if wldown - preoff < wordline_overlap")
+        lines.append("  let wordline_overlap = wldown - preoff")
+        lines.append("end")
         lines.append("if wlhigh > wordline_low_max")
         lines.append("  let wordline_low_max = wlhigh")
         lines.append("end")
@@ -275,6 +287,8 @@ def column_bench():
     lines += ["echo \"read_energy_pj = $&read_energy_pj\"",
               "echo \"gate_min_v = $&gate_min_v\"", "echo \"wordline_low_max_v = $&wordline_low_max\"",
               "echo \"bitline_min_v = $&bitline_min_v\"",
+              "let wordline_lead_ns = wordline_lead*1e9", "echo \"wordline_lead_ns = $&wordline_lead_ns\"",
+              "let wordline_overlap_ns = wordline_overlap*1e9", "echo \"wordline_overlap_ns = $&wordline_overlap_ns\"",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -61,7 +61,7 @@ XSAD XE_B LAT sae_go_n SAE VDD VSS glasense_nor3l
 * current at every corner, as the bounded tail does, and its channel never shares charge with
 * the timed node. The delay therefore tracks the regeneration rather than the gate delays.
 XLTP lat_timer CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the timer at the fall
-XLTL lat_timer VDD lat_timer_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets SAE to LAT, a gain of 10 or more at tt, the slowest regeneration
+XLTL lat_timer VDD lat_timer_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets SAE to LAT, a gain of 10 or more at tt, the slowest regeneration
 XLTS lat_timer_s SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 
 * fire and hold LAT
@@ -77,22 +77,29 @@ XLKP lat_keep CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XLAG lat_early CLK lat_go_n VDD VSS glasense_nand2 wn=0.84 wp=1.68 $ 4x pull-up, drops LAT quickly at the fall
 XLAD lat_go_n LAT VDD VSS glasense_inv wn=3.36 wp=3.36 $ 8x, LAT rises in about 0.1 ns into the foot and 15 fF of wiring, and is below an NMOS threshold before PRE_B turns the precharge on
 
-* raise the selected wordline after the precharge
-XWLG CLK PRE_B row_sel wle_n VDD VSS glasense_nand3
-XWLD wle_n LAT wordline_stop WLE VDDW VSS glasense_nor3 wn=0.84 wp=3.78 $ 3x PMOS for three in series, drives WLE to the sixteen row drivers
+* raise the selected wordline one gate after release
+* OC_B rises once the offset switches have opened, so the cell cannot move the bitlines before
+* the cancel has ended. The wordline is then up while the precharge and equalizer still hold the
+* bitlines together, so the cell's split starts at full cell current as the precharge turns off,
+* which is also when the tail can first regenerate. In a write OC_B also rises after the clock's
+* rise, and with BYP high it stays high, so the wordline of a bypassed read rises with the clock.
+XWLG OC_B CLK row_sel wle_n VDD VSS glasense_nand3 wn=1.26 wp=0.84 $ 2x pull-down for three in series, OC_B next to the output as the last input
+XWLN lat_n wordline_stop_n wordline_end VDD VSS glasense_nand2 wn=0.84 wp=1.68 $ ends the pulse at the stop, or at LAT as the backstop, off the rising path
+XWLD wordline_end wle_n WLE VDDW VSS glasense_nor2 wn=1.68 wp=5.04 $ 6x PMOS for two in series, wle_n next to the output, drives WLE to the sixteen row drivers
 
 * end a read's wordline pulse from its own rise
 * A cell pulls its bitline faster than LAT can stop it, so the wordline of a read falls
-* five gates after WLE rises: two delay inverters, the stop's pull-down, its inverter and WLE's
-* NOR. With three the wordline of a read peaked at 0.9 V at ss, and the cell's split was lost
-* under the pair's own pull. The stop node is dynamic, restored while the clock is low and held
-* by its keeper; LAT is the backstop.
+* five gates after WLE rises: two delay inverters, the stop's pull-down, the end NAND and WLE's
+* NOR. The pull-down also waits for PRE_B, so the wordline stays up until after the precharge
+* is off even where it rose with the clock (BYP high). The stop node is dynamic, restored while
+* the clock is low and held by its keeper; LAT is the backstop.
 XWSD1 WLE wle_delay_n VDD VSS glasense_inv
 XWSD2 wle_delay_n wle_delay VDD VSS glasense_inv
 XWSP wordline_stop_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the stop node at the fall
 XWSA wordline_stop_n wle_delay wordline_stop_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, trips the stop one gate after the delayed WLE
-XWSR wordline_stop_s RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, reads only
-XWSI wordline_stop_n wordline_stop VDD VSS glasense_inv wn=0.84 wp=0.84
+XWSR wordline_stop_s RD wordline_stop_t VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, reads only
+XWSO wordline_stop_t PRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, not before the precharge is off
+XWSI wordline_stop_n wordline_stop VDD VSS glasense_inv $ minimum, drives only the keeper
 XWSK wordline_stop_n wordline_stop wordline_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
 XWSF wordline_keep CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, frees the keeper at the fall
 
@@ -130,13 +137,13 @@ XNA Y A S VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd
 XNB S B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends glasense_nand2
 
-.subckt glasense_nand3 A B C Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNA Y A S1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XNB S1 B S2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XNC S2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.subckt glasense_nand3 A B C Y VDD VSS wn=0.64 wp=0.42
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XNA Y A S1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB S1 B S2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNC S2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends glasense_nand3
 
 * NAND with the second input inverted, Y = !(A & !B)
@@ -152,15 +159,6 @@ XPB Y B S VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends glasense_nor2
-
-.subckt glasense_nor3 A B C Y VDD VSS wn=0.42 wp=0.84
-XPA S1 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPB S2 B S1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPC Y C S2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends glasense_nor3
 
 .subckt glasense_nand4 A B C D Y VDD VSS
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
