@@ -837,9 +837,10 @@ def search_bench():
     return "\n".join(lines) + "\n"
 
 
-BENCHES = {"column": column_bench, "column_mismatch": column_mismatch_bench, "delay": delay_bench, "inject": inject_bench, "offset": offset_bench,
-           "delay_margin": delay_margin_bench, "offset_margin": offset_margin_bench, "core_delay": core_delay_bench,
-           "model_sense": model_sense_bench, "long_low": long_low_bench, "search": search_bench}
+BENCHES = {"column": column_bench, "column_mismatch": column_mismatch_bench, "delay": delay_bench,
+           "inject": inject_bench, "offset": offset_bench, "delay_margin": delay_margin_bench,
+           "offset_margin": offset_margin_bench, "core_delay": core_delay_bench, "model_sense": model_sense_bench,
+           "long_low": long_low_bench, "search": search_bench}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent

@@ -460,6 +460,11 @@ These findings came from reading the drawn core's waveforms at the corners where
      - fatal
      - Gates tied to their bitlines at every precharge, cancel ramp from PRE_B.
      - column_rw, offset history_mv
+   * - 38
+     - Cell reads of mismatch samples failed at ss and sf, because the tail regenerated the pair's own offset before the read wordline rose.
+     - fatal
+     - Wordline raised from OC_B, one gate after release.
+     - column_rw_mismatch, wordline_lead, wordline_overlap
 
 Reading of the causal read sequence
 -----------------------------------
@@ -520,7 +525,7 @@ The reviewer's undecided items were checked against the netlist: LAT and the wor
 Reading of the cancel that starts from the same state
 -----------------------------------------------------
 
-The change of the note on reads that depended on the access before (bypass switches closed at every precharge until OC closes, the cancel ramp started by PRE_B, a sharper LAT and a stronger set-reset stage) was read by a reviewer given only the specification, the plan and a page describing the change with its development figures, who worked the cases by hand and ran no simulation. Figures marked as estimates are the reviewer's. The last column says what was done and which row, testbench or run shows it; figures named as CI come from the CI run that the README's Results name. The output latch's low-threshold inputs and the offset testbench's single transient came after this reading and were not read.
+The change of the note on reads that depended on the access before (bypass switches closed at every precharge until OC closes, the cancel ramp started by PRE_B, a sharper LAT and a stronger set-reset stage) was read by a reviewer given only the specification, the plan and a page describing the change with its development figures, who worked the cases by hand and ran no simulation. Figures marked as estimates are the reviewer's. The last column says what was done and which row, testbench or run shows it; figures named as CI come from the CI run of commit 3490ba8. The output latch's low-threshold inputs and the offset testbench's single transient came after this reading and were not read.
 
 .. list-table::
    :header-rows: 1
@@ -558,3 +563,65 @@ The change of the note on reads that depended on the access before (bypass switc
      - Some development figures were taken before the last changes, and none covers margin mode or shows that reads of equal data pass.
      - minor
      - The CI run gives every figure of the changed circuit: column_rw with reads of equal data back to back and straight after writes (0 errors at every corner), inject_accuracy and search_flip_code in margin mode.
+
+Reading of the wordline raised from release
+-------------------------------------------
+
+The change of the note on cell reads of mismatch samples (the read wordline raised from OC_B rather than after PRE_B, and WLE made by a NOR2 with a separate end gate) was read by a reviewer given only the specification, the plan and a page describing the change with its development figures, who worked the cases by hand and ran no simulation. Figures marked as estimates are the reviewer's. The last column says what was done and which row, testbench or run shows it; figures named as CI come from the CI run of commit ff82a4b. The stop's wait for PRE_B came from this reading, and it and the LAT timer's longer NMOS, which came after, were not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 36
+
+   * - #
+     - Case
+     - Severity
+     - What was done, and what shows it
+   * - W1
+     - In a normal read the cell's split overcomes the largest measured offset within about 10 ps (estimate), so a wordline late by tens of picoseconds costs little. The edge that loses a read is the wordline falling before the precharge is off, which wordline_lead does not check.
+     - none
+     - Added the row wordline_overlap (PRE_B rising to the selected wordline falling) beside wordline_lead in the column testbench at every corner (CI: the wordline rises 0.054 to 0.080 ns before PRE_B and falls 0.154 to 0.343 ns after it). column_rw_mismatch reads 16 reads on 10 samples at each corner (CI at tt, the only corner that run simulated for it, and development runs of `signoff sim` at the five corners: 0 wrong in all 50 samples).
+   * - W2
+     - With BYP high the wordline rises with the clock and its five-gate pulse can end before PRE_B has risen (estimate: the wordline up 0.24 ns before PRE_B at tt against a 0.22 ns pulse), so the bypassed pair would read its own offset.
+     - serious
+     - Confirmed in a development run with BYP held high: at ff the wordline fell 0.30 ns after the rise, before PRE_B passed VDD/2 at 0.33 ns, though the read was still right. Fixed: the stop's pull-down waits for PRE_B, and at ss the bypassed read's wordline now falls 0.32 ns after PRE_B. The offset testbench reads a written cell with BYP high before every bypassed measured read and gives no figure if one returns the wrong data (CI: every sample at every corner gave a figure).
+   * - W3
+     - The offset at ss is near 7.8 mV sigma (estimate from the spread), about twice the limit, and the sense delay at ss stays over 1.5 ns. column_rw_mismatch no longer exercises a 30 mV read, because the cell now gives about 1 V at LAT.
+     - serious
+     - Not changed by this reading. offset_sigma (9.61 mV at ss, 6.64 mV at sf and 4.12 mV at tt on a new set of samples, CI) and sense_delay (1.76 ns at ss, CI) stay pending. The offset and delay rows are the 30 mV figures, and column_rw_mismatch holds the cell reads.
+   * - W4
+     - The losing bitline now falls to about 0 V, which costs about 0.18 pJ against the plan's 0.06 pJ line (estimate) and puts the energy budget out of reach.
+     - serious
+     - energy_read stays pending (1.94 pJ at tt, CI). The precharge and amplifier share hardly moved, 0.30 pJ against 0.29 pJ (CI), because before the change the losing bitline already fell to 0.24 to 0.40 V. bitline_swing stays pending.
+   * - W5
+     - With the losing bitline at 0 V the losing gate node could fall to about -0.53 V at ff, 105 C and 1.98 V (estimate) and forward-bias a junction.
+     - serious
+     - The column testbench's gate_min_v includes ff at 105 C and 1.98 V and stays at -0.001 V or above over the reads, within the -0.3 V row (gate_floor, CI). The crossings of the supply and temperature ranges were not rerun for this change.
+   * - W6
+     - The losing gate sits near 0 V for most of the access, and leakage could leave one side's stored charge changed for the next cancel.
+     - minor
+     - The bypass switches tie each gate to its bitline at every precharge, so no charge carries into the next cancel. The offset testbench's history_mv, the flip point after reads of 1 less the one after reads of 0, shows it (at most 0.94 mV, at ss, CI). The offset attribution record was not rerun.
+   * - W7
+     - The wordline is up while the precharge clamps both bitlines at VDD, the static read condition, for 70 to 110 ps.
+     - minor
+     - The cell was sized for that condition, and the read wordline met it before as well. No read noise margin testbench with cell mismatch was built. column_rw_mismatch reads each row three times after its write with mismatch on the whole column at every corner, where a disturbed cell would read wrong (CI at tt, the only corner that run simulated for it, and development runs of `signoff sim` at the five corners: 0 wrong in all 50 samples), which covers 20 cells a corner.
+   * - W8
+     - The pair pulls the losing bitline to 0 V while the wordline is up.
+     - none
+     - That bitline is the cell's low side. column_rw_mismatch (CI at tt, the only corner that run simulated for it, and development runs of `signoff sim` at the five corners: 0 wrong in all 50 samples).
+   * - W9
+     - If OC fell only in reads, the write's wordline would never rise.
+     - minor
+     - OC falls at every rise, because it is made from the inverted clock in every access, so the write's wordline rises 0.79 ns after the rise at ss, after WE (development run). column_rw writes the checkerboard and its inverse at every corner (CI: 0 errors).
+   * - W10
+     - A margin read with a row selected would add the cell's split to the injected one.
+     - none
+     - The margin reads of the project's testbenches select no row, as before. inject_accuracy and search_flip_code (CI).
+   * - W11
+     - The losing bitline and drain are now restored from 0 V in the low phase.
+     - none
+     - column_rw reads opposite data back to back and each row straight after its write at every corner, and every measured read of the offset testbench follows a cell read (CI).
+   * - W12
+     - If the stop node started the first access low, a first read would get no wordline, and a failed stop would leave the wordline up until LAT.
+     - minor
+     - The stop node is restored by a PMOS on CLK while the clock is low, and every testbench starts from power-up with the clock low. A run without the stop's pull-down was not made. LAT ends the wordline as the backstop.

@@ -20,65 +20,69 @@ If you are integrating the column, read the glasense datasheet first. It gives t
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 3490ba8 on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason. The CI run of commit 2379852, which changed only the description of the gain row and documents, gave every figure to the last digit, and the table carries that run's row descriptions. The three offset rows show no figure because at ss and at sf 8 of the 30 samples gave none: in each, a read of the cell after the write of 0 returned 1 (signoff/pending, column_rw_mismatch). The per-corner table below gives the sigma of the other samples.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit ff82a4b on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason. In that run the row of cell reads on mismatch samples ran at tt alone, because it named no corners. Development runs of `signoff sim` of its testbench at the five corners on the same circuit read every read of all 50 samples right, with at least 1.09 V at LAT in favour of the data (at ss). The offset rows' samples are not those of earlier runs, because the control block's new devices shift every later device's mismatch draws. On the same draws the offset with the wordline made from PRE_B, as before, gave the same flip points in 7 of 8 samples at tt and one step (0.31 mV) apart in the eighth (development runs of `signoff sim`), so the larger sigmas come from the new set of samples, not from the change.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | column writes and reads a checkerboard and its inverse at 200 MHz, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | column writes and reads a checkerboard and its inverse at 200 MHz, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 1.8701 | pJ | tt | 1.8701 | 1.8701 | missed on the schematic |
-| offset sigma with cancellation on, untrimmed | at most 4 |  | mV |  |  |  | not measured |
-| offset sigma with cancellation on, stretch | at most 2.5 |  | mV |  |  |  | not measured (stretch) |
-| offset sigma with cancellation bypassed, reported | no limit |  | mV |  |  |  | not measured (stretch) |
-| feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 1.7666 | ns | ss | 1.2294 | 1.7666 | missed on the schematic |
-| sense delay, stretch | at most 0.8 | 1.7666 | ns | ss | 1.2294 | 1.7666 | missed on the schematic (stretch) |
+| energy per read: precharge, amplifier, latch, wordline and control drivers | at most 0.4 | 1.9388 | pJ | tt | 1.9388 | 1.9388 | missed on the schematic |
+| offset sigma with cancellation on, untrimmed | at most 4 | 9.611 | mV | ss, sigma of 30 samples | 2.4728 | 9.611 | missed on the schematic |
+| offset sigma with cancellation on, stretch | at most 2.5 | 9.611 | mV | ss, sigma of 30 samples | 2.4728 | 9.611 | missed on the schematic (stretch) |
+| offset sigma with cancellation bypassed, reported | no limit | 11.917 | mV | tt, sigma of 30 samples | 11.064 | 12.284 | measured on the schematic (stretch) |
+| feedback release to 90% output swing, 30 mV split, nominal matching | at most 1.5 | 1.7561 | ns | ss | 1.2311 | 1.7561 | missed on the schematic |
+| sense delay, stretch | at most 0.8 | 1.7561 | ns | ss | 1.2311 | 1.7561 | missed on the schematic (stretch) |
 | phase margin of the offset-cancellation loop (each pair device diode-connected through its offset switch) at the operating point of the end of cancel | at least 45 | 91.629 | deg | ss | 91.629 | 111.51 | met on the schematic |
-| worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 104.36 | % | ss | 23.875 | 104.36 | missed on the schematic |
-| model sense delay against the extracted core | at most 15 | 10.406 | % | ss | 0.457 | 10.406 | met on the schematic |
+| worst error of a nonzero injection code against code times 2 mV, differential | at most 15 | 104.44 | % | ss | 24.471 | 104.44 | missed on the schematic |
+| model sense delay against the extracted core | at most 15 | 10.307 | % | ss | 0.458 | 10.307 | met on the schematic |
 | self-checking bench of the margin search against its model | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations after the stock OpenROAD flow routes the margin search | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow corner with 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | 0.08 | met |
 | worst setup or hold slack at the fast corner with 5% derate | at least 0 | 0.087 | ns | tt | 0.087 | 0.087 | met |
-| highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.062099 | V | sf | 0.02449 | 0.062099 | met on the schematic |
-| lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.00037315 | V | sf | -0.00037315 | 2.0861e-131 | met on the schematic |
-| gain of the first stage at LAT, which divides the output latch's offset (low-threshold input pair and cross pair of 2.52/0.2, 12.8 mV sigma together) before it reaches the inputs | at least 10 | 10.436 | V/V | tt | 10.436 | 14.718 | met on the schematic |
+| wrong cell reads when rows 0 and 1 are written, read straight back and read in consecutive cycles, on fixed-seed mismatch samples of the whole column | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
+| highest selected wordline from 0.3 ns after the clock falls to the next rise | at most 0.1 | 0.031123 | V | ff | 0.015313 | 0.031123 | met on the schematic |
+| time from the selected wordline rising through half of VDD to PRE_B rising through half of VDD, least over the column's reads, so the cell pulls before the precharge turns off and the pair can regenerate | at least 0 | 0.0539 | ns | sf | 0.0539 | 0.08 | met on the schematic |
+| time from PRE_B rising through half of VDD to the selected wordline falling through half of VDD, least over the column's reads, so the cell still pulls once the precharge is off | at least 0 | 0.1536 | ns | ff | 0.1536 | 0.3433 | met on the schematic |
+| lowest voltage on either amplifier gate node over the checkerboard | at least -0.3 | -0.00092203 | V | sf | -0.00092203 | 3.557e-21 | met on the schematic |
+| gain of the first stage at LAT, which divides the output latch's offset (low-threshold input pair and cross pair of 2.52/0.2, 12.8 mV sigma together) before it reaches the inputs | at least 10 | 10.496 | V/V | tt | 10.496 | 14.934 | met on the schematic |
 | flip code that the margin search finds on the column through d_cosim, INJ at 91.5 mV and no mismatch | at least -1, at most 1 | -1 | codes | ff | -1 | 0 | met on the schematic |
-| time from XE_B falling to SAE rising, each through half of VDD, least over the reads | at least 0 | 0.06823 | ns | ff | 0.06823 | 0.09882 | met on the schematic |
-| bitline split left at release after a read of the opposite data | at most 0.5 | 0.0654 | mV | fs | 0.0553 | 0.0654 | met on the schematic |
+| time from XE_B falling to SAE rising, each through half of VDD, least over the reads | at least 0 | 0.0681 | ns | ff | 0.0681 | 0.09905 | met on the schematic |
+| bitline split left at release after a read of the opposite data | at most 0.5 | 0.0653 | mV | fs | 0.055 | 0.0653 | met on the schematic |
 
-The last six rows are the project's own. The selected wordline must be released after the access, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10 (which now refers 1.2 mV of the output latch's offset to the inputs, signoff/pending, latch_offset_budget), the margin search must find a flip code within one code of zero on the column with no mismatch, SAE must not rise before XE_B has fallen in any read of the delay testbench, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
+The last nine rows are the project's own. The column must read rows 0 and 1 right, straight after their writes and back to back, on ten mismatch samples, the selected wordline must be released after the access, it must rise before PRE_B and fall after it in every read, the amplifier gate nodes must stay above -0.3 V so that the offset and bypass switches never forward-bias their junctions, the first stage's gain at LAT must be at least 10 (which refers 1.2 mV of the output latch's offset to the inputs, signoff/pending, latch_offset_budget), the margin search must find a flip code within one code of zero on the column with no mismatch, SAE must not rise before XE_B has fallen in any read of the delay testbench, and the bitline split left at release after a read of the opposite data must be at most 0.5 mV.
 
 The same run gave these figures at each corner:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| offset sigma, cancellation on (mV) | 2.86 | 5.36, 22 samples | 1.41 | 3.71, 22 samples | 2.08 |
-| offset sigma, cancellation bypassed (mV) | 9.96 | 7.19, 22 samples | 9.43 | 7.93, 22 samples | 9.12 |
+| offset sigma, cancellation on (mV) | 4.12 | 9.61 | 2.47 | 6.64 | 3.24 |
+| offset sigma, cancellation bypassed (mV) | 11.92 | 11.06 | 12.28 | 11.51 | 12.01 |
 | largest difference of the flip points after a read of 1 and after a read of 0 (mV) | within 0.47 | 0.94 | within 0.47 | within 0.47 | within 0.47 |
-| sense delay (ns) | 1.38 | 1.77 | 1.23 | 1.50 | 1.43 |
-| sense delay of the core alone, core.toml (ns) | 1.38 | 1.77 | 1.23 | 1.50 | 1.43 |
-| sense delay, model (ns) | 1.37 | 1.58 | 1.24 | 1.39 | 1.42 |
-| model error against the extracted core (%) | 0.5 | 10.4 | 1.5 | 6.3 | 0.6 |
-| residual offset, model (mV) | 1.34 | 1.39 | 1.44 | 1.57 | 1.25 |
+| sense delay (ns) | 1.37 | 1.76 | 1.23 | 1.49 | 1.43 |
+| sense delay of the core alone, core.toml (ns) | 1.37 | 1.76 | 1.23 | 1.49 | 1.43 |
+| sense delay, model (ns) | 1.37 | 1.58 | 1.24 | 1.39 | 1.43 |
+| model error against the extracted core (%) | 0.6 | 10.3 | 1.6 | 6.2 | 0.5 |
+| residual offset, model (mV) | 1.34 | 1.39 | 1.44 | 1.58 | 1.25 |
 | read noise, model estimate from .noise (mV rms) | 0.91 | 1.44 | 1.08 | 1.39 | 1.04 |
-| gain at LAT | 10.4 | 12.7 | 12.0 | 14.3 | 14.7 |
-| access order, XE_B to SAE (ns) | 0.076 | 0.098 | 0.068 | 0.099 | 0.069 |
-| residual at release (mV) | 0.055 | 0.060 | 0.063 | 0.061 | 0.065 |
-| injection worst error (%) | 88.9 | 104.4 | 26.6 | 102.5 | 23.9 |
-| lowest gate node (V) | -0.0003 | 0.0000 | 0.0000 | -0.0004 | 0.0000 |
-| lowest bitline in a column read (V) | 0.24 | 0.40 | 0.24 | 0.35 | 0.28 |
+| gain at LAT | 10.5 | 12.6 | 12.1 | 14.2 | 14.9 |
+| access order, XE_B to SAE (ns) | 0.075 | 0.098 | 0.068 | 0.099 | 0.069 |
+| wordline rise before PRE_B, and its fall after PRE_B (ns) | 0.075, 0.209 | 0.071, 0.343 | 0.080, 0.154 | 0.054, 0.245 | 0.067, 0.204 |
+| residual at release (mV) | 0.055 | 0.060 | 0.062 | 0.061 | 0.065 |
+| injection worst error (%) | 89.7 | 104.4 | 26.7 | 102.7 | 24.5 |
+| lowest gate node (V) | -0.0003 | 0.0000 | 0.0000 | -0.0009 | 0.0000 |
+| lowest bitline in a column read (V) | 0.002 | -0.001 | 0.000 | -0.041 | 0.057 |
 | cancel loop phase margin (deg) | 104.3 | 91.6 | 111.5 | 97.5 | 108.4 |
-| read energy (pJ; the limit applies at tt) | 1.87 | 1.39 | 2.53 | 1.39 | 2.55 |
+| read energy (pJ; the limit applies at tt) | 1.94 | 1.45 | 2.62 | 1.44 | 2.64 |
 | margin search flip code on the column (codes) | 0 | 0 | -1 | 0 | -1 |
 
-signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. The four planted faults of glasense.toml (the write driver, the LAT timer, SAE made from the release edge and the search's code step) were each caught by their rows. The column testbench of the same run read every pass, including the reads of equal data back to back and the reads straight after writes, with no error at any corner, and at tt split the read energy of 1.87 pJ into control 1.20 pJ, precharge and amplifier 0.29 pJ, output latch 0.28 pJ and wordline 0.10 pJ.
+signoff/core.toml passed DRC, LVS, extraction and its two planted faults in that run, and its one row, core_sense_delay, gave the figures of the core-alone line above. The four planted faults of glasense.toml (the write driver, the LAT timer, SAE made from the release edge and the search's code step) were each caught by their rows. The column testbench of the same run read every pass, including the reads of equal data back to back and the reads straight after writes, with no error at any corner, and at tt split the read energy of 1.94 pJ into control 1.24 pJ, precharge and amplifier 0.30 pJ, output latch 0.28 pJ and wordline 0.11 pJ.
 
 The glasense datasheet gives every figure with its source, the margin-mode record and the long clock low. The crossings of the specification's ranges are in the crossings record (Crossings of the specification's ranges), and the model over supply and temperature is in the Model record; neither record has been rerun on the current circuits.
 
 ### Run time
 
-The CI run of commit 3490ba8 took 1660 s of wall time on 8 cores, 201.4 minutes of user CPU time and 1.4 minutes of system time, above the plan's 80 core-minute ceiling (signoff/pending, ci_time). The offset rows dominate: each of the 150 extracted offset samples is one ngspice transient of 38 accesses, or 57 where the flip point after a read of 0 needs its own search, at the testbench's 25 ps step limit, which the note on the time step of the offset testbench requires. On 2 cores this run's CPU time would take about 100 minutes. The CI run of commit 2379852 took 1450 s, 174.4 user and 1.3 system minutes.
+The CI run of commit ff82a4b took 2063 s of wall time on 8 cores, 243.7 minutes of user CPU time and 3.0 minutes of system time, above the plan's 80 core-minute ceiling (signoff/pending, ci_time). The offset rows dominate: each of the 150 extracted offset samples is one ngspice transient of 38 accesses, or 57 where the flip point after a read of 0 needs its own search, at the testbench's 25 ps step limit, which the note on the time step of the offset testbench requires. On 2 cores this run's CPU time would take about 125 minutes, and the row of cell reads on mismatch samples, which ran at tt alone in that run, adds about 15 core-minutes at the other four corners. The CI runs of commits 3490ba8 and 2379852 took 201.4 and 174.4 user minutes.
 
 ## Blocks
 
@@ -158,15 +162,16 @@ RD, WR, RS, D, TM, SIGN, MAG and BYP must change only while CLK is low, from 0.3
 
 While CLK is low the bitlines are precharged and equalized. The cross switches stay closed from the access before, or close at the fall of a write, and PS_B holds the drain preset on, so the precharge lifts the drains with the bitlines. In every access the bypass switches close with PS_B and tie each gate node to its own bitline, so both gates and both drains are at VDD before the cancel whatever the access before was. A ramp started by PRE_B times the cancel: when it trips, the cross switches open, and then the offset switches close and TW turns the footer on, so each device of the pair is diode-connected with its source one footer VGS above VSS, and the bypass switches open. Each gate node discharges toward one threshold above the source, so the threshold of each device is stored on its series capacitor.
 
-When CLK rises the offset switches open two gates later, and every later edge is made from the one before it: the cross switches close one gate after OC falls, and PRE_B and SAE rise together one gate after XE_B falls. The tail is a 0.84/0.15 switch above a 2.52/0.5 device, both on SAE, which bound the pair's current. The selected wordline rises after PRE_B, and in a read a dynamic stop node ends it five gates after it rises. LAT comes from a timer started by SAE, whose long NMOS passes about the same current at every corner as the tail does, through a light inverter and a NAND with CLK that give LAT a sharp edge and drop it two gates after the fall, ahead of the precharge. At LAT the output latch captures the split, and SAE and the footer turn off. The end of the access is taken from the falling edge. The delay testbench prints the order of the access as the time from XE_B falling to SAE rising, which the row access_order holds at zero or more.
+When CLK rises the offset switches open two gates later, and every later edge is made from an earlier one: the cross switches close one gate after OC falls, and PRE_B and SAE rise together one gate after XE_B falls. The tail is a 0.84/0.15 switch above a 2.52/0.5 device, both on SAE, which bound the pair's current. The selected wordline rises from OC_B, one gate after OC falls, so the cell pulls its bitline while the precharge and equalizer still hold the bitlines together, and its split starts as the precharge turns off. In a read a dynamic stop node ends the wordline five gates after it rises, and not before PRE_B has risen. The rows wordline_lead and wordline_overlap hold the wordline's rise before PRE_B's and its fall after it. LAT comes from a timer started by SAE, whose long NMOS passes about the same current at every corner as the tail does, through a light inverter and a NAND with CLK that give LAT a sharp edge and drop it two gates after the fall, ahead of the precharge. At LAT the output latch captures the split, and SAE and the footer turn off. The end of the access is taken from the falling edge. The delay testbench prints the order of the access as the time from XE_B falling to SAE rising, which the row access_order holds at zero or more.
 
-In margin mode (TM high) both injector banks are connected to the bitlines. The tester sets INJ and the code while CLK is low. INJE rises two gates after PRE_B, and SAE waits for it. The gate lines of the selected magnitude bits then step in both banks, and the bottom plates of those bits move from VSS to their bank's rail, which is INJ in the bank chosen by SIGN and VSS in the other. With BYP high the offset switches never close and the bypass switches tie each gate to its bitline, so the pair becomes a plain latch. The bypass switches also close from the rise of a write, so a bitline driven to VSS does not pull its gate node below VSS.
+In margin mode (TM high) both injector banks are connected to the bitlines. The tester sets INJ and the code while CLK is low. INJE rises two gates after PRE_B, and SAE waits for it. The gate lines of the selected magnitude bits then step in both banks, and the bottom plates of those bits move from VSS to their bank's rail, which is INJ in the bank chosen by SIGN and VSS in the other. With BYP high the offset switches never close and the bypass switches tie each gate to its bitline, so the pair becomes a plain latch, and the selected wordline rises with the clock. The bypass switches also close from the rise of a write, so a bitline driven to VSS does not pull its gate node below VSS.
 
 ## Testbenches
 
 | Testbench | Deck | What it does |
 |---|---|---|
-| column | benches/column.sp | from power-up, writes a checkerboard into the 16 rows, reads each row with an idle cycle after it, then does the same with the inverse. A pass then reads the 16 rows in consecutive cycles, so reads of opposite data run back to back at 200 MHz. Two passes read the even rows and then the odd rows, first in consecutive cycles and then with an idle cycle after each read, so reads of equal data follow each other. Last, each row is written (1, 1, 0, 0, 1, 0, 0, 1, repeated) and read in the next cycle, and the 16 rows are read again in consecutive cycles. DOUT is checked 0.1 ns after the rise of the next read, or of the second cycle on where an idle cycle or a write follows the read, ahead of any LAT. Prints errors over all passes, errors_same_data over the two passes of equal data and errors_after_write over the last two passes, read_energy_pj and each supply group's energy averaged over the 48 reads of the first three passes, gate_min_v, wordline_low_max_v and bitline_min_v, the lowest bitline in a read access |
+| column | benches/column.sp | from power-up, writes a checkerboard into the 16 rows, reads each row with an idle cycle after it, then does the same with the inverse. A pass then reads the 16 rows in consecutive cycles, so reads of opposite data run back to back at 200 MHz. Two passes read the even rows and then the odd rows, first in consecutive cycles and then with an idle cycle after each read, so reads of equal data follow each other. Last, each row is written (1, 1, 0, 0, 1, 0, 0, 1, repeated) and read in the next cycle, and the 16 rows are read again in consecutive cycles. DOUT is checked 0.1 ns after the rise of the next read, or of the second cycle on where an idle cycle or a write follows the read, ahead of any LAT. Prints errors over all passes, errors_same_data over the two passes of equal data and errors_after_write over the last two passes, read_energy_pj and each supply group's energy averaged over the 48 reads of the first three passes, gate_min_v, wordline_low_max_v, bitline_min_v (the lowest bitline in a read access), and wordline_lead_ns and wordline_overlap_ns, the least time over the reads from the selected wordline rising to PRE_B rising and from PRE_B rising to the wordline falling, each through VDD/2 |
+| column_mismatch | benches/column_mismatch.sp | on each of 10 fixed-seed mismatch samples of the whole column: row 0 written with 0 and read in the next cycle, row 1 written with 1 and read in the next cycle, then rows 0, 1, 0, 0, 1 and 1 read in consecutive cycles, and the same again with the data swapped (16 reads). DOUT is checked as in the column testbench. Prints errors and least_split_at_lat_mv, the least BL - BLB at LAT in favour of the data read |
 | offset | benches/offset.sp | one transient a mismatch sample, at the normal load. Row 0 is written with 1 and every measured read, with no row selected, follows a read of row 0 in the cycle before. The run stops after each measured read, and its DOUT sets the split of the next. The first measured read has no split and places the step at PRE_B, and two idle cycles calibrate the split per volt of bench step, with a step of each sign. A binary search of 9 reads over 80 mV either side (0.31 mV) then finds the split at which DOUT flips with cancellation on after a read of 1, and one of 6 reads over 102.4 mV either side (3.2 mV) with BYP high. Row 0 is then written with 0, and two measured reads try the interval of the first search widened by a step: where DOUT flips between them the flip points after a read of 1 and of 0 agree within 0.47 mV, and otherwise a second search of 9 reads finds the second. Step limit 25 ps (note on the offset testbench's time step). Prints offset_after_one_mv and offset_after_zero_mv, history_mv (the first less the second), offset_mv (whichever of the two lies further from zero, with its sign) and bypass_offset_mv, each a split BL - BLB at which DOUT flips. A search that ends at the edge of its span, a step outside its window or a cell read that does not return the data written gives an error in place of the figures |
 | delay | benches/delay.sp | normal-load reads of +30, -30, +30 and -30 mV with no row selected, then a write of 0 and a read of +30 mV right after it, the split set by an idle-cycle calibration in the same run. glasense/measure.py reads the last three reads from the raw file and prints sense_delay_ns (release to 90% DOUT swing), split_at_lat_mv, gain_at_lat (split at LAT over 30 mV), residual_mv (split at release) and access_order_ns (XE_B falling to SAE rising, each through VDD/2), each the worst of the three |
 | inject | benches/inject.sp | the 30 nonzero codes in idle cycles with TM high, each split read 1 ns after the rise. Prints worst_error_pct against code times 2 mV |

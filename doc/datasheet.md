@@ -6,7 +6,7 @@ This datasheet gives what you need to integrate the column. It states which figu
 
 ## Figures and their sources
 
-Unless a table says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone of commit 3490ba8, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. The plots were drawn from that run's results by doc/plots.py, except the layout, which `make layout` draws. Each figure says where it comes from:
+Unless a table says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone of commit ff82a4b, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. The plots were drawn from that run's results by doc/plots.py, except the layout, which `make layout` draws. Each figure says where it comes from:
 
 | Source | Meaning |
 |---|---|
@@ -72,17 +72,18 @@ Drive every supply pin at the same voltage. They are separate only so that the t
 
 ## Timing
 
-An access is one clock cycle. Every step inside it is made from the net of the step before it, so no corner can reorder them:
+An access is one clock cycle. Every step inside it is made from the net of an earlier step. The wordline and the cross switches both follow OC, and the rows wordline_lead and wordline_overlap hold the wordline's rise before PRE_B's and its fall after it at every corner:
 
 | Step | Starts on | Action |
 |---|---|---|
 | end | CLK falls | LAT, SAE, TW, WLE, WE and INJE fall, and the cross switches stay closed after a read or close after a write |
 | precharge | the fall plus two gates | PRE_B and PS_B fall, the precharge lifts the drains through the cross switches, and the bypass switches tie each gate node to its own bitline |
 | cancel | the trip of a ramp started by PRE_B | PS_B rises and the cross switches open, then the offset switches close and TW turns the footer on, so each pair device stores its threshold, and the bypass switches open once the offset switches have closed (with BYP high they stay closed) |
-| release | CLK rises, two gates later | the offset switches open (OC falls) |
+| release | CLK rises, two gates later | the offset switches open (OC falls, then OC_B rises) |
+| wordline | OC_B high | the selected wordline rises (read or write), while the precharge still holds the bitlines; with BYP high OC_B stays high and the wordline rises with the clock |
 | close loop | OC low | the cross switches close (XE rises, then XE_B falls) |
-| sense and tail | XE_B low | PRE_B and SAE rise in the same gate level, then the selected wordline (read or write), WE (write) and INJE (margin mode) rise; in margin mode SAE also waits for INJE |
-| wordline end | five gates after the wordline's rise (read) | the read wordline falls |
+| sense and tail | XE_B low | PRE_B and SAE rise in the same gate level, then WE (write) and INJE (margin mode) rise; in margin mode SAE also waits for INJE |
+| wordline end | five gates after the wordline's rise, and PRE_B high (read) | the read wordline falls |
 | latch | the LAT timer, started by SAE | LAT rises, the output latch captures the split, and SAE and the footer turn off; LAT falls two gates after the clock fall, before the precharge turns on |
 
 Because both gate nodes and both drains are restored to VDD before every cancel, a read does not depend on the access before it. The column testbench reads equal data back to back and each row in the cycle after its write at every corner.
@@ -98,26 +99,29 @@ The longest clock low phase simulated is 10 us. The long_low testbench (`signoff
 | Figure | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | checkerboard write and read errors at 200 MHz, equal data back to back and reads straight after writes included (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| sense delay, 30 mV split (ns) | at most 1.5 | 1.38 | **1.77** | 1.23 | 1.50 | 1.43 | extracted |
-| read energy (pJ) | at most 0.4 at tt | **1.87** | 1.39 | 2.53 | 1.39 | 2.55 | extracted |
-| offset sigma, cancellation on, 30 samples (mV) | at most 4 | 2.86 | **5.36**, 22 samples | 1.41 | 3.71, 22 samples | 2.08 | extracted |
-| offset sigma, cancellation bypassed, 30 samples (mV) | reported | 9.96 | 7.19, 22 samples | 9.43 | 7.93, 22 samples | 9.12 | extracted |
-| worst injection error of a nonzero code (%) | at most 15 | **88.9** | **104.4** | **26.6** | **102.5** | **23.9** | extracted |
-| gain of the first stage at LAT | at least 10 | 10.4 | 12.7 | 12.0 | 14.3 | 14.7 | extracted |
-| time from XE_B falling to SAE rising, least over the reads (ns) | at least 0 | 0.076 | 0.098 | 0.068 | 0.099 | 0.069 | extracted |
-| bitline split left at release after a read of the opposite data (mV) | at most 0.5 | 0.055 | 0.060 | 0.063 | 0.061 | 0.065 | extracted |
-| lowest amplifier gate node over the checkerboard (V) | at least -0.3 | -0.0003 | 0.0000 | 0.0000 | -0.0004 | 0.0000 | extracted |
-| lowest bitline in a read of the checkerboard (V) | reported | 0.24 | 0.40 | 0.24 | 0.35 | 0.28 | extracted |
-| selected wordline after the access (V) | at most 0.1 | 0.025 | 0.061 | 0.031 | 0.062 | 0.024 | extracted |
+| wrong cell reads on 10 mismatch samples, rows 0 and 1 written, read straight back and read back to back (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted, tt in CI and the other corners in development runs |
+| sense delay, 30 mV split (ns) | at most 1.5 | 1.37 | **1.76** | 1.23 | 1.49 | 1.43 | extracted |
+| read energy (pJ) | at most 0.4 at tt | **1.94** | 1.45 | 2.62 | 1.44 | 2.64 | extracted |
+| offset sigma, cancellation on, 30 samples (mV) | at most 4 | **4.12** | **9.61** | 2.47 | **6.64** | 3.24 | extracted |
+| offset sigma, cancellation bypassed, 30 samples (mV) | reported | 11.92 | 11.06 | 12.28 | 11.51 | 12.01 | extracted |
+| worst injection error of a nonzero code (%) | at most 15 | **89.7** | **104.4** | **26.7** | **102.7** | **24.5** | extracted |
+| gain of the first stage at LAT | at least 10 | 10.5 | 12.6 | 12.1 | 14.2 | 14.9 | extracted |
+| time from XE_B falling to SAE rising, least over the reads (ns) | at least 0 | 0.075 | 0.098 | 0.068 | 0.099 | 0.069 | extracted |
+| time from the selected wordline rising to PRE_B rising, least over the reads (ns) | at least 0 | 0.075 | 0.071 | 0.080 | 0.054 | 0.067 | extracted |
+| time from PRE_B rising to the selected wordline falling, least over the reads (ns) | at least 0 | 0.209 | 0.343 | 0.154 | 0.245 | 0.204 | extracted |
+| bitline split left at release after a read of the opposite data (mV) | at most 0.5 | 0.055 | 0.060 | 0.062 | 0.061 | 0.065 | extracted |
+| lowest amplifier gate node over the checkerboard (V) | at least -0.3 | -0.0003 | 0.0000 | 0.0000 | -0.0009 | 0.0000 | extracted |
+| lowest bitline in a read of the checkerboard (V) | reported | 0.002 | -0.001 | 0.000 | -0.041 | 0.057 | extracted |
+| selected wordline after the access (V) | at most 0.1 | 0.025 | 0.015 | 0.031 | 0.016 | 0.024 | extracted |
 | cancel loop phase margin (deg) | at least 45 | 104.3 | 91.6 | 111.5 | 97.5 | 108.4 | schematic |
-| model sense delay against the extracted core (%) | at most 15 | 0.5 | 10.4 | 1.5 | 6.3 | 0.6 | model |
+| model sense delay against the extracted core (%) | at most 15 | 0.6 | 10.3 | 1.6 | 6.2 | 0.5 | model |
 | flip code of the margin search, no mismatch (codes) | -1 to +1 | 0 | 0 | -1 | 0 | -1 | extracted, with the logic |
 
-Figures in bold miss their limit. The read energy limit applies at tt, and the energy at the other corners is reported. The gate-node, wordline, gain, access-order, residual and flip-code rows are the project's own. The lowest bitline has no row: the architecture asks the losing bitline of a cell read to stop above VDD/2, and it does not yet (signoff/pending, bitline_swing).
+Figures in bold miss their limit. The read energy limit applies at tt, and the energy at the other corners is reported. The mismatch cell-read, gate-node, wordline, gain, access-order, residual and flip-code rows are the project's own. The lowest bitline has no row: the architecture asks the losing bitline of a cell read to stop above VDD/2, and it does not yet (signoff/pending, bitline_swing).
 
 ![sense delay and read energy by corner](delay_energy.png)
 
-The column testbench of the same CI run split the read energy at tt (1.87 pJ in all) into 1.20 pJ of control, 0.29 pJ of precharge and amplifier, 0.28 pJ of output latch and 0.10 pJ of wordline. It misses the 0.4 pJ limit by more than four times, mostly because a cell read pulls a bitline far down before LAT, the drains are preset and the bypass switches close in every cycle, and the clock, OC, XE_B and LAT drivers are sized for speed (notes on control read energy and on reads that depended on the access before).
+The column testbench of the same CI run split the read energy at tt (1.94 pJ in all) into 1.24 pJ of control, 0.30 pJ of precharge and amplifier, 0.28 pJ of output latch and 0.11 pJ of wordline. It misses the 0.4 pJ limit by more than four times, mostly because a cell read pulls a bitline far down before LAT, the drains are preset and the bypass switches close in every cycle, and the clock, OC, XE_B and LAT drivers are sized for speed (notes on control read energy and on reads that depended on the access before).
 
 ## Offset
 
@@ -125,15 +129,15 @@ At the normal load (TM low) the split is applied through two 1 fF testbench capa
 
 ![offset with cancellation on and bypassed](offset.png)
 
-With cancellation on the offset sigma is 1.4 to 2.9 mV at tt, ff and fs, within the 4 mV limit. At ss and sf 8 of the 30 samples gave no figure, because the read of the cell after its write of 0 returned 1 (below), and the other 22 give 5.4 mV at ss, where the limit is missed, and 3.7 mV at sf. Bypassed it is 7.2 to 10.0 mV. The flip points after a read of 1 and after a read of 0 agree within 0.47 mV in every sample at tt, ff, sf and fs, and differ by at most 0.94 mV at ss.
+With cancellation on the offset sigma is 2.5 and 3.2 mV at ff and fs, within the 4 mV limit, and 4.1, 9.6 and 6.6 mV at tt, ss and sf, where the limit is missed. Bypassed it is 11.1 to 12.3 mV. The flip points after a read of 1 and after a read of 0 agree within 0.47 mV in every sample at tt, ff, sf and fs, and differ by at most 0.94 mV at ss. Every sample at every corner gave a figure, because every read of the written cell returned its data. These 30 samples are not those of earlier runs: the control block's devices changed, which shifts the mismatch draws of every later device. On the same draws the flip points with the read wordline made from PRE_B, as before, were the same (note on cell reads of mismatch samples).
 
-At ss and sf a cell read fails on a sample whose offset favours the other value. The tail starts in the same gate level as PRE_B and the read wordline two gates later, so the pair regenerates on its own offset for about 0.6 ns at ss before the cell's split develops, and at ss and sf the cell does not catch up. The column's checkerboard rows, which have no mismatch, are met at every corner, but with mismatch reads at ss and sf are not reliable (signoff/pending, column_rw_mismatch). At ss, -40 C and 1.62 V the footer's VGS and the pair's VGS add up to within about 60 mV of VDD, so the gate nodes barely move during the cancel and it stores little of the pair's threshold difference: the offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) gives the pair alone 5.8 mV with cancellation against 8.3 mV bypassed at ss, and every group other than the pair and the cross switches under 0.5 mV (notes on offset after a single cancel and on memory at release).
+The read wordline rises one gate after release, so the cell pulls its bitline before the precharge turns off and before the pair can regenerate on its own offset. On 10 mismatch samples at each corner every cell read of rows 0 and 1 is right, straight after its write and back to back, with at least 1.09 V at LAT in favour of the data at ss (column_mismatch testbench: CI at tt, development runs of `signoff sim` at the other corners). At ss, -40 C and 1.62 V the footer's VGS and the pair's VGS add up to within about 60 mV of VDD, so the gate nodes barely move during the cancel and it stores little of the pair's threshold difference: the offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) gives the pair alone 5.8 mV with cancellation against 8.3 mV bypassed at ss, and every group other than the pair and the cross switches under 0.5 mV (notes on offset after a single cancel and on memory at release).
 
 The model gives the part of the offset that the cancellation itself leaves, from the threshold mismatch that CL/(CL + C_GL) does not store and the charge that the offset switches leave at release, and a noise estimate. The noise is an estimate from .noise at the first tail step, integrated over the regeneration, with kT/C of each gate node, because ngspice has no periodic noise analysis and its devices are silent in transient. It is not a simulated figure.
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| residual offset after cancellation, sigma (mV) | 1.34 | 1.39 | 1.44 | 1.57 | 1.25 | model |
+| residual offset after cancellation, sigma (mV) | 1.34 | 1.39 | 1.44 | 1.58 | 1.25 | model |
 | read noise, estimate (mV rms) | 0.91 | 1.44 | 1.08 | 1.39 | 1.04 | model |
 | CL/(CL + C_GL), the lower of the two reads | 0.73 | 0.71 | 0.71 | 0.68 | 0.75 | model, from the amplifier's small-signal run |
 
@@ -152,7 +156,7 @@ Two sf samples gave no figure, because their flip point lay beyond the search's 
 
 ![split against the injection code](injection.png)
 
-Each code should land at code times 2 mV at the amplifier's bitlines. The split is measured in idle accesses with TM high, 1 ns after the rise of CLK. The worst code misses the 15% limit at every corner, by 9 to 12 points at ff and fs and by 74 to 89 points at tt, ss and sf. With the causal read sequence INJE rises from PRE_B, after the cross switches have closed: in the injection testbench at tt (`signoff sim signoff/glasense.toml inject --corner tt` on commit 49d6381, with INJE, PRE_B, XE and the bitlines saved) INJE passed 0.6 V 0.7 ns after the rise and reached 1.76 V only 0.95 ns after it, so the plates are still stepping when the split is read, and code +15 reads 4.2 mV. The other corners were not read. Reading the split at the time SAE rises in a margin read, with the plates settled before it, belongs to the injection work that follows (signoff/pending, inject_accuracy and margin_read_timing).
+Each code should land at code times 2 mV at the amplifier's bitlines. The split is measured in idle accesses with TM high, 1 ns after the rise of CLK. The worst code misses the 15% limit at every corner, by 9 to 12 points at ff and fs and by 75 to 89 points at tt, ss and sf. With the causal read sequence INJE rises from PRE_B, after the cross switches have closed: in the injection testbench at tt (`signoff sim signoff/glasense.toml inject --corner tt` on commit 49d6381, with INJE, PRE_B, XE and the bitlines saved) INJE passed 0.6 V 0.7 ns after the rise and reached 1.76 V only 0.95 ns after it, so the plates are still stepping when the split is read, and code +15 reads 4.2 mV. The other corners were not read. Reading the split at the time SAE rises in a margin read, with the plates settled before it, belongs to the injection work that follows (signoff/pending, inject_accuracy and margin_read_timing).
 
 ## Margin test
 

@@ -80,7 +80,7 @@ The output latch's input pair is now low-threshold (nfet_01v8_lvt, same 2.52/0.2
 Repeating the write and the cell read before every read of a binary search, one ngspice run a read, took 100 to 200 s a sample with eight samples running at once, against 31 to 53 s for the first read after power-up, and would have put the CI run near an hour on 8 cores. The testbench now runs one transient a sample and stops after each measured read, whose DOUT sets the split of the next by alter, so each measured read costs one cell read and itself. The flip point after a read of 0 is first tried one step either side of the interval found after a read of 1, and searched in full only where DOUT does not flip between them. A sample then took 70 to 105 s with four running at once. In the CI run of commit dff0a21 the second search's check of the cell reads also read the last access, whose DOUT no run reaches, so every sample that needed that search (16 at ss, 8 at sf) gave no figure. The check now stops at the search's last measured read, and the last access is idle.
 
 ## Cell reads with mismatch at ss and sf
-In the CI run of commit 3490ba8 the offset testbench's read of the cell after its write of 0 returned 1 in 8 of the 30 samples at ss and 8 at sf, so those samples gave no figure. In sample 7 at ss (rerun from that run's deck with the cell, SAE and the wordline saved) the write of 0 flipped the cell, and in the cell read SAE rose 0.6 ns before the row's wordline, which reached only 1.45 V. By the time the cell pulled BL, the pair had already split the bitlines the other way on its own offset, and BLB ended at 0.6 V against 0.78 V on BL. Reads of 1 in the same samples were right. The tail starts in the same gate level as PRE_B and the wordline two gates later, so the cell has to beat the pair's offset-driven regeneration, and at ss and sf it does not in about a quarter of the samples. The column testbench has no mismatch and passes. This was not attempted here (signoff/pending, column_rw_mismatch).
+In the CI run of commit 3490ba8 the offset testbench's read of the cell after its write of 0 returned 1 in 8 of the 30 samples at ss and 8 at sf, so those samples gave no figure. In sample 7 at ss (rerun from that run's deck with the cell, SAE and the wordline saved) the write of 0 flipped the cell, and in the cell read SAE rose 0.6 ns before the row's wordline, which reached only 1.45 V. By the time the cell pulled BL, the pair had already split the bitlines the other way on its own offset, and BLB ended at 0.6 V against 0.78 V on BL. Reads of 1 in the same samples were right. The tail starts in the same gate level as PRE_B and the wordline two gates later, so the cell has to beat the pair's offset-driven regeneration, and at ss and sf it does not in about a quarter of the samples. The column testbench has no mismatch and passes. The note on cell reads of mismatch samples gives the fix.
 
 ## Status
 Reads no longer depend on the access before through the cancel at any corner. The column testbench reads equal data back to back and each row straight after its write with no error at any corner, and in the offset testbench's samples the flip points after a read of 1 and after a read of 0 agree within 0.47 mV at tt, ff, sf and fs and within 0.94 mV at ss (CI run of commit 3490ba8). The sense delay is met at tt, ff, sf and fs and missed at ss (signoff/pending, sense_delay). The offset of every read is now the offset of one cancel from VDD, which at ss and sf stores little of the pair's threshold difference (note on offset after a single cancel), and their figures are in signoff/pending.
