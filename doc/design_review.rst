@@ -567,7 +567,7 @@ The change of the note on reads that depended on the access before (bypass switc
 Reading of the wordline raised from release
 -------------------------------------------
 
-The change of the note on cell reads of mismatch samples (the read wordline raised from OC_B rather than after PRE_B, and WLE made by a NOR2 with a separate end gate) was read by a reviewer given only the specification, the plan and a page describing the change with its development figures, who worked the cases by hand and ran no simulation. Figures marked as estimates are the reviewer's. The last column says what was done and which row, testbench or run shows it; figures named as CI come from the CI run of commit ff82a4b. The stop's wait for PRE_B came from this reading, and it and the LAT timer's longer NMOS, which came after, were not read.
+The change of the note on cell reads of mismatch samples (the read wordline raised from OC_B rather than after PRE_B, and WLE made by a NOR2 with a separate end gate) was read by a reviewer given only the specification, the plan and a page describing the change with its development figures, who worked the cases by hand and ran no simulation. Figures marked as estimates are the reviewer's. The last column says what was done and which row, testbench or run shows it; figures named as CI come from the CI run of commit 8402ee0. The stop's wait for PRE_B came from this reading, and it and the LAT timer's longer NMOS, which came after, were not read.
 
 .. list-table::
    :header-rows: 1
@@ -580,7 +580,7 @@ The change of the note on cell reads of mismatch samples (the read wordline rais
    * - W1
      - In a normal read the cell's split overcomes the largest measured offset within about 10 ps (estimate), so a wordline late by tens of picoseconds costs little. The edge that loses a read is the wordline falling before the precharge is off, which wordline_lead does not check.
      - none
-     - Added the row wordline_overlap (PRE_B rising to the selected wordline falling) beside wordline_lead in the column testbench at every corner (CI: the wordline rises 0.054 to 0.080 ns before PRE_B and falls 0.154 to 0.343 ns after it). column_rw_mismatch reads 16 reads on 10 samples at each corner (CI at tt, the only corner that run simulated for it, and development runs of `signoff sim` at the five corners: 0 wrong in all 50 samples).
+     - Added the row wordline_overlap (PRE_B rising to the selected wordline falling) beside wordline_lead in the column testbench at every corner (CI: the wordline rises 0.054 to 0.080 ns before PRE_B and falls 0.154 to 0.343 ns after it). column_rw_mismatch reads 16 reads on 10 samples at each corner (CI: 0 wrong in all 50 samples).
    * - W2
      - With BYP high the wordline rises with the clock and its five-gate pulse can end before PRE_B has risen (estimate: the wordline up 0.24 ns before PRE_B at tt against a 0.22 ns pulse), so the bypassed pair would read its own offset.
      - serious
@@ -604,11 +604,11 @@ The change of the note on cell reads of mismatch samples (the read wordline rais
    * - W7
      - The wordline is up while the precharge clamps both bitlines at VDD, the static read condition, for 70 to 110 ps.
      - minor
-     - The cell was sized for that condition, and the read wordline met it before as well. No read noise margin testbench with cell mismatch was built. column_rw_mismatch reads each row three times after its write with mismatch on the whole column at every corner, where a disturbed cell would read wrong (CI at tt, the only corner that run simulated for it, and development runs of `signoff sim` at the five corners: 0 wrong in all 50 samples), which covers 20 cells a corner.
+     - The cell was sized for that condition, and the read wordline met it before as well. No read noise margin testbench with cell mismatch was built. column_rw_mismatch reads each row three times after its write with mismatch on the whole column at every corner, where a disturbed cell would read wrong (CI: 0 wrong in all 50 samples), which covers 20 cells a corner.
    * - W8
      - The pair pulls the losing bitline to 0 V while the wordline is up.
      - none
-     - That bitline is the cell's low side. column_rw_mismatch (CI at tt, the only corner that run simulated for it, and development runs of `signoff sim` at the five corners: 0 wrong in all 50 samples).
+     - That bitline is the cell's low side. column_rw_mismatch (CI: 0 wrong in all 50 samples).
    * - W9
      - If OC fell only in reads, the write's wordline would never rise.
      - minor

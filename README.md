@@ -20,7 +20,7 @@ If you are integrating the column, read the glasense datasheet first. It gives t
 
 ## Results
 
-The figures below were made by one run of `bash .ci/run` in a fresh clone of commit ff82a4b on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason. In that run the row of cell reads on mismatch samples ran at tt alone, because it named no corners. Development runs of `signoff sim` of its testbench at the five corners on the same circuit read every read of all 50 samples right, with at least 1.09 V at LAT in favour of the data (at ss). The offset rows' samples are not those of earlier runs, because the control block's new devices shift every later device's mismatch draws. On the same draws the offset with the wordline made from PRE_B, as before, gave the same flip points in 7 of 8 samples at tt and one step (0.31 mV) apart in the eighth (development runs of `signoff sim`), so the larger sigmas come from the new set of samples, not from the change.
+The figures below were made by one run of `bash .ci/run` in a fresh clone of commit 8402ee0 on 2026-12-26, which ran `signoff run` on signoff/core.toml and signoff/glasense.toml at the five corners (tt, ss, ff, sf, fs). The table is signoff's spec/table.md from the glasense.toml run. Every analog row reads the extracted core (glasense_core with its wiring capacitance, parasitics "c") inside the column, whose control block, bit cells, row drivers and write driver are schematics. signoff writes "on the schematic" in its status column because those library cells have no layout. The one exception is the cancel loop's phase margin, whose testbench includes the schematic precharge and amplifier (see Testbenches). The model row compares the Python model with the extracted core, and the logic and flow rows judge the margin search. Both configurations ended in SIGNOFF OPEN, and every row missed is listed in signoff/pending with its reason. In that run the row of cell reads on mismatch samples read every read of its 50 samples right, with at least 1.09 V at LAT in favour of the data (at ss). The CI run of commit ff82a4b, with the same circuits, gave every other figure to the last digit, and ran that row at tt alone. The offset rows' samples are not those of earlier runs, because the control block's new devices shift every later device's mismatch draws. On the same draws the offset with the wordline made from PRE_B, as before, gave the same flip points in 7 of 8 samples at tt and one step (0.31 mV) apart in the eighth (development runs of `signoff sim`), so the larger sigmas come from the new set of samples, not from the change.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The glasense datasheet gives every figure with its source, the margin-mode recor
 
 ### Run time
 
-The CI run of commit ff82a4b took 2063 s of wall time on 8 cores, 243.7 minutes of user CPU time and 3.0 minutes of system time, above the plan's 80 core-minute ceiling (signoff/pending, ci_time). The offset rows dominate: each of the 150 extracted offset samples is one ngspice transient of 38 accesses, or 57 where the flip point after a read of 0 needs its own search, at the testbench's 25 ps step limit, which the note on the time step of the offset testbench requires. On 2 cores this run's CPU time would take about 125 minutes, and the row of cell reads on mismatch samples, which ran at tt alone in that run, adds about 15 core-minutes at the other four corners. The CI runs of commits 3490ba8 and 2379852 took 201.4 and 174.4 user minutes.
+The CI run of commit 8402ee0 took 1488 s of wall time on 8 cores, 172.1 minutes of user CPU time and 2.6 minutes of system time, above the plan's 80 core-minute ceiling (signoff/pending, ci_time). The offset rows dominate: each of the 150 extracted offset samples is one ngspice transient of 38 accesses, or 57 where the flip point after a read of 0 needs its own search, at the testbench's 25 ps step limit, which the note on the time step of the offset testbench requires. On 2 cores this run's CPU time would take about 87 minutes. The CI run of commit ff82a4b, with the same circuits and the mismatch cell-read row at tt alone, took 2063 s, 243.7 user and 3.0 system minutes, so run times on this machine vary by about 40%.
 
 ## Blocks
 

@@ -6,7 +6,7 @@ This datasheet gives what you need to integrate the column. It states which figu
 
 ## Figures and their sources
 
-Unless a table says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone of commit ff82a4b, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. The plots were drawn from that run's results by doc/plots.py, except the layout, which `make layout` draws. Each figure says where it comes from:
+Unless a table says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone of commit 8402ee0, which ran `signoff run` on signoff/glasense.toml and signoff/core.toml at the five corners below. The plots were drawn from that run's results by doc/plots.py, except the layout, which `make layout` draws. Each figure says where it comes from:
 
 | Source | Meaning |
 |---|---|
@@ -99,7 +99,7 @@ The longest clock low phase simulated is 10 us. The long_low testbench (`signoff
 | Figure | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | checkerboard write and read errors at 200 MHz, equal data back to back and reads straight after writes included (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| wrong cell reads on 10 mismatch samples, rows 0 and 1 written, read straight back and read back to back (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted, tt in CI and the other corners in development runs |
+| wrong cell reads on 10 mismatch samples, rows 0 and 1 written, read straight back and read back to back (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | sense delay, 30 mV split (ns) | at most 1.5 | 1.37 | **1.76** | 1.23 | 1.49 | 1.43 | extracted |
 | read energy (pJ) | at most 0.4 at tt | **1.94** | 1.45 | 2.62 | 1.44 | 2.64 | extracted |
 | offset sigma, cancellation on, 30 samples (mV) | at most 4 | **4.12** | **9.61** | 2.47 | **6.64** | 3.24 | extracted |
@@ -131,7 +131,7 @@ At the normal load (TM low) the split is applied through two 1 fF testbench capa
 
 With cancellation on the offset sigma is 2.5 and 3.2 mV at ff and fs, within the 4 mV limit, and 4.1, 9.6 and 6.6 mV at tt, ss and sf, where the limit is missed. Bypassed it is 11.1 to 12.3 mV. The flip points after a read of 1 and after a read of 0 agree within 0.47 mV in every sample at tt, ff, sf and fs, and differ by at most 0.94 mV at ss. Every sample at every corner gave a figure, because every read of the written cell returned its data. These 30 samples are not those of earlier runs: the control block's devices changed, which shifts the mismatch draws of every later device. On the same draws the flip points with the read wordline made from PRE_B, as before, were the same (note on cell reads of mismatch samples).
 
-The read wordline rises one gate after release, so the cell pulls its bitline before the precharge turns off and before the pair can regenerate on its own offset. On 10 mismatch samples at each corner every cell read of rows 0 and 1 is right, straight after its write and back to back, with at least 1.09 V at LAT in favour of the data at ss (column_mismatch testbench: CI at tt, development runs of `signoff sim` at the other corners). At ss, -40 C and 1.62 V the footer's VGS and the pair's VGS add up to within about 60 mV of VDD, so the gate nodes barely move during the cancel and it stores little of the pair's threshold difference: the offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) gives the pair alone 5.8 mV with cancellation against 8.3 mV bypassed at ss, and every group other than the pair and the cross switches under 0.5 mV (notes on offset after a single cancel and on memory at release).
+The read wordline rises one gate after release, so the cell pulls its bitline before the precharge turns off and before the pair can regenerate on its own offset. On 10 mismatch samples at each corner every cell read of rows 0 and 1 is right, straight after its write and back to back, with at least 1.09 V at LAT in favour of the data at ss (column_mismatch testbench). At ss, -40 C and 1.62 V the footer's VGS and the pair's VGS add up to within about 60 mV of VDD, so the gate nodes barely move during the cancel and it stores little of the pair's threshold difference: the offset attribution record (`make offset-attribution` on commit 1c78b80, schematic core, eight samples) gives the pair alone 5.8 mV with cancellation against 8.3 mV bypassed at ss, and every group other than the pair and the cross switches under 0.5 mV (notes on offset after a single cancel and on memory at release).
 
 The model gives the part of the offset that the cancellation itself leaves, from the threshold mismatch that CL/(CL + C_GL) does not store and the charge that the offset switches leave at release, and a noise estimate. The noise is an estimate from .noise at the first tail step, integrated over the regeneration, with kT/C of each gate node, because ngspice has no periodic noise analysis and its devices are silent in transient. It is not a simulated figure.
 

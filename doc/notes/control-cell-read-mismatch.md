@@ -1,10 +1,10 @@
 # Cell reads of mismatch samples
 
 ## Symptom
-With fixed-seed mismatch on the whole column, cell reads failed at ss and sf. The column_mismatch testbench writes rows 0 and 1, reads each straight back and then reads them in consecutive cycles, once with each data pattern (16 reads a sample). On the circuit of commit cac5481, 5 of 10 samples at ss (3, 5, 7, 8 and 9) and 3 of 10 at sf (7, 8 and 9) read 4 to 8 of the 16 reads wrong, while tt, ff and fs read every read right. The least split at LAT in favour of the data was -173 to +112 mV at ss. Both writes were right on the cell nodes. The offset testbench had shown the same fault as a cell read that returned the wrong data in 8 of 30 samples at ss and at sf (CI run of commit 3490ba8), and those samples gave no offset. They were the samples with the largest offsets, so the sigma of the other 22 understated the offset.
+With fixed-seed mismatch on the whole column, cell reads failed at ss and sf. The column_mismatch testbench writes rows 0 and 1, reads each straight back and then reads them in consecutive cycles, once with each data pattern (16 reads a sample). On the circuit of commit cac5481, 5 of 10 samples at ss (3, 5, 7, 8 and 9) and 3 of 10 at sf (7, 8 and 9) read 4 to 8 of the 16 reads wrong, while tt, ff and fs read every read right. The least split at LAT in favour of the data was -173 to +112 mV at ss. The offset testbench had shown the same fault as a cell read that returned the wrong data in 8 of 30 samples at ss and at sf (CI run of commit 3490ba8), and those samples gave no offset.
 
 ## Cause
-On sample 3 at ss, in the read of a 1 straight after its write (times from OC falling through VDD/2), SAE passed VDD/2 at 0.38 ns, PRE_B at 0.46 ns and the selected wordline only at 1.06 ns, peaking at 1.42 V. The wordline enable was made from PRE_B through a minimum NAND3 and a NOR3 whose three series PMOS drove the sixteen row drivers, so it took 0.43 ns to reach WLE. For the 0.6 ns between the precharge turning off and the wordline, the pair regenerated its own residual offset with no signal from the cell, and BL - BLB was about -37 mV when the wordline rose. The cell turned the split round to only +22 to +37 mV at LAT, with both bitlines near 0.9 V. The output latch's NMOS inputs sit on the bitlines and barely conduct there at ss, so 0.7 ns after LAT Q and QB were still at 1.52 and 1.21 V, and DOUT kept the previous read's value. With no mismatch the same read drifted only 2 mV before the wordline rose. A LAT 0.19 ns later gave the same wrong reads.
+On sample 3 at ss, in the read of a 1 straight after its write (the deck of that run rerun with the control nets saved, times from OC falling through VDD/2), SAE passed VDD/2 at 0.42 ns, PRE_B at 0.50 ns, WLE at 0.93 ns and the selected wordline only at 1.09 ns, peaking at 1.42 V. The wordline enable was made from PRE_B through a minimum NAND3 and a NOR3 whose three series PMOS drove the sixteen row drivers, so it took 0.44 ns to reach WLE. For the 0.6 ns between the precharge turning off and the wordline, the pair regenerated its own residual offset with no signal from the cell, and BL - BLB was -38 mV when the wordline passed VDD/2. The cell turned the split round to only +22 mV at LAT (1.31 ns), with both bitlines near 0.9 V, where the output latch's NMOS inputs barely conduct at ss, and DOUT kept the previous read's 0 to the end of the access.
 
 These runs reproduce only with signoff's start-up file (`set ngbehavior=hsa` among others, in the folder that SPICE_USERINIT_DIR names). A deck rerun by hand without it draws other mismatch values and read every read of sample 3 right.
 
@@ -39,7 +39,7 @@ Each attempt was run with `signoff sim signoff/glasense.toml column_mismatch --c
 Attempts 1 and 2 loaded XE, the start of the chain to the tail, with the new gate, and LAT with the NOR3's 5.04 um PMOS. Together they cost 38 ps at sf, where the sense delay had been met at 1.497 ns. Attempt 3 took the load off XE and attempt 4 off LAT. In attempt 4 the minimum end gates let the wordline stay up 0.63 ns at ss, and attempt 5 ends it after 0.31 ns. Attempt 7 is kept.
 
 ## Listed misses before and after
-Before is the CI run of commit 3490ba8, after is the CI run of commit ff82a4b.
+Before is the CI run of commit 3490ba8, after is the CI run of commit 8402ee0, whose circuits are those of commit ff82a4b.
 
 | Figure | Before | After |
 |---|---|---|
@@ -51,7 +51,7 @@ Before is the CI run of commit 3490ba8, after is the CI run of commit ff82a4b.
 
 The two offset figures come from different samples. The control block's new devices shift every later device's mismatch draws, so the 30 samples of the second run are not those of the first, and its sigmas are larger at every corner (4.12 against 2.86 mV at tt, 11.9 against 10.0 mV bypassed). On the same draws, eight samples at tt of a copy of the new circuit with the wordline made from PRE_B again gave the same flip points as the new circuit in seven samples and one step (0.31 mV) apart in the eighth (`signoff sim signoff/glasense.toml offset --corner tt --samples 8` in two copies of the tree of commit ff82a4b, each with an unloaded inverter added so that the draws match). With no mismatch both circuits gave -1.09 mV with cancellation and -4.8 mV bypassed at tt. The larger sigmas therefore come from the new set of samples, not from the change.
 
-The read energy rose because the wordline enable's gates are larger and the wordline now rises in every read while the precharge is still on. The losing bitline of a cell read now falls to about 0 V (-0.04 to 0.06 V over the corners in the column testbench of that run), against 0.24 to 0.40 V before, because the cell pulls it from the precharge's release and the pair, whose tail is not bounded, goes on pulling it through the cross switch until LAT.
+The read energy at tt rose by 0.07 pJ: 0.04 pJ in the control block, whose wordline gates are larger, and about 0.01 pJ each in the wordline and in the precharge and amplifier. The losing bitline of a cell read now falls to about 0 V (-0.04 to 0.06 V over the corners in the column testbench of that run), against 0.24 to 0.40 V before, because the cell pulls it from the precharge's release and the pair, whose tail is not bounded, goes on pulling it through the cross switch until LAT.
 
 ## Run time
-With every offset sample now reaching the end of its searches, and 8 samples at ss needing the second search after a read of 0, the CI run of commit ff82a4b took 243.7 user minutes against 201.4 in the CI run of commit 3490ba8, about 125 minutes on 2 cores. A 50 ps step limit in the offset testbench saved 5 to 20% of a sample's time and left the split outside its window in two of three samples (ss sample 8 and tt sample 3 of that run), so the step stays at 25 ps (signoff/pending, ci_time).
+The CI run of commit ff82a4b took 243.7 user minutes, and that of commit 8402ee0, with the same circuits and the mismatch cell-read row at all five corners instead of tt alone, 172.1, against 201.4 in the CI run of commit 3490ba8. In these runs every offset sample reached the end of its searches, and 8 samples at ss needed the second search after a read of 0. A 50 ps step limit in the offset testbench saved 4 to 20% of a sample's time and left the split outside its window in two of three samples (ss sample 8 and tt sample 3 of the run of commit ff82a4b), so the step stays at 25 ps (signoff/pending, ci_time).
