@@ -82,7 +82,7 @@ The glasense datasheet gives every figure with its source, the margin-mode recor
 
 ### Run time
 
-The CI run of commit 8402ee0 took 1488 s of wall time on 8 cores, 172.1 minutes of user CPU time and 2.6 minutes of system time, above the plan's 80 core-minute ceiling (signoff/pending, ci_time). The offset rows dominate: each of the 150 extracted offset samples is one ngspice transient of 38 accesses, or 57 where the flip point after a read of 0 needs its own search, at the testbench's 25 ps step limit, which the note on the time step of the offset testbench requires. On 2 cores this run's CPU time would take about 87 minutes. The CI run of commit ff82a4b, with the same circuits and the mismatch cell-read row at tt alone, took 2063 s, 243.7 user and 3.0 system minutes, so run times on this machine vary by about 40%.
+The CI run of commit 8402ee0 took 1488 s of wall time on 8 cores, 172.1 minutes of user CPU time and 2.6 minutes of system time, above the plan's 80 core-minute ceiling (signoff/pending, ci_time). The offset rows dominate: each of the 150 extracted offset samples is one ngspice transient of 38 accesses, or 57 where the flip point after a read of 0 needs its own search, at the testbench's 25 ps step limit, which the note on the time step of the offset testbench requires. On 2 cores this run's CPU time would take about 87 minutes. The CI runs of commits ff82a4b (the mismatch cell-read row at tt alone) and f057902, with the same circuits, took 2063 s and 2613 s, 243.7 and 311.6 user minutes, about 125 and 157 minutes on 2 cores, so the run time on this machine varies by up to 80% from run to run.
 
 ## Blocks
 

@@ -54,4 +54,4 @@ The two offset figures come from different samples. The control block's new devi
 The read energy at tt rose by 0.07 pJ: 0.04 pJ in the control block, whose wordline gates are larger, and about 0.01 pJ each in the wordline and in the precharge and amplifier. The losing bitline of a cell read now falls to about 0 V (-0.04 to 0.06 V over the corners in the column testbench of that run), against 0.24 to 0.40 V before, because the cell pulls it from the precharge's release and the pair, whose tail is not bounded, goes on pulling it through the cross switch until LAT.
 
 ## Run time
-The CI run of commit ff82a4b took 243.7 user minutes, and that of commit 8402ee0, with the same circuits and the mismatch cell-read row at all five corners instead of tt alone, 172.1, against 201.4 in the CI run of commit 3490ba8. In these runs every offset sample reached the end of its searches, and 8 samples at ss needed the second search after a read of 0. A 50 ps step limit in the offset testbench saved 4 to 20% of a sample's time and left the split outside its window in two of three samples (ss sample 8 and tt sample 3 of the run of commit ff82a4b), so the step stays at 25 ps (signoff/pending, ci_time).
+The CI runs of commits ff82a4b, 8402ee0 and f057902, with the same circuits, took 243.7, 172.1 and 311.6 user minutes (the first ran the mismatch cell-read row at tt alone, the other two at all five corners), against 201.4 in the CI run of commit 3490ba8. In these runs every offset sample reached the end of its searches, and 8 samples at ss needed the second search after a read of 0. A 50 ps step limit in the offset testbench saved 4 to 20% of a sample's time and left the split outside its window in two of three samples (ss sample 8 and tt sample 3 of the run of commit ff82a4b), so the step stays at 25 ps (signoff/pending, ci_time).
