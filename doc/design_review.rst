@@ -584,7 +584,7 @@ The change of the note on cell reads of mismatch samples (the read wordline rais
    * - W2
      - With BYP high the wordline rises with the clock and its five-gate pulse can end before PRE_B has risen (estimate: the wordline up 0.24 ns before PRE_B at tt against a 0.22 ns pulse), so the bypassed pair would read its own offset.
      - serious
-     - Confirmed in a development run with BYP held high: at ff the wordline fell 0.30 ns after the rise, before PRE_B passed VDD/2 at 0.33 ns, though the read was still right. Fixed: the stop's pull-down waits for PRE_B, and at ss the bypassed read's wordline now falls 0.32 ns after PRE_B. The offset testbench reads a written cell with BYP high before every bypassed measured read and gives no figure if one returns the wrong data (CI: every sample at every corner gave a figure).
+     - Confirmed in a development run with BYP held high (the column_mismatch decks of attempt 5 in the note on cell reads of mismatch samples, rerun with BYP high): at ff the wordline fell 0.30 ns after the rise, before PRE_B passed VDD/2 at 0.33 ns, though the read was still right. Fixed: the stop's pull-down waits for PRE_B, and at ss the bypassed read's wordline now falls 0.32 ns after PRE_B (a deck of attempt 6 rerun the same way). The offset testbench reads a written cell with BYP high before every bypassed measured read and gives no figure if one returns the wrong data (CI: every sample at every corner gave a figure).
    * - W3
      - The offset at ss is near 7.8 mV sigma (estimate from the spread), about twice the limit, and the sense delay at ss stays over 1.5 ns. column_rw_mismatch no longer exercises a 30 mV read, because the cell now gives about 1 V at LAT.
      - serious
@@ -612,7 +612,7 @@ The change of the note on cell reads of mismatch samples (the read wordline rais
    * - W9
      - If OC fell only in reads, the write's wordline would never rise.
      - minor
-     - OC falls at every rise, because it is made from the inverted clock in every access, so the write's wordline rises 0.79 ns after the rise at ss, after WE (development run). column_rw writes the checkerboard and its inverse at every corner (CI: 0 errors).
+     - OC falls at every rise, because it is made from the inverted clock in every access, so the write's wordline rises 0.79 ns after the rise at ss, after WE (a column_mismatch deck of attempt 5 in that note, rerun with the control nets saved). column_rw writes the checkerboard and its inverse at every corner (CI: 0 errors).
    * - W10
      - A margin read with a row selected would add the cell's split to the injected one.
      - none

@@ -13,7 +13,7 @@ The wordline enable is made from OC_B, which rises once the offset switches have
 
 Two rows of the column testbench now hold the order at every corner: wordline_lead (the selected wordline rises through VDD/2 before PRE_B does) and wordline_overlap (it falls after PRE_B has risen).
 
-Times in ns from OC falling through VDD/2, mismatch sample 1 of the column_mismatch testbench, read of a 1 after its write, before the stop waited for PRE_B:
+Times in ns from OC falling through VDD/2, mismatch sample 1 of the column_mismatch testbench, read of a 1 after its write, with the circuit of attempt 5 below (its `signoff sim` decks rerun with the control nets saved), before the stop waited for PRE_B:
 
 | Corner | OC_B | XE | wordline | SAE | PRE_B | wordline falls | LAT |
 |---|---|---|---|---|---|---|---|
